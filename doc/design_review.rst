@@ -1,0 +1,339 @@
+Design review
+=============
+
+The plan ("kartank architecture") had one round of design review before any
+design work. Three reviewers who had no part in the plan read the
+requirements, the plan, the locked limits and the sign-off command's help,
+each looking for one kind of fault (ordinary operation, limits and mode
+changes, or budgets). They worked their cases from the kit files and ran no
+simulation. The plan carries the fix for every finding, and no requirement
+was eased.
+
+The table below gives one row for each finding, with the test or run that
+covers it. The design so far holds the SKY130 core ``kartank_core`` (the pair
+with dummies and guard ring, the PMOS tail mirror with enable) and its kit
+module, parameter file, schematic writer and bias tests. Where the covering
+test does not exist yet, the row says so and names the part that will bring
+it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - On IHP, Magic extracts a TopMetal2 resistor as an ideal resistor, so a
+       metal link would short ``outp``, ``ctap`` and ``outn`` in LVS.
+     - high
+     - The IHP link is a short rsil resistor (about 0.4 ohm) in each feed
+       line, and its resistance is added to the spiral model.
+     - Not built yet. Comes with the IHP spiral layout, through sign-off LVS
+       of ``kartank_spiral`` and ``kartank_vco`` on IHP.
+   * - 2
+     - With the pair at a quarter width the 1 mV kick decays, the settled
+       amplitude is near zero and t90 reads near 0 ns, so a dead oscillator
+       passes the start-up row.
+     - high
+     - Fixed 300 ns run, settled amplitude over the last 50 cycles with a 1%
+       settling test, and t90 printed as the run length when unsettled or
+       below 400 mV.
+     - Not built yet. Comes with the start-up bench (measurement tests on an
+       ideal tank, fault ``pair_quarter_width`` against ``spec:startup``).
+   * - 3
+     - The headroom rule placed the centre tap at Vgs plus half the swing,
+       which exceeds the IHP supply at ff, -40 C and 1.08 V. The real worst
+       case, the ``en`` edge at ss, -40 C and the low supply, was left
+       unchecked.
+     - high
+     - Headroom rule at zero swing at ss, -40 C and the low supply, with the
+       pair and tail sized together. The start-up bench prints ``ctap_v`` and
+       ``tail_vsd_v``.
+     - In part. For SKY130 the bias test (``tests/test_bias.py``) runs
+       ngspice on the core's parameters and checks
+       vdd_min - Vgs(I/2) >= Vdsat(tail) + 50 mV at ss, -40 C and 1.62 V.
+       The IHP point and the engine test come with the sizing engine, and the
+       printed figures with the start-up bench.
+   * - 4
+     - At 1 MHz offset a passive tank of Q 5.4 reads 4kT Rp, 47 dB below the
+       inductive asymptote, so the noise cross-check fails a clean design,
+       and with Rp taken from element values a doubled Q moves nothing.
+     - high
+     - The model density uses the full parallel RLC impedance with
+       Rp = Q omega0 L from the model's own Q, so doubling Q moves it by
+       3 dB.
+     - Not built yet. Comes with the tank model study and the noise bench
+       (passive-tank test, fault ``tank_q_doubled`` against
+       ``spec:noise_crosscheck``).
+   * - 5
+     - About 670 transients per kit do not fit the CI time on a 2-core
+       machine.
+     - high
+     - Budget of 100 core-minutes, one tuning transient per point stepping
+       every code, large-signal start outside the start-up bench, stated
+       bench minutes, and a bench lands only after a full run fits.
+     - Not built yet. No bench exists. The first timed full run on 2 cores
+       comes with the first bench.
+   * - 6
+     - A vtune short under an ideal source stops ngspice, which the faults
+       check does not count as a catch.
+     - high
+     - Every bench drives vtune through 10 kohm, so a short pins vtune and
+       the band is lost.
+     - Not built yet. Comes with the varactor bank and the tuning bench
+       (fault ``varactor_control_grounded`` against ``spec:band_low``).
+   * - 7
+     - Tank wiring capacitance moves the band by tens of MHz, while the 5%
+       resonance row allows 122 MHz of error against a 40 MHz half-band.
+     - medium
+     - End codes reach past each band edge by the prediction error plus 1%,
+       wiring capacitance is taken from the layout, the banks are checked at
+       all twelve points, and an own goal holds ``tank.f0_error_pct`` to 2%.
+     - Not built yet. Comes with the sizing engine's bank and wiring steps,
+       the tuning bench (``spec:band_low``, ``spec:band_high``) and the tank
+       bench with its goal.
+   * - 8
+     - With the core off, the tank nodes sit near 0.1 V, where a varactor
+       unit has a quarter of its operating capacitance and three times its
+       Q, so a bench of the off state misjudges f0 and Q.
+     - medium
+     - The tank bench runs at the ``en``-high operating point, and the noise
+       and pnoise benches at a biased static state with vtune shifted by the
+       common-mode difference.
+     - Not built yet. Comes with the tank and noise benches and the engine
+       test at both states.
+   * - 9
+     - A guard-ring spacing cut leaves the ring closed and on its supply, so
+       the own check passes. A signed error of -3 dB meets a 1.5 dB maximum.
+     - medium
+     - The own check also tests ring-to-diffusion spacing, with its own fault
+       entry. Error figures are printed as magnitudes and tested with both
+       signs.
+     - In part. For SKY130 the fault ``guard_ring_spacing_cut`` on
+       ``kartank_core`` must fail drc in the SKY130 sign-off run. The own
+       layout check is not written yet, and its tests and second fault entry
+       come with it. The magnitude tests come with the noise bench.
+   * - 10
+     - A fault entry aimed at a row that is still pending fails the faults
+       check, because it would need a pending row the locked list does not
+       allow.
+     - medium
+     - A fault entry aimed at a spec row lands with the change that makes
+       that row pass at every point.
+     - The faults check of the SKY130 sign-off run. Its two entries
+       (``tail_drain_open`` against lvs, ``guard_ring_spacing_cut`` against
+       drc) aim at checks that pass. No entry aims at a spec row yet.
+   * - 11
+     - The IHP TopMetal1 and TopMetal2 temperature coefficients are in no
+       machine-readable kit file, so sizing would stop, or a silent zero would
+       overstate Q at 125 C by 30%.
+     - medium
+     - Kit constants TC1RSTM1 and TC1RSTM2, cited from "SG13G2 Process
+       Specification", section 2.13, with a test that reads that section.
+     - Not built yet. Comes with the IHP kit module and its test.
+
+Second review
+-------------
+
+A second review, also made by reading the plan and the specification without
+simulation, raised five cases. We ran ngspice for case 3, which rests on the
+kits' own varactor models, and worked the other four from the plan's first
+sizing figures and the kit files. All five hold for the plan. None touches the
+present ``kartank_core``, so each becomes a rule for the part that will bring
+it and a ``kartank:miss`` row on the pending list.
+
+1. Shorted spiral turns
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each spiral half has one link, so all metal between the two links, the centre
+tap included, is one net. A crossover drawn with both arms on the top metal or
+two merged turns therefore pass DRC and LVS, and every bench uses the model of
+the intended turns. By the current-sheet expression for the SKY130 spiral of
+the plan (octagonal, 300 um outer, 12 um wide, 2 um space), four turns give
+6.23 nH, while a merged outer crossover leaves about one turn in the
+differential path, 0.78 nH, which moves the resonance up by a factor of
+about 2.8.
+
+The spiral layout on each kit will bring an own check of the final GDS. It
+traces the conductor from ``outp`` and ``outn`` through every turn, crossover
+and via to ``ctap``, computes the inductance of that path with the spiral
+model's expression and fails when it differs from the model of the intended
+turns by more than a stated tolerance. Its tests plant a crossover with both
+arms on the top metal and two merged turns. Pending row
+``kartank:miss:review2_spiral_turn_short``.
+
+2. Routing and fill under the spiral
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan obstructs only drawn metal in the LEF, so the lower metals under the
+spiral, most of the underpass layer and the open centre are free for a router
+or for metal fill. Either adds tank capacitance and eddy-current loops, which
+lower L and Q. We did not compute the loss for any given fill pattern.
+
+The whole-oscillator layout will obstruct every routing layer over the
+spiral's full outline plus a stated clearance, and draw the kit's
+fill-blocking layers (Magic's fillblock layers on SKY130, the ``nofill``
+layers on IHP) over the same region. A test of the LEF writer fails a layer
+left open inside that outline. Pending row
+``kartank:miss:review2_spiral_lef_keepout``.
+
+3. Tuning sense
+~~~~~~~~~~~~~~~
+
+The varactors tune in opposite directions on the two kits, and on IHP the
+slope reverses inside the tuning range while the well sits on vtune. We ran
+one varactor unit per kit at tt and 27 C, with its gate on the tank node held
+at a common mode near the pair's Vgs (0.8 V on SKY130, 0.6 V on IHP) and its
+other terminals on vtune, and took C from the imaginary part of the ac
+admittance at the gate.
+
+- SKY130: one ``sky130_fd_pr__cap_var_lvt`` (w = 5, l = 0.5), terminal c0
+  (poly gate) on the tank node, c1 (n-well) on vtune, b on ground, models from
+  the kit's combined library at ``tt``.
+- IHP: one ``sg13_lv_pmos`` (w = 5 um, l = 0.5 um), gate on the tank node,
+  source and drain on vtune, well on vtune or on vdd (1.2 V), models from
+  ``cornerMOSlv.lib`` at ``mos_tt`` with the kit's ngspice start-up file.
+- Each deck was run as ``ngspice -b`` (ngspice 45, one thread), stepping vtune
+  from 0 to vdd in ten steps, with a one-point ac analysis at 100 MHz and one
+  at 2.44 GHz.
+
+.. list-table:: Small-signal varactor C at 2.44 GHz, tt, 27 C
+   :header-rows: 1
+
+   * - vtune / vdd
+     - SKY130 vtune (V)
+     - SKY130 C (fF)
+     - IHP vtune (V)
+     - IHP C, well on vtune (fF)
+     - IHP C, well on vdd (fF)
+   * - 0
+     - 0
+     - 21.39
+     - 0
+     - 13.15
+     - 8.53
+   * - 0.1
+     - 0.18
+     - 20.40
+     - 0.12
+     - 11.83
+     - 8.63
+   * - 0.2
+     - 0.36
+     - 17.51
+     - 0.24
+     - 11.06
+     - 8.74
+   * - 0.3
+     - 0.54
+     - 11.39
+     - 0.36
+     - 10.55
+     - 8.84
+   * - 0.4
+     - 0.72
+     - 5.72
+     - 0.48
+     - 10.21
+     - 8.94
+   * - 0.5
+     - 0.90
+     - 4.47
+     - 0.60
+     - 9.98
+     - 9.04
+   * - 0.6
+     - 1.08
+     - 4.29
+     - 0.72
+     - 9.84
+     - 9.13
+   * - 0.7
+     - 1.26
+     - 4.26
+     - 0.84
+     - 10.33
+     - 9.30
+   * - 0.8
+     - 1.44
+     - 4.26
+     - 0.96
+     - 19.01
+     - 14.34
+   * - 0.9
+     - 1.62
+     - 4.26
+     - 1.08
+     - 27.37
+     - 26.57
+   * - 1
+     - 1.80
+     - 4.26
+     - 1.20
+     - 30.00
+     - 30.00
+
+On SKY130 C falls at every step, so the frequency rises with vtune. From
+1.08 V up, each step changes C by less than 0.03 fF. On IHP with the well on
+vtune, C falls from 0 to 0.72 V and rises above it, so the slope changes sign
+between 0.72 and 0.84 V. With the well on vdd, C rises at every step, so the
+frequency falls with vtune over the whole range, and the capacitance ratio
+grows from 3.0 to 3.5. Most of the IHP change lies above 0.84 V at this
+common mode. The SKY130 readings at 100 MHz are up to 10% higher below
+0.9 V, because the unit's series resistance lowers the apparent C at
+2.44 GHz. The IHP readings are the same at both frequencies, because the model
+as instanced shows no frequency dependence.
+
+The varactor bank and the parts that describe it will carry these rules:
+
+- the port table, the datasheet and the Verilog-A model state the tuning
+  sense of each kit (frequency rises with vtune on SKY130 and falls on IHP)
+- the IHP varactor has its source and drain on vtune and its well on vdd
+- the extracted oscillator is measured at intermediate vtune points, and a
+  step against the stated sense by more than a stated tolerance fails, so
+  the flat ends of the curves do not count as a reversal
+
+Pending row ``kartank:miss:review2_vtune_sense``.
+
+4. Spiral at the resistance and capacitance corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked ss and ff corners set the kit's resistance and capacitance corners,
+while the plan's spiral subcircuit varies R only with temperature and holds C
+fixed. In the SKY130 resistor parameters, the high corner raises the met5
+sheet resistance from 27.5 to 32.0 mohm/sq (16%) and met4 from 46 to
+53 mohm/sq (15%). Magic's high-capacitance extraction style raises the met5
+area capacitance by 23% and the perimeter capacitance by 16% over nominal.
+The review assumed a 25% rise in metal resistance, which is more than the kit
+gives, and started from an amplitude of 450 mV, which the plan does not state.
+With the kit's 16% on sheet resistance alone, the plan's figures at 125 C and
+the bank losses held fixed, the spiral Q falls from 6.6 to 5.7, the tank Q
+from 5.4 to 4.8 and Rp from 500 to 441 ohm. The plan's estimate
+(2/pi) I Rp then falls from 0.80 to 0.70 V. That stays above the 400 mV row,
+but neither the engine nor the benches would see the lost 12%.
+
+The spiral model will carry metal sheet resistance and oxide capacitance for
+each locked corner (high and low on SKY130, wcs and bcs on IHP), selected by
+the corner being run, and the sizing engine will use the same values. Pending
+row ``kartank:miss:review2_spiral_rc_corners``.
+
+5. Load on the outputs
+~~~~~~~~~~~~~~~~~~~~~~
+
+Neither the specification nor the plan states a load on ``outp`` and
+``outn``, and every bench leaves them unloaded. A load C on each output adds
+C/2 across the tank, so with 0.68 pF of tank capacitance the frequency falls
+by about 0.37% for each 10 fF per side. A 50 fF load per side lowers it by
+1.8%, which moves a top end of 2.517 GHz to 2.472 GHz and exceeds the 1% share
+of the band-edge margin.
+
+The specification will state a load capacitance per output, the datasheet will
+repeat it, the sizing engine will add it to the tank, and every bench will
+place it on ``outp`` and ``outn``. Pending row
+``kartank:miss:review2_output_load``.

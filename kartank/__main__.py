@@ -1,0 +1,5 @@
+import sys
+
+from kartank.cli import main
+
+sys.exit(main())

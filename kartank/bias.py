@@ -1,0 +1,163 @@
+"""Operating-point check of the pair and the tail mirror with the kit's own models."""
+
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from kartank.kits import Kit, KitError
+from kartank.netlist import Instance, instance_line
+from kartank.params import CoreParams
+
+HEADROOM_MIN_V = 0.05
+TIMEOUT_S = 120
+
+# Internal device of a kit's subcircuit model, as ngspice names it.
+PROBES = {"sky130": "@m.{instance}.m{model}[{parameter}]"}
+
+VALUES = ("pair_vgs", "pair_gm", "ref_vsg", "tail_vdsat", "tail_current", "enable_drop")
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+class BiasError(RuntimeError):
+    """ngspice is missing, failed, or did not print a value."""
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    process: str
+    temp: float             # C
+    vdd: float              # V
+    pair_vgs: float         # V, one side at half the tail current with Vds = Vgs
+    pair_gm: float          # S, one side
+    gm_rp: float
+    ref_vsg: float          # V, mirror diode at iref
+    tail_vdsat: float       # V, output device
+    tail_vsd: float         # V, with ctap held at pair_vgs
+    tail_current_ma: float
+    enable_drop: float      # V, vdd - ibias with en low
+
+    @property
+    def headroom_margin(self) -> float:
+        return self.vdd - self.pair_vgs - self.tail_vdsat
+
+
+def operating_point(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) -> OperatingPoint:
+    values = run_ngspice(deck(kit, params, process, temp, vdd))
+    return OperatingPoint(
+        process=process,
+        temp=temp,
+        vdd=vdd,
+        pair_vgs=values["pair_vgs"],
+        pair_gm=values["pair_gm"],
+        gm_rp=values["pair_gm"] * params.rp_ohm,
+        ref_vsg=values["ref_vsg"],
+        tail_vdsat=abs(values["tail_vdsat"]),
+        tail_vsd=vdd - values["pair_vgs"],
+        tail_current_ma=values["tail_current"] * 1e3,
+        enable_drop=values["enable_drop"],
+    )
+
+
+def pair_gm(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) -> float:
+    return operating_point(kit, params, process, temp, vdd).pair_gm
+
+
+def headroom_margin(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) -> float:
+    return operating_point(kit, params, process, temp, vdd).headroom_margin
+
+
+# DECK
+def deck(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) -> str:
+    try:
+        probe = PROBES[kit.name]
+    except KeyError:
+        raise KitError(f"no operating-point probe known for kit {kit.name}") from None
+    pair, tail, enable = params.pair, params.tail, params.enable
+    nmos, pmos = kit.devices["nmos"], kit.devices["pmos"]
+
+    def device(name, drain, gate, source, bulk, role, unit, m):
+        return instance_line(kit, Instance(name, drain, gate, source, bulk, role, unit.finger_w_um, unit.l_um, m))
+
+    def at(instance, model, parameter):
+        return probe.format(instance=instance.lower(), model=model, parameter=parameter)
+
+    lines = [
+        "* kartank bias check",
+        kit.spice_models(process),
+        f".temp {temp:g}",
+        f"Vdd vdd 0 {vdd:g}",
+        "",
+        "* PAIR SIDE AT HALF THE TAIL CURRENT",
+        device("XPAIR", "gate", "gate", "0", "0", "nmos", pair, params.side_fingers),
+        f"Ipair 0 gate {params.itail_ma / 2:g}m",
+        "",
+        "* MIRROR ENABLED, CTAP HELD AT THE PAIR GATE",
+        device("XREF", "ibias", "ibias", "vdd", "vdd", "pmos", tail, tail.ref_fingers),
+        device("XOUT", "ctap", "ibias", "vdd", "vdd", "pmos", tail, tail.out_fingers),
+        device("XEN", "ibias", "vdd", "vdd", "vdd", "pmos", enable, enable.fingers),
+        f"Iref ibias 0 {params.iref_ma:g}m",
+        "Vtail ctap hold 0",
+        "Ehold hold 0 gate 0 1",
+        "",
+        "* MIRROR DISABLED",
+        device("XREFOFF", "ibiasoff", "ibiasoff", "vdd", "vdd", "pmos", tail, tail.ref_fingers),
+        device("XENOFF", "ibiasoff", "0", "vdd", "vdd", "pmos", enable, enable.fingers),
+        f"Irefoff ibiasoff 0 {params.iref_ma:g}m",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let pair_vgs = v(gate)",
+        f"let pair_gm = {at('XPAIR', nmos, 'gm')}",
+        "let ref_vsg = v(vdd) - v(ibias)",
+        f"let tail_vdsat = {at('XOUT', pmos, 'vdsat')}",
+        "let tail_current = i(vtail)",
+        "let enable_drop = v(vdd) - v(ibiasoff)",
+        *(f"print {name}" for name in VALUES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# RUN
+def run_ngspice(text: str) -> dict[str, float]:
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise BiasError("ngspice not found on PATH")
+    with tempfile.TemporaryDirectory(prefix="kartank_bias_") as folder:
+        Path(folder, ".spiceinit").write_text("set num_threads=1\nset rndseed=1\n")
+        Path(folder, "bias.sp").write_text(text)
+        try:
+            result = subprocess.run(
+                [binary, "-b", "bias.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S
+            )
+        except subprocess.TimeoutExpired:
+            raise BiasError(f"ngspice ran longer than {TIMEOUT_S} s on the bias deck") from None
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
+        raise BiasError(f"ngspice failed with exit code {result.returncode}:\n{tail}")
+    return parse_output(result.stdout, result.stderr)
+
+
+def parse_output(stdout: str, stderr: str = "") -> dict[str, float]:
+    printed = dict(PRINTED.findall(stdout))
+    values = {}
+    for name in VALUES:
+        if name not in printed:
+            detail = "\n".join(line for line in stderr.splitlines() if "rror" in line)[:500]
+            raise BiasError(f"ngspice printed no value for {name}" + (f":\n{detail}" if detail else ""))
+        try:
+            value = float(printed[name])
+        except ValueError:
+            raise BiasError(f"ngspice printed {name} = {printed[name]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise BiasError(f"ngspice printed {name} = {printed[name]}")
+        values[name] = value
+    return values

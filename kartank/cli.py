@@ -1,0 +1,49 @@
+"""Command line: kartank build --kit sky130."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from kartank.kits import KITS, KitError, load_kit
+from kartank.layout.core import CELL, PORT_SPECS, build_core
+from kartank.layout.devices import LayoutError
+from kartank.layout.lef import LefError, write_lef
+from kartank.netlist import write_core
+from kartank.params import ParamsError, load_params
+
+DEFAULT_PARAMS = Path("params/core.toml")
+
+
+def build(kit_name: str, params_path: Path, out: Path) -> list[Path]:
+    kit = load_kit(kit_name)
+    params = load_params(params_path, kit)
+    folder = out / kit_name
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = write_core(kit, params, folder / f"{CELL}.spice")
+    gds = build_core(kit, params, folder)
+    lef = write_lef(kit, gds, CELL, PORT_SPECS, folder / f"{CELL}.lef", ["li1", "met1", "met2", "met3", "met4", "met5"])
+    return [schematic, gds, lef]
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="kartank")
+    sub = parser.add_subparsers(dest="command", required=True)
+    b = sub.add_parser("build", help="write the schematic, GDS and LEF of kartank_core")
+    b.add_argument("--kit", action="append", choices=KITS, help="kit to build (default: every kit)")
+    b.add_argument("--params", type=Path, default=DEFAULT_PARAMS)
+    b.add_argument("--out", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    try:
+        for kit_name in args.kit or KITS:
+            for path in build(kit_name, args.params, args.out):
+                print(f"wrote {path}")
+    except (KitError, ParamsError, LayoutError, LefError) as err:
+        print(f"kartank: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,284 @@
+"""kartank_core: the cross-coupled pair with dummies and guard ring, and the tail mirror with enable."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from kartank.kits import Kit
+from kartank.layout.devices import Device, DeviceSpec, LayoutError, Rect, generate
+from kartank.layout.draw import Drawing, snap
+from kartank.layout.lef import PortSpec
+
+CELL = "kartank_core"
+PORT_SPECS = [
+    PortSpec("outp", "INOUT", "SIGNAL"),
+    PortSpec("outn", "INOUT", "SIGNAL"),
+    PortSpec("ctap", "INOUT", "SIGNAL"),
+    PortSpec("en", "INPUT", "SIGNAL"),
+    PortSpec("ibias", "INPUT", "SIGNAL"),
+    PortSpec("vdd", "INOUT", "POWER"),
+    PortSpec("vss", "INOUT", "GROUND"),
+]
+PORTS = [p.name for p in PORT_SPECS]
+
+PAIR_ROWS = (("D", "A", "B", "B", "A", "D"), ("D", "B", "A", "A", "B", "D"))
+STRAP_GAP = 0.3             # gate strap to the first source strip
+DEVICE_GAP = 1.2            # diffusion to diffusion along a row
+ROW_GAP = 1.0               # device box to device box between rows
+TRACK_WIDTH = 0.4
+RING_WIDTH = 0.5
+PAIR_RING_SPACE = 2.0       # guard ring to the nearest pair diffusion
+TAIL_RING_SPACE = 2.0
+BUS_WIDTH = 2.0
+BUS_SPACE = 1.0
+BLOCK_GAP = 3.0             # pair ring to mirror well
+WELL_ENCLOSURE = 0.5        # n-well beyond the n-tap ring
+TAIL_PER_ROW = 13
+
+
+@dataclass
+class Placed:
+    device: Device
+    x: float                # offset of the device cell
+    y: float
+    gate: str
+    source: str
+    drain: str
+
+    def shift(self, r: Rect) -> Rect:
+        return r.moved(self.x, self.y)
+
+    @property
+    def diff(self) -> Rect:
+        return self.shift(self.device.diff)
+
+    @property
+    def box(self) -> Rect:
+        return self.shift(self.device.box)
+
+
+@dataclass
+class Block:
+    """One group of device rows with its tracks, ring and buses."""
+
+    rows: list[list[Placed]] = field(default_factory=list)
+    tracks: list[dict[str, Rect]] = field(default_factory=list)
+    ring: Rect | None = None
+
+
+def device_specs(params) -> list[DeviceSpec]:
+    pair, dummy, tail, enable = params.pair, params.dummy, params.tail, params.enable
+    return [
+        DeviceSpec("kt_pair_unit", "nmos", pair.finger_w_um, pair.l_um, pair.fingers),
+        DeviceSpec("kt_pair_dummy", "nmos", pair.finger_w_um, pair.l_um, dummy.fingers),
+        DeviceSpec("kt_tail_unit", "pmos", tail.finger_w_um, tail.l_um, tail.fingers),
+        DeviceSpec("kt_enable", "pmos", enable.finger_w_um, enable.l_um, enable.fingers),
+    ]
+
+
+class CoreLayout:
+    def __init__(self, kit: Kit, params, devices: dict[str, Device]):
+        self.kit = kit
+        self.params = params
+        self.devices = devices
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = gdstk.Cell(CELL)
+        self.draw = Drawing(kit, self.cell)
+        self.pins: dict[str, Rect] = {}
+
+    # ROWS OF DEVICES
+    def place_row(self, entries: list[tuple[Device, str, str, str]], x: float, y: float) -> list[Placed]:
+        """Place devices left to right with their diffusion bottoms on y; x is the first gate strap's left edge."""
+        placed = []
+        strap = self.draw.cuts["via"].landing(True)
+        for device, gate, source, drain in entries:
+            dx = x + strap + STRAP_GAP - device.diff.x0
+            dy = y - device.diff.y0
+            placed.append(Placed(device, snap(dx), snap(dy), gate, source, drain))
+            x = snap(dx + device.diff.x1 + DEVICE_GAP - STRAP_GAP - strap)
+        return placed
+
+    def wire_row(self, row: list[Placed], nets: list[str], x_end: float) -> dict[str, Rect]:
+        """Tracks over the row on metal2, one per net, and every strip and gate strap dropped onto its track."""
+        d = self.draw
+        diff_y0 = min(p.diff.y0 for p in row)
+        diff_y1 = max(p.diff.y1 for p in row)
+        landing = d.cuts["via"].landing(True)
+        pitch = (diff_y1 - diff_y0) / (len(nets) + 1)
+        if pitch < TRACK_WIDTH + self.kit.rule("m2.2") + 0.1 or pitch < landing + self.kit.rule("m1.2"):
+            raise LayoutError(f"fingers of {diff_y1 - diff_y0:.2f} um hold no {len(nets)} tracks")
+        x0 = min(p.box.x0 for p in row) - landing
+        tracks = {}
+        for k, net in enumerate(nets):
+            yc = snap(diff_y0 + (k + 1) * pitch)
+            tracks[net] = d.metal("met2", Rect(x0, yc - TRACK_WIDTH / 2, x_end, yc + TRACK_WIDTH / 2))
+        for p in row:
+            for i, strip in enumerate(p.device.strips):
+                s = p.shift(strip)
+                net = p.source if i % 2 == 0 else p.drain
+                y = tracks[net].cy
+                if not s.y0 + landing / 2 <= y <= s.y1 - landing / 2:
+                    raise LayoutError(f"{p.device.spec.name}: its fingers are too short to reach the {net} track")
+                d.via("met1", s.cx, y)
+            self.gate_strap(p, tracks[p.gate].cy)
+        return tracks
+
+    def gate_strap(self, p: Placed, y_via: float) -> None:
+        """Join the gate contacts above and below the diffusion with a metal1 strap left of the device."""
+        d = self.draw
+        w = d.cuts["via"].landing(True)
+        sx1 = p.diff.x0 - STRAP_GAP
+        sx0 = sx1 - w
+        tops = [p.shift(r) for r in p.device.top_pads]
+        bottoms = [p.shift(r) for r in p.device.bottom_pads]
+        y0 = min(r.y0 for r in bottoms) if bottoms else p.diff.y0
+        y1 = max(r.y1 for r in tops) if tops else p.diff.y1
+        d.metal("met1", Rect(sx0, y0, sx1, y1))
+        for pads in (tops, bottoms):
+            if pads:
+                d.metal("met1", Rect(sx0, min(r.y0 for r in pads), max(r.x1 for r in pads), max(r.y1 for r in pads)))
+        d.via("met1", (sx0 + sx1) / 2, y_via)
+
+    # BLOCKS
+    def pair_block(self, y: float) -> Block:
+        unit, dummy = self.devices["kt_pair_unit"], self.devices["kt_pair_dummy"]
+        nets = {"A": ("outn", "vss", "outp"), "B": ("outp", "vss", "outn"), "D": ("vss", "vss", "vss")}
+        block = Block()
+        for pattern in PAIR_ROWS:
+            entries = [(dummy if c == "D" else unit, *nets[c]) for c in pattern]
+            row = self.place_row(entries, 0.0, y)
+            block.rows.append(row)
+            y = snap(max(p.box.y1 for p in row) + ROW_GAP - min(p.box.y0 - p.diff.y0 for p in row))
+        return block
+
+    def tail_block(self, y: float) -> Block:
+        """Mirror units in rows, the reference units nearest the array's centre, and the enable switch in a row of its own."""
+        tail, enable = self.devices["kt_tail_unit"], self.devices["kt_enable"]
+        rows = [[(tail, "ibias", "vdd", "ctap")] * len(r) for r in tail_grid(self.params.tail.ref_units + self.params.tail.out_units)]
+        for row, column in reference_places(self.params.tail.ref_units, self.params.tail.out_units):
+            rows[row][column] = (tail, "ibias", "vdd", "ibias")
+        rows.append([(enable, "en", "vdd", "ibias")])
+        block = Block()
+        for entries in rows:
+            row = self.place_row(entries, 0.0, y)
+            block.rows.append(row)
+            y = snap(max(p.box.y1 for p in row) + ROW_GAP - min(p.box.y0 - p.diff.y0 for p in row))
+        return block
+
+    def ring_around(self, block: Block, kind: str, space: float) -> Rect:
+        """A tap ring whose inner edge lies `space` beyond the outermost diffusions (and the gate straps on the left)."""
+        placed = [p for row in block.rows for p in row]
+        strap = self.draw.cuts["via"].landing(True) + STRAP_GAP
+        x0 = min(p.diff.x0 for p in placed) - strap - space
+        x1 = max(p.diff.x1 for p in placed) + space
+        y0 = min(p.diff.y0 for p in placed) - space
+        y1 = max(p.diff.y1 for p in placed) + space
+        outer = Rect(snap(x0 - RING_WIDTH), snap(y0 - RING_WIDTH), snap(x1 + RING_WIDTH), snap(y1 + RING_WIDTH))
+        self.draw.tap_ring(outer, RING_WIDTH, kind)
+        block.ring = outer
+        return outer
+
+    def move_block(self, block: Block, dy: float) -> None:
+        for row in block.rows:
+            for p in row:
+                p.y = snap(p.y + dy)
+
+    # ASSEMBLY
+    def build(self) -> gdstk.Cell:
+        pair = self.pair_block(0.0)
+        pair_ring = self.ring_for(pair, "p", PAIR_RING_SPACE)
+        tail = self.tail_block(0.0)
+        tail_ring = self.ring_for(tail, "n", TAIL_RING_SPACE, dry=True)
+        self.move_block(tail, snap(pair_ring.y1 + BLOCK_GAP + WELL_ENCLOSURE - tail_ring.y0))
+        tail_ring = self.ring_for(tail, "n", TAIL_RING_SPACE)
+        self.draw.rect("nwell.drawing", Rect(tail_ring.x0 - WELL_ENCLOSURE, tail_ring.y0 - WELL_ENCLOSURE,
+                                             tail_ring.x1 + WELL_ENCLOSURE, tail_ring.y1 + WELL_ENCLOSURE))
+        self.wire_block(pair, pair_ring, ["vss", "outp", "outn"], "vss")
+        self.wire_block(tail, tail_ring, ["vdd", "ctap", "ibias", "en"], "vdd")
+        return self.cell
+
+    def wire_block(self, block: Block, ring: Rect, nets: list[str], supply: str) -> None:
+        """Metal3 buses right of the ring, one per net, each labelled as its port; rows drop onto them."""
+        buses = {}
+        for k, net in enumerate(nets):
+            x0 = snap(ring.x1 + BUS_SPACE + k * (BUS_WIDTH + BUS_SPACE))
+            buses[net] = Rect(x0, ring.y0, x0 + BUS_WIDTH, ring.y1)
+        for row in block.rows:
+            for p in row:
+                self.cell.add(gdstk.Reference(p.device.cell, (p.x, p.y)))
+            row_nets = [n for n in nets if any(n in (p.gate, p.source, p.drain) for p in row)]
+            tracks = self.wire_row(row, row_nets, max(buses[n].x1 for n in row_nets))
+            for net, track in tracks.items():
+                self.draw.via("met2", buses[net].cx, track.cy, columns=3)
+            if supply in tracks:
+                self.draw.via("met1", snap(ring.x1 - RING_WIDTH / 2), tracks[supply].cy)
+        for net, bus in buses.items():
+            self.pins[net] = self.draw.port(net, "met3", bus)
+
+    def ring_for(self, block: Block, kind: str, space: float, dry: bool = False) -> Rect:
+        if dry:
+            saved = self.draw.cell
+            self.draw.cell = gdstk.Cell("scratch")
+            try:
+                return self.ring_around(block, kind, space)
+            finally:
+                self.draw.cell = saved
+        return self.ring_around(block, kind, space)
+
+
+def tail_grid(units: int) -> list[list[int]]:
+    """Rows of the mirror array, each a list of column indices; the last row may be short."""
+    return [list(range(min(TAIL_PER_ROW, units - start))) for start in range(0, units, TAIL_PER_ROW)]
+
+
+def reference_places(ref_units: int, out_units: int) -> list[tuple[int, int]]:
+    """(row, column) of the reference units: the places nearest the centre of the full rows, so that the
+    reference and output devices share a centroid when the reference count is even."""
+    grid = tail_grid(ref_units + out_units)
+    full = [r for r in range(len(grid)) if len(grid[r]) == TAIL_PER_ROW] or [0]
+    cy = (full[0] + full[-1]) / 2
+    cx = (len(grid[full[0]]) - 1) / 2
+    places = [(r, c) for r in full for c in grid[r]]
+    places.sort(key=lambda rc: ((rc[0] - cy) ** 2 + (rc[1] - cx) ** 2, rc[0], rc[1]))
+    chosen: list[tuple[int, int]] = []
+    for r, c in places:
+        if len(chosen) == ref_units:
+            break
+        if (r, c) in chosen:
+            continue
+        mirror = (round(2 * cy - r), round(2 * cx - c))
+        if mirror == (r, c) or ref_units - len(chosen) == 1:
+            chosen.append((r, c))
+        elif ref_units - len(chosen) >= 2:
+            chosen += [(r, c), mirror]
+    return sorted(chosen)
+
+
+def build_core(kit: Kit, params, folder: Path) -> Path:
+    """Generate the devices, assemble kartank_core and write its GDS into folder."""
+    devices = generate(kit, device_specs(params), folder / "devices")
+    layout = CoreLayout(kit, params, devices)
+    cell = layout.build()
+    move_to_origin(cell)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    gds = folder / f"{CELL}.gds"
+    library.write_gds(str(gds))
+    return gds
+
+
+def move_to_origin(cell: gdstk.Cell) -> None:
+    """Shift the cell's contents so that its bounding box starts at (0, 0)."""
+    (x0, y0), _ = cell.bounding_box()
+    dx, dy = -snap(x0), -snap(y0)
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for reference in cell.references:
+        ox, oy = reference.origin
+        reference.origin = (snap(ox + dx), snap(oy + dy))
+    for label in cell.labels:
+        lx, ly = label.origin
+        label.origin = (snap(lx + dx), snap(ly + dy))

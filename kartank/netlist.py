@@ -1,0 +1,67 @@
+"""SPICE netlists of the core, with kit device names only."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from kartank.kits import Kit, KitError
+from kartank.params import CoreParams
+
+CELL = "kartank_core"
+PORTS = ("outp", "outn", "ctap", "en", "ibias", "vdd", "vss")
+
+# The SKY130 models set `.option scale=1.0u`, so sizes are written as bare numbers in um.
+SIZE_SUFFIX = {"sky130": ""}
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    role: str               # kit device role
+    finger_w_um: float
+    l_um: float
+    m: int                  # fingers in total
+
+
+def core_instances(params: CoreParams) -> list[Instance]:
+    pair, tail, enable = params.pair, params.tail, params.enable
+    return [
+        Instance("XMA", "outp", "outn", "vss", "vss", "nmos", pair.finger_w_um, pair.l_um, params.side_fingers),
+        Instance("XMB", "outn", "outp", "vss", "vss", "nmos", pair.finger_w_um, pair.l_um, params.side_fingers),
+        Instance("XMDUM", "vss", "vss", "vss", "vss", "nmos", pair.finger_w_um, pair.l_um, params.dummy_fingers),
+        Instance("XMREF", "ibias", "ibias", "vdd", "vdd", "pmos", tail.finger_w_um, tail.l_um, tail.ref_fingers),
+        Instance("XMOUT", "ctap", "ibias", "vdd", "vdd", "pmos", tail.finger_w_um, tail.l_um, tail.out_fingers),
+        Instance("XMEN", "ibias", "en", "vdd", "vdd", "pmos", enable.finger_w_um, enable.l_um, enable.fingers),
+    ]
+
+
+def instance_line(kit: Kit, instance: Instance) -> str:
+    try:
+        suffix = SIZE_SUFFIX[kit.name]
+    except KeyError:
+        raise KitError(f"no SPICE size unit known for kit {kit.name}") from None
+    model = kit.devices[instance.role]
+    nets = f"{instance.drain} {instance.gate} {instance.source} {instance.bulk}"
+    sizes = f"w={instance.finger_w_um:g}{suffix} l={instance.l_um:g}{suffix} m={instance.m}"
+    return f"{instance.name} {nets} {model} {sizes}"
+
+
+def core_netlist(kit: Kit, params: CoreParams) -> str:
+    lines = [
+        f"* {CELL} for {kit.name}",
+        f".subckt {CELL} {' '.join(PORTS)}",
+        *(instance_line(kit, instance) for instance in core_instances(params)),
+        f".ends {CELL}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_core(kit: Kit, params: CoreParams, path: str | Path) -> Path:
+    path = Path(path)
+    path.write_text(core_netlist(kit, params))
+    return path

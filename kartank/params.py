@@ -1,0 +1,222 @@
+"""Core device sizes read from the parameter file, one table per kit."""
+
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from kartank.kits import KITS, Kit
+
+UNITS_PER_SIDE = 4          # ABBA in two rows
+DUMMIES = 4                 # one at each end of both rows
+MAX_FINGERS = 64
+MAX_UNITS = 200
+MIRROR_TOLERANCE = 0.01     # iref * out_units / ref_units against itail
+CORE_CURRENT_MAX_MA = 3.0
+GM_RP_MIN = 3.0
+
+
+class ParamsError(ValueError):
+    """A parameter file that can't be read, or a value in it that is missing, mistyped or out of range."""
+
+
+@dataclass(frozen=True)
+class Device:
+    finger_w_um: float
+    l_um: float
+    fingers: int
+
+    @property
+    def width_um(self) -> float:
+        return self.fingers * self.finger_w_um
+
+
+@dataclass(frozen=True)
+class Dummy:
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Tail(Device):
+    ref_units: int
+    out_units: int
+
+    @property
+    def ratio(self) -> float:
+        return self.out_units / self.ref_units
+
+    @property
+    def ref_fingers(self) -> int:
+        return self.ref_units * self.fingers
+
+    @property
+    def out_fingers(self) -> int:
+        return self.out_units * self.fingers
+
+    @property
+    def ref_width_um(self) -> float:
+        return self.ref_fingers * self.finger_w_um
+
+    @property
+    def out_width_um(self) -> float:
+        return self.out_fingers * self.finger_w_um
+
+
+@dataclass(frozen=True)
+class CoreParams:
+    kit: str
+    rp_ohm: float
+    gm_rp_min: float
+    iref_ma: float
+    itail_ma: float
+    pair: Device            # one unit, four per side
+    dummy: Dummy            # one dummy, same finger width and length as the pair
+    tail: Tail              # one mirror unit
+    enable: Device
+
+    @property
+    def side_fingers(self) -> int:
+        return UNITS_PER_SIDE * self.pair.fingers
+
+    @property
+    def side_width_um(self) -> float:
+        return self.side_fingers * self.pair.finger_w_um
+
+    @property
+    def dummy_fingers(self) -> int:
+        return DUMMIES * self.dummy.fingers
+
+    @property
+    def dummy_width_um(self) -> float:
+        return self.dummy_fingers * self.pair.finger_w_um
+
+    @property
+    def gm_min_s(self) -> float:
+        return self.gm_rp_min / self.rp_ohm
+
+
+# FILE LAYOUT
+DEVICE_KEYS = {"finger_w_um": "width", "l_um": "length", "fingers": "fingers"}
+TABLES = {                  # table -> (kit device role, key -> kind)
+    "pair": ("nmos", DEVICE_KEYS),
+    "dummy": ("nmos", {"fingers": "fingers"}),
+    "tail": ("pmos", {**DEVICE_KEYS, "ref_units": "units", "out_units": "units"}),
+    "enable": ("pmos", DEVICE_KEYS),
+}
+TOP_KEYS = ("rp_ohm", "gm_rp_min", "iref_ma", "itail_ma")
+
+
+def load_params(path: str | Path, kit: Kit) -> CoreParams:
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            document = tomllib.load(handle)
+    except OSError as error:
+        raise ParamsError(f"can't read parameter file {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParamsError(f"parameter file {path} is not valid TOML: {error}") from None
+    return parse_params(document, kit, str(path))
+
+
+def parse_params(document: dict, kit: Kit, source: str = "parameters") -> CoreParams:
+    for key in document:
+        if key not in KITS:
+            raise ParamsError(f"{source}: unknown key '{key}' (kit tables: {', '.join(KITS)})")
+    table = _table(document, kit.name, kit.name, source)
+    _check_keys(table, kit.name, [*TOP_KEYS, *TABLES], source)
+
+    top = {key: _number(table, key, kit.name, source) for key in TOP_KEYS}
+    devices = {}
+    for name, (role, keys) in TABLES.items():
+        prefix = f"{kit.name}.{name}"
+        sub = _table(table, name, prefix, source)
+        _check_keys(sub, prefix, list(keys), source)
+        values = {}
+        for key, kind in keys.items():
+            if kind in ("fingers", "units"):
+                values[key] = _integer(sub, key, prefix, source, MAX_FINGERS if kind == "fingers" else MAX_UNITS)
+            else:
+                values[key] = _dimension(sub, key, prefix, source, kit, role, kind)
+        devices[name] = values
+
+    params = CoreParams(
+        kit=kit.name,
+        **top,
+        pair=Device(**devices["pair"]),
+        dummy=Dummy(**devices["dummy"]),
+        tail=Tail(**devices["tail"]),
+        enable=Device(**devices["enable"]),
+    )
+    _check_currents(params, kit.name, source)
+    return params
+
+
+# CHECKS
+def _table(parent: dict, key: str, name: str, source: str) -> dict:
+    if key not in parent:
+        raise ParamsError(f"{source}: missing key '{name}'")
+    value = parent[key]
+    if not isinstance(value, dict):
+        raise ParamsError(f"{source}: '{name}' must be a table, got {type(value).__name__}")
+    return value
+
+
+def _check_keys(table: dict, prefix: str, expected: list[str], source: str) -> None:
+    for key in table:
+        if key not in expected:
+            raise ParamsError(f"{source}: unknown key '{prefix}.{key}'")
+    for key in expected:
+        if key not in table:
+            raise ParamsError(f"{source}: missing key '{prefix}.{key}'")
+
+
+def _number(table: dict, key: str, prefix: str, source: str) -> float:
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParamsError(f"{source}: '{prefix}.{key}' must be a number, got {value!r}")
+    value = float(value)
+
+    name = f"{prefix}.{key}"
+    if key == "gm_rp_min" and value < GM_RP_MIN:
+        raise ParamsError(f"{source}: '{name}' = {value:g} is below the start-up margin of {GM_RP_MIN:g}")
+    if key != "gm_rp_min" and value <= 0:
+        raise ParamsError(f"{source}: '{name}' = {value:g} must be above zero")
+    return value
+
+
+def _integer(table: dict, key: str, prefix: str, source: str, maximum: int) -> int:
+    value = table[key]
+    name = f"{prefix}.{key}"
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParamsError(f"{source}: '{name}' must be an integer, got {value!r}")
+    if not 1 <= value <= maximum:
+        raise ParamsError(f"{source}: '{name}' = {value} is outside 1 to {maximum}")
+    return value
+
+
+def _dimension(table: dict, key: str, prefix: str, source: str, kit: Kit, role: str, kind: str) -> float:
+    value = table[key]
+    name = f"{prefix}.{key}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParamsError(f"{source}: '{name}' must be a number, got {value!r}")
+    limits = kit.limits[role]
+    minimum = limits.min_width if kind == "width" else limits.min_length
+    if value < minimum:
+        raise ParamsError(f"{source}: '{name}' = {value:g} um is below the {kit.name} {role} minimum of {minimum:g} um")
+    return float(value)
+
+
+def _check_currents(params: CoreParams, prefix: str, source: str) -> None:
+    mirrored = params.iref_ma * params.tail.ratio
+    if abs(mirrored - params.itail_ma) > MIRROR_TOLERANCE * params.itail_ma:
+        raise ParamsError(
+            f"{source}: '{prefix}.tail.out_units' = {params.tail.out_units} with ref_units = {params.tail.ref_units} "
+            f"mirrors {mirrored:g} mA, not itail_ma = {params.itail_ma:g} mA within {MIRROR_TOLERANCE:.0%}"
+        )
+    total = params.itail_ma + params.iref_ma
+    if total > CORE_CURRENT_MAX_MA:
+        raise ParamsError(
+            f"{source}: '{prefix}.itail_ma' + '{prefix}.iref_ma' = {total:g} mA exceeds the core current "
+            f"limit of {CORE_CURRENT_MAX_MA:g} mA"
+        )

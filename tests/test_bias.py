@@ -1,0 +1,103 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from kartank.bias import (
+    HEADROOM_MIN_V,
+    VALUES,
+    BiasError,
+    OperatingPoint,
+    headroom_margin,
+    operating_point,
+    pair_gm,
+    parse_output,
+)
+from kartank.kits import KitError, load_kit
+from kartank.params import load_params
+
+COMMITTED = Path(__file__).parent.parent / "params" / "core.toml"
+ENABLE_DROP_MAX_V = 0.05
+MIRROR_ERROR_MAX = 0.03
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130")
+
+
+@pytest.fixture(scope="module")
+def params(kit):
+    return load_params(COMMITTED, kit)
+
+
+# COMMITTED SIZING
+def test_start_margin_hot_slow_low_supply(kit, params):
+    point = operating_point(kit, params, "ss", 125, kit.supply.minimum)
+    assert point.gm_rp >= params.gm_rp_min
+    assert point.pair_gm >= params.gm_min_s
+    assert point.enable_drop <= ENABLE_DROP_MAX_V
+
+
+def test_headroom_cold_slow_low_supply(kit, params):
+    assert headroom_margin(kit, params, "ss", -40, kit.supply.minimum) >= HEADROOM_MIN_V
+
+
+def test_mirror_current_typical(kit, params):
+    point = operating_point(kit, params, "tt", 27, kit.supply.nominal)
+    assert point.tail_current_ma == pytest.approx(params.itail_ma, rel=MIRROR_ERROR_MAX)
+    assert point.tail_vsd > point.tail_vdsat
+
+
+def test_quarter_width_pair_misses_start_margin(kit, params):
+    quarter = replace(params, pair=replace(params.pair, finger_w_um=params.pair.finger_w_um / 4))
+    assert pair_gm(kit, quarter, "ss", 125, kit.supply.minimum) * quarter.rp_ohm < params.gm_rp_min
+
+
+def test_headroom_margin_arithmetic():
+    point = OperatingPoint(
+        process="ss", temp=-40, vdd=1.62, pair_vgs=0.9, pair_gm=0.01, gm_rp=4.5, ref_vsg=1.3,
+        tail_vdsat=0.25, tail_vsd=0.72, tail_current_ma=2.45, enable_drop=0.03,
+    )
+    assert point.headroom_margin == pytest.approx(1.62 - 0.9 - 0.25)
+
+
+# FAULTS
+def test_missing_ngspice_fails(kit, params, monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(BiasError, match="ngspice not found"):
+        operating_point(kit, params, "ss", 125, kit.supply.minimum)
+
+
+def test_failing_ngspice_fails(kit, params):
+    broken = replace(kit, model_lines={"ss": '.lib "nonexistent.lib.spice" ss'})
+    with pytest.raises(BiasError, match="exit code"):
+        operating_point(broken, params, "ss", 125, kit.supply.minimum)
+
+
+def test_unknown_kit_fails(kit, params):
+    with pytest.raises(KitError, match="nokit"):
+        operating_point(replace(kit, name="nokit"), params, "ss", 125, kit.supply.minimum)
+
+
+def printed(values: dict[str, str]) -> str:
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def test_parse_reads_every_value():
+    values = parse_output(printed({name: f"{k + 1}.0e-01" for k, name in enumerate(VALUES)}))
+    assert values == {name: pytest.approx((k + 1) / 10) for k, name in enumerate(VALUES)}
+
+
+@pytest.mark.parametrize("name", VALUES)
+def test_value_not_printed_fails(name):
+    text = printed({other: "1.0e-01" for other in VALUES if other != name})
+    with pytest.raises(BiasError, match=f"no value for {name}"):
+        parse_output(text)
+
+
+@pytest.mark.parametrize("bad", ["nan", "inf", "-nan"])
+def test_value_not_finite_fails(bad):
+    text = printed({name: (bad if name == "pair_gm" else "1.0e-01") for name in VALUES})
+    with pytest.raises(BiasError, match="pair_gm"):
+        parse_output(text)

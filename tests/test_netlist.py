@@ -1,0 +1,82 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from kartank.kits import KitError, load_kit
+from kartank.netlist import write_core
+from kartank.params import load_params
+
+COMMITTED = Path(__file__).parent.parent / "params" / "core.toml"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130")
+
+
+@pytest.fixture(scope="module")
+def params(kit):
+    return load_params(COMMITTED, kit)
+
+
+def devices(text: str) -> dict[str, tuple[list[str], str, dict[str, str]]]:
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            name, *nets, model = [field for field in line.split() if "=" not in field]
+            sizes = dict(field.split("=") for field in line.split() if "=" in field)
+            found[name] = (nets, model, sizes)
+    return found
+
+
+def test_subcircuit_ports_in_order(kit, params, tmp_path):
+    path = write_core(kit, params, tmp_path / "kartank_core.spice")
+    assert path == tmp_path / "kartank_core.spice"
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("* ")
+    assert lines[1] == ".subckt kartank_core outp outn ctap en ibias vdd vss"
+    assert lines[-1] == ".ends kartank_core"
+    assert not any(line.lower().startswith((".lib", ".include", ".model")) for line in lines)
+
+
+def test_device_lines(kit, params, tmp_path):
+    found = devices(write_core(kit, params, tmp_path / "core.spice").read_text())
+    nmos, pmos = kit.devices["nmos"], kit.devices["pmos"]
+    pair, tail, enable = params.pair, params.tail, params.enable
+    expected = {
+        "XMA": (["outp", "outn", "vss", "vss"], nmos, pair, 4 * pair.fingers),
+        "XMB": (["outn", "outp", "vss", "vss"], nmos, pair, 4 * pair.fingers),
+        "XMDUM": (["vss", "vss", "vss", "vss"], nmos, pair, 4 * params.dummy.fingers),
+        "XMREF": (["ibias", "ibias", "vdd", "vdd"], pmos, tail, tail.ref_units * tail.fingers),
+        "XMOUT": (["ctap", "ibias", "vdd", "vdd"], pmos, tail, tail.out_units * tail.fingers),
+        "XMEN": (["ibias", "en", "vdd", "vdd"], pmos, enable, enable.fingers),
+    }
+    assert set(found) == set(expected)
+    for name, (nets, model, unit, m) in expected.items():
+        got_nets, got_model, sizes = found[name]
+        assert got_nets == nets, name
+        assert got_model == model, name
+        assert set(sizes) == {"w", "l", "m"}, name
+        assert float(sizes["w"]) == pytest.approx(unit.finger_w_um), name
+        assert float(sizes["l"]) == pytest.approx(unit.l_um), name
+        assert int(sizes["m"]) == m, name
+
+
+@pytest.mark.parametrize("change, name, key, value", [
+    (lambda p: replace(p, pair=replace(p.pair, fingers=3)), "XMA", "m", "12"),
+    (lambda p: replace(p, pair=replace(p.pair, finger_w_um=3.5)), "XMDUM", "w", "3.5"),
+    (lambda p: replace(p, tail=replace(p.tail, l_um=1.0)), "XMOUT", "l", "1"),
+    (lambda p: replace(p, tail=replace(p.tail, fingers=3, out_units=25)), "XMOUT", "m", "75"),
+    (lambda p: replace(p, enable=replace(p.enable, fingers=5)), "XMEN", "m", "5"),
+])
+def test_changed_parameter_shows_up(kit, params, tmp_path, change, name, key, value):
+    before = devices(write_core(kit, params, tmp_path / "before.spice").read_text())
+    after = devices(write_core(kit, change(params), tmp_path / "after.spice").read_text())
+    assert before[name][2][key] != value
+    assert after[name][2][key] == value
+
+
+def test_kit_without_size_unit_fails(kit, params, tmp_path):
+    with pytest.raises(KitError, match="nokit"):
+        write_core(replace(kit, name="nokit"), params, tmp_path / "core.spice")

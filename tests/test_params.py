@@ -1,0 +1,253 @@
+import copy
+import json
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from kartank.kits import load_kit
+from kartank.params import (
+    CORE_CURRENT_MAX_MA,
+    GM_RP_MIN,
+    MAX_FINGERS,
+    MAX_UNITS,
+    ParamsError,
+    load_params,
+)
+
+COMMITTED = Path(__file__).parent.parent / "params" / "core.toml"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130")
+
+
+@pytest.fixture
+def document():
+    with COMMITTED.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def dump(document: dict) -> str:
+    """TOML text of a two-level parameter document."""
+    def value(item):
+        if isinstance(item, bool):
+            return "true" if item else "false"
+        if isinstance(item, str):
+            return json.dumps(item)
+        return repr(item)
+
+    def table(name, body):
+        lines = [f"[{name}]"]
+        lines += [f"{key} = {value(item)}" for key, item in body.items() if not isinstance(item, dict)]
+        for key, item in body.items():
+            if isinstance(item, dict):
+                lines += ["", *table(f"{name}.{key}", item)]
+        return lines
+
+    lines = []
+    for name, body in document.items():
+        lines += table(name, body) if isinstance(body, dict) else [f"{name} = {value(body)}"]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def load(document, kit, tmp_path):
+    path = tmp_path / "core.toml"
+    path.write_text(dump(document))
+    return load_params(path, kit)
+
+
+def changed(document, dotted, item):
+    variant = copy.deepcopy(document)
+    *tables, key = dotted.split(".")
+    target = variant
+    for name in tables:
+        target = target[name]
+    target[key] = item
+    return variant
+
+
+# COMMITTED FILE
+def test_committed_file_loads(kit):
+    params = load_params(COMMITTED, kit)
+    assert params.kit == "sky130"
+    assert params.tail.out_units / params.tail.ref_units == pytest.approx(params.itail_ma / params.iref_ma)
+    assert params.side_width_um == pytest.approx(4 * params.pair.fingers * params.pair.finger_w_um)
+
+
+def test_dump_round_trip(document, kit, tmp_path):
+    assert load(document, kit, tmp_path) == load_params(COMMITTED, kit)
+
+
+def test_totals(kit):
+    params = load_params(COMMITTED, kit)
+    assert params.side_fingers == 4 * params.pair.fingers
+    assert params.dummy_fingers == 4 * params.dummy.fingers
+    assert params.dummy_width_um == pytest.approx(params.dummy_fingers * params.pair.finger_w_um)
+    assert params.tail.ref_width_um == pytest.approx(params.tail.ref_units * params.tail.fingers * params.tail.finger_w_um)
+    assert params.tail.out_width_um == pytest.approx(params.tail.out_units * params.tail.fingers * params.tail.finger_w_um)
+    assert params.enable.width_um == pytest.approx(params.enable.fingers * params.enable.finger_w_um)
+    assert params.gm_min_s == pytest.approx(params.gm_rp_min / params.rp_ohm)
+
+
+# DEVICE LIMITS
+DIMENSIONS = [
+    ("sky130.pair.finger_w_um", "nmos", "min_width"),
+    ("sky130.pair.l_um", "nmos", "min_length"),
+    ("sky130.tail.finger_w_um", "pmos", "min_width"),
+    ("sky130.tail.l_um", "pmos", "min_length"),
+    ("sky130.enable.finger_w_um", "pmos", "min_width"),
+    ("sky130.enable.l_um", "pmos", "min_length"),
+]
+
+
+@pytest.mark.parametrize("dotted, role, limit", DIMENSIONS)
+def test_dimension_below_kit_minimum_fails(document, kit, tmp_path, dotted, role, limit):
+    minimum = getattr(kit.limits[role], limit)
+    with pytest.raises(ParamsError, match=dotted.replace(".", r"\.")):
+        load(changed(document, dotted, minimum - 0.01), kit, tmp_path)
+
+
+@pytest.mark.parametrize("dotted, role, limit", DIMENSIONS)
+def test_dimension_at_kit_minimum_passes(document, kit, tmp_path, dotted, role, limit):
+    minimum = getattr(kit.limits[role], limit)
+    load(changed(document, dotted, minimum), kit, tmp_path)
+
+
+FINGERS = ["sky130.pair.fingers", "sky130.dummy.fingers", "sky130.tail.fingers", "sky130.enable.fingers"]
+
+
+@pytest.mark.parametrize("dotted", FINGERS)
+@pytest.mark.parametrize("count", [0, MAX_FINGERS + 1])
+def test_fingers_out_of_range_fail(document, kit, tmp_path, dotted, count):
+    with pytest.raises(ParamsError, match=dotted.replace(".", r"\.")):
+        load(changed(document, dotted, count), kit, tmp_path)
+
+
+@pytest.mark.parametrize("dotted", FINGERS)
+@pytest.mark.parametrize("count", [1, MAX_FINGERS])
+def test_fingers_at_range_ends_pass(document, kit, tmp_path, dotted, count):
+    load(changed(document, dotted, count), kit, tmp_path)
+
+
+def units(document, ref_units, out_units):
+    variant = changed(document, "sky130.tail.ref_units", ref_units)
+    return changed(variant, "sky130.tail.out_units", out_units)
+
+
+@pytest.mark.parametrize("ref_units, out_units, key", [
+    (0, 50, "ref_units"),
+    (MAX_UNITS + 1, 50, "ref_units"),
+    (2, 0, "out_units"),
+    (8, MAX_UNITS + 1, "out_units"),
+])
+def test_units_out_of_range_fail(document, kit, tmp_path, ref_units, out_units, key):
+    with pytest.raises(ParamsError, match=rf"sky130\.tail\.{key}"):
+        load(units(document, ref_units, out_units), kit, tmp_path)
+
+
+@pytest.mark.parametrize("ref_units, out_units", [(1, 25), (8, MAX_UNITS)])
+def test_units_at_range_ends_pass(document, kit, tmp_path, ref_units, out_units):
+    load(units(document, ref_units, out_units), kit, tmp_path)
+
+
+# CURRENTS
+@pytest.mark.parametrize("iref_ma", [0.1011, 0.0989])
+def test_mirror_ratio_off_by_more_than_one_percent_fails(document, kit, tmp_path, iref_ma):
+    with pytest.raises(ParamsError, match=r"sky130\.tail\.out_units"):
+        load(changed(document, "sky130.iref_ma", iref_ma), kit, tmp_path)
+
+
+@pytest.mark.parametrize("iref_ma", [0.1009, 0.0991])
+def test_mirror_ratio_within_one_percent_passes(document, kit, tmp_path, iref_ma):
+    load(changed(document, "sky130.iref_ma", iref_ma), kit, tmp_path)
+
+
+def core_current(document, itail_ma, iref_ma):
+    variant = changed(document, "sky130.itail_ma", itail_ma)
+    return changed(variant, "sky130.iref_ma", iref_ma)
+
+
+def test_core_current_above_limit_fails(document, kit, tmp_path):
+    itail_ma = 2.885                    # mirror 25:1, itail + iref = 3.0004 mA
+    assert itail_ma + itail_ma / 25 > CORE_CURRENT_MAX_MA
+    with pytest.raises(ParamsError, match=r"sky130\.itail_ma"):
+        load(core_current(document, itail_ma, itail_ma / 25), kit, tmp_path)
+
+
+def test_core_current_below_limit_passes(document, kit, tmp_path):
+    itail_ma = 2.88
+    assert itail_ma + itail_ma / 25 <= CORE_CURRENT_MAX_MA
+    load(core_current(document, itail_ma, itail_ma / 25), kit, tmp_path)
+
+
+@pytest.mark.parametrize("key", ["iref_ma", "itail_ma"])
+def test_zero_current_fails(document, kit, tmp_path, key):
+    with pytest.raises(ParamsError, match=rf"sky130\.{key}"):
+        load(changed(document, f"sky130.{key}", 0.0), kit, tmp_path)
+
+
+# TANK AND MARGIN
+def test_gm_rp_min_below_margin_fails(document, kit, tmp_path):
+    with pytest.raises(ParamsError, match=r"sky130\.gm_rp_min"):
+        load(changed(document, "sky130.gm_rp_min", GM_RP_MIN - 0.01), kit, tmp_path)
+
+
+def test_gm_rp_min_at_margin_passes(document, kit, tmp_path):
+    assert load(changed(document, "sky130.gm_rp_min", GM_RP_MIN), kit, tmp_path).gm_rp_min == GM_RP_MIN
+
+
+@pytest.mark.parametrize("rp_ohm", [0.0, -450.0])
+def test_rp_not_positive_fails(document, kit, tmp_path, rp_ohm):
+    with pytest.raises(ParamsError, match=r"sky130\.rp_ohm"):
+        load(changed(document, "sky130.rp_ohm", rp_ohm), kit, tmp_path)
+
+
+def test_rp_just_above_zero_passes(document, kit, tmp_path):
+    load(changed(document, "sky130.rp_ohm", 0.001), kit, tmp_path)
+
+
+# FILE FAULTS
+@pytest.mark.parametrize("dotted", ["sky130.pair.finger_width_um", "sky130.extra", "nokit"])
+def test_unknown_key_fails(document, kit, tmp_path, dotted):
+    item = {"rp_ohm": 450.0} if dotted == "nokit" else 1
+    with pytest.raises(ParamsError, match=rf"unknown key '{dotted}'"):
+        load(changed(document, dotted, item), kit, tmp_path)
+
+
+@pytest.mark.parametrize("dotted", ["sky130.tail.out_units", "sky130.rp_ohm", "sky130.enable", "sky130"])
+def test_missing_key_fails(document, kit, tmp_path, dotted):
+    variant = copy.deepcopy(document)
+    *tables, key = dotted.split(".")
+    target = variant
+    for name in tables:
+        target = target[name]
+    del target[key]
+    with pytest.raises(ParamsError, match=rf"missing key '{dotted}'"):
+        load(variant, kit, tmp_path)
+
+
+@pytest.mark.parametrize("dotted, item, kind", [
+    ("sky130.pair.fingers", 2.0, "integer"),
+    ("sky130.tail.out_units", True, "integer"),
+    ("sky130.pair.finger_w_um", "5", "number"),
+    ("sky130.rp_ohm", "450", "number"),
+    ("sky130.pair", 3, "table"),
+])
+def test_wrong_type_fails(document, kit, tmp_path, dotted, item, kind):
+    with pytest.raises(ParamsError, match=rf"'{dotted}' must be an? {kind}"):
+        load(changed(document, dotted, item), kit, tmp_path)
+
+
+def test_garbled_file_names_file_and_line(kit, tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[sky130]\nrp_ohm = 450.0\ngm_rp_min = = 3.0\n")
+    with pytest.raises(ParamsError, match=r"garbled\.toml.*line 3"):
+        load_params(path, kit)
+
+
+def test_missing_file_fails(kit, tmp_path):
+    with pytest.raises(ParamsError, match=r"absent\.toml"):
+        load_params(tmp_path / "absent.toml", kit)
