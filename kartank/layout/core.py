@@ -37,6 +37,8 @@ BUS_SPACE = 1.0
 BLOCK_GAP = 3.0             # pair ring to mirror well
 WELL_ENCLOSURE = 0.5        # n-well beyond the n-tap ring
 TAIL_PER_ROW = 13
+ROWS_PER_BAR = 2            # mirror rows between n-tap bars, for the latch-up rule on tap distance
+BAR_SPACE = 1.0             # tap bar to device box
 
 
 @dataclass
@@ -65,7 +67,7 @@ class Block:
     """One group of device rows with its tracks, ring and buses."""
 
     rows: list[list[Placed]] = field(default_factory=list)
-    tracks: list[dict[str, Rect]] = field(default_factory=list)
+    bars: list[tuple[float, float]] = field(default_factory=list)     # tap bars across the ring, y limits
     ring: Rect | None = None
 
 
@@ -122,7 +124,7 @@ class CoreLayout:
                 y = tracks[net].cy
                 if not s.y0 + landing / 2 <= y <= s.y1 - landing / 2:
                     raise LayoutError(f"{p.device.spec.name}: its fingers are too short to reach the {net} track")
-                d.via("met1", s.cx, y)
+                d.via("met1", s.cx, y, narrow=True)
             self.gate_strap(p, tracks[p.gate].cy)
         return tracks
 
@@ -162,10 +164,17 @@ class CoreLayout:
             rows[row][column] = (tail, "ibias", "vdd", "ibias")
         rows.append([(enable, "en", "vdd", "ibias")])
         block = Block()
-        for entries in rows:
+        for k, entries in enumerate(rows):
             row = self.place_row(entries, 0.0, y)
             block.rows.append(row)
-            y = snap(max(p.box.y1 for p in row) + ROW_GAP - min(p.box.y0 - p.diff.y0 for p in row))
+            top = max(p.box.y1 for p in row)
+            below = min(p.box.y0 - p.diff.y0 for p in row)
+            if k % ROWS_PER_BAR == ROWS_PER_BAR - 1 and k < len(rows) - 1:
+                bar = snap(top + BAR_SPACE)
+                block.bars.append((bar, snap(bar + RING_WIDTH)))
+                y = snap(bar + RING_WIDTH + BAR_SPACE - below)
+            else:
+                y = snap(top + ROW_GAP - below)
         return block
 
     def ring_around(self, block: Block, kind: str, space: float) -> Rect:
@@ -177,7 +186,7 @@ class CoreLayout:
         y0 = min(p.diff.y0 for p in placed) - space
         y1 = max(p.diff.y1 for p in placed) + space
         outer = Rect(snap(x0 - RING_WIDTH), snap(y0 - RING_WIDTH), snap(x1 + RING_WIDTH), snap(y1 + RING_WIDTH))
-        self.draw.tap_ring(outer, RING_WIDTH, kind)
+        self.draw.tap_ring(outer, RING_WIDTH, kind, block.bars)
         block.ring = outer
         return outer
 
@@ -185,6 +194,7 @@ class CoreLayout:
         for row in block.rows:
             for p in row:
                 p.y = snap(p.y + dy)
+        block.bars = [(snap(y0 + dy), snap(y1 + dy)) for y0, y1 in block.bars]
 
     # ASSEMBLY
     def build(self) -> gdstk.Cell:

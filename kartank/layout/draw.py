@@ -28,6 +28,7 @@ class Cut:
     space: float
     below: float            # enclosure by the lower layer, on the two wide sides
     above: float            # enclosure by the upper layer, on the two wide sides
+    narrow: float = 0.0     # enclosure by the lower layer on the other two sides
 
     def landing(self, lower: bool) -> float:
         """Side of a square pad that encloses the cut on every side by the larger enclosure."""
@@ -40,7 +41,7 @@ def cuts(kit: Kit) -> dict[str, Cut]:
     return {
         "licon1": Cut(r("licon.1"), r("licon.2"), r("licon.7"), r("li.5")),
         "mcon": Cut(r("ct.1"), r("ct.2"), r("li.5"), r("m1.5")),
-        "via": Cut(r("via.1a"), r("via.2"), r("via1.5a"), r("m2.5")),
+        "via": Cut(r("via.1a"), r("via.2"), r("via1.5a"), r("m2.5"), r("via.4a")),
         "via2": Cut(r("via2.1a"), r("via2.2"), r("m2.5"), r("via2.5")),
         "via3": Cut(r("via3.1a"), r("via3.2"), r("via3.5"), r("via3.5")),
     }
@@ -65,11 +66,16 @@ class Drawing:
         return self.rect(f"{name}.drawing", r)
 
     # VIAS
-    def via(self, lower: str, x: float, y: float, columns: int = 1, rows: int = 1) -> Rect:
-        """One cut array from metal `lower` to the next metal, centred on (x, y), with both landings."""
+    def via(self, lower: str, x: float, y: float, columns: int = 1, rows: int = 1, narrow: bool = False) -> Rect:
+        """One cut array from metal `lower` to the next metal, centred on (x, y), with both landings.
+
+        A narrow landing takes the smaller enclosure left and right, so that it fits on a
+        source or drain strip without crowding the next strip."""
         upper = METALS[METALS.index(lower) + 1]
         cut_name = CUTS[lower]
         c = self.cuts[cut_name]
+        if narrow and not c.narrow:
+            raise ValueError(f"{cut_name} has no narrow enclosure")
         pitch = snap_up(c.size + c.space)
         w = (columns - 1) * pitch + c.size
         h = (rows - 1) * pitch + c.size
@@ -77,9 +83,9 @@ class Drawing:
         for i in range(columns):
             for j in range(rows):
                 self.rect(f"{cut_name}.drawing", Rect(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + c.size, y0 + j * pitch + c.size))
-        e_lo, e_hi = c.below, c.above
-        self.metal(lower, Rect(x0 - e_lo, y0 - e_lo, x0 + w + e_lo, y0 + h + e_lo))
-        return self.metal(upper, Rect(x0 - e_hi, y0 - e_hi, x0 + w + e_hi, y0 + h + e_hi))
+        side = c.narrow if narrow else c.below
+        self.metal(lower, Rect(x0 - side, y0 - c.below, x0 + w + side, y0 + h + c.below))
+        return self.metal(upper, Rect(x0 - c.above, y0 - c.above, x0 + w + c.above, y0 + h + c.above))
 
     def stack(self, lower: str, upper: str, x: float, y: float) -> None:
         i = METALS.index(lower)
@@ -88,46 +94,47 @@ class Drawing:
             i += 1
 
     # TAP RINGS
-    def tap_ring(self, outer: Rect, width: float, kind: str) -> list[Rect]:
-        """A closed tap ring (kind 'p' on the substrate, 'n' in a well) contacted up to metal1 all round."""
+    def tap_ring(self, outer: Rect, width: float, kind: str, bars: list[tuple[float, float]] = ()) -> list[Rect]:
+        """A closed tap ring (kind 'p' on the substrate, 'n' in a well) contacted up to metal1 all round,
+        with optional bars across it between the given y limits, so that no device lies far from a tap."""
         implant = "psdm.drawing" if kind == "p" else "nsdm.drawing"
         inner = Rect(outer.x0 + width, outer.y0 + width, outer.x1 - width, outer.y1 - width)
-        sides = [
-            Rect(outer.x0, outer.y0, outer.x1, inner.y0),
-            Rect(outer.x0, inner.y1, outer.x1, outer.y1),
-            Rect(outer.x0, inner.y0, inner.x0, inner.y1),
-            Rect(inner.x1, inner.y0, outer.x1, inner.y1),
+        # (piece, runs along x, cut-free length at each end)
+        pieces = [
+            (Rect(outer.x0, outer.y0, outer.x1, inner.y0), True, width),
+            (Rect(outer.x0, inner.y1, outer.x1, outer.y1), True, width),
+            (Rect(outer.x0, inner.y0, inner.x0, inner.y1), False, 0.0),
+            (Rect(inner.x1, inner.y0, outer.x1, inner.y1), False, 0.0),
         ]
+        pieces += [(Rect(inner.x0, y0, inner.x1, y1), True, 0.0) for y0, y1 in bars]
         grow = self.kit.rule("n/psdm.5a")
-        for s in sides:
-            self.rect("tap.drawing", s)
-            self.rect(implant, Rect(s.x0 - grow, s.y0 - grow, s.x1 + grow, s.y1 + grow))
-            self.metal("li1", s)
-            self.metal("met1", s)
-        self._contacts(sides, "licon1")
-        self._contacts(sides, "mcon")
-        return sides
+        for piece, _, _ in pieces:
+            self.rect("tap.drawing", piece)
+            self.rect(implant, Rect(piece.x0 - grow, piece.y0 - grow, piece.x1 + grow, piece.y1 + grow))
+            self.metal("li1", piece)
+            self.metal("met1", piece)
+        for cut_name in ("licon1", "mcon"):
+            for piece, along_x, end in pieces:
+                self._contacts(piece, along_x, end, cut_name)
+        return [piece for piece, _, _ in pieces]
 
-    def _contacts(self, sides: list[Rect], cut_name: str) -> None:
+    def _contacts(self, piece: Rect, along_x: bool, end: float, cut_name: str) -> None:
+        """A row of cuts down the middle of a ring piece, clear of its ends by `end` plus one spacing."""
         c = self.cuts[cut_name]
         pitch = snap_up(c.size + c.space)
-        for k, s in enumerate(sides):
-            horizontal = k < 2
-            length = s.width if horizontal else s.height
-            # keep the corner squares free so that the two sides' cuts never crowd each other
-            margin = (sides[2].width if horizontal else 0) + c.space
-            usable = length - 2 * margin if horizontal else length - 2 * c.space
-            n = max(1, int((usable - c.size) // pitch) + 1)
-            span = (n - 1) * pitch + c.size
-            start = (s.x0 if horizontal else s.y0) + (length - span) / 2
-            for i in range(n):
-                a = snap(start + i * pitch)
-                if horizontal:
-                    y = snap(s.cy - c.size / 2)
-                    self.rect(f"{cut_name}.drawing", Rect(a, y, a + c.size, y + c.size))
-                else:
-                    x = snap(s.cx - c.size / 2)
-                    self.rect(f"{cut_name}.drawing", Rect(x, a, x + c.size, a + c.size))
+        length = piece.width if along_x else piece.height
+        usable = length - 2 * (end + c.space)
+        n = max(1, int((usable - c.size) // pitch) + 1)
+        span = (n - 1) * pitch + c.size
+        start = (piece.x0 if along_x else piece.y0) + (length - span) / 2
+        for i in range(n):
+            a = snap(start + i * pitch)
+            if along_x:
+                y = snap(piece.cy - c.size / 2)
+                self.rect(f"{cut_name}.drawing", Rect(a, y, a + c.size, y + c.size))
+            else:
+                x = snap(piece.cx - c.size / 2)
+                self.rect(f"{cut_name}.drawing", Rect(x, a, x + c.size, a + c.size))
 
     # PORTS
     def port(self, name: str, metal: str, r: Rect) -> Rect:

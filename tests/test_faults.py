@@ -1,0 +1,124 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from kartank.cli import build
+from kartank.kits import load_kit
+from kartank.layout.core import CELL
+from kartank.params import load_params
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+PATCHES = sorted(FAULTS.glob("*.patch"))
+BUILD = """
+from pathlib import Path
+import kartank
+assert Path(kartank.__file__).resolve().is_relative_to(Path.cwd().resolve()), kartank.__file__
+from kartank.cli import build
+build("sky130", Path("params/core.toml"), Path("build"))
+"""
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130")
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    _, gds, _ = build("sky130", ROOT / "params" / "core.toml", tmp_path_factory.mktemp("clean"))
+    return gds
+
+
+def patch(arguments: list[str], cwd: Path) -> subprocess.CompletedProcess:
+    return subprocess.run(["patch", "-p1", "--batch", "--forward", *arguments], cwd=cwd,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
+
+
+def patched_build(name: str, folder: Path) -> Path:
+    copy = folder / "repo"
+    for part in ("kartank", "params"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    applied = patch(["-i", str(FAULTS / f"sky130_{name}.patch")], copy)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    env = {**os.environ, "PYTHONPATH": str(copy)}
+    result = subprocess.run([sys.executable, "-c", BUILD], cwd=copy, env=env,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return copy / "build" / "sky130" / f"{CELL}.gds"
+
+
+def top_cell(gds: Path) -> gdstk.Cell:
+    return {c.name: c for c in gdstk.read_gds(str(gds)).cells}[CELL]
+
+
+def boxes(cell: gdstk.Cell, layer: tuple[int, int]) -> list[tuple[float, float, float, float]]:
+    return [(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+def ctap_drain_cuts(kit, gds: Path) -> int:
+    """Via1 cuts left of the ctap bus at the height of a ctap track (found from the via2 cuts on the bus)."""
+    top = top_cell(gds)
+    label = next(label for label in top.labels if label.text == "ctap")
+    bus = next(b for b in boxes(top, kit.layer("met3.drawing"))
+               if b[0] <= label.origin[0] <= b[2] and b[1] <= label.origin[1] <= b[3])
+    tracks = {round((b[1] + b[3]) / 2, 3) for b in boxes(top, kit.layer("via2.drawing"))
+              if bus[0] <= b[0] and b[2] <= bus[2]}
+    assert tracks
+    return sum(1 for b in boxes(top, kit.layer("via.drawing"))
+               if b[2] < bus[0] and round((b[1] + b[3]) / 2, 3) in tracks)
+
+
+def pair_ring_gap_right(kit, gds: Path) -> float:
+    """Outermost pair diffusion to the inner edge of the pair ring's right side."""
+    top = top_cell(gds)
+    diffs = [p.bounding_box() for r in top.references if r.cell.name in ("kt_pair_unit", "kt_pair_dummy")
+             for p in r.get_polygons(layer=kit.layer("diff.drawing")[0], datatype=kit.layer("diff.drawing")[1])]
+    right = max(x1 for _, (x1, _) in diffs)
+    bottom, high = min(y0 for (_, y0), _ in diffs), max(y1 for _, (_, y1) in diffs)
+    sides = [b for b in boxes(top, kit.layer("tap.drawing"))
+             if b[0] > right and b[1] < bottom and b[3] > high and b[3] - b[1] > b[2] - b[0]]
+    return round(min(b[0] for b in sides) - right, 3)
+
+
+# PATCH FILES
+
+def test_every_patch_has_a_fault_entry():
+    with (ROOT / "signoff" / "vco_sky130.toml").open("rb") as handle:
+        entries = tomllib.load(handle)["fault"]
+    named = {entry["patch"] for entry in entries}
+    assert PATCHES
+    assert named == {str(p.relative_to(ROOT)) for p in PATCHES}
+    assert all((ROOT / entry).is_file() for entry in named)
+
+
+@pytest.mark.parametrize("path", PATCHES, ids=lambda p: p.stem)
+def test_patch_applies_in_a_dry_run(path):
+    text = path.read_text()
+    assert "Deliberate test bug" in text.splitlines()[0]
+    targets = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
+    assert targets
+    before = {target: (ROOT / target).read_bytes() for target in targets}
+    result = patch(["--dry-run", "-i", str(path)], ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert {target: (ROOT / target).read_bytes() for target in targets} == before
+
+
+# PATCHED LAYOUTS
+
+def test_tail_drain_open_leaves_ctap_unconnected(kit, clean, tmp_path):
+    tail = load_params(ROOT / "params" / "core.toml", kit).tail
+    assert ctap_drain_cuts(kit, clean) == tail.out_units * ((tail.fingers + 1) // 2)
+    assert ctap_drain_cuts(kit, patched_build("tail_drain_open", tmp_path)) == 0
+
+
+def test_guard_ring_spacing_cut_moves_ring_in(kit, clean, tmp_path):
+    assert pair_ring_gap_right(kit, clean) == 2.0
+    assert pair_ring_gap_right(kit, patched_build("guard_ring_spacing_cut", tmp_path)) == 0.2

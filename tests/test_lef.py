@@ -1,0 +1,142 @@
+from pathlib import Path
+
+import gdstk
+import klayout.db as db
+import pytest
+
+from kartank.cli import build
+from kartank.kits import load_kit
+from kartank.layout.devices import Rect
+from kartank.layout.draw import Drawing
+from kartank.layout.lef import LefError, PortSpec, write_lef
+
+ROOT = Path(__file__).resolve().parent.parent
+METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
+PORTS = [PortSpec("outp", "OUTPUT", "SIGNAL"), PortSpec("vss", "INOUT", "GROUND")]
+PINS = {"outp": Rect(0, 0, 2, 10), "vss": Rect(4, 0, 6, 10)}
+OTHER = [                   # unlabelled metal: an L on met1, a bar under both pins, a lone met3 shape
+    ("met1", Rect(8, 1, 12, 3)),
+    ("met1", Rect(10, 2, 14.25, 6.5)),
+    ("met2", Rect(0, 12, 6, 13)),
+    ("met2", Rect(1, 4, 5, 5)),
+    ("met3", Rect(8, 8, 10, 14)),
+]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130")
+
+
+def write_cell(kit, path: Path, extra=None) -> Path:
+    cell = gdstk.Cell("lef_cell")
+    draw = Drawing(kit, cell)
+    for name, r in PINS.items():
+        draw.port(name, "met3", r)
+    for metal, r in OTHER:
+        draw.metal(metal, r)
+    if extra:
+        extra(draw)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(path))
+    return path
+
+
+def label(name: str, x: float, y: float):
+    def add(draw):
+        lay, dt = draw.kit.layer("met3.label")
+        draw.cell.add(gdstk.Label(name, (x, y), layer=lay, texttype=dt))
+    return add
+
+
+def parse_lef(text: str) -> tuple[tuple[float, float], dict, list]:
+    size, pins, obs = None, {}, []
+    pin, layer, in_obs = None, None, False
+    for line in text.splitlines():
+        words = line.replace(";", "").split()
+        if not words:
+            continue
+        key = words[0]
+        if key == "SIZE":
+            size = (float(words[1]), float(words[3]))
+        elif key == "PIN":
+            pin = pins.setdefault(words[1], {"rects": []})
+        elif key in ("DIRECTION", "USE") and pin is not None:
+            pin[key] = words[1]
+        elif key == "OBS":
+            in_obs, pin = True, None
+        elif key == "LAYER":
+            layer = words[1]
+        elif key == "RECT":
+            box = (layer, tuple(float(w) for w in words[1:5]))
+            (obs if in_obs else pin["rects"]).append(box)
+        elif key == "END" and len(words) == 1 and in_obs:
+            in_obs = False
+    return size, pins, obs
+
+
+def region(boxes) -> db.Region:
+    out = db.Region()
+    for x0, y0, x1, y1 in boxes:
+        out.insert(db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+    return out.merged()
+
+
+# ABSTRACT OF A SMALL CELL
+
+def test_pins_size_and_obstructions(kit, tmp_path):
+    gds = write_cell(kit, tmp_path / "cell.gds")
+    lef = write_lef(kit, gds, "lef_cell", PORTS, tmp_path / "cell.lef", METALS)
+    size, pins, obs = parse_lef(lef.read_text())
+
+    assert size == (14.25, 14.0)
+    assert set(pins) == {"outp", "vss"}
+    for port in PORTS:
+        r = PINS[port.name]
+        pin = pins[port.name]
+        assert pin["DIRECTION"] == port.direction
+        assert pin["USE"] == port.use
+        assert pin["rects"] == [("met3", (r.x0, r.y0, r.x1, r.y1))]
+
+    pin_region = region((r.x0, r.y0, r.x1, r.y1) for r in PINS.values())
+    for metal in METALS:
+        drawn = region((r.x0, r.y0, r.x1, r.y1) for m, r in OTHER if m == metal)
+        listed = region(box for m, box in obs if m == metal)
+        assert (drawn ^ listed).is_empty(), metal
+        if metal == "met3":
+            assert (listed & pin_region).is_empty()
+    assert {m for m, _ in obs} == {"met1", "met2", "met3"}
+
+
+# FAULTY CELLS
+
+@pytest.mark.parametrize("extra, ports, match", [
+    (None, [*PORTS, PortSpec("en", "INPUT", "SIGNAL")], r"no labelled shape for port\(s\) en"),
+    (label("stray", 1, 5), PORTS, "label 'stray' on met3 is not a port of lef_cell"),
+    (label("vss", 20, 20), PORTS, "label 'vss' on met3 is not on one drawn shape"),
+    (lambda draw: draw.metal("met1", Rect(-1, 2, 0.5, 3)), PORTS, "lef_cell does not start at the origin"),
+])
+def test_faulty_cell_fails(kit, tmp_path, extra, ports, match):
+    gds = write_cell(kit, tmp_path / "cell.gds", extra)
+    with pytest.raises(LefError, match=match):
+        write_lef(kit, gds, "lef_cell", ports, tmp_path / "cell.lef", METALS)
+    assert not (tmp_path / "cell.lef").exists()
+
+
+def test_missing_cell_fails(kit, tmp_path):
+    gds = write_cell(kit, tmp_path / "cell.gds")
+    with pytest.raises(LefError, match="has no cell nocell"):
+        write_lef(kit, gds, "nocell", PORTS, tmp_path / "cell.lef", METALS)
+
+
+def test_missing_gds_fails(kit, tmp_path):
+    with pytest.raises(RuntimeError, match="absent.gds"):
+        write_lef(kit, tmp_path / "absent.gds", "lef_cell", PORTS, tmp_path / "cell.lef", METALS)
+
+
+# COMMITTED ABSTRACT
+
+def test_committed_lef_matches_build(tmp_path):
+    _, _, lef = build("sky130", ROOT / "params" / "core.toml", tmp_path)
+    assert lef.read_text() == (ROOT / "lef" / "sky130" / "kartank_core.lef").read_text()
