@@ -1,3 +1,1 @@
-"""Cross-coupled LC oscillator generator for SKY130 and IHP SG13G2."""
-
 __version__ = "0.1.0"

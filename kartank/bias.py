@@ -1,5 +1,3 @@
-"""Operating-point check of the pair and the tail mirror with the kit's own models."""
-
 from __future__ import annotations
 
 import math

@@ -1,5 +1,3 @@
-"""Command line: kartank build --kit sky130."""
-
 from __future__ import annotations
 
 import argparse

@@ -1,5 +1,3 @@
-"""SPICE netlists of the core, with kit device names only."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -1,5 +1,3 @@
-"""Core device sizes read from the parameter file, one table per kit."""
-
 from __future__ import annotations
 
 import tomllib

@@ -37,6 +37,7 @@ def test_start_margin_hot_slow_low_supply(kit, params):
     assert point.gm_rp >= params.gm_rp_min
     assert point.pair_gm >= params.gm_min_s
     assert point.enable_drop <= ENABLE_DROP_MAX_V
+    assert point.headroom_margin >= HEADROOM_MIN_V
 
 
 def test_headroom_cold_slow_low_supply(kit, params):

@@ -122,6 +122,18 @@ def test_reference_places_point_symmetric(ref_units):
     assert {(2 * cy - r, 2 * cx - c) for r, c in places} == set(places)
 
 
+@pytest.mark.parametrize("ref_units, out_units", [(2, 49), (2, 11), (3, 49), (1, 51)])
+def test_reference_places_pair_off_the_centre(ref_units, out_units):
+    places = reference_places(ref_units, out_units)
+    grid = tail_grid(ref_units + out_units)
+    full = [r for r, row in enumerate(grid) if len(row) == TAIL_PER_ROW]
+    cy, cx = (full[0] + full[-1]) / 2, (TAIL_PER_ROW - 1) / 2
+    assert len(set(places)) == ref_units
+    mean = (sum(r for r, _ in places) / ref_units, sum(c for _, c in places) / ref_units)
+    if ref_units % 2 == 0 or (cy, cx) in [(r, c) for r in full for c in grid[r]]:
+        assert mean == pytest.approx((cy, cx))
+
+
 def test_committed_reference_shares_centroid(kit, params, built):
     assert (params.tail.ref_units, params.tail.out_units) == (2, 50)
     block = CoreLayout(kit, params, built["devices"]).tail_block(0.0)

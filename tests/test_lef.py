@@ -116,12 +116,19 @@ def test_pins_size_and_obstructions(kit, tmp_path):
     (label("stray", 1, 5), PORTS, "label 'stray' on met3 is not a port of lef_cell"),
     (label("vss", 20, 20), PORTS, "label 'vss' on met3 is not on one drawn shape"),
     (lambda draw: draw.metal("met1", Rect(-1, 2, 0.5, 3)), PORTS, "lef_cell does not start at the origin"),
+    (label("vss", 1, 5), PORTS, "one met3 shape is labelled both 'outp' and 'vss'"),
 ])
 def test_faulty_cell_fails(kit, tmp_path, extra, ports, match):
     gds = write_cell(kit, tmp_path / "cell.gds", extra)
     with pytest.raises(LefError, match=match):
         write_lef(kit, gds, "lef_cell", ports, tmp_path / "cell.lef", METALS)
     assert not (tmp_path / "cell.lef").exists()
+
+
+def test_repeated_label_gives_one_rect(kit, tmp_path):
+    gds = write_cell(kit, tmp_path / "cell.gds", label("outp", 1, 8))
+    _, pins, _ = parse_lef(write_lef(kit, gds, "lef_cell", PORTS, tmp_path / "cell.lef", METALS).read_text())
+    assert pins["outp"]["rects"] == [("met3", (0.0, 0.0, 2.0, 10.0))]
 
 
 def test_missing_cell_fails(kit, tmp_path):

@@ -1,5 +1,3 @@
-"""Process kits on this machine, one module each."""
-
 from __future__ import annotations
 
 import importlib

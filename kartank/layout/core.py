@@ -1,5 +1,3 @@
-"""kartank_core: the cross-coupled pair with dummies and guard ring, and the tail mirror with enable."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -245,25 +243,31 @@ def tail_grid(units: int) -> list[list[int]]:
 
 
 def reference_places(ref_units: int, out_units: int) -> list[tuple[int, int]]:
-    """(row, column) of the reference units: the places nearest the centre of the full rows, so that the
-    reference and output devices share a centroid when the reference count is even."""
+    """(row, column) of the reference units: the places nearest the centre of the full rows, taken in
+    point-symmetric pairs, with the centre itself only for an odd count. The reference and output units
+    then share a centroid whenever every row is full and the count is even or the grid has a centre."""
     grid = tail_grid(ref_units + out_units)
     full = [r for r in range(len(grid)) if len(grid[r]) == TAIL_PER_ROW] or [0]
     cy = (full[0] + full[-1]) / 2
     cx = (len(grid[full[0]]) - 1) / 2
     places = [(r, c) for r in full for c in grid[r]]
     places.sort(key=lambda rc: ((rc[0] - cy) ** 2 + (rc[1] - cx) ** 2, rc[0], rc[1]))
+    has_centre = (cy, cx) in places
     chosen: list[tuple[int, int]] = []
     for r, c in places:
-        if len(chosen) == ref_units:
+        left = ref_units - len(chosen)
+        if left == 0:
             break
         if (r, c) in chosen:
             continue
         mirror = (round(2 * cy - r), round(2 * cx - c))
-        if mirror == (r, c) or ref_units - len(chosen) == 1:
-            chosen.append((r, c))
-        elif ref_units - len(chosen) >= 2:
+        if mirror == (r, c):
+            if left % 2 == 1:
+                chosen.append((r, c))
+        elif left >= 2:
             chosen += [(r, c), mirror]
+        elif not has_centre:
+            chosen.append((r, c))
     return sorted(chosen)
 
 

@@ -1,5 +1,3 @@
-"""Kit devices from Magic's device generators, read back for placement."""
-
 from __future__ import annotations
 
 import shutil

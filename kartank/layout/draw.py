@@ -1,5 +1,3 @@
-"""Rectangles, via stacks, tap rings and port labels on a gdstk cell, in the kit's layers."""
-
 from __future__ import annotations
 
 import math

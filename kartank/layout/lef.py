@@ -1,5 +1,3 @@
-"""LEF abstract of a drawn cell: a pin for every labelled port shape, an obstruction over all other metal."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -53,6 +51,8 @@ def write_lef(kit: Kit, gds: Path, cell_name: str, ports: list[PortSpec], path: 
     # PORT SHAPES FROM LABELS
     pins: dict[str, list[tuple[str, db.Box]]] = {p.name: [] for p in ports}
     pin_region = {m: db.Region() for m in metals}
+    labelled: dict[tuple[str, str], str] = {}
+    seen: set[tuple[str, str]] = set()
     for metal in metals:
         lay, dt = kit.layer(f"{metal}.label")
         index = layout.find_layer(lay, dt)
@@ -69,6 +69,12 @@ def write_lef(kit: Kit, gds: Path, cell_name: str, ports: list[PortSpec], path: 
             hits = [p for p in shapes.each() if p.inside(db.Point(point.x, point.y))]
             if len(hits) != 1:
                 raise LefError(f"label '{name}' on {metal} is not on one drawn shape")
+            key = (metal, str(hits[0]))
+            if labelled.setdefault(key, name) != name:
+                raise LefError(f"one {metal} shape is labelled both '{labelled[key]}' and '{name}'")
+            if key in seen:
+                continue
+            seen.add(key)
             piece = db.Region(hits[0])
             pin_region[metal] += piece
             pins[name] += [(metal, b) for b in _rects(piece)]
