@@ -204,12 +204,13 @@ class CoreLayout:
         tail_ring = self.ring_for(tail, "n", TAIL_RING_SPACE)
         self.draw.rect("nwell.drawing", Rect(tail_ring.x0 - WELL_ENCLOSURE, tail_ring.y0 - WELL_ENCLOSURE,
                                              tail_ring.x1 + WELL_ENCLOSURE, tail_ring.y1 + WELL_ENCLOSURE))
-        self.wire_block(pair, pair_ring, ["vss", "outp", "outn"], "vss")
+        self.wire_block(pair, pair_ring, ["outp", "vss", "outn"], "vss")
         self.wire_block(tail, tail_ring, ["vdd", "ctap", "ibias", "en"], "vdd")
         return self.cell
 
     def wire_block(self, block: Block, ring: Rect, nets: list[str], supply: str) -> None:
-        """Metal3 buses right of the ring, one per net, each labelled as its port; rows drop onto them."""
+        """Metal3 buses right of the ring, one per net, each labelled as its port. Every track runs to the
+        last bus, so that the two tank nodes see wiring of the same length."""
         buses = {}
         for k, net in enumerate(nets):
             x0 = snap(ring.x1 + BUS_SPACE + k * (BUS_WIDTH + BUS_SPACE))
@@ -218,7 +219,7 @@ class CoreLayout:
             for p in row:
                 self.cell.add(gdstk.Reference(p.device.cell, (p.x, p.y)))
             row_nets = [n for n in nets if any(n in (p.gate, p.source, p.drain) for p in row)]
-            tracks = self.wire_row(row, row_nets, max(buses[n].x1 for n in row_nets))
+            tracks = self.wire_row(row, row_nets, max(b.x1 for b in buses.values()))
             for net, track in tracks.items():
                 self.draw.via("met2", buses[net].cx, track.cy, columns=3)
             if supply in tracks:
