@@ -13,7 +13,6 @@ from kartank.layout.core import (
     PAIR_ROWS,
     PORTS,
     STRAP_GAP,
-    TAIL_PER_ROW,
     CoreLayout,
     device_specs,
     reference_places,
@@ -111,27 +110,29 @@ def test_pair_nets_and_common_centroid(kit, params, built):
 
 # TAIL MIRROR
 
-@pytest.mark.parametrize("ref_units", [1, 2, 4])
-def test_reference_places_point_symmetric(ref_units):
-    out_units = 50
+def grid_centroids(ref_units: int, out_units: int) -> tuple[tuple[float, float], tuple[float, float]]:
+    """Mean (row, column) of the reference units and of all mirror units."""
     places = reference_places(ref_units, out_units)
-    grid = tail_grid(ref_units + out_units)
-    full = [r for r, row in enumerate(grid) if len(row) == TAIL_PER_ROW]
-    cy, cx = (full[0] + full[-1]) / 2, (TAIL_PER_ROW - 1) / 2
-    assert len(set(places)) == ref_units
-    assert {(2 * cy - r, 2 * cx - c) for r, c in places} == set(places)
+    cells = [(r, c) for r, row in enumerate(tail_grid(ref_units + out_units)) for c in row]
+    assert len(set(places)) == ref_units and set(places) <= set(cells)
+
+    def mean(points):
+        points = list(points)
+        return (sum(r for r, _ in points) / len(points), sum(c for _, c in points) / len(points))
+    return mean(places), mean(cells)
 
 
-@pytest.mark.parametrize("ref_units, out_units", [(2, 49), (2, 11), (3, 49), (1, 51)])
-def test_reference_places_pair_off_the_centre(ref_units, out_units):
-    places = reference_places(ref_units, out_units)
-    grid = tail_grid(ref_units + out_units)
-    full = [r for r, row in enumerate(grid) if len(row) == TAIL_PER_ROW]
-    cy, cx = (full[0] + full[-1]) / 2, (TAIL_PER_ROW - 1) / 2
-    assert len(set(places)) == ref_units
-    mean = (sum(r for r, _ in places) / ref_units, sum(c for _, c in places) / ref_units)
-    if ref_units % 2 == 0 or (cy, cx) in [(r, c) for r in full for c in grid[r]]:
-        assert mean == pytest.approx((cy, cx))
+@pytest.mark.parametrize("ref_units, out_units", [(1, 50), (2, 50), (4, 50), (2, 49), (2, 11), (4, 100)])
+def test_reference_units_share_the_centroid(ref_units, out_units):
+    refs, every = grid_centroids(ref_units, out_units)
+    assert refs == pytest.approx(every)
+
+
+@pytest.mark.xfail(strict=True, reason="kartank:miss:tail_mirror_centroid in signoff/pending")
+@pytest.mark.parametrize("ref_units, out_units", [(1, 25), (3, 49), (2, 51)])
+def test_reference_units_share_the_centroid_listed_misses(ref_units, out_units):
+    refs, every = grid_centroids(ref_units, out_units)
+    assert refs == pytest.approx(every)
 
 
 def test_committed_reference_shares_centroid(kit, params, built):
@@ -148,9 +149,10 @@ def test_committed_reference_shares_centroid(kit, params, built):
 @pytest.mark.parametrize("units, lengths", [
     (1, [1]),
     (13, [13]),
-    (14, [13, 1]),
+    (14, [14]),
     (52, [13, 13, 13, 13]),
-    (54, [13, 13, 13, 13, 2]),
+    (54, [9, 9, 9, 9, 9, 9]),
+    (53, [13, 13, 13, 13, 1]),
 ])
 def test_tail_grid_rows(units, lengths):
     grid = tail_grid(units)

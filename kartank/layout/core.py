@@ -34,7 +34,8 @@ BUS_WIDTH = 2.0
 BUS_SPACE = 1.0
 BLOCK_GAP = 3.0             # pair ring to mirror well
 WELL_ENCLOSURE = 0.5        # n-well beyond the n-tap ring
-TAIL_PER_ROW = 13
+TAIL_COLUMNS = 13           # preferred mirror units per row
+TAIL_COLUMN_RANGE = range(8, 21)
 ROWS_PER_BAR = 2            # mirror rows between n-tap bars, for the latch-up rule on tap distance
 BAR_SPACE = 1.0             # tap bar to device box
 
@@ -238,9 +239,17 @@ class CoreLayout:
         return self.ring_around(block, kind, space)
 
 
+def tail_columns(units: int) -> int:
+    """Mirror units per row: the divisor of the unit count nearest TAIL_COLUMNS, so that every row is full,
+    or TAIL_COLUMNS with a short last row where no divisor lies in TAIL_COLUMN_RANGE."""
+    fits = [c for c in TAIL_COLUMN_RANGE if units % c == 0]
+    return min(fits, key=lambda c: (abs(c - TAIL_COLUMNS), c)) if fits else TAIL_COLUMNS
+
+
 def tail_grid(units: int) -> list[list[int]]:
     """Rows of the mirror array, each a list of column indices; the last row may be short."""
-    return [list(range(min(TAIL_PER_ROW, units - start))) for start in range(0, units, TAIL_PER_ROW)]
+    columns = tail_columns(units)
+    return [list(range(min(columns, units - start))) for start in range(0, units, columns)]
 
 
 def reference_places(ref_units: int, out_units: int) -> list[tuple[int, int]]:
@@ -248,7 +257,7 @@ def reference_places(ref_units: int, out_units: int) -> list[tuple[int, int]]:
     point-symmetric pairs, with the centre itself only for an odd count. The reference and output units
     then share a centroid whenever every row is full and the count is even or the grid has a centre."""
     grid = tail_grid(ref_units + out_units)
-    full = [r for r in range(len(grid)) if len(grid[r]) == TAIL_PER_ROW] or [0]
+    full = [r for r in range(len(grid)) if len(grid[r]) == tail_columns(ref_units + out_units)] or [0]
     cy = (full[0] + full[-1]) / 2
     cx = (len(grid[full[0]]) - 1) / 2
     places = [(r, c) for r in full for c in grid[r]]
