@@ -57,7 +57,10 @@ First review
        ``tail_vsd_v``.
      - In part. For SKY130 the bias test (``tests/test_bias.py``) runs
        ngspice on the core's parameters and checks
-       vdd_min - Vgs(I/2) >= Vdsat(tail) + 50 mV at ss, -40 C and 1.62 V.
+       vdd_min - Vgs(I/2) >= Vdsat(tail) + 50 mV at ss and 1.62 V, both at
+       -40 C and at 125 C. The hot point has the smaller margin (0.457 V
+       against 0.488 V, from ``kartank bias --kit sky130``), because the
+       tail's Vdsat rises with temperature, so the engine will check both.
        The IHP point and the engine test come with the sizing engine, and the
        printed figures with the start-up bench.
    * - 4
@@ -199,9 +202,12 @@ admittance at the gate.
 - IHP: one ``sg13_lv_pmos`` (w = 5 um, l = 0.5 um), gate on the tank node,
   source and drain on vtune, well on vtune or on vdd (1.2 V), models from
   ``cornerMOSlv.lib`` at ``mos_tt`` with the kit's ngspice start-up file.
-- Each deck was run as ``ngspice -b`` (ngspice 45, one thread), stepping vtune
-  from 0 to vdd in ten steps, with a one-point ac analysis at 100 MHz and one
-  at 2.44 GHz.
+- The table is computed by ``python study/varactor_sense.py``, run from the
+  repository root in the project's venv. It writes the three decks into a
+  temporary folder, runs each as ``ngspice -b`` (ngspice 45, one thread) with
+  vtune stepped from 0 to vdd in ten steps and a one-point ac analysis at
+  2.44 GHz, and prints the table and the sign of dC/dvtune at each step.
+  ``tests/test_varactor_sense.py`` runs it and holds the three findings below.
 
 .. list-table:: Small-signal varactor C at 2.44 GHz, tt, 27 C
    :header-rows: 1
@@ -280,15 +286,12 @@ admittance at the gate.
      - 30.00
 
 On SKY130 C falls at every step, so the frequency rises with vtune. From
-1.08 V up, each step changes C by less than 0.03 fF. On IHP with the well on
+1.08 V up, each step changes C by less than 0.05 fF. On IHP with the well on
 vtune, C falls from 0 to 0.72 V and rises above it, so the slope changes sign
 between 0.72 and 0.84 V. With the well on vdd, C rises at every step, so the
 frequency falls with vtune over the whole range, and the capacitance ratio
 grows from 3.0 to 3.5. Most of the IHP change lies above 0.84 V at this
-common mode. The SKY130 readings at 100 MHz are up to 10% higher below
-0.9 V, because the unit's series resistance lowers the apparent C at
-2.44 GHz. The IHP readings are the same at both frequencies, because the model
-as instanced shows no frequency dependence.
+common mode.
 
 The varactor bank and the parts that describe it will carry these rules:
 

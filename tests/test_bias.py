@@ -13,22 +13,13 @@ from kartank.bias import (
     pair_gm,
     parse_output,
 )
-from kartank.kits import KitError, load_kit
-from kartank.params import load_params
+from kartank.kits import KitError
 
 COMMITTED = Path(__file__).parent.parent / "params" / "core.toml"
 ENABLE_DROP_MAX_V = 0.05
 MIRROR_ERROR_MAX = 0.03
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit("sky130")
-
-
-@pytest.fixture(scope="module")
-def params(kit):
-    return load_params(COMMITTED, kit)
 
 
 # COMMITTED SIZING

@@ -10,7 +10,6 @@ import gdstk
 import pytest
 
 from kartank.cli import build
-from kartank.kits import load_kit
 from kartank.layout.core import CELL
 from kartank.params import load_params
 
@@ -25,10 +24,6 @@ from kartank.cli import build
 build("sky130", Path("params/core.toml"), Path("build"))
 """
 
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit("sky130")
 
 
 @pytest.fixture(scope="module")

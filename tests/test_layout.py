@@ -7,7 +7,6 @@ import klayout.db as db
 import pytest
 
 from kartank.cli import build
-from kartank.kits import load_kit
 from kartank.layout.core import (
     CELL,
     PAIR_ROWS,
@@ -20,7 +19,6 @@ from kartank.layout.core import (
 )
 from kartank.layout.devices import DeviceSpec, LayoutError, generate, magic_script, read_devices
 from kartank.layout.draw import cuts
-from kartank.params import load_params
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "params" / "core.toml"
@@ -33,14 +31,6 @@ SCHEMATIC = {               # device cell -> schematic instances it makes up
 PAIR_NETS = {("outn", "vss", "outp"): "A", ("outp", "vss", "outn"): "B", ("vss", "vss", "vss"): "D"}
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit("sky130")
-
-
-@pytest.fixture(scope="module")
-def params(kit):
-    return load_params(COMMITTED, kit)
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,6 @@ import klayout.db as db
 import pytest
 
 from kartank.cli import build
-from kartank.kits import load_kit
 from kartank.layout.devices import Rect
 from kartank.layout.draw import Drawing
 from kartank.layout.lef import LefError, PortSpec, write_lef
@@ -22,10 +21,6 @@ OTHER = [                   # unlabelled metal: an L on met1, a bar under both p
     ("met3", Rect(8, 8, 10, 14)),
 ]
 
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit("sky130")
 
 
 def write_cell(kit, path: Path, extra=None) -> Path:

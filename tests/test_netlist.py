@@ -3,21 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from kartank.kits import KitError, load_kit
+from kartank.kits import KitError
 from kartank.netlist import write_core
-from kartank.params import load_params
 
 COMMITTED = Path(__file__).parent.parent / "params" / "core.toml"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit("sky130")
-
-
-@pytest.fixture(scope="module")
-def params(kit):
-    return load_params(COMMITTED, kit)
 
 
 def devices(text: str) -> dict[str, tuple[list[str], str, dict[str, str]]]:

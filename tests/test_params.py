@@ -5,7 +5,6 @@ from pathlib import Path
 
 import pytest
 
-from kartank.kits import load_kit
 from kartank.params import (
     CORE_CURRENT_MAX_MA,
     GM_RP_MIN,
@@ -17,10 +16,6 @@ from kartank.params import (
 
 COMMITTED = Path(__file__).parent.parent / "params" / "core.toml"
 
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit("sky130")
 
 
 @pytest.fixture

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-from kartank.kits import Kit, KitError
+from kartank.kits import Kit
 
 GRID = 0.005
 
@@ -158,4 +158,3 @@ def _boxes(cell: gdstk.Cell, layer: tuple[int, int]) -> list[Rect]:
     return out
 
 
-__all__ = ["DeviceSpec", "Device", "Rect", "LayoutError", "generate", "read_devices", "magic_script", "KitError"]

@@ -117,3 +117,4 @@ The specification rows stay open until the spiral, the banks and the benches exi
 | `kartank/layout/` | device generation, gdstk assembly and the LEF writer |
 | `signoff/` | sign-off configurations, locked limits and the open-items list |
 | `doc/design_review.rst` | the project's table of the design review findings |
+| `study/` | short simulations behind the design review, such as the varactor tuning sense |
