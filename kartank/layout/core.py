@@ -9,18 +9,19 @@ from kartank.kits import Kit
 from kartank.layout.devices import Device, DeviceSpec, LayoutError, Rect, generate
 from kartank.layout.draw import Drawing, snap
 from kartank.layout.lef import PortSpec
+from kartank.netlist import CELL, PORTS
+from kartank.params import CoreParams
 
-CELL = "kartank_core"
-PORT_SPECS = [
-    PortSpec("outp", "INOUT", "SIGNAL"),
-    PortSpec("outn", "INOUT", "SIGNAL"),
-    PortSpec("ctap", "INOUT", "SIGNAL"),
-    PortSpec("en", "INPUT", "SIGNAL"),
-    PortSpec("ibias", "INPUT", "SIGNAL"),
-    PortSpec("vdd", "INOUT", "POWER"),
-    PortSpec("vss", "INOUT", "GROUND"),
-]
-PORTS = [p.name for p in PORT_SPECS]
+DIRECTIONS = {              # LEF direction and use of each port
+    "outp": ("INOUT", "SIGNAL"),
+    "outn": ("INOUT", "SIGNAL"),
+    "ctap": ("INOUT", "SIGNAL"),
+    "en": ("INPUT", "SIGNAL"),
+    "ibias": ("INPUT", "SIGNAL"),
+    "vdd": ("INOUT", "POWER"),
+    "vss": ("INOUT", "GROUND"),
+}
+PORT_SPECS = [PortSpec(name, *DIRECTIONS[name]) for name in PORTS]
 
 PAIR_ROWS = (("D", "A", "B", "B", "A", "D"), ("D", "B", "A", "A", "B", "D"))
 STRAP_GAP = 0.3             # gate strap to the first source strip
@@ -63,14 +64,13 @@ class Placed:
 
 @dataclass
 class Block:
-    """One group of device rows with its tracks, ring and buses."""
+    """One group of device rows with its tap bars and ring."""
 
     rows: list[list[Placed]] = field(default_factory=list)
     bars: list[tuple[float, float]] = field(default_factory=list)     # tap bars across the ring, y limits
-    ring: Rect | None = None
 
 
-def device_specs(params) -> list[DeviceSpec]:
+def device_specs(params: CoreParams) -> list[DeviceSpec]:
     pair, dummy, tail, enable = params.pair, params.dummy, params.tail, params.enable
     return [
         DeviceSpec("kt_pair_unit", "nmos", pair.finger_w_um, pair.l_um, pair.fingers),
@@ -81,14 +81,12 @@ def device_specs(params) -> list[DeviceSpec]:
 
 
 class CoreLayout:
-    def __init__(self, kit: Kit, params, devices: dict[str, Device]):
+    def __init__(self, kit: Kit, params: CoreParams, devices: dict[str, Device]):
         self.kit = kit
         self.params = params
         self.devices = devices
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = gdstk.Cell(CELL)
         self.draw = Drawing(kit, self.cell)
-        self.pins: dict[str, Rect] = {}
 
     # ROWS OF DEVICES
     def place_row(self, entries: list[tuple[Device, str, str, str]], x: float, y: float) -> list[Placed]:
@@ -156,10 +154,12 @@ class CoreLayout:
         return block
 
     def tail_block(self, y: float) -> Block:
-        """Mirror units in rows, the reference units nearest the array's centre, and the enable switch in a row of its own."""
+        """Mirror units in rows with the reference units nearest the array's centre, and the enable switch
+        in a row of its own."""
         tail, enable = self.devices["kt_tail_unit"], self.devices["kt_enable"]
-        rows = [[(tail, "ibias", "vdd", "ctap")] * len(r) for r in tail_grid(self.params.tail.ref_units + self.params.tail.out_units)]
-        for row, column in reference_places(self.params.tail.ref_units, self.params.tail.out_units):
+        ref_units, out_units = self.params.tail.ref_units, self.params.tail.out_units
+        rows = [[(tail, "ibias", "vdd", "ctap")] * len(r) for r in tail_grid(ref_units + out_units)]
+        for row, column in reference_places(ref_units, out_units):
             rows[row][column] = (tail, "ibias", "vdd", "ibias")
         rows.append([(enable, "en", "vdd", "ibias")])
         block = Block()
@@ -176,18 +176,16 @@ class CoreLayout:
                 y = snap(top + ROW_GAP - below)
         return block
 
-    def ring_around(self, block: Block, kind: str, space: float) -> Rect:
-        """A tap ring whose inner edge lies `space` beyond the outermost diffusions (and the gate straps on the left)."""
+    def ring_outline(self, block: Block, space: float) -> Rect:
+        """Outer edge of a tap ring whose inner edge lies `space` beyond the outermost diffusions
+        (and beyond the gate straps on the left)."""
         placed = [p for row in block.rows for p in row]
         strap = self.draw.cuts["via"].landing(True) + STRAP_GAP
         x0 = min(p.diff.x0 for p in placed) - strap - space
         x1 = max(p.diff.x1 for p in placed) + space
         y0 = min(p.diff.y0 for p in placed) - space
         y1 = max(p.diff.y1 for p in placed) + space
-        outer = Rect(snap(x0 - RING_WIDTH), snap(y0 - RING_WIDTH), snap(x1 + RING_WIDTH), snap(y1 + RING_WIDTH))
-        self.draw.tap_ring(outer, RING_WIDTH, kind, block.bars)
-        block.ring = outer
-        return outer
+        return Rect(snap(x0 - RING_WIDTH), snap(y0 - RING_WIDTH), snap(x1 + RING_WIDTH), snap(y1 + RING_WIDTH))
 
     def move_block(self, block: Block, dy: float) -> None:
         for row in block.rows:
@@ -198,11 +196,13 @@ class CoreLayout:
     # ASSEMBLY
     def build(self) -> gdstk.Cell:
         pair = self.pair_block(0.0)
-        pair_ring = self.ring_for(pair, "p", PAIR_RING_SPACE)
+        pair_ring = self.ring_outline(pair, PAIR_RING_SPACE)
+        self.draw.tap_ring(pair_ring, RING_WIDTH, "p", pair.bars)
+
         tail = self.tail_block(0.0)
-        tail_ring = self.ring_for(tail, "n", TAIL_RING_SPACE, dry=True)
-        self.move_block(tail, snap(pair_ring.y1 + BLOCK_GAP + WELL_ENCLOSURE - tail_ring.y0))
-        tail_ring = self.ring_for(tail, "n", TAIL_RING_SPACE)
+        self.move_block(tail, snap(pair_ring.y1 + BLOCK_GAP + WELL_ENCLOSURE - self.ring_outline(tail, TAIL_RING_SPACE).y0))
+        tail_ring = self.ring_outline(tail, TAIL_RING_SPACE)
+        self.draw.tap_ring(tail_ring, RING_WIDTH, "n", tail.bars)
         self.draw.rect("nwell.drawing", Rect(tail_ring.x0 - WELL_ENCLOSURE, tail_ring.y0 - WELL_ENCLOSURE,
                                              tail_ring.x1 + WELL_ENCLOSURE, tail_ring.y1 + WELL_ENCLOSURE))
         self.wire_block(pair, pair_ring, ["outp", "vss", "outn"], "vss")
@@ -226,17 +226,8 @@ class CoreLayout:
             if supply in tracks:
                 self.draw.via("met1", snap(ring.x1 - RING_WIDTH / 2), tracks[supply].cy)
         for net, bus in buses.items():
-            self.pins[net] = self.draw.port(net, "met3", bus)
+            self.draw.port(net, "met3", bus)
 
-    def ring_for(self, block: Block, kind: str, space: float, dry: bool = False) -> Rect:
-        if dry:
-            saved = self.draw.cell
-            self.draw.cell = gdstk.Cell("scratch")
-            try:
-                return self.ring_around(block, kind, space)
-            finally:
-                self.draw.cell = saved
-        return self.ring_around(block, kind, space)
 
 
 def tail_columns(units: int) -> int:
@@ -281,7 +272,7 @@ def reference_places(ref_units: int, out_units: int) -> list[tuple[int, int]]:
     return sorted(chosen)
 
 
-def build_core(kit: Kit, params, folder: Path) -> Path:
+def build_core(kit: Kit, params: CoreParams, folder: Path) -> Path:
     """Generate the devices, assemble kartank_core and write its GDS into folder."""
     devices = generate(kit, device_specs(params), folder / "devices")
     layout = CoreLayout(kit, params, devices)
