@@ -21,7 +21,7 @@ pytest: $(BIN)/kartank
 	$(BIN)/python -m pytest -q
 
 signoff: build
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -v $$config || exit 1; done
 
 test: pytest signoff
 	@echo "== open items (signoff/pending)"

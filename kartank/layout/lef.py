@@ -83,6 +83,7 @@ def write_lef(kit: Kit, gds: Path, cell_name: str, ports: list[PortSpec], path: 
         raise LefError(f"{cell_name} has no labelled shape for port(s) {', '.join(missing)}")
 
     lines = [
+        f"# Written by kartank build from the layout of {cell_name}; rebuild it rather than edit it.",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
