@@ -25,10 +25,6 @@ class Device:
     l_um: float
     fingers: int
 
-    @property
-    def width_um(self) -> float:
-        return self.fingers * self.finger_w_um
-
 
 @dataclass(frozen=True)
 class Dummy:
@@ -52,14 +48,6 @@ class Tail(Device):
     def out_fingers(self) -> int:
         return self.out_units * self.fingers
 
-    @property
-    def ref_width_um(self) -> float:
-        return self.ref_fingers * self.finger_w_um
-
-    @property
-    def out_width_um(self) -> float:
-        return self.out_fingers * self.finger_w_um
-
 
 @dataclass(frozen=True)
 class CoreParams:
@@ -77,17 +65,11 @@ class CoreParams:
     def side_fingers(self) -> int:
         return UNITS_PER_SIDE * self.pair.fingers
 
-    @property
-    def side_width_um(self) -> float:
-        return self.side_fingers * self.pair.finger_w_um
 
     @property
     def dummy_fingers(self) -> int:
         return DUMMIES * self.dummy.fingers
 
-    @property
-    def dummy_width_um(self) -> float:
-        return self.dummy_fingers * self.pair.finger_w_um
 
     @property
     def gm_min_s(self) -> float:

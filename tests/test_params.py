@@ -69,7 +69,6 @@ def test_committed_file_loads(kit):
     params = load_params(COMMITTED, kit)
     assert params.kit == "sky130"
     assert params.tail.out_units / params.tail.ref_units == pytest.approx(params.itail_ma / params.iref_ma)
-    assert params.side_width_um == pytest.approx(4 * params.pair.fingers * params.pair.finger_w_um)
 
 
 def test_dump_round_trip(document, kit, tmp_path):
@@ -80,10 +79,8 @@ def test_totals(kit):
     params = load_params(COMMITTED, kit)
     assert params.side_fingers == 4 * params.pair.fingers
     assert params.dummy_fingers == 4 * params.dummy.fingers
-    assert params.dummy_width_um == pytest.approx(params.dummy_fingers * params.pair.finger_w_um)
-    assert params.tail.ref_width_um == pytest.approx(params.tail.ref_units * params.tail.fingers * params.tail.finger_w_um)
-    assert params.tail.out_width_um == pytest.approx(params.tail.out_units * params.tail.fingers * params.tail.finger_w_um)
-    assert params.enable.width_um == pytest.approx(params.enable.fingers * params.enable.finger_w_um)
+    assert params.tail.ref_fingers == params.tail.ref_units * params.tail.fingers
+    assert params.tail.out_fingers == params.tail.out_units * params.tail.fingers
     assert params.gm_min_s == pytest.approx(params.gm_rp_min / params.rp_ohm)
 
 

@@ -85,12 +85,6 @@ class Drawing:
         self.metal(lower, Rect(x0 - side, y0 - c.below, x0 + w + side, y0 + h + c.below))
         return self.metal(upper, Rect(x0 - c.above, y0 - c.above, x0 + w + c.above, y0 + h + c.above))
 
-    def stack(self, lower: str, upper: str, x: float, y: float) -> None:
-        i = METALS.index(lower)
-        while METALS[i] != upper:
-            self.via(METALS[i], x, y)
-            i += 1
-
     # TAP RINGS
     def tap_ring(self, outer: Rect, width: float, kind: str, bars: list[tuple[float, float]] = ()) -> list[Rect]:
         """A closed tap ring (kind 'p' on the substrate, 'n' in a well) contacted up to metal1 all round,

@@ -51,8 +51,7 @@ def write_lef(kit: Kit, gds: Path, cell_name: str, ports: list[PortSpec], path: 
     # PORT SHAPES FROM LABELS
     pins: dict[str, list[tuple[str, db.Box]]] = {p.name: [] for p in ports}
     pin_region = {m: db.Region() for m in metals}
-    labelled: dict[tuple[str, str], str] = {}
-    seen: set[tuple[str, str]] = set()
+    labelled: dict[tuple[str, str], str] = {}      # (metal, shape) -> port
     for metal in metals:
         lay, dt = kit.layer(f"{metal}.label")
         index = layout.find_layer(lay, dt)
@@ -70,11 +69,11 @@ def write_lef(kit: Kit, gds: Path, cell_name: str, ports: list[PortSpec], path: 
             if len(hits) != 1:
                 raise LefError(f"label '{name}' on {metal} is not on one drawn shape")
             key = (metal, str(hits[0]))
-            if labelled.setdefault(key, name) != name:
-                raise LefError(f"one {metal} shape is labelled both '{labelled[key]}' and '{name}'")
-            if key in seen:
+            if key in labelled:
+                if labelled[key] != name:
+                    raise LefError(f"one {metal} shape is labelled both '{labelled[key]}' and '{name}'")
                 continue
-            seen.add(key)
+            labelled[key] = name
             piece = db.Region(hits[0])
             pin_region[metal] += piece
             pins[name] += [(metal, b) for b in _rects(piece)]
