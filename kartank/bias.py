@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -15,8 +16,11 @@ from kartank.params import CoreParams
 HEADROOM_MIN_V = 0.05
 TIMEOUT_S = 120
 
-# Internal device of a kit's subcircuit model, as ngspice names it.
-PROBES = {"sky130": "@m.{instance}.m{model}[{parameter}]"}
+# Internal device of a kit's subcircuit model as ngspice names it, and the names of its parameters.
+PROBES = {
+    "sky130": ("@m.{instance}.m{model}[{parameter}]", {"gm": "gm", "vdsat": "vdsat"}),
+    "ihp": ("@n.{instance}.n{model}[{parameter}]", {"gm": "gm", "vdsat": "vdss"}),
+}
 
 VALUES = ("pair_vgs", "pair_gm", "ref_vsg", "tail_vdsat", "tail_current", "enable_drop")
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
@@ -46,7 +50,7 @@ class OperatingPoint:
 
 
 def operating_point(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) -> OperatingPoint:
-    values = run_ngspice(deck(kit, params, process, temp, vdd))
+    values = run_ngspice(deck(kit, params, process, temp, vdd), kit)
     return OperatingPoint(
         process=process,
         temp=temp,
@@ -73,7 +77,7 @@ def headroom_margin(kit: Kit, params: CoreParams, process: str, temp: float, vdd
 # DECK
 def deck(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) -> str:
     try:
-        probe = PROBES[kit.name]
+        probe, names = PROBES[kit.name]
     except KeyError:
         raise KitError(f"no operating-point probe known for kit {kit.name}") from None
     pair, tail, enable = params.pair, params.tail, params.enable
@@ -83,7 +87,7 @@ def deck(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) ->
         return instance_line(kit, Instance(name, drain, gate, source, bulk, role, unit.finger_w_um, unit.l_um, m))
 
     def at(instance, model, parameter):
-        return probe.format(instance=instance.lower(), model=model, parameter=parameter)
+        return probe.format(instance=instance.lower(), model=model, parameter=names[parameter])
 
     lines = [
         "* kartank bias check",
@@ -125,16 +129,17 @@ def deck(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) ->
 
 
 # RUN
-def run_ngspice(text: str) -> dict[str, float]:
+def run_ngspice(text: str, kit: Kit) -> dict[str, float]:
     binary = shutil.which("ngspice")
     if binary is None:
         raise BiasError("ngspice not found on PATH")
     with tempfile.TemporaryDirectory(prefix="kartank_bias_") as folder:
-        Path(folder, ".spiceinit").write_text("set num_threads=1\nset rndseed=1\n")
+        Path(folder, ".spiceinit").write_text(f"{kit.spice_init}\nset num_threads=1\nset rndseed=1\n")
         Path(folder, "bias.sp").write_text(text)
         try:
             result = subprocess.run(
-                [binary, "-b", "bias.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S
+                [binary, "-b", "bias.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S,
+                env={**os.environ, **kit.spice_env},
             )
         except subprocess.TimeoutExpired:
             raise BiasError(f"ngspice ran longer than {TIMEOUT_S} s on the bias deck") from None

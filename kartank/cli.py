@@ -22,7 +22,7 @@ def build(kit_name: str, params_path: Path, out: Path) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     schematic = write_core(kit, params, folder / f"{CELL}.spice")
     gds = build_core(kit, params, folder)
-    lef = write_lef(kit, gds, CELL, PORT_SPECS, folder / f"{CELL}.lef", ["li1", "met1", "met2", "met3", "met4", "met5"])
+    lef = write_lef(kit, gds, CELL, PORT_SPECS, folder / f"{CELL}.lef", list(kit.stack_metals))
     return [schematic, gds, lef]
 
 

@@ -9,8 +9,12 @@ from kartank.params import CoreParams
 CELL = "kartank_core"
 PORTS = ("outp", "outn", "ctap", "en", "ibias", "vdd", "vss")
 
-# The SKY130 models set `.option scale=1.0u`, so sizes are written as bare numbers in um.
-SIZE_SUFFIX = {"sky130": ""}
+# The SKY130 models set `.option scale=1.0u`, so sizes are bare numbers in um and m counts the fingers.
+# The IHP models take the total width in metres and the finger count as ng.
+SIZES = {
+    "sky130": "w={finger_w:g} l={l:g} m={fingers}",
+    "ihp": "w={total_w:g}u l={l:g}u ng={fingers} m=1",
+}
 
 
 @dataclass(frozen=True)
@@ -40,12 +44,13 @@ def core_instances(params: CoreParams) -> list[Instance]:
 
 def instance_line(kit: Kit, instance: Instance) -> str:
     try:
-        suffix = SIZE_SUFFIX[kit.name]
+        form = SIZES[kit.name]
     except KeyError:
         raise KitError(f"no SPICE size unit known for kit {kit.name}") from None
     model = kit.devices[instance.role]
     nets = f"{instance.drain} {instance.gate} {instance.source} {instance.bulk}"
-    sizes = f"w={instance.finger_w_um:g}{suffix} l={instance.l_um:g}{suffix} m={instance.m}"
+    sizes = form.format(finger_w=instance.finger_w_um, total_w=round(instance.finger_w_um * instance.m, 6),
+                        l=instance.l_um, fingers=instance.m)
     return f"{instance.name} {nets} {model} {sizes}"
 
 

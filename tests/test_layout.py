@@ -18,7 +18,7 @@ from kartank.layout.core import (
     tail_grid,
 )
 from kartank.layout.devices import DeviceSpec, LayoutError, generate, magic_script, read_devices
-from kartank.layout.draw import cuts
+
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "params" / "core.toml"
@@ -170,7 +170,7 @@ def test_gate_straps_join_pads(kit, built):
     layout.read(str(built["gds"]))
     top = layout.cell(CELL)
     met1 = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("met1.drawing")))).merged()
-    strap = cuts(kit)["via"].landing(True)
+    strap = kit.cut(kit.metal(1)).landing(True)
 
     def box(r, dx, dy):
         return db.Region(db.Box(round((r.x0 + dx) * 1000), round((r.y0 + dy) * 1000),

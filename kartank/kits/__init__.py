@@ -1,9 +1,12 @@
 from __future__ import annotations
 
 import importlib
+import math
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
+
+GRID = 0.005                # um, drawing grid of both kits
 
 
 class KitError(Exception):
@@ -24,6 +27,30 @@ class DeviceLimits:
 
 
 @dataclass(frozen=True)
+class Cut:
+    layer: str              # cut layer, such as "via.drawing"
+    size: float
+    space: float
+    below: float            # enclosure by the lower layer, on the two wide sides
+    above: float            # enclosure by the upper layer, on the two wide sides
+    narrow: float = 0.0     # enclosure by the lower layer on the other two sides
+
+    def landing(self, lower: bool) -> float:
+        """Side of a square pad that encloses the cut on every side by the larger enclosure."""
+        return round(math.ceil((self.size + 2 * (self.below if lower else self.above)) / GRID - 1e-6) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class TapStack:
+    """Layers of a tap ring: its diffusion, the implants of each kind grown past it, and the contacts up
+    to the first routing metal, each as a cut and the metal it lands on."""
+
+    diffusion: str
+    implants: dict[str, tuple[tuple[str, float], ...]]     # "p" or "n" -> (layer, growth past the diffusion)
+    contacts: tuple[tuple[Cut, str], ...]                   # bottom up
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str                                   # kartank's name: "sky130" or "ihp"
     signoff_kit: str                            # signoff's name: "sky130" or "ihp-sg13g2"
@@ -35,6 +62,15 @@ class Kit:
     model_lines: dict[str, str]                 # process corner -> SPICE lines that load the models
     layers: dict[str, tuple[int, int]]          # "met1.drawing" -> (68, 20)
     rules: dict[str, float]                     # rule name -> um
+    metals: tuple[str, ...] = ()                # routing metals from metal 1 up
+    stack_metals: tuple[str, ...] = ()            # every metal, lowest first, as an abstract lists them
+    cuts: dict[str, Cut] = field(default_factory=dict)     # lower metal -> cut to the next metal
+    tap: TapStack | None = None
+    front: dict[str, str] = field(default_factory=dict)    # role (diff, poly, nwell) -> layer
+    spacing: dict[str, float] = field(default_factory=dict)  # metal -> least space
+    label_purpose: str = "label"                # purpose of the port texts that Magic reads
+    spice_init: str = ""                        # .spiceinit lines the models need
+    spice_env: dict[str, str] = field(default_factory=dict)
     extras: dict[str, object] = field(default_factory=dict)
 
     def layer(self, name: str) -> tuple[int, int]:
@@ -55,8 +91,31 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name} has no process corner '{process}'") from None
 
+    def metal(self, n: int) -> str:
+        if not 1 <= n <= len(self.metals):
+            raise KitError(f"kit {self.name} has no metal {n}")
+        return self.metals[n - 1]
 
-KITS = ("sky130",)
+    def cut(self, lower: str) -> Cut:
+        try:
+            return self.cuts[lower]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no cut above '{lower}'") from None
+
+    def role(self, name: str) -> str:
+        try:
+            return self.front[name]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no layer for the role '{name}'") from None
+
+    def space(self, metal: str) -> float:
+        try:
+            return self.spacing[metal]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no spacing rule for '{metal}'") from None
+
+
+KITS = ("sky130", "ihp")
 
 
 def pdk_root() -> Path:

@@ -4,7 +4,7 @@ import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from kartank.kits import DeviceLimits, Kit, KitError, Supply
+from kartank.kits import Cut, DeviceLimits, Kit, KitError, Supply, TapStack, files
 
 FILES = {
     "generators": "libs.tech/magic/sky130A.tcl",
@@ -62,16 +62,10 @@ RULES = (
     "m5.1", "m5.2", "m5.3",
 )
 
-MAP_DRAWING = {"NET", "SPNET", "VIA"}
-MAP_PIN = {"PIN", "LEFPIN"}
-
-
 def load(root: Path) -> Kit:
     kit_root = Path(root) / "sky130A"
     paths = {key: (kit_root / relative).absolute() for key, relative in FILES.items()}
-    for path in paths.values():
-        if not path.is_file():
-            raise KitError(f"sky130 kit file missing: {path}")
+    files.check_files(paths, "sky130")
 
     generators = _read(paths["generators"])
     limits = {
@@ -85,6 +79,8 @@ def load(root: Path) -> Kit:
         if process not in sections:
             raise KitError(f"model library {model_lib} has no section '{process}'")
 
+    rules = read_rules(paths["klayout_drc"])
+    cuts = cut_rules(rules)
     return Kit(
         name="sky130",
         signoff_kit="sky130",
@@ -95,16 +91,34 @@ def load(root: Path) -> Kit:
         model_lib=model_lib,
         model_lines={section: f'.lib "{model_lib}" {section}' for section in sections},
         layers=read_layers(paths["layer_map"], paths["layer_properties"]),
-        rules=read_rules(paths["klayout_drc"]),
+        rules=rules,
+        metals=METALS[1:],
+        stack_metals=METALS,
+        cuts={"li1": cuts["mcon"], "met1": cuts["via"], "met2": cuts["via2"], "met3": cuts["via3"]},
+        tap=TapStack(
+            diffusion="tap.drawing",
+            implants={"p": (("psdm.drawing", rules["n/psdm.5a"]),), "n": (("nsdm.drawing", rules["n/psdm.5a"]),)},
+            contacts=((cuts["licon1"], "li1"), (cuts["mcon"], "met1")),
+        ),
+        front={"diff": "diff.drawing", "poly": "poly.drawing", "nwell": "nwell.drawing"},
+        spacing={"met1": rules["m1.2"], "met2": rules["m2.2"], "met3": rules["m3.2"]},
         extras={key: paths[key] for key in ("magicrc", "netgen_setup", "klayout_drc")},
     )
 
 
+def cut_rules(rules: dict[str, float]) -> dict[str, Cut]:
+    """Cut sizes and spacings; each landing takes the two-edge enclosure on all four sides."""
+    return {
+        "licon1": Cut("licon1.drawing", rules["licon.1"], rules["licon.2"], rules["licon.7"], rules["li.5"]),
+        "mcon": Cut("mcon.drawing", rules["ct.1"], rules["ct.2"], rules["li.5"], rules["m1.5"]),
+        "via": Cut("via.drawing", rules["via.1a"], rules["via.2"], rules["via1.5a"], rules["m2.5"], rules["via.4a"]),
+        "via2": Cut("via2.drawing", rules["via2.1a"], rules["via2.2"], rules["m2.5"], rules["via2.5"]),
+        "via3": Cut("via3.drawing", rules["via3.1a"], rules["via3.2"], rules["via3.5"], rules["via3.5"]),
+    }
+
+
 def _read(path: Path) -> str:
-    try:
-        return path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"can't read sky130 kit file {path}: {error}") from None
+    return files.read_text(path, "sky130")
 
 
 # DEVICE LIMITS
@@ -132,67 +146,7 @@ def model_sections(path: Path) -> list[str]:
 # LAYERS
 
 def read_layers(map_path: Path, properties_path: Path) -> dict[str, tuple[int, int]]:
-    from_map = _map_layers(map_path)
-    for name in MAP_LAYERS:
-        if name not in from_map:
-            raise KitError(f"layer map {map_path} has no layer {name}")
-
-    from_properties = _property_layers(properties_path)
-    layers = dict(from_properties)
-    layers.update(from_map)
-
-    # The two files disagree on a few pin and label numbers (pwell.label, via.pin, via2.pin).
-    # Such names are left out, so nothing is drawn on a number that one kit file contradicts.
-    for name, number in from_map.items():
-        other = from_properties.get(name, number)
-        if other != number:
-            if name in MAP_LAYERS or name in FRONT_END_LAYERS:
-                raise KitError(f"{map_path} and {properties_path} disagree on layer {name}: {number} against {other}")
-            del layers[name]
-
-    for name in FRONT_END_LAYERS:
-        if name not in layers:
-            raise KitError(f"layer properties {properties_path} have no layer {name}")
-    return layers
-
-
-def _map_layers(path: Path) -> dict[str, tuple[int, int]]:
-    layers: dict[str, tuple[int, int]] = {}
-    for number, line in enumerate(_read(path).splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if len(fields) != 4 or not (fields[2].isdigit() and fields[3].isdigit()):
-            raise KitError(f"layer map {path} line {number} is garbled: {line.strip()!r}")
-        layer, purposes, gds = fields[0], fields[1].split(","), (int(fields[2]), int(fields[3]))
-
-        names = []
-        if layer == "NAME":
-            names = [item.split("/")[0] + ".label" for item in purposes if item.endswith("/LABEL")]
-        elif MAP_DRAWING.intersection(purposes):
-            names = [f"{layer}.drawing"]
-        elif MAP_PIN.intersection(purposes):
-            names = [f"{layer}.pin"]
-
-        for name in names:
-            if layers.setdefault(name, gds) != gds:
-                raise KitError(f"layer map {path} line {number} gives {name} as {gds}, earlier {layers[name]}")
-    return layers
-
-
-def _property_layers(path: Path) -> dict[str, tuple[int, int]]:
-    try:
-        tree = ElementTree.fromstring(_read(path))
-    except ElementTree.ParseError as error:
-        raise KitError(f"can't parse layer properties {path}: {error}") from None
-
-    layers: dict[str, tuple[int, int]] = {}
-    for entry in tree.iter("properties"):
-        name = (entry.findtext("name") or "").split(" - ")[0].strip()
-        source = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", entry.findtext("source") or "")
-        if re.fullmatch(r"\w+\.\w+", name) and source:
-            layers.setdefault(name, (int(source.group(1)), int(source.group(2))))
-    return layers
+    return files.read_layers(map_path, properties_path, "sky130", MAP_LAYERS, FRONT_END_LAYERS)
 
 
 # RULES

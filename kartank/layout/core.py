@@ -87,12 +87,13 @@ class CoreLayout:
         self.devices = devices
         self.cell = gdstk.Cell(CELL)
         self.draw = Drawing(kit, self.cell)
+        self.strap_width = kit.cut(kit.metal(1)).landing(True)    # gate strap, as wide as a via landing
 
     # ROWS OF DEVICES
     def place_row(self, entries: list[tuple[Device, str, str, str]], x: float, y: float) -> list[Placed]:
         """Place devices left to right with their diffusion bottoms on y; x is the first gate strap's left edge."""
         placed = []
-        strap = self.draw.cuts["via"].landing(True)
+        strap = self.strap_width
         for device, gate, source, drain in entries:
             dx = x + strap + STRAP_GAP - device.diff.x0
             dy = y - device.diff.y0
@@ -102,18 +103,19 @@ class CoreLayout:
 
     def wire_row(self, row: list[Placed], nets: list[str], x_end: float) -> dict[str, Rect]:
         """Tracks over the row on metal2, one per net, and every strip and gate strap dropped onto its track."""
-        d = self.draw
+        d, kit = self.draw, self.kit
+        metal1, metal2 = kit.metal(1), kit.metal(2)
         diff_y0 = min(p.diff.y0 for p in row)
         diff_y1 = max(p.diff.y1 for p in row)
-        landing = d.cuts["via"].landing(True)
+        landing = self.strap_width
         pitch = (diff_y1 - diff_y0) / (len(nets) + 1)
-        if pitch < TRACK_WIDTH + self.kit.rule("m2.2") + 0.1 or pitch < landing + self.kit.rule("m1.2"):
+        if pitch < TRACK_WIDTH + kit.space(metal2) + 0.1 or pitch < landing + kit.space(metal1):
             raise LayoutError(f"fingers of {diff_y1 - diff_y0:.2f} um hold no {len(nets)} tracks")
-        x0 = min(p.box.x0 for p in row) - landing
+        x0 = min(p.diff.x0 for p in row) - STRAP_GAP - landing      # left edge of the first gate strap
         tracks = {}
         for k, net in enumerate(nets):
             yc = snap(diff_y0 + (k + 1) * pitch)
-            tracks[net] = d.metal("met2", Rect(x0, yc - TRACK_WIDTH / 2, x_end, yc + TRACK_WIDTH / 2))
+            tracks[net] = d.metal(metal2, Rect(x0, yc - TRACK_WIDTH / 2, x_end, yc + TRACK_WIDTH / 2))
         for p in row:
             for i, strip in enumerate(p.device.strips):
                 s = p.shift(strip)
@@ -121,25 +123,25 @@ class CoreLayout:
                 y = tracks[net].cy
                 if not s.y0 + landing / 2 <= y <= s.y1 - landing / 2:
                     raise LayoutError(f"{p.device.spec.name}: its fingers are too short to reach the {net} track")
-                d.via("met1", s.cx, y, narrow=True)
+                d.via(metal1, s.cx, y, narrow=True)
             self.gate_strap(p, tracks[p.gate].cy)
         return tracks
 
     def gate_strap(self, p: Placed, y_via: float) -> None:
         """Join the gate contacts above and below the diffusion with a metal1 strap left of the device."""
-        d = self.draw
-        w = d.cuts["via"].landing(True)
+        d, metal1 = self.draw, self.kit.metal(1)
+        w = self.strap_width
         sx1 = p.diff.x0 - STRAP_GAP
         sx0 = sx1 - w
         tops = [p.shift(r) for r in p.device.top_pads]
         bottoms = [p.shift(r) for r in p.device.bottom_pads]
         y0 = min(r.y0 for r in bottoms) if bottoms else p.diff.y0
         y1 = max(r.y1 for r in tops) if tops else p.diff.y1
-        d.metal("met1", Rect(sx0, y0, sx1, y1))
+        d.metal(metal1, Rect(sx0, y0, sx1, y1))
         for pads in (tops, bottoms):
             if pads:
-                d.metal("met1", Rect(sx0, min(r.y0 for r in pads), max(r.x1 for r in pads), max(r.y1 for r in pads)))
-        d.via("met1", (sx0 + sx1) / 2, y_via)
+                d.metal(metal1, Rect(sx0, min(r.y0 for r in pads), max(r.x1 for r in pads), max(r.y1 for r in pads)))
+        d.via(metal1, (sx0 + sx1) / 2, y_via)
 
     # BLOCKS
     def pair_block(self, y: float) -> Block:
@@ -180,7 +182,7 @@ class CoreLayout:
         """Outer edge of a tap ring whose inner edge lies `space` beyond the outermost diffusions
         (and beyond the gate straps on the left)."""
         placed = [p for row in block.rows for p in row]
-        strap = self.draw.cuts["via"].landing(True) + STRAP_GAP
+        strap = self.strap_width + STRAP_GAP
         x0 = min(p.diff.x0 for p in placed) - strap - space
         x1 = max(p.diff.x1 for p in placed) + space
         y0 = min(p.diff.y0 for p in placed) - space
@@ -203,7 +205,7 @@ class CoreLayout:
         self.move_block(tail, snap(pair_ring.y1 + BLOCK_GAP + WELL_ENCLOSURE - self.ring_outline(tail, TAIL_RING_SPACE).y0))
         tail_ring = self.ring_outline(tail, TAIL_RING_SPACE)
         self.draw.tap_ring(tail_ring, RING_WIDTH, "n", tail.bars)
-        self.draw.rect("nwell.drawing", Rect(tail_ring.x0 - WELL_ENCLOSURE, tail_ring.y0 - WELL_ENCLOSURE,
+        self.draw.rect(self.kit.role("nwell"), Rect(tail_ring.x0 - WELL_ENCLOSURE, tail_ring.y0 - WELL_ENCLOSURE,
                                              tail_ring.x1 + WELL_ENCLOSURE, tail_ring.y1 + WELL_ENCLOSURE))
         self.wire_block(pair, pair_ring, ["outp", "vss", "outn"], "vss")
         self.wire_block(tail, tail_ring, ["vdd", "ctap", "ibias", "en"], "vdd")
@@ -222,11 +224,11 @@ class CoreLayout:
             row_nets = [n for n in nets if any(n in (p.gate, p.source, p.drain) for p in row)]
             tracks = self.wire_row(row, row_nets, max(b.x1 for b in buses.values()))
             for net, track in tracks.items():
-                self.draw.via("met2", buses[net].cx, track.cy, columns=3)
+                self.draw.via(self.kit.metal(2), buses[net].cx, track.cy, columns=3)
             if supply in tracks:
-                self.draw.via("met1", snap(ring.x1 - RING_WIDTH / 2), tracks[supply].cy)
+                self.draw.via(self.kit.metal(1), snap(ring.x1 - RING_WIDTH / 2), tracks[supply].cy)
         for net, bus in buses.items():
-            self.draw.port(net, "met3", bus)
+            self.draw.port(net, self.kit.metal(3), bus)
 
 
 

@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+import math
+import os
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -7,9 +9,9 @@ from pathlib import Path
 
 import gdstk
 
-from kartank.kits import Kit
+from kartank.kits import GRID, Kit
 
-GRID = 0.005
+TIMEOUT_S = 300
 
 
 class LayoutError(RuntimeError):
@@ -82,45 +84,149 @@ def magic_script(kit: Kit, specs: list[DeviceSpec], gds_name: str) -> str:
     return "\n".join(lines)
 
 
+def klayout_script(kit: Kit, specs: list[DeviceSpec], gds_name: str) -> str:
+    """PCells of the kit's KLayout library, each copied flat into `<name>_0` under a cell `<name>`,
+    without the PCell's texts."""
+    library = kit.extras["pcell_library"]
+    devices = [
+        (spec.name, kit.extras["pcells"][spec.role],
+         {"w": f"{spec.width * spec.fingers:g}u", "l": f"{spec.length:g}u", "ng": str(spec.fingers)})
+        for spec in specs
+    ]
+    return "\n".join([
+        "import klayout.db as db",
+        "",
+        "layout = db.Layout()",
+        f"layout.technology_name = {kit.extras['technology']!r}",
+        f"if db.Library.library_by_name({library!r}) is None:",
+        f"    raise SystemExit('the PCell library {library} is not registered')",
+        "top = layout.create_cell('kartank_devices')",
+        f"for index, (name, device, parameters) in enumerate({devices!r}):",
+        f"    variant = layout.create_cell(device, {library!r}, parameters)",
+        "    if variant is None:",
+        "        raise SystemExit(f'no PCell {device} in the library')",
+        "    flat = layout.create_cell(name + '_0')",
+        "    flat.copy_shapes(variant)",
+        "    for layer in layout.layer_indexes():",
+        "        for shape in list(flat.shapes(layer).each()):",
+        "            if shape.is_text():",
+        "                flat.shapes(layer).erase(shape)",
+        "    layout.delete_cell(variant.cell_index())",
+        "    cell = layout.create_cell(name)",
+        "    cell.insert(db.CellInstArray(flat.cell_index(), db.Trans()))",
+        "    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(index * 40000, 0))))",
+        f"layout.write({gds_name!r})",
+        "",
+    ])
+
+
 def generate(kit: Kit, specs: list[DeviceSpec], folder: Path) -> dict[str, Device]:
-    """Run Magic's generators once for all specs and read the devices back."""
-    if shutil.which("magic") is None:
-        raise LayoutError("magic is not on PATH")
+    """Run the kit's device generators once for all specs and read the devices back."""
+    try:
+        run = GENERATORS[kit.name]
+    except KeyError:
+        raise LayoutError(f"no device generator known for kit {kit.name}") from None
     names = [s.name for s in specs]
     if len(set(names)) != len(names):
         raise LayoutError(f"device names repeat: {names}")
     folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "devices.tcl"
-    script.write_text(magic_script(kit, specs, "devices.gds"))
-    rc = str(kit.extras["magicrc"])
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", rc, script.name],
-        cwd=folder, capture_output=True, text=True, timeout=300,
-    )
+    gds = run(kit, specs, folder)
+    return read_devices(kit, gds, specs)
+
+
+def _run(command: list[str], folder: Path, what: str, env: dict | None = None) -> Path:
+    if shutil.which(command[0]) is None:
+        raise LayoutError(f"{command[0]} is not on PATH")
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S, env=env)
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"{what} ran longer than {TIMEOUT_S} s") from None
     (folder / "devices.out").write_text(result.stdout + result.stderr)
     gds = folder / "devices.gds"
     if result.returncode != 0 or not gds.exists():
-        raise LayoutError(f"Magic's device generators failed, see {folder / 'devices.out'}")
-    return read_devices(kit, gds, specs)
+        raise LayoutError(f"{what} failed, see {folder / 'devices.out'}")
+    return gds
 
+
+def _magic(kit: Kit, specs: list[DeviceSpec], folder: Path) -> Path:
+    script = folder / "devices.tcl"
+    script.write_text(magic_script(kit, specs, "devices.gds"))
+    rc = str(kit.extras["magicrc"])
+    return _run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script.name], folder, "Magic's device generators")
+
+
+def _klayout(kit: Kit, specs: list[DeviceSpec], folder: Path) -> Path:
+    script = folder / "devices.py"
+    script.write_text(klayout_script(kit, specs, "devices.gds"))
+    env = {**os.environ, "KLAYOUT_PATH": kit.extras["klayout_path"], "KLAYOUT_HOME": str(folder)}
+    gds = _run(["klayout", "-zz", "-r", script.name], folder, "KLayout's PCells", env)
+    add_gate_contacts(kit, gds, specs)
+    return gds
+
+
+GENERATORS = {"sky130": _magic, "ihp": _klayout}
+
+
+# GATE CONTACTS
+
+def add_gate_contacts(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> None:
+    """Join each device's gate fingers above and below the diffusion with a poly bar, contacts and a
+    metal 1 pad, for PCells that draw no gate contacts. The pads clear the source and drain strips,
+    which run the diffusion's full height, by the metal 1 spacing."""
+    library = gdstk.read_gds(str(gds))
+    cells = {c.name: c for c in library.cells}
+    r = kit.rule
+    contact, enclosure, space = r("Cnt_a"), r("Cnt_d"), r("Cnt_b")
+    endcap, metal_space = r("M1_c1"), r("M1_b")
+    pitch = snap_up(contact + space)
+    for spec in specs:
+        if spec.name not in cells:
+            raise LayoutError(f"{gds} has no cell {spec.name}")
+        cell = cells[spec.name]
+        flat = cell.copy(spec.name + "_flat").flatten()
+        diff = _one(_merged(flat, kit.layer(kit.role("diff"))), spec.name, "diffusion")
+        fingers = _gates(kit, flat, diff)
+        if len(fingers) != spec.fingers:
+            raise LayoutError(f"{spec.name}: {len(fingers)} gate fingers for {spec.fingers}")
+        x0, x1 = min(g.x0 for g in fingers), max(g.x1 for g in fingers)
+        least = contact + 2 * enclosure
+        if x1 - x0 < least:
+            x0, x1 = snap((x0 + x1 - least) / 2), snap((x0 + x1 + least) / 2)
+        count = int((x1 - x0 - 2 * enclosure - contact) / pitch + 1e-6) + 1
+        start = snap((x0 + x1 - (count - 1) * pitch - contact) / 2)
+        offset = max(metal_space, r("Cnt_e") - endcap) + endcap     # diffusion edge to contact edge
+        for sign, edge in ((1, diff.y1), (-1, diff.y0)):
+            near = edge + sign * offset
+            far = near + sign * contact
+            c0, c1 = sorted((near, far))
+            bar0, bar1 = sorted((edge + sign * r("Gat_d"), far + sign * enclosure))
+            _add(cell, kit, kit.role("poly"), Rect(x0, bar0, x1, bar1))
+            for i in range(count):
+                _add(cell, kit, kit.role("contact"), Rect(start + i * pitch, c0, start + i * pitch + contact, c1))
+            _add(cell, kit, f"{kit.metal(1)}.drawing", Rect(x0, c0 - endcap, x1, c1 + endcap))
+    library.write_gds(str(gds))
+
+
+def _add(cell: gdstk.Cell, kit: Kit, layer: str, r: Rect) -> None:
+    lay, dt = kit.layer(layer)
+    cell.add(gdstk.rectangle((snap(r.x0), snap(r.y0)), (snap(r.x1), snap(r.y1)), layer=lay, datatype=dt))
+
+
+# READ-BACK
 
 def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Device]:
     library = gdstk.read_gds(str(gds))
     cells = {c.name: c for c in library.cells}
-    diff = kit.layer("diff.drawing")
-    met1 = kit.layer("met1.drawing")
+    metal1 = kit.layer(f"{kit.metal(1)}.drawing")
     devices = {}
     for spec in specs:
         if spec.name not in cells:
             raise LayoutError(f"{gds} has no cell {spec.name}")
         cell = cells[spec.name]
         flat = cell.copy(spec.name + "_flat").flatten()
-        diffs = _boxes(flat, diff)
-        if len(diffs) != 1:
-            raise LayoutError(f"{spec.name}: expected one diffusion, found {len(diffs)}")
-        d = diffs[0]
+        d = _one(_merged(flat, kit.layer(kit.role("diff"))), spec.name, "diffusion")
         strips, top, bottom = [], [], []
-        for r in _boxes(flat, met1):
+        for r in _merged(flat, metal1):
             if r.y0 <= d.y0 + GRID and r.y1 >= d.y1 - GRID:
                 strips.append(r)
             elif r.y0 >= d.y1:
@@ -128,33 +234,51 @@ def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Devi
             elif r.y1 <= d.y0:
                 bottom.append(r)
             else:
-                raise LayoutError(f"{spec.name}: metal1 shape {r} is neither a strip nor a gate pad")
+                raise LayoutError(f"{spec.name}: metal 1 shape {r} is neither a strip nor a gate pad")
         strips.sort(key=lambda r: r.x0)
         if len(strips) != spec.fingers + 1:
             raise LayoutError(f"{spec.name}: {len(strips)} source and drain strips for {spec.fingers} fingers")
-        if len(top) + len(bottom) < spec.fingers:
-            raise LayoutError(f"{spec.name}: {len(top) + len(bottom)} gate contacts for {spec.fingers} fingers")
+        for g in _gates(kit, flat, d):
+            if not any(p.x0 < g.x1 and g.x0 < p.x1 for p in top + bottom):
+                raise LayoutError(f"{spec.name}: the gate finger at x = {g.x0:g} um has no contact")
         (x0, y0), (x1, y1) = flat.bounding_box()
         devices[spec.name] = Device(
             spec, cell, d, strips, sorted(top, key=lambda r: r.x0), sorted(bottom, key=lambda r: r.x0),
-            Rect(_snap(x0), _snap(y0), _snap(x1), _snap(y1)),
+            Rect(snap(x0), snap(y0), snap(x1), snap(y1)),
         )
     return devices
 
 
-def _snap(v: float) -> float:
-    return round(round(v / GRID) * GRID, 3)
+def _one(boxes: list[Rect], name: str, what: str) -> Rect:
+    if len(boxes) != 1:
+        raise LayoutError(f"{name}: expected one {what}, found {len(boxes)}")
+    return boxes[0]
 
 
-def _boxes(cell: gdstk.Cell, layer: tuple[int, int]) -> list[Rect]:
+def _merged(cell: gdstk.Cell, layer: tuple[int, int], within: Rect | None = None) -> list[Rect]:
+    """Rectangles of a layer (inside `within`, if given) after overlapping shapes are merged;
+    a merged shape that is no rectangle fails."""
+    shapes = [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+    if within is not None:
+        box = gdstk.rectangle((within.x0, within.y0), (within.x1, within.y1))
+        shapes = gdstk.boolean(shapes, box, "and")
     out = []
-    for p in cell.polygons:
-        if (p.layer, p.datatype) != layer:
-            continue
+    for p in gdstk.boolean(shapes, [], "or") if shapes else []:
         (x0, y0), (x1, y1) = p.bounding_box()
-        if len(p.points) != 4:
+        if abs(p.area() - (x1 - x0) * (y1 - y0)) > 1e-6:
             raise LayoutError(f"{cell.name}: a shape on {layer} is not a rectangle")
-        out.append(Rect(_snap(x0), _snap(y0), _snap(x1), _snap(y1)))
+        out.append(Rect(snap(x0), snap(y0), snap(x1), snap(y1)))
     return out
 
 
+def _gates(kit: Kit, cell: gdstk.Cell, diff: Rect) -> list[Rect]:
+    """Channels: poly over the diffusion, left to right."""
+    return sorted(_merged(cell, kit.layer(kit.role("poly")), diff), key=lambda g: g.x0)
+
+
+def snap(v: float) -> float:
+    return round(round(v / GRID) * GRID, 3)
+
+
+def snap_up(v: float) -> float:
+    return round(math.ceil(v / GRID - 1e-6) * GRID, 3)

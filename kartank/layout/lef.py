@@ -53,7 +53,7 @@ def write_lef(kit: Kit, gds: Path, cell_name: str, ports: list[PortSpec], path: 
     pin_region = {m: db.Region() for m in metals}
     labelled: dict[tuple[str, str], str] = {}      # (metal, shape) -> port
     for metal in metals:
-        lay, dt = kit.layer(f"{metal}.label")
+        lay, dt = kit.layer(f"{metal}.{kit.label_purpose}")
         index = layout.find_layer(lay, dt)
         if index is None:
             continue
