@@ -1,10 +1,11 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
-KITS := sky130
+KITS := sky130 ihp
+BUILDS := $(addprefix build-,$(KITS))
 CONFIGS := $(foreach kit,$(KITS),signoff/vco_$(kit).toml)
 
-.PHONY: all build test pytest signoff clean
+.PHONY: all build $(BUILDS) test pytest signoff clean
 
 all: build
 
@@ -14,8 +15,10 @@ $(BIN)/kartank: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test,plot]'
 	touch $@
 
-build: $(BIN)/kartank
-	$(BIN)/kartank build --out build $(foreach kit,$(KITS),--kit $(kit))
+build: $(BUILDS)
+
+$(BUILDS): build-%: $(BIN)/kartank
+	$(BIN)/kartank build --out build --kit $*
 
 pytest: $(BIN)/kartank
 	$(BIN)/python -m pytest -q

@@ -10,9 +10,9 @@ simulation. The plan carries the fix for every finding, and no requirement
 was eased.
 
 The table below gives one row for each finding, with the test or run that
-covers it. The design so far holds the SKY130 core ``kartank_core`` (the pair
-with dummies and guard ring, the PMOS tail mirror with enable) and its kit
-module, parameter file, schematic writer and bias tests. Where the covering
+covers it. The design so far holds the core ``kartank_core`` on SKY130 and
+IHP SG13G2 (the pair with dummies and guard ring, the PMOS tail mirror with
+enable) and the kit modules, parameter file, schematic writer and bias tests. Where the covering
 test does not exist yet, the row says so and names the part that will bring
 it.
 
@@ -61,8 +61,10 @@ First review
        -40 C and at 125 C. The hot point has the smaller margin (0.457 V
        against 0.488 V, from ``kartank bias --kit sky130``), because the
        tail's Vdsat rises with temperature, so the engine will check both.
-       The IHP point and the engine test come with the sizing engine, and the
-       printed figures with the start-up bench.
+       The same test holds the IHP core at ss and 1.08 V, where the margin
+       is 0.196 V hot and 0.204 V cold (``kartank bias --kit ihp``). The
+       engine test comes with the sizing engine, and the printed figures
+       with the start-up bench.
    * - 4
      - At 1 MHz offset a passive tank of Q 5.4 reads 4kT Rp, 47 dB below the
        inductive asymptote, so the noise cross-check fails a clean design,
@@ -139,7 +141,12 @@ First review
      - medium
      - Kit constants TC1RSTM1 and TC1RSTM2, cited from "SG13G2 Process
        Specification", section 2.13, with a test that reads that section.
-     - Not built yet. Comes with the IHP kit module and its test.
+     - The IHP kit module (``kartank/kits/ihp.py``) holds TC1RSTM1
+       (3700 ppm/K) and TC1RSTM2 (3800 ppm/K) as cited constants.
+       ``tests/test_kits_ihp.py`` reads section 2.13 of the kit's own copy
+       of the process specification with pdftotext and fails when the
+       values differ or the section can't be read. The spiral model that
+       uses them comes later.
 
 Second review
 -------------

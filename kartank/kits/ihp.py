@@ -11,6 +11,7 @@ from kartank.kits import Cut, DeviceLimits, Kit, KitError, Supply, TapStack, fil
 FILES = {
     "spiceinit": "libs.tech/ngspice/.spiceinit",
     "model_lib": "libs.tech/ngspice/models/cornerMOSlv.lib",
+    "mos_parameters": "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
     "layer_map": "libs.tech/klayout/tech/sg13g2.map",
     "layer_properties": "libs.tech/klayout/tech/sg13g2.lyp",
     "tech_parameters": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json",
@@ -124,6 +125,7 @@ def load(root: Path) -> Kit:
             "pcells": dict(PCELLS),
             "technology": TECHNOLOGY,
             "temperature_coefficients": dict(TEMPERATURE_COEFFICIENTS),
+            "oxide_rating_v": oxide_rating(paths["mos_parameters"]),
         },
     )
 
@@ -167,7 +169,7 @@ def device_limits(parameters: dict[str, object], role: str, path: Path) -> Devic
     for key in ("minW", "minL"):
         name = f"{role}_{key}"
         text = parameters.get(name)
-        match = re.fullmatch(r"\s*([0-9.]+)u\s*", text) if isinstance(text, str) else None
+        match = re.fullmatch(r"\s*(\d+(?:\.\d*)?|\.\d+)u\s*", text) if isinstance(text, str) else None
         if not match:
             raise KitError(f"technology parameters {path} have no length in um for {name}: {text!r}")
         values[key] = float(match.group(1))
@@ -178,6 +180,15 @@ def device_limits(parameters: dict[str, object], role: str, path: Path) -> Devic
 
 def model_sections(path: Path) -> list[str]:
     return [name.lower() for name in re.findall(r"^\s*\.lib\s+(\S+)\s*$", files.read_text(path, "ihp"), re.M | re.I)]
+
+
+def oxide_rating(path: Path) -> float:
+    """Least of the lv MOS models' VGS_MAX, VGD_MAX and VGB_MAX over every model card, in V."""
+    text = files.read_text(path, "ihp")
+    values = [float(v) for v in re.findall(r"\bV(?:GS|GD|GB)_MAX\s*=\s*([0-9]*\.?[0-9]+)", text, re.I)]
+    if not values:
+        raise KitError(f"{path} gives no VGS_MAX, VGD_MAX or VGB_MAX")
+    return min(values)
 
 
 # PROCESS SPECIFICATION
@@ -203,7 +214,11 @@ def section_values(text: str, section: str, names: tuple[str, ...], source: str)
     if not starts:
         raise KitError(f"{source} has no section {section}")
     start = starts[0].end()
-    following = re.compile(r"^\d+\.\d+\s+[A-Z]", re.M).search(text, start)
+    # The section ends at the next heading of its level or above (2.14 or 3 after 2.13), whose title
+    # may start in lower case (2.3 iNMOS).
+    parts = [int(part) for part in section.split(".")]
+    successors = [".".join(map(str, parts[:level] + [parts[level] + 1])) for level in range(len(parts))]
+    following = re.compile(rf"^(?:{'|'.join(map(re.escape, successors))})\s+\S", re.M).search(text, start)
     body = text[start:following.start() if following else len(text)]
     values = {}
     for name in names:

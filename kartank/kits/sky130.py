@@ -24,6 +24,7 @@ DEVICES = {
 }
 
 SUPPLY = Supply(1.8, 1.62, 1.98)
+OXIDE_RATING_V = 1.98       # the 1.8 V devices' supply plus 10%; the kit holds no machine-readable limit for them
 PROCESSES = ("tt", "ss", "ff")
 
 METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
@@ -102,7 +103,8 @@ def load(root: Path) -> Kit:
         ),
         front={"diff": "diff.drawing", "poly": "poly.drawing", "nwell": "nwell.drawing"},
         spacing={"met1": rules["m1.2"], "met2": rules["m2.2"], "met3": rules["m3.2"]},
-        extras={key: paths[key] for key in ("magicrc", "netgen_setup", "klayout_drc")},
+        extras={**{key: paths[key] for key in ("magicrc", "netgen_setup", "klayout_drc")},
+                "oxide_rating_v": OXIDE_RATING_V},
     )
 
 

@@ -1,12 +1,12 @@
 # kartank
 
 kartank sizes a 2.4 GHz-band cross-coupled LC oscillator from one typed specification, writes its
-SPICE netlists, GDS and LEF for SKY130 (and, in a later step, IHP SG13G2), and has the machine's
-`signoff` command judge the layouts after extraction.
+SPICE netlists, GDS and LEF for SKY130 and IHP SG13G2, and has the machine's `signoff` command
+judge the layouts after extraction.
 
 The oscillator is a top-biased NMOS cross-coupled pair. A PMOS current mirror feeds the centre tap
 of a symmetric spiral, whose two ends are the tank nodes `outp` and `outn`. This version builds the
-first central cell, `kartank_core` for SKY130: the pair with its dummies and guard ring, and the
+first central cell, `kartank_core`, on both kits: the pair with its dummies and guard ring, and the
 tail mirror with its enable switch. The spiral, the varactor and coarse banks, the benches and the
 sizing engine come later, and `signoff/pending` lists every part not built yet.
 
@@ -17,19 +17,22 @@ make          # creates .venv, installs the package, builds every kit's views in
 make test     # pytest, then `signoff run` whole on every configuration, then prints signoff/pending
 ```
 
-`.ci/run` installs the Debian packages it needs and calls `make test`. The Python dependencies
-(numpy, scipy, sympy, gdstk, klayout, spicelib, pytest, matplotlib) all install from PyPI into
-`.venv`, so none is replaced by a substitute.
+`make build-sky130` and `make build-ihp` build one kit. `.ci/run` installs the Debian packages it
+needs and calls `make test`. The Python dependencies (numpy, scipy, sympy, gdstk, klayout,
+spicelib, pytest, matplotlib) all install from PyPI into `.venv`, so none is replaced by a
+substitute.
 
 ### Tools the project needs
 
 | tool | used for |
 |---|---|
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, rebuilt views, planted faults and the specification table |
-| Magic 8.3 | the kit's device generators (`magic::gencell`) |
+| Magic 8.3 | the SKY130 kit's device generators (`magic::gencell`) |
+| KLayout 0.30 | the IHP kit's SG13_dev PCells (`klayout -zz -r`); also called by `signoff` |
 | ngspice 45 | the operating-point check of the hand sizing (`kartank bias`) |
-| Netgen, KLayout 0.30 | called by `signoff` |
-| `$PDK_ROOT/sky130A` | the SKY130 kit: models, Magic set-up, layer map and DRC deck |
+| Netgen | called by `signoff` |
+| pdftotext (poppler-utils) | reads the IHP process specification for the cited kit constants |
+| `$PDK_ROOT/sky130A`, `$PDK_ROOT/ihp-sg13g2` | the kits: models, device generators, layer maps and DRC decks |
 
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands on `signoff/pending`, which `make test` prints after the
@@ -43,66 +46,102 @@ runs. No release is cut while that list holds a row.
 | ctap | inout | tail drain, to the spiral's centre tap |
 | en | input | high enables the tail current |
 | ibias | input | reference current of 0.1 mA, sunk from the mirror's diode |
-| vdd, vss | supply | 1.8 V core supply (1.62 to 1.98 V) and ground |
+| vdd, vss | supply | core supply and ground: 1.8 V (1.62 to 1.98 V) on SKY130, 1.2 V (1.08 to 1.32 V) on IHP |
 
 With `en` low the enable switch pulls the mirror gate (`ibias`) to vdd and no current reaches
-`ctap`. Note that `ibias` sits one diode drop below vdd, which is 1.35 V at ss, -40 C (from
-`kartank bias`, the `ref_vsg` value), so the reference sink must work down to about 0.27 V at the
-low supply.
+`ctap`. Note that `ibias` sits one diode drop below vdd. On SKY130 that is 1.35 V at ss, -40 C (the
+`ref_vsg` value of `kartank bias`), so the reference sink must work down to about 0.27 V at the low
+supply. On IHP the diode drops 0.69 V at ss, -40 C (from the same check), which leaves about 0.39 V
+across the sink at 1.08 V.
+
+| | SKY130 | IHP SG13G2 |
+|---|---|---|
+| pair, dummies, reference for the tail | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
+| tail current, reference | 2.5 mA, 0.1 mA | 2.0 mA, 0.1 mA |
+| Rp assumed for the start margin (125 C) | 450 ohm | 460 ohm |
 
 ### Sizes
 
 The sizes come from the hand sizing in `params/core.toml`, which the sizing engine will replace.
 The loader (`kartank/params.py`) refuses a value past any of its limits and names the key.
 
-| device | model | finger W x L (um) | fingers |
-|---|---|---|---|
-| pair, each side | sky130_fd_pr__nfet_01v8 | 5 x 0.15 | 4 units of 2 |
-| dummies | sky130_fd_pr__nfet_01v8 | 5 x 0.15 | 4 of 1 |
-| mirror reference | sky130_fd_pr__pfet_01v8 | 4 x 0.8 | 2 units of 4 |
-| mirror output | sky130_fd_pr__pfet_01v8 | 4 x 0.8 | 50 units of 4 |
-| enable switch | sky130_fd_pr__pfet_01v8 | 4 x 0.15 | 3 |
+| device | SKY130 finger W x L (um) | SKY130 fingers | IHP finger W x L (um) | IHP fingers |
+|---|---|---|---|---|
+| pair, each side | 5 x 0.15 | 4 units of 2 | 6 x 0.13 | 4 units of 2 |
+| dummies | 5 x 0.15 | 4 of 1 | 6 x 0.13 | 4 of 1 |
+| mirror reference | 4 x 0.8 | 2 units of 4 | 8 x 0.5 | 2 units of 1 |
+| mirror output | 4 x 0.8 | 50 units of 4 | 8 x 0.5 | 40 units of 1 |
+| enable switch | 4 x 0.15 | 3 | 8 x 0.13 | 2 |
 
-The pair is sized for gm Rp of at least 3 at ss, 125 C and the low supply against the plan's Rp of
-450 ohm, and the tail for the headroom rule at zero swing,
-vdd_min - Vgs(I/2) >= Vdsat(tail) + 50 mV at ss, -40 C. `kartank bias --kit sky130` runs ngspice on
-the kit's models and printed:
+The SKY130 schematic gives each device its finger width with `m` as the finger count. The IHP
+models take the total width and the finger count as `ng`, so the IHP schematic writes, for
+example, `XMA outp outn vss vss sg13_lv_nmos w=48u l=0.13u ng=8 m=1`.
 
-| corner | temp (C) | vdd (V) | gm Rp | pair Vgs (V) | tail Vdsat (V) | headroom margin (V) | tail current (mA) | enable drop (mV) |
-|---|---|---|---|---|---|---|---|---|
-| ss | 125 | 1.62 | 4.63 | 0.872 | 0.291 | 0.457 | 2.461 | 35.9 |
-| ss | -40 | 1.62 | 5.75 | 0.912 | 0.220 | 0.488 | 2.444 | 36.4 |
-| tt | 27 | 1.8 | 5.35 | 0.855 | 0.248 | 0.697 | 2.475 | 28.3 |
+The pair is sized for gm Rp of at least 3 at ss, 125 C and the low supply, and the tail for the
+headroom rule at zero swing, vdd_min - Vgs(I/2) >= Vdsat(tail) + 50 mV at ss, -40 C. The IHP sizes
+came from a sweep of finger widths, counts and tail lengths in ngspice, against the same rules and
+a mirror error of 3% at most at tt. `kartank bias --kit sky130 --kit ihp` runs ngspice on each
+kit's models and printed:
 
-The headroom margin is smallest hot, not cold, because the tail's Vdsat rises with temperature.
-`tests/test_bias.py` holds gm Rp at the first point and the headroom rule at both ss points.
+| kit | corner | temp (C) | vdd (V) | gm Rp | pair Vgs (V) | tail Vdsat (V) | headroom margin (V) | tail current (mA) | enable drop (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | ss | 125 | 1.62 | 4.63 | 0.872 | 0.291 | 0.457 | 2.461 | 35.9 |
+| SKY130 | ss | -40 | 1.62 | 5.75 | 0.912 | 0.220 | 0.488 | 2.444 | 36.4 |
+| SKY130 | tt | 27 | 1.8 | 5.35 | 0.855 | 0.248 | 0.697 | 2.475 | 28.3 |
+| IHP | ss | 125 | 1.08 | 4.22 | 0.583 | 0.301 | 0.196 | 1.962 | 18.7 |
+| IHP | ss | -40 | 1.08 | 5.18 | 0.658 | 0.218 | 0.204 | 1.926 | 16.1 |
+| IHP | tt | 27 | 1.2 | 4.79 | 0.576 | 0.252 | 0.372 | 1.996 | 12.8 |
+
+On both kits the headroom margin is smallest hot, because the tail's Vdsat rises with
+temperature. On IHP the two ss points lie within 8 mV of each other, so the tests hold the rule at
+both. `tests/test_bias.py` holds gm Rp at the hot point, the headroom rule at both ss points and
+the mirror current at tt on each kit.
 
 ### Layout
 
-`kartank build` writes the Magic Tcl script that calls the kit's device generators once for each
-device kind, then places and wires the devices with gdstk:
+`kartank build` generates each device kind once with the kit's own generator, then places and
+wires the devices with gdstk:
+
+- on SKY130 a Magic Tcl script calls the kit's device generators (`magic::gencell`)
+- on IHP a KLayout Python script instantiates the SG13_dev PCells `nmos` and `pmos` with string
+  parameters (total width, length, gate count) and copies each flat into a cell of ours. The
+  PCells draw no gate contacts, so kartank draws a GatPoly bar with contacts and a Metal1 pad above
+  and below the diffusion, clear of the source and drain strips by the Metal1 spacing.
+
+Everything else is drawn from roles that each kit module resolves (metal 1 to metal 3, their cuts,
+the tap diffusion and its implants), so both kits share one placement and wiring code:
 
 - the pair as ABBA over BABA in two rows, with a dummy (gate, source and drain on vss) at each row
-  end, inside a p+ tap ring on vss
-- the mirror as four rows of 13 units with the two reference units at the array's centre, and the
-  enable switch in a row of its own, inside an n-tap ring on vdd with n-tap bars after every second
-  row (the kit's latch-up rule on the distance from p-diffusion to an n-tap)
-- a metal1 strap left of each device that joins its gate contacts, metal2 tracks over each row, and
-  one metal3 bus for each net, labelled as its port
+  end, inside a p+ tap ring on vss (on IHP the ring carries the substrate marker, which Magic's
+  extraction needs to tie the ring to the devices' bulk)
+- the mirror in rows with the two reference units at the array's centre (four rows of 13 on
+  SKY130, three rows of 14 on IHP), and the enable switch in a row of its own, inside an n-tap
+  ring on vdd with n-tap bars after every second row (the SKY130 latch-up rule on the distance
+  from p-diffusion to an n-tap)
+- a metal 1 strap left of each device that joins its gate contacts, metal 2 tracks over each row,
+  and one metal 3 bus for each net, labelled as its port (SKY130 met3.label, IHP Metal3 text on
+  30/25, which Magic reads)
 
-The LEF (`lef/sky130/kartank_core.lef`, committed) is written from the same GDS: a pin for every
-labelled port shape and an obstruction over all other metal. signoff's `rebuilt` check compares it
-with the one just built.
+The LEFs (`lef/sky130/kartank_core.lef` and `lef/ihp/kartank_core.lef`, committed) are written from
+the same GDS: a pin for every labelled port shape and an obstruction over all other metal.
+signoff's `rebuilt` check compares each with the one just built.
 
 ## Sign-off
 
-`signoff/vco_sky130.toml` includes the locked limits `signoff/vco_sky130.limits.toml` and lists
-`kartank_core` with its layout, schematic and LEF. Its planted faults live in `tests/faults/`:
+`signoff/vco_sky130.toml` and `signoff/vco_ihp.toml` include the locked limits of their kit and list
+`kartank_core` with its layout, schematic and LEF. Besides the locked rows, each holds the own rows
+`tuning_sense`, `oxide_stress` and `oxide_stress_startup` at every corner and point. Their benches
+do not exist yet, so they stand on `signoff/pending`. The oxide rating is 1.98 V on SKY130 (the
+1.8 V devices' supply plus 10%, since the kit holds no machine-readable limit) and 1.6 V on IHP
+(the least of the lv MOS models' VGS_MAX, VGD_MAX and VGB_MAX, which the kit module reads).
+
+The planted faults live in `tests/faults/`. The layout code is shared, so one patch serves both
+kits, and each configuration rebuilds only its own kit:
 
 | fault | patch | must fail |
 |---|---|---|
-| tail_drain_open | the tail output drains are left off the ctap track | lvs |
-| guard_ring_spacing_cut | the pair ring's inner edge 0.2 um from the pair diffusion | drc |
+| tail_drain_open | the tail output drains are left off the ctap track | lvs, on each kit |
+| guard_ring_spacing_cut | the pair ring's inner edge 0.2 um from the pair diffusion | drc, on each kit |
 
 The specification rows stay open until the spiral, the banks and the benches exist.
 
