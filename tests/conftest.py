@@ -2,11 +2,13 @@ from pathlib import Path
 
 import pytest
 
+from kartank.cli import build
 from kartank.kits import load_kit
 from kartank.params import load_params
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "params" / "core.toml"
+KIT_FIXTURES = {"sky130": "kit", "ihp": "ihp_kit"}
 
 
 @pytest.fixture(scope="session")
@@ -17,3 +19,39 @@ def kit():
 @pytest.fixture(scope="session")
 def params(kit):
     return load_params(COMMITTED, kit)
+
+
+@pytest.fixture(scope="session")
+def ihp_kit():
+    return load_kit("ihp")
+
+
+@pytest.fixture(scope="session")
+def ihp_params(ihp_kit):
+    return load_params(COMMITTED, ihp_kit)
+
+
+# EITHER KIT
+
+@pytest.fixture(scope="session", params=list(KIT_FIXTURES))
+def any_kit(request):
+    return request.getfixturevalue(KIT_FIXTURES[request.param])
+
+
+@pytest.fixture(scope="session")
+def any_params(any_kit):
+    return load_params(COMMITTED, any_kit)
+
+
+# BUILDS OF THE COMMITTED PARAMETERS
+
+@pytest.fixture(scope="session")
+def builds(tmp_path_factory):
+    """Schematic, GDS and LEF of a kit's core by kit name, each built once per session on first use."""
+    done = {}
+
+    def get(name: str) -> list[Path]:
+        if name not in done:
+            done[name] = build(name, COMMITTED, tmp_path_factory.mktemp(f"build_{name}"))
+        return done[name]
+    return get

@@ -23,27 +23,36 @@ MIRROR_ERROR_MAX = 0.03
 
 
 # COMMITTED SIZING
-def test_start_margin_hot_slow_low_supply(kit, params):
-    point = operating_point(kit, params, "ss", 125, kit.supply.minimum)
-    assert point.gm_rp >= params.gm_rp_min
-    assert point.pair_gm >= params.gm_min_s
-    assert point.enable_drop <= ENABLE_DROP_MAX_V
-    assert point.headroom_margin >= HEADROOM_MIN_V
+@pytest.fixture(scope="module")
+def hot(any_kit, any_params):
+    return operating_point(any_kit, any_params, "ss", 125, any_kit.supply.minimum)
 
 
-def test_headroom_cold_slow_low_supply(kit, params):
-    assert headroom_margin(kit, params, "ss", -40, kit.supply.minimum) >= HEADROOM_MIN_V
+def test_start_margin_hot_slow_low_supply(any_params, hot):
+    assert hot.gm_rp >= any_params.gm_rp_min
+    assert hot.pair_gm >= any_params.gm_min_s
+    assert hot.enable_drop <= ENABLE_DROP_MAX_V
 
 
-def test_mirror_current_typical(kit, params):
-    point = operating_point(kit, params, "tt", 27, kit.supply.nominal)
-    assert point.tail_current_ma == pytest.approx(params.itail_ma, rel=MIRROR_ERROR_MAX)
+def test_headroom_hot_slow_low_supply(hot):
+    assert hot.headroom_margin >= HEADROOM_MIN_V
+
+
+def test_headroom_cold_slow_low_supply(any_kit, any_params):
+    assert headroom_margin(any_kit, any_params, "ss", -40, any_kit.supply.minimum) >= HEADROOM_MIN_V
+
+
+def test_mirror_current_typical(any_kit, any_params):
+    point = operating_point(any_kit, any_params, "tt", 27, any_kit.supply.nominal)
+    assert point.tail_current_ma == pytest.approx(any_params.itail_ma, rel=MIRROR_ERROR_MAX)
     assert point.tail_vsd > point.tail_vdsat
 
 
-def test_quarter_width_pair_misses_start_margin(kit, params):
-    quarter = replace(params, pair=replace(params.pair, finger_w_um=params.pair.finger_w_um / 4))
-    assert pair_gm(kit, quarter, "ss", 125, kit.supply.minimum) * quarter.rp_ohm < params.gm_rp_min
+def test_quarter_width_pair_misses_start_margin(any_kit, any_params):
+    pair = any_params.pair
+    quarter = replace(any_params, pair=replace(pair, finger_w_um=pair.finger_w_um / 4))
+    gm = pair_gm(any_kit, quarter, "ss", 125, any_kit.supply.minimum)
+    assert gm * quarter.rp_ohm < any_params.gm_rp_min
 
 
 def test_headroom_margin_arithmetic():

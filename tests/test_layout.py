@@ -1,3 +1,4 @@
+import ast
 from collections import Counter
 from dataclasses import replace
 from pathlib import Path
@@ -6,22 +7,28 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from kartank.cli import build
 from kartank.layout.core import (
     CELL,
     PAIR_ROWS,
     PORTS,
     STRAP_GAP,
     CoreLayout,
+    bars_after,
     device_specs,
     reference_places,
     tail_grid,
 )
-from kartank.layout.devices import DeviceSpec, LayoutError, generate, magic_script, read_devices
+from kartank.layout.devices import (
+    DeviceSpec,
+    LayoutError,
+    generate,
+    klayout_script,
+    magic_script,
+    read_devices,
+)
+from kartank.params import DUMMIES, UNITS_PER_SIDE
 
 
-ROOT = Path(__file__).resolve().parent.parent
-COMMITTED = ROOT / "params" / "core.toml"
 SCHEMATIC = {               # device cell -> schematic instances it makes up
     "kt_pair_unit": ("XMA", "XMB"),
     "kt_pair_dummy": ("XMDUM",),
@@ -29,17 +36,24 @@ SCHEMATIC = {               # device cell -> schematic instances it makes up
     "kt_enable": ("XMEN",),
 }
 PAIR_NETS = {("outn", "vss", "outp"): "A", ("outp", "vss", "outn"): "B", ("vss", "vss", "vss"): "D"}
+LABELS = {"sky130": ("met3.label", (70, 5)), "ihp": ("Metal3.text", (30, 25))}     # port text layer
 
 
+def read_core(kit, params, paths: list[Path]) -> dict:
+    spice, gds, _ = paths
+    top = {c.name: c for c in gdstk.read_gds(str(gds)).cells}[CELL]
+    devices = read_devices(kit, gds.parent / "devices" / "devices.gds", device_specs(params))
+    return {"spice": spice, "gds": gds, "top": top, "devices": devices}
 
 
 @pytest.fixture(scope="module")
-def built(kit, params, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("core")
-    spice, gds, _ = build("sky130", COMMITTED, folder)
-    top = {c.name: c for c in gdstk.read_gds(str(gds)).cells}[CELL]
-    devices = read_devices(kit, folder / "sky130" / "devices" / "devices.gds", device_specs(params))
-    return {"spice": spice, "gds": gds, "top": top, "devices": devices}
+def built(any_kit, any_params, builds):
+    return read_core(any_kit, any_params, builds(any_kit.name))
+
+
+@pytest.fixture(scope="module")
+def ihp_built(ihp_kit, ihp_params, builds):
+    return read_core(ihp_kit, ihp_params, builds("ihp"))
 
 
 def placed_refs(top: gdstk.Cell, names) -> list[gdstk.Reference]:
@@ -51,22 +65,61 @@ def centre(rects) -> tuple[float, float]:
     return sum(r.cx for r in rects) / len(rects), sum(r.cy for r in rects) / len(rects)
 
 
+def follows_placement(refs: list[gdstk.Reference], placed) -> None:
+    """The GDS references sit where the placement puts the same devices, shifted as one."""
+    refs = sorted(refs, key=lambda r: (round(r.origin[1], 3), round(r.origin[0], 3)))
+    placed = sorted(placed, key=lambda p: (p.y, p.x))
+    assert [r.cell.name for r in refs] == [p.device.spec.name for p in placed]
+    dx, dy = refs[0].origin[0] - placed[0].x, refs[0].origin[1] - placed[0].y
+    for r, p in zip(refs, placed):
+        assert r.origin == pytest.approx((p.x + dx, p.y + dy), abs=1e-6), p.device.spec.name
+
+
+def schematic_sizes(spice: Path) -> dict[str, tuple[tuple[str, ...], int, float]]:
+    """Instance -> (drain, gate, source), fingers and total width in um. SKY130 writes the finger
+    width as w and the fingers as m; IHP writes the total width as w, the fingers as ng and m=1."""
+    found = {}
+    for line in spice.read_text().splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            m = int(sizes["m"])
+            fingers = m * int(sizes.get("ng", "1"))
+            width = m * float(sizes["w"].removesuffix("u"))
+            found[words[0]] = (tuple(words[1:4]), fingers, width)
+    return found
+
+
+def um(value: float) -> int:
+    return round(value * 1000)
+
+
+def boxes(rects) -> db.Region:
+    region = db.Region()
+    for r in rects:
+        region.insert(db.Box(um(r.x0), um(r.y0), um(r.x1), um(r.y1)))
+    return region
+
+
 # PORTS AND ORIGIN
 
-def test_port_labels_on_met3(kit, built):
-    top = built["top"]
+def test_port_labels_on_metal3(any_kit, built):
+    kit, top = any_kit, built["top"]
+    label_layer, numbers = LABELS[kit.name]
+    assert label_layer == f"{kit.metal(3)}.{kit.label_purpose}"
+    assert kit.layer(label_layer) == numbers
     assert Counter(label.text for label in top.labels) == Counter(PORTS)
-    met3 = [p for p in top.polygons if (p.layer, p.datatype) == kit.layer("met3.drawing")]
+    metal3 = [p for p in top.polygons if (p.layer, p.datatype) == kit.layer(f"{kit.metal(3)}.drawing")]
     for label in top.labels:
-        assert (label.layer, label.texttype) == kit.layer("met3.label"), label.text
-        assert any(p.contain(label.origin) for p in met3), label.text
+        assert (label.layer, label.texttype) == numbers, label.text
+        assert any(p.contain(label.origin) for p in metal3), label.text
     (x0, y0), _ = top.bounding_box()
     assert (x0, y0) == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
 # PAIR
 
-def test_pair_rows_in_gds_follow_placement(kit, params, built):
+def test_pair_rows_in_gds_follow_placement(any_kit, any_params, built):
     refs = placed_refs(built["top"], ("kt_pair_unit", "kt_pair_dummy"))
     rows = {}
     for r in refs:
@@ -76,7 +129,7 @@ def test_pair_rows_in_gds_follow_placement(kit, params, built):
     for row in rows:
         assert [r.cell.name for r in row] == ["kt_pair_dummy"] + ["kt_pair_unit"] * 4 + ["kt_pair_dummy"]
 
-    block = CoreLayout(kit, params, built["devices"]).pair_block(0.0)
+    block = CoreLayout(any_kit, any_params, built["devices"]).pair_block(0.0)
     dx = rows[0][0].origin[0] - block.rows[0][0].x
     dy = rows[0][0].origin[1] - block.rows[0][0].y
     for row, placed in zip(rows, block.rows):
@@ -85,8 +138,8 @@ def test_pair_rows_in_gds_follow_placement(kit, params, built):
             assert r.origin == pytest.approx((p.x + dx, p.y + dy), abs=1e-6)
 
 
-def test_pair_nets_and_common_centroid(kit, params, built):
-    block = CoreLayout(kit, params, built["devices"]).pair_block(0.0)
+def test_pair_nets_and_common_centroid(any_kit, any_params, built):
+    block = CoreLayout(any_kit, any_params, built["devices"]).pair_block(0.0)
     sides = {"A": [], "B": [], "D": []}
     for row, pattern in zip(block.rows, PAIR_ROWS):
         letters = tuple(PAIR_NETS[(p.gate, p.source, p.drain)] for p in row)
@@ -94,7 +147,7 @@ def test_pair_nets_and_common_centroid(kit, params, built):
         for p, letter in zip(row, letters):
             assert p.device.spec.name == ("kt_pair_dummy" if letter == "D" else "kt_pair_unit")
             sides[letter].append(p.diff)
-    assert len(sides["A"]) == len(sides["B"]) == 4
+    assert len(sides["A"]) == len(sides["B"]) == UNITS_PER_SIDE
     assert centre(sides["A"]) == pytest.approx(centre(sides["B"]), abs=1e-6)
 
 
@@ -112,7 +165,7 @@ def grid_centroids(ref_units: int, out_units: int) -> tuple[tuple[float, float],
     return mean(places), mean(cells)
 
 
-@pytest.mark.parametrize("ref_units, out_units", [(1, 50), (2, 50), (4, 50), (2, 49), (2, 11), (4, 100)])
+@pytest.mark.parametrize("ref_units, out_units", [(1, 50), (2, 50), (4, 50), (2, 49), (2, 11), (4, 100), (2, 40)])
 def test_reference_units_share_the_centroid(ref_units, out_units):
     refs, every = grid_centroids(ref_units, out_units)
     assert refs == pytest.approx(every)
@@ -125,21 +178,41 @@ def test_reference_units_share_the_centroid_listed_misses(ref_units, out_units):
     assert refs == pytest.approx(every)
 
 
-def test_committed_reference_shares_centroid(kit, params, built):
-    assert (params.tail.ref_units, params.tail.out_units) == (2, 50)
-    block = CoreLayout(kit, params, built["devices"]).tail_block(0.0)
+def test_tail_rows_in_gds_follow_placement(any_kit, any_params, built):
+    block = CoreLayout(any_kit, any_params, built["devices"]).tail_block(0.0)
+    placed = [p for row in block.rows for p in row]
+    follows_placement(placed_refs(built["top"], ("kt_tail_unit", "kt_enable")), placed)
+
+
+def test_committed_reference_shares_centroid(any_kit, any_params, built):
+    tail = any_params.tail
+    block = CoreLayout(any_kit, any_params, built["devices"]).tail_block(0.0)
     units = [p for row in block.rows for p in row if p.device.spec.name == "kt_tail_unit"]
     refs = [p for p in units if p.drain == "ibias"]
-    assert len(units) == 52 and len(refs) == 2
+    assert len(units) == tail.ref_units + tail.out_units and len(refs) == tail.ref_units
     assert all(p.gate == "ibias" and p.source == "vdd" for p in units)
     assert {p.drain for p in units} == {"ibias", "ctap"}
     assert centre(p.diff for p in refs) == pytest.approx(centre(p.diff for p in units), abs=1e-6)
+
+
+@pytest.mark.parametrize("mirror_rows", range(1, 9))
+def test_tap_bars_lie_symmetric(mirror_rows):
+    after = bars_after(mirror_rows)
+    gaps = {k + 1 for k in after if k < mirror_rows - 1}         # gap g lies between rows g - 1 and g
+    assert gaps == {mirror_rows - g for g in gaps}
+    for row in range(mirror_rows):                               # every row touches a bar or the ring
+        assert row in (0, mirror_rows - 1) or row in after or row - 1 in after
+
+
+def test_tap_bars_of_four_rows_unchanged():
+    assert bars_after(4) == {1, 3}
 
 
 @pytest.mark.parametrize("units, lengths", [
     (1, [1]),
     (13, [13]),
     (14, [14]),
+    (42, [14, 14, 14]),
     (52, [13, 13, 13, 13]),
     (54, [9, 9, 9, 9, 9, 9]),
     (53, [13, 13, 13, 13, 1]),
@@ -152,43 +225,74 @@ def test_tail_grid_rows(units, lengths):
 
 # LAYOUT AGAINST SCHEMATIC
 
-def test_fingers_match_schematic(built):
-    m = {}
-    for line in built["spice"].read_text().splitlines():
-        if line.startswith("X"):
-            m[line.split()[0]] = int(next(f for f in line.split() if f.startswith("m="))[2:])
+def test_fingers_match_schematic(any_kit, any_params, built):
+    schematic = schematic_sizes(built["spice"])
     counts = Counter(r.cell.name for r in built["top"].references)
     assert set(counts) == set(SCHEMATIC)
     for name, instances in SCHEMATIC.items():
         device = built["devices"][name]
-        assert len(device.strips) - 1 == device.spec.fingers
-        assert counts[name] * device.spec.fingers == sum(m[i] for i in instances), name
+        assert len(device.strips) - 1 == device.spec.fingers, name
+        assert device.diff.height == pytest.approx(device.spec.width), name
+        assert counts[name] * device.spec.fingers == sum(schematic[i][1] for i in instances), name
+
+    layout = CoreLayout(any_kit, any_params, built["devices"])
+    placed = [p for block in (layout.pair_block(0.0), layout.tail_block(0.0)) for row in block.rows for p in row]
+    assert Counter(p.device.spec.name for p in placed) == counts
+    for instance, (nets, fingers, width) in schematic.items():
+        mine = [p.device for p in placed if (p.drain, p.gate, p.source) == nets]
+        assert sum(d.spec.fingers for d in mine) == fingers, instance
+        assert sum(d.spec.fingers * d.diff.height for d in mine) == pytest.approx(width), instance
 
 
-def test_gate_straps_join_pads(kit, built):
+def test_gate_straps_join_pads(any_kit, any_params, built):
+    kit, tail = any_kit, any_params.tail
     layout = db.Layout()
     layout.read(str(built["gds"]))
     top = layout.cell(CELL)
-    met1 = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("met1.drawing")))).merged()
+    metal1 = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer(f"{kit.metal(1)}.drawing")))).merged()
     strap = kit.cut(kit.metal(1)).landing(True)
 
     def box(r, dx, dy):
-        return db.Region(db.Box(round((r.x0 + dx) * 1000), round((r.y0 + dy) * 1000),
-                                round((r.x1 + dx) * 1000), round((r.y1 + dy) * 1000)))
+        return boxes([r.moved(dx, dy)])
 
     refs = placed_refs(built["top"], built["devices"])
-    assert len(refs) == 65
+    assert len(refs) == 2 * UNITS_PER_SIDE + DUMMIES + tail.ref_units + tail.out_units + 1     # and the enable switch
     for ref in refs:
         device = built["devices"][ref.cell.name]
         dx, dy = ref.origin
         d = device.diff
         x = d.x0 - STRAP_GAP - strap / 2
-        piece = met1.interacting(box(replace(d, x0=x - 0.01, x1=x + 0.01), dx, dy))
+        piece = metal1.interacting(box(replace(d, x0=x - 0.01, x1=x + 0.01), dx, dy))
         assert piece.count() == 1, ref.cell.name
         for pad in device.top_pads + device.bottom_pads:
             assert (box(pad, dx, dy) - piece).is_empty(), ref.cell.name
         for strip in device.strips:
             assert piece.interacting(box(strip, dx, dy)).is_empty(), ref.cell.name
+
+
+def test_both_kits_hold_the_same_core(kit, params, ihp_kit, ihp_params, builds):
+    cores = {}
+    for k, p in ((kit, params), (ihp_kit, ihp_params)):
+        core = read_core(k, p, builds(k.name))
+        roles = {k.devices[role]: role for role in ("nmos", "pmos")}
+        lines = core["spice"].read_text().splitlines()
+        instances = {}
+        for line in lines:
+            if line.startswith("X"):
+                name, *nets, model = [word for word in line.split() if "=" not in word]
+                instances[name] = (nets, roles[model])
+        cores[k.name] = {
+            "subcircuit": next(line for line in lines if line.startswith(".subckt")).split(),
+            "instances": instances,
+            "labels": {label.text for label in core["top"].labels},
+            "cells": {r.cell.name for r in core["top"].references},
+        }
+    sky130, ihp = cores["sky130"], cores["ihp"]
+    assert ihp["subcircuit"] == sky130["subcircuit"]
+    assert list(ihp["instances"]) == list(sky130["instances"])
+    assert ihp["instances"] == sky130["instances"]
+    assert ihp["labels"] == sky130["labels"] == set(PORTS)
+    assert ihp["cells"] == sky130["cells"] == set(SCHEMATIC)
 
 
 # DEVICE GENERATION AND READ-BACK
@@ -233,3 +337,75 @@ def test_short_tail_fingers_fail(kit, params, tmp_path):
     devices = generate(kit, device_specs(short), tmp_path)
     with pytest.raises(LayoutError, match="fingers of 1.00 um hold no 3 tracks"):
         CoreLayout(kit, short, devices).build()
+
+
+# IHP DEVICES
+
+def test_klayout_script_pcell_parameters(ihp_kit, ihp_params):
+    specs = device_specs(ihp_params)
+    script = klayout_script(ihp_kit, specs, "devices.gds")
+    tree = ast.parse(script)
+    loops = [n for n in ast.walk(tree) if isinstance(n, ast.Call) and getattr(n.func, "id", None) == "enumerate"]
+    assert len(loops) == 1
+    devices = ast.literal_eval(loops[0].args[0])
+    assert [name for name, _, _ in devices] == [spec.name for spec in specs]
+    for (_, pcell, values), spec in zip(devices, specs):
+        assert pcell == ihp_kit.extras["pcells"][spec.role], spec.name
+        assert set(values) == {"w", "l", "ng"}, spec.name
+        assert all(isinstance(v, str) for v in values.values()), spec.name
+        assert values["w"].endswith("u") and values["l"].endswith("u"), spec.name
+        assert float(values["w"][:-1]) == pytest.approx(spec.width * spec.fingers), spec.name
+        assert float(values["l"][:-1]) == pytest.approx(spec.length), spec.name
+        assert values["ng"] == str(spec.fingers), spec.name
+    pair = {name: values for name, _, values in devices}["kt_pair_unit"]
+    assert pair == {"w": f"{ihp_params.pair.finger_w_um * ihp_params.pair.fingers:g}u",
+                    "l": f"{ihp_params.pair.l_um:g}u", "ng": str(ihp_params.pair.fingers)}
+    lines = [line.strip() for line in script.splitlines()]
+    assert f"layout.technology_name = {ihp_kit.extras['technology']!r}" in lines
+    assert f"variant = layout.create_cell(device, {ihp_kit.extras['pcell_library']!r}, parameters)" in lines
+    assert "layout.write('devices.gds')" in lines
+
+
+def test_gate_contacts_clear_strips_and_diffusion(ihp_kit, ihp_built):
+    kit = ihp_kit
+    layout = db.Layout()
+    layout.read(str(ihp_built["gds"].parent / "devices" / "devices.gds"))
+
+    def region(cell, layer: str) -> db.Region:
+        index = layout.find_layer(*kit.layer(layer))
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+    for name, device in ihp_built["devices"].items():
+        cell = layout.cell(name)
+        diffusion = region(cell, kit.role("diff"))
+        gate_contacts = region(cell, kit.role("contact")).not_interacting(diffusion)
+        top, bottom = boxes(device.top_pads), boxes(device.bottom_pads)
+        pads, strips = top + bottom, boxes(device.strips)
+        assert not top.is_empty() and not bottom.is_empty(), name
+        assert gate_contacts.interacting(top).count() >= 1, name
+        assert gate_contacts.interacting(bottom).count() >= 1, name
+        assert (gate_contacts - pads).is_empty(), name
+
+        assert (pads & strips).is_empty(), name
+        assert pads.separation_check(strips, um(kit.rule("M1_b"))).is_empty(), name
+        assert gate_contacts.separation_check(diffusion, um(kit.rule("Cnt_e"))).is_empty(), name
+
+        gates = region(cell, kit.role("poly")) & diffusion
+        assert gates.count() == device.spec.fingers, name
+        for gate in gates.each():
+            b = gate.bbox()
+            for side in (device.top_pads, device.bottom_pads):
+                assert any(um(p.x0) <= b.left and b.right <= um(p.x1) for p in side), (name, b)
+
+
+def test_unknown_pcell_fails_naming_it(ihp_kit, ihp_params, tmp_path):
+    unknown = replace(ihp_kit, extras={**ihp_kit.extras, "pcells": {"nmos": "nopcell", "pmos": "pmos"}})
+    specs = [s for s in device_specs(ihp_params) if s.role == "nmos"]
+    with pytest.raises(LayoutError) as error:
+        generate(unknown, specs, tmp_path)
+    assert "nopcell" in str(error.value).replace(str(tmp_path), "")
+
+
+def test_generate_for_unknown_kit_fails(ihp_kit, ihp_params, tmp_path):
+    with pytest.raises(LayoutError, match="nokit"):
+        generate(replace(ihp_kit, name="nokit"), device_specs(ihp_params), tmp_path)

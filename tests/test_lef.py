@@ -4,21 +4,23 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from kartank.cli import build
 from kartank.layout.devices import Rect
 from kartank.layout.draw import Drawing
 from kartank.layout.lef import LefError, PortSpec, write_lef
 
 ROOT = Path(__file__).resolve().parent.parent
-METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
+METALS = {
+    "sky130": ["li1", "met1", "met2", "met3", "met4", "met5"],
+    "ihp": ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"],
+}
 PORTS = [PortSpec("outp", "OUTPUT", "SIGNAL"), PortSpec("vss", "INOUT", "GROUND")]
 PINS = {"outp": Rect(0, 0, 2, 10), "vss": Rect(4, 0, 6, 10)}
-OTHER = [                   # unlabelled metal: an L on met1, a bar under both pins, a lone met3 shape
-    ("met1", Rect(8, 1, 12, 3)),
-    ("met1", Rect(10, 2, 14.25, 6.5)),
-    ("met2", Rect(0, 12, 6, 13)),
-    ("met2", Rect(1, 4, 5, 5)),
-    ("met3", Rect(8, 8, 10, 14)),
+OTHER = [                   # unlabelled metal by number: an L on 1, a bar under both pins, a lone shape on 3
+    (1, Rect(8, 1, 12, 3)),
+    (1, Rect(10, 2, 14.25, 6.5)),
+    (2, Rect(0, 12, 6, 13)),
+    (2, Rect(1, 4, 5, 5)),
+    (3, Rect(8, 8, 10, 14)),
 ]
 
 
@@ -27,9 +29,9 @@ def write_cell(kit, path: Path, extra=None) -> Path:
     cell = gdstk.Cell("lef_cell")
     draw = Drawing(kit, cell)
     for name, r in PINS.items():
-        draw.port(name, "met3", r)
-    for metal, r in OTHER:
-        draw.metal(metal, r)
+        draw.port(name, kit.metal(3), r)
+    for n, r in OTHER:
+        draw.metal(kit.metal(n), r)
     if extra:
         extra(draw)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -40,7 +42,8 @@ def write_cell(kit, path: Path, extra=None) -> Path:
 
 def label(name: str, x: float, y: float):
     def add(draw):
-        lay, dt = draw.kit.layer("met3.label")
+        kit = draw.kit
+        lay, dt = kit.layer(f"{kit.metal(3)}.{kit.label_purpose}")
         draw.cell.add(gdstk.Label(name, (x, y), layer=lay, texttype=dt))
     return add
 
@@ -80,9 +83,11 @@ def region(boxes) -> db.Region:
 
 # ABSTRACT OF A SMALL CELL
 
-def test_pins_size_and_obstructions(kit, tmp_path):
+def test_pins_size_and_obstructions(any_kit, tmp_path):
+    kit, metals = any_kit, METALS[any_kit.name]
+    assert metals == list(kit.stack_metals)
     gds = write_cell(kit, tmp_path / "cell.gds")
-    lef = write_lef(kit, gds, "lef_cell", PORTS, tmp_path / "cell.lef", METALS)
+    lef = write_lef(kit, gds, "lef_cell", PORTS, tmp_path / "cell.lef", metals)
     size, pins, obs = parse_lef(lef.read_text())
 
     assert size == (14.25, 14.0)
@@ -92,53 +97,54 @@ def test_pins_size_and_obstructions(kit, tmp_path):
         pin = pins[port.name]
         assert pin["DIRECTION"] == port.direction
         assert pin["USE"] == port.use
-        assert pin["rects"] == [("met3", (r.x0, r.y0, r.x1, r.y1))]
+        assert pin["rects"] == [(kit.metal(3), (r.x0, r.y0, r.x1, r.y1))]
 
     pin_region = region((r.x0, r.y0, r.x1, r.y1) for r in PINS.values())
-    for metal in METALS:
-        drawn = region((r.x0, r.y0, r.x1, r.y1) for m, r in OTHER if m == metal)
+    for metal in metals:
+        drawn = region((r.x0, r.y0, r.x1, r.y1) for n, r in OTHER if kit.metal(n) == metal)
         listed = region(box for m, box in obs if m == metal)
         assert (drawn ^ listed).is_empty(), metal
-        if metal == "met3":
+        if metal == kit.metal(3):
             assert (listed & pin_region).is_empty()
-    assert {m for m, _ in obs} == {"met1", "met2", "met3"}
+    assert {m for m, _ in obs} == {kit.metal(1), kit.metal(2), kit.metal(3)}
 
 
 # FAULTY CELLS
 
 @pytest.mark.parametrize("extra, ports, match", [
     (None, [*PORTS, PortSpec("en", "INPUT", "SIGNAL")], r"no labelled shape for port\(s\) en"),
-    (label("stray", 1, 5), PORTS, "label 'stray' on met3 is not a port of lef_cell"),
-    (label("vss", 20, 20), PORTS, "label 'vss' on met3 is not on one drawn shape"),
-    (lambda draw: draw.metal("met1", Rect(-1, 2, 0.5, 3)), PORTS, "lef_cell does not start at the origin"),
-    (label("vss", 1, 5), PORTS, "one met3 shape is labelled both 'outp' and 'vss'"),
+    (label("stray", 1, 5), PORTS, "label 'stray' on {metal3} is not a port of lef_cell"),
+    (label("vss", 20, 20), PORTS, "label 'vss' on {metal3} is not on one drawn shape"),
+    (lambda draw: draw.metal(draw.kit.metal(1), Rect(-1, 2, 0.5, 3)), PORTS, "lef_cell does not start at the origin"),
+    (label("vss", 1, 5), PORTS, "one {metal3} shape is labelled both 'outp' and 'vss'"),
 ])
-def test_faulty_cell_fails(kit, tmp_path, extra, ports, match):
-    gds = write_cell(kit, tmp_path / "cell.gds", extra)
-    with pytest.raises(LefError, match=match):
-        write_lef(kit, gds, "lef_cell", ports, tmp_path / "cell.lef", METALS)
+def test_faulty_cell_fails(any_kit, tmp_path, extra, ports, match):
+    gds = write_cell(any_kit, tmp_path / "cell.gds", extra)
+    with pytest.raises(LefError, match=match.format(metal3=any_kit.metal(3))):
+        write_lef(any_kit, gds, "lef_cell", ports, tmp_path / "cell.lef", METALS[any_kit.name])
     assert not (tmp_path / "cell.lef").exists()
 
 
-def test_repeated_label_gives_one_rect(kit, tmp_path):
-    gds = write_cell(kit, tmp_path / "cell.gds", label("outp", 1, 8))
-    _, pins, _ = parse_lef(write_lef(kit, gds, "lef_cell", PORTS, tmp_path / "cell.lef", METALS).read_text())
-    assert pins["outp"]["rects"] == [("met3", (0.0, 0.0, 2.0, 10.0))]
+def test_repeated_label_gives_one_rect(any_kit, tmp_path):
+    gds = write_cell(any_kit, tmp_path / "cell.gds", label("outp", 1, 8))
+    lef = write_lef(any_kit, gds, "lef_cell", PORTS, tmp_path / "cell.lef", METALS[any_kit.name])
+    _, pins, _ = parse_lef(lef.read_text())
+    assert pins["outp"]["rects"] == [(any_kit.metal(3), (0.0, 0.0, 2.0, 10.0))]
 
 
 def test_missing_cell_fails(kit, tmp_path):
     gds = write_cell(kit, tmp_path / "cell.gds")
     with pytest.raises(LefError, match="has no cell nocell"):
-        write_lef(kit, gds, "nocell", PORTS, tmp_path / "cell.lef", METALS)
+        write_lef(kit, gds, "nocell", PORTS, tmp_path / "cell.lef", METALS["sky130"])
 
 
 def test_missing_gds_fails(kit, tmp_path):
     with pytest.raises(RuntimeError, match="absent.gds"):
-        write_lef(kit, tmp_path / "absent.gds", "lef_cell", PORTS, tmp_path / "cell.lef", METALS)
+        write_lef(kit, tmp_path / "absent.gds", "lef_cell", PORTS, tmp_path / "cell.lef", METALS["sky130"])
 
 
 # COMMITTED ABSTRACT
 
-def test_committed_lef_matches_build(tmp_path):
-    _, _, lef = build("sky130", ROOT / "params" / "core.toml", tmp_path)
-    assert lef.read_text() == (ROOT / "lef" / "sky130" / "kartank_core.lef").read_text()
+def test_committed_lef_matches_build(any_kit, builds):
+    _, _, lef = builds(any_kit.name)
+    assert lef.read_text() == (ROOT / "lef" / any_kit.name / "kartank_core.lef").read_text()

@@ -170,7 +170,7 @@ class CoreLayout:
             block.rows.append(row)
             top = max(p.box.y1 for p in row)
             below = min(p.box.y0 - p.diff.y0 for p in row)
-            if k % ROWS_PER_BAR == ROWS_PER_BAR - 1 and k < len(rows) - 1:
+            if k in bars_after(len(rows) - 1):
                 bar = snap(top + BAR_SPACE)
                 block.bars.append((bar, snap(bar + RING_WIDTH)))
                 y = snap(bar + RING_WIDTH + BAR_SPACE - below)
@@ -230,6 +230,14 @@ class CoreLayout:
         for net, bus in buses.items():
             self.draw.port(net, self.kit.metal(3), bus)
 
+
+
+def bars_after(mirror_rows: int) -> set[int]:
+    """Mirror rows that a tap bar follows: every ROWS_PER_BAR-th row, and the same gaps counted from the
+    array's far end, so that the rows lie symmetric about the centre that the reference units take.
+    The last mirror row may take a bar before the enable switch's row."""
+    after = {k for k in range(mirror_rows) if k % ROWS_PER_BAR == ROWS_PER_BAR - 1}
+    return after | {mirror_rows - 2 - k for k in after if k < mirror_rows - 1}
 
 
 def tail_columns(units: int) -> int:

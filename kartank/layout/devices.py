@@ -99,12 +99,12 @@ def klayout_script(kit: Kit, specs: list[DeviceSpec], gds_name: str) -> str:
         "layout = db.Layout()",
         f"layout.technology_name = {kit.extras['technology']!r}",
         f"if db.Library.library_by_name({library!r}) is None:",
-        f"    raise SystemExit('the PCell library {library} is not registered')",
+        f"    raise RuntimeError('the PCell library {library} is not registered')",
         "top = layout.create_cell('kartank_devices')",
         f"for index, (name, device, parameters) in enumerate({devices!r}):",
         f"    variant = layout.create_cell(device, {library!r}, parameters)",
         "    if variant is None:",
-        "        raise SystemExit(f'no PCell {device} in the library')",
+        f"        raise RuntimeError(f'no PCell {{device}} in the library {library}')",
         "    flat = layout.create_cell(name + '_0')",
         "    flat.copy_shapes(variant)",
         "    for layer in layout.layer_indexes():",
@@ -141,10 +141,13 @@ def _run(command: list[str], folder: Path, what: str, env: dict | None = None) -
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S, env=env)
     except subprocess.TimeoutExpired:
         raise LayoutError(f"{what} ran longer than {TIMEOUT_S} s") from None
-    (folder / "devices.out").write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    (folder / "devices.out").write_text(output)
     gds = folder / "devices.gds"
     if result.returncode != 0 or not gds.exists():
-        raise LayoutError(f"{what} failed, see {folder / 'devices.out'}")
+        errors = [line.strip() for line in output.splitlines() if "error" in line.lower()][:3]
+        detail = (": " + "; ".join(errors)) if errors else ""
+        raise LayoutError(f"{what} failed{detail}, see {folder / 'devices.out'}")
     return gds
 
 

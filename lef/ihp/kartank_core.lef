@@ -6,7 +6,7 @@ MACRO kartank_core
   CLASS BLOCK ;
   FOREIGN kartank_core 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 50.21 BY 67.21 ;
+  SIZE 50.21 BY 68.71 ;
   PIN outp
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -28,7 +28,7 @@ MACRO kartank_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 42.21 22.45 44.21 66.71 ;
+        RECT 42.21 22.45 44.21 68.21 ;
     END
   END ctap
   PIN en
@@ -36,7 +36,7 @@ MACRO kartank_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 48.21 22.45 50.21 66.71 ;
+        RECT 48.21 22.45 50.21 68.21 ;
     END
   END en
   PIN ibias
@@ -44,7 +44,7 @@ MACRO kartank_core
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 45.21 22.45 47.21 66.71 ;
+        RECT 45.21 22.45 47.21 68.21 ;
     END
   END ibias
   PIN vdd
@@ -52,7 +52,7 @@ MACRO kartank_core
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 39.21 22.45 41.21 66.71 ;
+        RECT 39.21 22.45 41.21 68.21 ;
     END
   END vdd
   PIN vss
@@ -202,8 +202,8 @@ MACRO kartank_core
       RECT 15.09 16.63 16.235 16.89 ;
       RECT 0.5 18.45 18.49 18.95 ;
       RECT 0.5 22.45 38.21 22.95 ;
-      RECT 0.5 22.95 1 44.33 ;
-      RECT 37.71 22.95 38.21 66.21 ;
+      RECT 0.5 22.95 1 34.41 ;
+      RECT 37.71 22.95 38.21 67.71 ;
       RECT 3 24.51 4.43 24.77 ;
       RECT 5.38 24.51 6.81 24.77 ;
       RECT 7.76 24.51 9.19 24.77 ;
@@ -330,273 +330,275 @@ MACRO kartank_core
       RECT 29.18 33.13 30.61 33.39 ;
       RECT 31.56 33.13 32.99 33.39 ;
       RECT 33.94 33.13 35.37 33.39 ;
-      RECT 3 34.43 4.43 34.69 ;
-      RECT 5.38 34.43 6.81 34.69 ;
-      RECT 7.76 34.43 9.19 34.69 ;
-      RECT 10.14 34.43 11.57 34.69 ;
-      RECT 12.52 34.43 13.95 34.69 ;
-      RECT 14.9 34.43 16.33 34.69 ;
-      RECT 17.28 34.43 18.71 34.69 ;
-      RECT 19.66 34.43 21.09 34.69 ;
-      RECT 22.04 34.43 23.47 34.69 ;
-      RECT 24.42 34.43 25.85 34.69 ;
-      RECT 26.8 34.43 28.23 34.69 ;
-      RECT 29.18 34.43 30.61 34.69 ;
-      RECT 31.56 34.43 32.99 34.69 ;
-      RECT 33.94 34.43 35.37 34.69 ;
-      RECT 3 34.69 3.29 43.05 ;
-      RECT 5.38 34.69 5.67 43.05 ;
-      RECT 7.76 34.69 8.05 43.05 ;
-      RECT 10.14 34.69 10.43 43.05 ;
-      RECT 12.52 34.69 12.81 43.05 ;
-      RECT 14.9 34.69 15.19 43.05 ;
-      RECT 17.28 34.69 17.57 43.05 ;
-      RECT 19.66 34.69 19.95 43.05 ;
-      RECT 22.04 34.69 22.33 43.05 ;
-      RECT 24.42 34.69 24.71 43.05 ;
-      RECT 26.8 34.69 27.09 43.05 ;
-      RECT 29.18 34.69 29.47 43.05 ;
-      RECT 31.56 34.69 31.85 43.05 ;
-      RECT 33.94 34.69 34.23 43.05 ;
-      RECT 3.66 34.87 3.82 36.725 ;
-      RECT 4.54 34.87 4.7 38.725 ;
-      RECT 6.04 34.87 6.2 36.725 ;
-      RECT 6.92 34.87 7.08 38.725 ;
-      RECT 8.42 34.87 8.58 36.725 ;
-      RECT 9.3 34.87 9.46 38.725 ;
-      RECT 10.8 34.87 10.96 36.725 ;
-      RECT 11.68 34.87 11.84 38.725 ;
-      RECT 13.18 34.87 13.34 36.725 ;
-      RECT 14.06 34.87 14.22 38.725 ;
-      RECT 15.56 34.87 15.72 36.725 ;
-      RECT 16.44 34.87 16.6 38.725 ;
-      RECT 17.94 34.87 18.1 36.725 ;
-      RECT 18.82 34.87 18.98 40.725 ;
-      RECT 20.32 34.87 20.48 36.725 ;
-      RECT 21.2 34.87 21.36 40.725 ;
-      RECT 22.7 34.87 22.86 36.725 ;
-      RECT 23.58 34.87 23.74 38.725 ;
-      RECT 25.08 34.87 25.24 36.725 ;
-      RECT 25.96 34.87 26.12 38.725 ;
-      RECT 27.46 34.87 27.62 36.725 ;
-      RECT 28.34 34.87 28.5 38.725 ;
-      RECT 29.84 34.87 30 36.725 ;
-      RECT 30.72 34.87 30.88 38.725 ;
-      RECT 32.22 34.87 32.38 36.725 ;
-      RECT 33.1 34.87 33.26 38.725 ;
-      RECT 34.6 34.87 34.76 36.725 ;
-      RECT 35.48 34.87 35.64 38.725 ;
-      RECT 3.635 36.725 3.845 37.015 ;
-      RECT 6.015 36.725 6.225 37.015 ;
-      RECT 8.395 36.725 8.605 37.015 ;
-      RECT 10.775 36.725 10.985 37.015 ;
-      RECT 13.155 36.725 13.365 37.015 ;
-      RECT 15.535 36.725 15.745 37.015 ;
-      RECT 17.915 36.725 18.125 37.015 ;
-      RECT 20.295 36.725 20.505 37.015 ;
-      RECT 22.675 36.725 22.885 37.015 ;
-      RECT 25.055 36.725 25.265 37.015 ;
-      RECT 27.435 36.725 27.645 37.015 ;
-      RECT 29.815 36.725 30.025 37.015 ;
-      RECT 32.195 36.725 32.405 37.015 ;
-      RECT 34.575 36.725 34.785 37.015 ;
-      RECT 3.66 37.015 3.82 42.87 ;
-      RECT 6.04 37.015 6.2 42.87 ;
-      RECT 8.42 37.015 8.58 42.87 ;
-      RECT 10.8 37.015 10.96 42.87 ;
-      RECT 13.18 37.015 13.34 42.87 ;
-      RECT 15.56 37.015 15.72 42.87 ;
-      RECT 17.94 37.015 18.1 42.87 ;
-      RECT 20.32 37.015 20.48 42.87 ;
-      RECT 22.7 37.015 22.86 42.87 ;
-      RECT 25.08 37.015 25.24 42.87 ;
-      RECT 27.46 37.015 27.62 42.87 ;
-      RECT 29.84 37.015 30 42.87 ;
-      RECT 32.22 37.015 32.38 42.87 ;
-      RECT 34.6 37.015 34.76 42.87 ;
-      RECT 4.515 38.725 4.725 39.015 ;
-      RECT 6.895 38.725 7.105 39.015 ;
-      RECT 9.275 38.725 9.485 39.015 ;
-      RECT 11.655 38.725 11.865 39.015 ;
-      RECT 14.035 38.725 14.245 39.015 ;
-      RECT 16.415 38.725 16.625 39.015 ;
-      RECT 23.555 38.725 23.765 39.015 ;
-      RECT 25.935 38.725 26.145 39.015 ;
-      RECT 28.315 38.725 28.525 39.015 ;
-      RECT 30.695 38.725 30.905 39.015 ;
-      RECT 33.075 38.725 33.285 39.015 ;
-      RECT 35.455 38.725 35.665 39.015 ;
-      RECT 4.54 39.015 4.7 42.87 ;
-      RECT 6.92 39.015 7.08 42.87 ;
-      RECT 9.3 39.015 9.46 42.87 ;
-      RECT 11.68 39.015 11.84 42.87 ;
-      RECT 14.06 39.015 14.22 42.87 ;
-      RECT 16.44 39.015 16.6 42.87 ;
-      RECT 23.58 39.015 23.74 42.87 ;
-      RECT 25.96 39.015 26.12 42.87 ;
-      RECT 28.34 39.015 28.5 42.87 ;
-      RECT 30.72 39.015 30.88 42.87 ;
-      RECT 33.1 39.015 33.26 42.87 ;
-      RECT 35.48 39.015 35.64 42.87 ;
-      RECT 18.795 40.725 19.005 41.015 ;
-      RECT 21.175 40.725 21.385 41.015 ;
-      RECT 18.82 41.015 18.98 42.87 ;
-      RECT 21.2 41.015 21.36 42.87 ;
-      RECT 3 43.05 4.43 43.31 ;
-      RECT 5.38 43.05 6.81 43.31 ;
-      RECT 7.76 43.05 9.19 43.31 ;
-      RECT 10.14 43.05 11.57 43.31 ;
-      RECT 12.52 43.05 13.95 43.31 ;
-      RECT 14.9 43.05 16.33 43.31 ;
-      RECT 17.28 43.05 18.71 43.31 ;
-      RECT 19.66 43.05 21.09 43.31 ;
-      RECT 22.04 43.05 23.47 43.31 ;
-      RECT 24.42 43.05 25.85 43.31 ;
-      RECT 26.8 43.05 28.23 43.31 ;
-      RECT 29.18 43.05 30.61 43.31 ;
-      RECT 31.56 43.05 32.99 43.31 ;
-      RECT 33.94 43.05 35.37 43.31 ;
-      RECT 0.5 44.33 37.71 44.83 ;
-      RECT 0.5 44.83 1 66.21 ;
-      RECT 3 45.85 4.43 46.11 ;
-      RECT 5.38 45.85 6.81 46.11 ;
-      RECT 7.76 45.85 9.19 46.11 ;
-      RECT 10.14 45.85 11.57 46.11 ;
-      RECT 12.52 45.85 13.95 46.11 ;
-      RECT 14.9 45.85 16.33 46.11 ;
-      RECT 17.28 45.85 18.71 46.11 ;
-      RECT 19.66 45.85 21.09 46.11 ;
-      RECT 22.04 45.85 23.47 46.11 ;
-      RECT 24.42 45.85 25.85 46.11 ;
-      RECT 26.8 45.85 28.23 46.11 ;
-      RECT 29.18 45.85 30.61 46.11 ;
-      RECT 31.56 45.85 32.99 46.11 ;
-      RECT 33.94 45.85 35.37 46.11 ;
-      RECT 3 46.11 3.29 54.47 ;
-      RECT 5.38 46.11 5.67 54.47 ;
-      RECT 7.76 46.11 8.05 54.47 ;
-      RECT 10.14 46.11 10.43 54.47 ;
-      RECT 12.52 46.11 12.81 54.47 ;
-      RECT 14.9 46.11 15.19 54.47 ;
-      RECT 17.28 46.11 17.57 54.47 ;
-      RECT 19.66 46.11 19.95 54.47 ;
-      RECT 22.04 46.11 22.33 54.47 ;
-      RECT 24.42 46.11 24.71 54.47 ;
-      RECT 26.8 46.11 27.09 54.47 ;
-      RECT 29.18 46.11 29.47 54.47 ;
-      RECT 31.56 46.11 31.85 54.47 ;
-      RECT 33.94 46.11 34.23 54.47 ;
-      RECT 3.66 46.29 3.82 48.145 ;
-      RECT 4.54 46.29 4.7 50.145 ;
-      RECT 6.04 46.29 6.2 48.145 ;
-      RECT 6.92 46.29 7.08 50.145 ;
-      RECT 8.42 46.29 8.58 48.145 ;
-      RECT 9.3 46.29 9.46 50.145 ;
-      RECT 10.8 46.29 10.96 48.145 ;
-      RECT 11.68 46.29 11.84 50.145 ;
-      RECT 13.18 46.29 13.34 48.145 ;
-      RECT 14.06 46.29 14.22 50.145 ;
-      RECT 15.56 46.29 15.72 48.145 ;
-      RECT 16.44 46.29 16.6 50.145 ;
-      RECT 17.94 46.29 18.1 48.145 ;
-      RECT 18.82 46.29 18.98 50.145 ;
-      RECT 20.32 46.29 20.48 48.145 ;
-      RECT 21.2 46.29 21.36 50.145 ;
-      RECT 22.7 46.29 22.86 48.145 ;
-      RECT 23.58 46.29 23.74 50.145 ;
-      RECT 25.08 46.29 25.24 48.145 ;
-      RECT 25.96 46.29 26.12 50.145 ;
-      RECT 27.46 46.29 27.62 48.145 ;
-      RECT 28.34 46.29 28.5 50.145 ;
-      RECT 29.84 46.29 30 48.145 ;
-      RECT 30.72 46.29 30.88 50.145 ;
-      RECT 32.22 46.29 32.38 48.145 ;
-      RECT 33.1 46.29 33.26 50.145 ;
-      RECT 34.6 46.29 34.76 48.145 ;
-      RECT 35.48 46.29 35.64 50.145 ;
-      RECT 3.635 48.145 3.845 48.435 ;
-      RECT 6.015 48.145 6.225 48.435 ;
-      RECT 8.395 48.145 8.605 48.435 ;
-      RECT 10.775 48.145 10.985 48.435 ;
-      RECT 13.155 48.145 13.365 48.435 ;
-      RECT 15.535 48.145 15.745 48.435 ;
-      RECT 17.915 48.145 18.125 48.435 ;
-      RECT 20.295 48.145 20.505 48.435 ;
-      RECT 22.675 48.145 22.885 48.435 ;
-      RECT 25.055 48.145 25.265 48.435 ;
-      RECT 27.435 48.145 27.645 48.435 ;
-      RECT 29.815 48.145 30.025 48.435 ;
-      RECT 32.195 48.145 32.405 48.435 ;
-      RECT 34.575 48.145 34.785 48.435 ;
-      RECT 3.66 48.435 3.82 54.29 ;
-      RECT 6.04 48.435 6.2 54.29 ;
-      RECT 8.42 48.435 8.58 54.29 ;
-      RECT 10.8 48.435 10.96 54.29 ;
-      RECT 13.18 48.435 13.34 54.29 ;
-      RECT 15.56 48.435 15.72 54.29 ;
-      RECT 17.94 48.435 18.1 54.29 ;
-      RECT 20.32 48.435 20.48 54.29 ;
-      RECT 22.7 48.435 22.86 54.29 ;
-      RECT 25.08 48.435 25.24 54.29 ;
-      RECT 27.46 48.435 27.62 54.29 ;
-      RECT 29.84 48.435 30 54.29 ;
-      RECT 32.22 48.435 32.38 54.29 ;
-      RECT 34.6 48.435 34.76 54.29 ;
-      RECT 4.515 50.145 4.725 50.435 ;
-      RECT 6.895 50.145 7.105 50.435 ;
-      RECT 9.275 50.145 9.485 50.435 ;
-      RECT 11.655 50.145 11.865 50.435 ;
-      RECT 14.035 50.145 14.245 50.435 ;
-      RECT 16.415 50.145 16.625 50.435 ;
-      RECT 18.795 50.145 19.005 50.435 ;
-      RECT 21.175 50.145 21.385 50.435 ;
-      RECT 23.555 50.145 23.765 50.435 ;
-      RECT 25.935 50.145 26.145 50.435 ;
-      RECT 28.315 50.145 28.525 50.435 ;
-      RECT 30.695 50.145 30.905 50.435 ;
-      RECT 33.075 50.145 33.285 50.435 ;
-      RECT 35.455 50.145 35.665 50.435 ;
-      RECT 4.54 50.435 4.7 54.29 ;
-      RECT 6.92 50.435 7.08 54.29 ;
-      RECT 9.3 50.435 9.46 54.29 ;
-      RECT 11.68 50.435 11.84 54.29 ;
-      RECT 14.06 50.435 14.22 54.29 ;
-      RECT 16.44 50.435 16.6 54.29 ;
-      RECT 18.82 50.435 18.98 54.29 ;
-      RECT 21.2 50.435 21.36 54.29 ;
-      RECT 23.58 50.435 23.74 54.29 ;
-      RECT 25.96 50.435 26.12 54.29 ;
-      RECT 28.34 50.435 28.5 54.29 ;
-      RECT 30.72 50.435 30.88 54.29 ;
-      RECT 33.1 50.435 33.26 54.29 ;
-      RECT 35.48 50.435 35.64 54.29 ;
-      RECT 3 54.47 4.43 54.73 ;
-      RECT 5.38 54.47 6.81 54.73 ;
-      RECT 7.76 54.47 9.19 54.73 ;
-      RECT 10.14 54.47 11.57 54.73 ;
-      RECT 12.52 54.47 13.95 54.73 ;
-      RECT 14.9 54.47 16.33 54.73 ;
-      RECT 17.28 54.47 18.71 54.73 ;
-      RECT 19.66 54.47 21.09 54.73 ;
-      RECT 22.04 54.47 23.47 54.73 ;
-      RECT 24.42 54.47 25.85 54.73 ;
-      RECT 26.8 54.47 28.23 54.73 ;
-      RECT 29.18 54.47 30.61 54.73 ;
-      RECT 31.56 54.47 32.99 54.73 ;
-      RECT 33.94 54.47 35.37 54.73 ;
-      RECT 3 55.77 4.57 56.03 ;
-      RECT 3 56.03 3.29 64.39 ;
-      RECT 3.66 56.21 3.82 58.065 ;
-      RECT 4.17 56.21 4.33 60.065 ;
-      RECT 4.68 56.21 4.84 58.065 ;
-      RECT 3.635 58.065 3.845 58.355 ;
-      RECT 4.655 58.065 4.865 58.355 ;
-      RECT 3.66 58.355 3.82 64.21 ;
-      RECT 4.68 58.355 4.84 64.21 ;
-      RECT 4.145 60.065 4.355 60.355 ;
-      RECT 4.17 60.355 4.33 64.21 ;
-      RECT 3 64.39 4.57 64.65 ;
-      RECT 0.5 66.21 38.21 66.71 ;
+      RECT 0.5 34.41 37.71 34.91 ;
+      RECT 0.5 34.91 1 45.83 ;
+      RECT 3 35.93 4.43 36.19 ;
+      RECT 5.38 35.93 6.81 36.19 ;
+      RECT 7.76 35.93 9.19 36.19 ;
+      RECT 10.14 35.93 11.57 36.19 ;
+      RECT 12.52 35.93 13.95 36.19 ;
+      RECT 14.9 35.93 16.33 36.19 ;
+      RECT 17.28 35.93 18.71 36.19 ;
+      RECT 19.66 35.93 21.09 36.19 ;
+      RECT 22.04 35.93 23.47 36.19 ;
+      RECT 24.42 35.93 25.85 36.19 ;
+      RECT 26.8 35.93 28.23 36.19 ;
+      RECT 29.18 35.93 30.61 36.19 ;
+      RECT 31.56 35.93 32.99 36.19 ;
+      RECT 33.94 35.93 35.37 36.19 ;
+      RECT 3 36.19 3.29 44.55 ;
+      RECT 5.38 36.19 5.67 44.55 ;
+      RECT 7.76 36.19 8.05 44.55 ;
+      RECT 10.14 36.19 10.43 44.55 ;
+      RECT 12.52 36.19 12.81 44.55 ;
+      RECT 14.9 36.19 15.19 44.55 ;
+      RECT 17.28 36.19 17.57 44.55 ;
+      RECT 19.66 36.19 19.95 44.55 ;
+      RECT 22.04 36.19 22.33 44.55 ;
+      RECT 24.42 36.19 24.71 44.55 ;
+      RECT 26.8 36.19 27.09 44.55 ;
+      RECT 29.18 36.19 29.47 44.55 ;
+      RECT 31.56 36.19 31.85 44.55 ;
+      RECT 33.94 36.19 34.23 44.55 ;
+      RECT 3.66 36.37 3.82 38.225 ;
+      RECT 4.54 36.37 4.7 40.225 ;
+      RECT 6.04 36.37 6.2 38.225 ;
+      RECT 6.92 36.37 7.08 40.225 ;
+      RECT 8.42 36.37 8.58 38.225 ;
+      RECT 9.3 36.37 9.46 40.225 ;
+      RECT 10.8 36.37 10.96 38.225 ;
+      RECT 11.68 36.37 11.84 40.225 ;
+      RECT 13.18 36.37 13.34 38.225 ;
+      RECT 14.06 36.37 14.22 40.225 ;
+      RECT 15.56 36.37 15.72 38.225 ;
+      RECT 16.44 36.37 16.6 40.225 ;
+      RECT 17.94 36.37 18.1 38.225 ;
+      RECT 18.82 36.37 18.98 42.225 ;
+      RECT 20.32 36.37 20.48 38.225 ;
+      RECT 21.2 36.37 21.36 42.225 ;
+      RECT 22.7 36.37 22.86 38.225 ;
+      RECT 23.58 36.37 23.74 40.225 ;
+      RECT 25.08 36.37 25.24 38.225 ;
+      RECT 25.96 36.37 26.12 40.225 ;
+      RECT 27.46 36.37 27.62 38.225 ;
+      RECT 28.34 36.37 28.5 40.225 ;
+      RECT 29.84 36.37 30 38.225 ;
+      RECT 30.72 36.37 30.88 40.225 ;
+      RECT 32.22 36.37 32.38 38.225 ;
+      RECT 33.1 36.37 33.26 40.225 ;
+      RECT 34.6 36.37 34.76 38.225 ;
+      RECT 35.48 36.37 35.64 40.225 ;
+      RECT 3.635 38.225 3.845 38.515 ;
+      RECT 6.015 38.225 6.225 38.515 ;
+      RECT 8.395 38.225 8.605 38.515 ;
+      RECT 10.775 38.225 10.985 38.515 ;
+      RECT 13.155 38.225 13.365 38.515 ;
+      RECT 15.535 38.225 15.745 38.515 ;
+      RECT 17.915 38.225 18.125 38.515 ;
+      RECT 20.295 38.225 20.505 38.515 ;
+      RECT 22.675 38.225 22.885 38.515 ;
+      RECT 25.055 38.225 25.265 38.515 ;
+      RECT 27.435 38.225 27.645 38.515 ;
+      RECT 29.815 38.225 30.025 38.515 ;
+      RECT 32.195 38.225 32.405 38.515 ;
+      RECT 34.575 38.225 34.785 38.515 ;
+      RECT 3.66 38.515 3.82 44.37 ;
+      RECT 6.04 38.515 6.2 44.37 ;
+      RECT 8.42 38.515 8.58 44.37 ;
+      RECT 10.8 38.515 10.96 44.37 ;
+      RECT 13.18 38.515 13.34 44.37 ;
+      RECT 15.56 38.515 15.72 44.37 ;
+      RECT 17.94 38.515 18.1 44.37 ;
+      RECT 20.32 38.515 20.48 44.37 ;
+      RECT 22.7 38.515 22.86 44.37 ;
+      RECT 25.08 38.515 25.24 44.37 ;
+      RECT 27.46 38.515 27.62 44.37 ;
+      RECT 29.84 38.515 30 44.37 ;
+      RECT 32.22 38.515 32.38 44.37 ;
+      RECT 34.6 38.515 34.76 44.37 ;
+      RECT 4.515 40.225 4.725 40.515 ;
+      RECT 6.895 40.225 7.105 40.515 ;
+      RECT 9.275 40.225 9.485 40.515 ;
+      RECT 11.655 40.225 11.865 40.515 ;
+      RECT 14.035 40.225 14.245 40.515 ;
+      RECT 16.415 40.225 16.625 40.515 ;
+      RECT 23.555 40.225 23.765 40.515 ;
+      RECT 25.935 40.225 26.145 40.515 ;
+      RECT 28.315 40.225 28.525 40.515 ;
+      RECT 30.695 40.225 30.905 40.515 ;
+      RECT 33.075 40.225 33.285 40.515 ;
+      RECT 35.455 40.225 35.665 40.515 ;
+      RECT 4.54 40.515 4.7 44.37 ;
+      RECT 6.92 40.515 7.08 44.37 ;
+      RECT 9.3 40.515 9.46 44.37 ;
+      RECT 11.68 40.515 11.84 44.37 ;
+      RECT 14.06 40.515 14.22 44.37 ;
+      RECT 16.44 40.515 16.6 44.37 ;
+      RECT 23.58 40.515 23.74 44.37 ;
+      RECT 25.96 40.515 26.12 44.37 ;
+      RECT 28.34 40.515 28.5 44.37 ;
+      RECT 30.72 40.515 30.88 44.37 ;
+      RECT 33.1 40.515 33.26 44.37 ;
+      RECT 35.48 40.515 35.64 44.37 ;
+      RECT 18.795 42.225 19.005 42.515 ;
+      RECT 21.175 42.225 21.385 42.515 ;
+      RECT 18.82 42.515 18.98 44.37 ;
+      RECT 21.2 42.515 21.36 44.37 ;
+      RECT 3 44.55 4.43 44.81 ;
+      RECT 5.38 44.55 6.81 44.81 ;
+      RECT 7.76 44.55 9.19 44.81 ;
+      RECT 10.14 44.55 11.57 44.81 ;
+      RECT 12.52 44.55 13.95 44.81 ;
+      RECT 14.9 44.55 16.33 44.81 ;
+      RECT 17.28 44.55 18.71 44.81 ;
+      RECT 19.66 44.55 21.09 44.81 ;
+      RECT 22.04 44.55 23.47 44.81 ;
+      RECT 24.42 44.55 25.85 44.81 ;
+      RECT 26.8 44.55 28.23 44.81 ;
+      RECT 29.18 44.55 30.61 44.81 ;
+      RECT 31.56 44.55 32.99 44.81 ;
+      RECT 33.94 44.55 35.37 44.81 ;
+      RECT 0.5 45.83 37.71 46.33 ;
+      RECT 0.5 46.33 1 67.71 ;
+      RECT 3 47.35 4.43 47.61 ;
+      RECT 5.38 47.35 6.81 47.61 ;
+      RECT 7.76 47.35 9.19 47.61 ;
+      RECT 10.14 47.35 11.57 47.61 ;
+      RECT 12.52 47.35 13.95 47.61 ;
+      RECT 14.9 47.35 16.33 47.61 ;
+      RECT 17.28 47.35 18.71 47.61 ;
+      RECT 19.66 47.35 21.09 47.61 ;
+      RECT 22.04 47.35 23.47 47.61 ;
+      RECT 24.42 47.35 25.85 47.61 ;
+      RECT 26.8 47.35 28.23 47.61 ;
+      RECT 29.18 47.35 30.61 47.61 ;
+      RECT 31.56 47.35 32.99 47.61 ;
+      RECT 33.94 47.35 35.37 47.61 ;
+      RECT 3 47.61 3.29 55.97 ;
+      RECT 5.38 47.61 5.67 55.97 ;
+      RECT 7.76 47.61 8.05 55.97 ;
+      RECT 10.14 47.61 10.43 55.97 ;
+      RECT 12.52 47.61 12.81 55.97 ;
+      RECT 14.9 47.61 15.19 55.97 ;
+      RECT 17.28 47.61 17.57 55.97 ;
+      RECT 19.66 47.61 19.95 55.97 ;
+      RECT 22.04 47.61 22.33 55.97 ;
+      RECT 24.42 47.61 24.71 55.97 ;
+      RECT 26.8 47.61 27.09 55.97 ;
+      RECT 29.18 47.61 29.47 55.97 ;
+      RECT 31.56 47.61 31.85 55.97 ;
+      RECT 33.94 47.61 34.23 55.97 ;
+      RECT 3.66 47.79 3.82 49.645 ;
+      RECT 4.54 47.79 4.7 51.645 ;
+      RECT 6.04 47.79 6.2 49.645 ;
+      RECT 6.92 47.79 7.08 51.645 ;
+      RECT 8.42 47.79 8.58 49.645 ;
+      RECT 9.3 47.79 9.46 51.645 ;
+      RECT 10.8 47.79 10.96 49.645 ;
+      RECT 11.68 47.79 11.84 51.645 ;
+      RECT 13.18 47.79 13.34 49.645 ;
+      RECT 14.06 47.79 14.22 51.645 ;
+      RECT 15.56 47.79 15.72 49.645 ;
+      RECT 16.44 47.79 16.6 51.645 ;
+      RECT 17.94 47.79 18.1 49.645 ;
+      RECT 18.82 47.79 18.98 51.645 ;
+      RECT 20.32 47.79 20.48 49.645 ;
+      RECT 21.2 47.79 21.36 51.645 ;
+      RECT 22.7 47.79 22.86 49.645 ;
+      RECT 23.58 47.79 23.74 51.645 ;
+      RECT 25.08 47.79 25.24 49.645 ;
+      RECT 25.96 47.79 26.12 51.645 ;
+      RECT 27.46 47.79 27.62 49.645 ;
+      RECT 28.34 47.79 28.5 51.645 ;
+      RECT 29.84 47.79 30 49.645 ;
+      RECT 30.72 47.79 30.88 51.645 ;
+      RECT 32.22 47.79 32.38 49.645 ;
+      RECT 33.1 47.79 33.26 51.645 ;
+      RECT 34.6 47.79 34.76 49.645 ;
+      RECT 35.48 47.79 35.64 51.645 ;
+      RECT 3.635 49.645 3.845 49.935 ;
+      RECT 6.015 49.645 6.225 49.935 ;
+      RECT 8.395 49.645 8.605 49.935 ;
+      RECT 10.775 49.645 10.985 49.935 ;
+      RECT 13.155 49.645 13.365 49.935 ;
+      RECT 15.535 49.645 15.745 49.935 ;
+      RECT 17.915 49.645 18.125 49.935 ;
+      RECT 20.295 49.645 20.505 49.935 ;
+      RECT 22.675 49.645 22.885 49.935 ;
+      RECT 25.055 49.645 25.265 49.935 ;
+      RECT 27.435 49.645 27.645 49.935 ;
+      RECT 29.815 49.645 30.025 49.935 ;
+      RECT 32.195 49.645 32.405 49.935 ;
+      RECT 34.575 49.645 34.785 49.935 ;
+      RECT 3.66 49.935 3.82 55.79 ;
+      RECT 6.04 49.935 6.2 55.79 ;
+      RECT 8.42 49.935 8.58 55.79 ;
+      RECT 10.8 49.935 10.96 55.79 ;
+      RECT 13.18 49.935 13.34 55.79 ;
+      RECT 15.56 49.935 15.72 55.79 ;
+      RECT 17.94 49.935 18.1 55.79 ;
+      RECT 20.32 49.935 20.48 55.79 ;
+      RECT 22.7 49.935 22.86 55.79 ;
+      RECT 25.08 49.935 25.24 55.79 ;
+      RECT 27.46 49.935 27.62 55.79 ;
+      RECT 29.84 49.935 30 55.79 ;
+      RECT 32.22 49.935 32.38 55.79 ;
+      RECT 34.6 49.935 34.76 55.79 ;
+      RECT 4.515 51.645 4.725 51.935 ;
+      RECT 6.895 51.645 7.105 51.935 ;
+      RECT 9.275 51.645 9.485 51.935 ;
+      RECT 11.655 51.645 11.865 51.935 ;
+      RECT 14.035 51.645 14.245 51.935 ;
+      RECT 16.415 51.645 16.625 51.935 ;
+      RECT 18.795 51.645 19.005 51.935 ;
+      RECT 21.175 51.645 21.385 51.935 ;
+      RECT 23.555 51.645 23.765 51.935 ;
+      RECT 25.935 51.645 26.145 51.935 ;
+      RECT 28.315 51.645 28.525 51.935 ;
+      RECT 30.695 51.645 30.905 51.935 ;
+      RECT 33.075 51.645 33.285 51.935 ;
+      RECT 35.455 51.645 35.665 51.935 ;
+      RECT 4.54 51.935 4.7 55.79 ;
+      RECT 6.92 51.935 7.08 55.79 ;
+      RECT 9.3 51.935 9.46 55.79 ;
+      RECT 11.68 51.935 11.84 55.79 ;
+      RECT 14.06 51.935 14.22 55.79 ;
+      RECT 16.44 51.935 16.6 55.79 ;
+      RECT 18.82 51.935 18.98 55.79 ;
+      RECT 21.2 51.935 21.36 55.79 ;
+      RECT 23.58 51.935 23.74 55.79 ;
+      RECT 25.96 51.935 26.12 55.79 ;
+      RECT 28.34 51.935 28.5 55.79 ;
+      RECT 30.72 51.935 30.88 55.79 ;
+      RECT 33.1 51.935 33.26 55.79 ;
+      RECT 35.48 51.935 35.64 55.79 ;
+      RECT 3 55.97 4.43 56.23 ;
+      RECT 5.38 55.97 6.81 56.23 ;
+      RECT 7.76 55.97 9.19 56.23 ;
+      RECT 10.14 55.97 11.57 56.23 ;
+      RECT 12.52 55.97 13.95 56.23 ;
+      RECT 14.9 55.97 16.33 56.23 ;
+      RECT 17.28 55.97 18.71 56.23 ;
+      RECT 19.66 55.97 21.09 56.23 ;
+      RECT 22.04 55.97 23.47 56.23 ;
+      RECT 24.42 55.97 25.85 56.23 ;
+      RECT 26.8 55.97 28.23 56.23 ;
+      RECT 29.18 55.97 30.61 56.23 ;
+      RECT 31.56 55.97 32.99 56.23 ;
+      RECT 33.94 55.97 35.37 56.23 ;
+      RECT 3 57.27 4.57 57.53 ;
+      RECT 3 57.53 3.29 65.89 ;
+      RECT 3.66 57.71 3.82 59.565 ;
+      RECT 4.17 57.71 4.33 61.565 ;
+      RECT 4.68 57.71 4.84 59.565 ;
+      RECT 3.635 59.565 3.845 59.855 ;
+      RECT 4.655 59.565 4.865 59.855 ;
+      RECT 3.66 59.855 3.82 65.71 ;
+      RECT 4.68 59.855 4.84 65.71 ;
+      RECT 4.145 61.565 4.355 61.855 ;
+      RECT 4.17 61.855 4.33 65.71 ;
+      RECT 3 65.89 4.57 66.15 ;
+      RECT 0.5 67.71 38.21 68.21 ;
     LAYER Metal2 ;
       RECT 3 3.83 27.99 4.23 ;
       RECT 3 5.33 27.99 5.73 ;
@@ -607,15 +609,15 @@ MACRO kartank_core
       RECT 3 26.75 50.21 27.15 ;
       RECT 3 28.75 50.21 29.15 ;
       RECT 3 30.75 50.21 31.15 ;
-      RECT 3 36.67 50.21 37.07 ;
-      RECT 3 38.67 50.21 39.07 ;
-      RECT 3 40.67 50.21 41.07 ;
-      RECT 3 48.09 50.21 48.49 ;
-      RECT 3 50.09 50.21 50.49 ;
-      RECT 3 52.09 50.21 52.49 ;
-      RECT 3 58.01 50.21 58.41 ;
-      RECT 3 60.01 50.21 60.41 ;
-      RECT 3 62.01 50.21 62.41 ;
+      RECT 3 38.17 50.21 38.57 ;
+      RECT 3 40.17 50.21 40.57 ;
+      RECT 3 42.17 50.21 42.57 ;
+      RECT 3 49.59 50.21 49.99 ;
+      RECT 3 51.59 50.21 51.99 ;
+      RECT 3 53.59 50.21 53.99 ;
+      RECT 3 59.51 50.21 59.91 ;
+      RECT 3 61.51 50.21 61.91 ;
+      RECT 3 63.51 50.21 63.91 ;
   END
 END kartank_core
 
