@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from kartank.cli import build
-from kartank.kits import load_kit
+from kartank.kits import load_kit, pdk_root
 from kartank.params import load_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,3 +55,19 @@ def builds(tmp_path_factory):
             done[name] = build(name, COMMITTED, tmp_path_factory.mktemp(f"build_{name}"))
         return done[name]
     return get
+
+
+# KITS WITH ONE FILE EDITED OR MISSING
+
+def make_fake_kit(tmp_path: Path, folder: str, files: dict[str, str], **edits) -> Path:
+    """A PDK root whose kit `folder` links every file of `files` to the real kit, except those named in
+    `edits`: None leaves the file out, a function writes the edited text in its place."""
+    for key, relative in files.items():
+        original = pdk_root() / folder / relative
+        target = tmp_path / folder / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if key not in edits:
+            target.symlink_to(original)
+        elif edits[key] is not None:
+            target.write_text(edits[key](original.read_text()))
+    return tmp_path

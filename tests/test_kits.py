@@ -1,21 +1,14 @@
 import re
 
 import pytest
+from conftest import make_fake_kit
 
-from kartank.kits import DeviceLimits, KitError, load_kit, pdk_root
+from kartank.kits import DeviceLimits, KitError, load_kit
 from kartank.kits import sky130
 
 
 def fake_kit(tmp_path, **edits):
-    for key, relative in sky130.FILES.items():
-        original = pdk_root() / "sky130A" / relative
-        target = tmp_path / "sky130A" / relative
-        target.parent.mkdir(parents=True, exist_ok=True)
-        if key not in edits:
-            target.symlink_to(original)
-        elif edits[key] is not None:
-            target.write_text(edits[key](original.read_text()))
-    return tmp_path
+    return make_fake_kit(tmp_path, "sky130A", sky130.FILES, **edits)
 
 
 def drop_line(pattern):

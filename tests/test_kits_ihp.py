@@ -3,6 +3,7 @@ import re
 import subprocess
 
 import pytest
+from conftest import make_fake_kit
 
 from kartank.kits import Cut, DeviceLimits, KitError, load_kit, pdk_root
 from kartank.kits import ihp
@@ -11,15 +12,7 @@ KIT = "ihp-sg13g2"
 
 
 def fake_kit(tmp_path, **edits):
-    for key, relative in ihp.FILES.items():
-        original = pdk_root() / KIT / relative
-        target = tmp_path / KIT / relative
-        target.parent.mkdir(parents=True, exist_ok=True)
-        if key not in edits:
-            target.symlink_to(original)
-        elif edits[key] is not None:
-            target.write_text(edits[key](original.read_text()))
-    return tmp_path
+    return make_fake_kit(tmp_path, KIT, ihp.FILES, **edits)
 
 
 def drop_line(pattern):

@@ -183,11 +183,7 @@ def add_gate_contacts(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> None:
     endcap, metal_space = r("M1_c1"), r("M1_b")
     pitch = snap_up(contact + space)
     for spec in specs:
-        if spec.name not in cells:
-            raise LayoutError(f"{gds} has no cell {spec.name}")
-        cell = cells[spec.name]
-        flat = cell.copy(spec.name + "_flat").flatten()
-        diff = _one(_merged(flat, kit.layer(kit.role("diff"))), spec.name, "diffusion")
+        cell, flat, diff = _device_cell(kit, cells, spec, gds)
         fingers = _gates(kit, flat, diff)
         if len(fingers) != spec.fingers:
             raise LayoutError(f"{spec.name}: {len(fingers)} gate fingers for {spec.fingers}")
@@ -223,11 +219,7 @@ def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Devi
     metal1 = kit.layer(f"{kit.metal(1)}.drawing")
     devices = {}
     for spec in specs:
-        if spec.name not in cells:
-            raise LayoutError(f"{gds} has no cell {spec.name}")
-        cell = cells[spec.name]
-        flat = cell.copy(spec.name + "_flat").flatten()
-        d = _one(_merged(flat, kit.layer(kit.role("diff"))), spec.name, "diffusion")
+        cell, flat, d = _device_cell(kit, cells, spec, gds)
         strips, top, bottom = [], [], []
         for r in _merged(flat, metal1):
             if r.y0 <= d.y0 + GRID and r.y1 >= d.y1 - GRID:
@@ -250,6 +242,15 @@ def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Devi
             Rect(snap(x0), snap(y0), snap(x1), snap(y1)),
         )
     return devices
+
+
+def _device_cell(kit: Kit, cells: dict[str, gdstk.Cell], spec: DeviceSpec, gds: Path) -> tuple[gdstk.Cell, gdstk.Cell, Rect]:
+    """A device's cell, a flat copy of it, and its one diffusion."""
+    if spec.name not in cells:
+        raise LayoutError(f"{gds} has no cell {spec.name}")
+    cell = cells[spec.name]
+    flat = cell.copy(spec.name + "_flat").flatten()
+    return cell, flat, _one(_merged(flat, kit.layer(kit.role("diff"))), spec.name, "diffusion")
 
 
 def _one(boxes: list[Rect], name: str, what: str) -> Rect:
