@@ -1,6 +1,5 @@
 import json
 import re
-import subprocess
 
 import pytest
 from conftest import make_fake_kit
@@ -28,9 +27,7 @@ def edit_parameters(change):
 
 
 def spec_text():
-    pdf = pdk_root() / KIT / ihp.FILES["process_spec"]
-    return subprocess.run(["pdftotext", "-layout", str(pdf), "-"], capture_output=True, text=True,
-                          encoding="utf-8", check=True).stdout
+    return ihp.process_spec_text(pdk_root() / KIT / ihp.FILES["process_spec"])
 
 
 @pytest.fixture(scope="module")

@@ -409,3 +409,9 @@ def test_unknown_pcell_fails_naming_it(ihp_kit, ihp_params, tmp_path):
 def test_generate_for_unknown_kit_fails(ihp_kit, ihp_params, tmp_path):
     with pytest.raises(LayoutError, match="nokit"):
         generate(replace(ihp_kit, name="nokit"), device_specs(ihp_params), tmp_path)
+
+
+def test_gate_contacts_without_kit_rules_fail(ihp_kit, ihp_params, tmp_path):
+    bare = replace(ihp_kit, gate_contact=None)
+    with pytest.raises(LayoutError, match="ihp gives no rules for drawn gate contacts"):
+        generate(bare, [s for s in device_specs(ihp_params) if s.role == "nmos"], tmp_path)

@@ -31,58 +31,36 @@ def test_subcircuit_ports_in_order(any_kit, any_params, tmp_path):
     assert not any(line.lower().startswith((".lib", ".include", ".model")) for line in lines)
 
 
-def test_device_lines(kit, params, tmp_path):
-    found = devices(write_core(kit, params, tmp_path / "core.spice").read_text())
-    nmos, pmos = kit.devices["nmos"], kit.devices["pmos"]
-    pair, tail, enable = params.pair, params.tail, params.enable
+SIZES = {                   # kit -> sizes of a device line, in the order written, from a unit and a finger count
+    "sky130": lambda unit, n: {"w": f"{unit.finger_w_um:g}", "l": f"{unit.l_um:g}", "m": str(n)},
+    "ihp": lambda unit, n: {"w": f"{unit.finger_w_um * n:g}u", "l": f"{unit.l_um:g}u", "ng": str(n), "m": "1"},
+}
+
+
+def test_device_lines(any_kit, any_params, tmp_path):
+    found = devices(write_core(any_kit, any_params, tmp_path / "core.spice").read_text())
+    nmos, pmos = any_kit.devices["nmos"], any_kit.devices["pmos"]
+    pair, tail, enable = any_params.pair, any_params.tail, any_params.enable
     expected = {
         "XMA": (["outp", "outn", "vss", "vss"], nmos, pair, 4 * pair.fingers),
         "XMB": (["outn", "outp", "vss", "vss"], nmos, pair, 4 * pair.fingers),
-        "XMDUM": (["vss", "vss", "vss", "vss"], nmos, pair, 4 * params.dummy.fingers),
+        "XMDUM": (["vss", "vss", "vss", "vss"], nmos, pair, 4 * any_params.dummy.fingers),
         "XMREF": (["ibias", "ibias", "vdd", "vdd"], pmos, tail, tail.ref_units * tail.fingers),
         "XMOUT": (["ctap", "ibias", "vdd", "vdd"], pmos, tail, tail.out_units * tail.fingers),
         "XMEN": (["ibias", "en", "vdd", "vdd"], pmos, enable, enable.fingers),
     }
     assert set(found) == set(expected)
-    for name, (nets, model, unit, m) in expected.items():
-        got_nets, got_model, sizes = found[name]
-        assert got_nets == nets, name
-        assert got_model == model, name
-        assert set(sizes) == {"w", "l", "m"}, name
-        assert float(sizes["w"]) == pytest.approx(unit.finger_w_um), name
-        assert float(sizes["l"]) == pytest.approx(unit.l_um), name
-        assert int(sizes["m"]) == m, name
-
-
-def test_ihp_device_lines(ihp_kit, ihp_params, tmp_path):
-    text = write_core(ihp_kit, ihp_params, tmp_path / "core.spice").read_text()
-    found = devices(text)
-    nmos, pmos = ihp_kit.devices["nmos"], ihp_kit.devices["pmos"]
-    pair, tail, enable = ihp_params.pair, ihp_params.tail, ihp_params.enable
-    expected = {
-        "XMA": (["outp", "outn", "vss", "vss"], nmos, pair, 4 * pair.fingers),
-        "XMB": (["outn", "outp", "vss", "vss"], nmos, pair, 4 * pair.fingers),
-        "XMDUM": (["vss", "vss", "vss", "vss"], nmos, pair, 4 * ihp_params.dummy.fingers),
-        "XMREF": (["ibias", "ibias", "vdd", "vdd"], pmos, tail, tail.ref_units * tail.fingers),
-        "XMOUT": (["ctap", "ibias", "vdd", "vdd"], pmos, tail, tail.out_units * tail.fingers),
-        "XMEN": (["ibias", "en", "vdd", "vdd"], pmos, enable, enable.fingers),
-    }
-    assert set(found) == set(expected)
-    for line in text.splitlines():
-        if line.startswith("X"):
-            assert [field.split("=")[0] for field in line.split() if "=" in field] == ["w", "l", "ng", "m"], line
     for name, (nets, model, unit, fingers) in expected.items():
         got_nets, got_model, sizes = found[name]
         assert got_nets == nets, name
         assert got_model == model, name
-        assert sizes["w"].endswith("u") and sizes["l"].endswith("u"), name
-        assert float(sizes["w"][:-1]) == pytest.approx(unit.finger_w_um * fingers), name
-        assert float(sizes["l"][:-1]) == pytest.approx(unit.l_um), name
-        assert sizes["ng"] == str(fingers), name
-        assert sizes["m"] == "1", name
-    side = 4 * pair.fingers
+        assert list(sizes.items()) == list(SIZES[any_kit.name](unit, fingers).items()), name
+
+
+def test_ihp_pair_line(ihp_kit, ihp_params, tmp_path):
+    text = write_core(ihp_kit, ihp_params, tmp_path / "core.spice").read_text()
     pair_line = next(line for line in text.splitlines() if line.startswith("XMA "))
-    assert pair_line.endswith(f" w={pair.finger_w_um * side:g}u l={pair.l_um:g}u ng={side} m=1")
+    assert pair_line == "XMA outp outn vss vss sg13_lv_nmos w=48u l=0.13u ng=8 m=1"
 
 
 @pytest.mark.parametrize("any_kit, change, name, key, value", [

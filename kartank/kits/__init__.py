@@ -51,6 +51,19 @@ class TapStack:
 
 
 @dataclass(frozen=True)
+class GateContact:
+    """Rules of the gate contacts drawn beside PCells that have none, in um."""
+
+    size: float
+    space: float
+    poly_enclosure: float
+    to_diffusion: float     # contact on poly to diffusion
+    poly_to_diffusion: float
+    metal_endcap: float     # metal 1 past the contact
+    metal_space: float
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str                                   # kartank's name: "sky130" or "ihp"
     signoff_kit: str                            # signoff's name: "sky130" or "ihp-sg13g2"
@@ -66,6 +79,7 @@ class Kit:
     stack_metals: tuple[str, ...] = ()            # every metal, lowest first, as an abstract lists them
     cuts: dict[str, Cut] = field(default_factory=dict)     # lower metal -> cut to the next metal
     tap: TapStack | None = None
+    gate_contact: GateContact | None = None     # for devices whose generator draws no gate contacts
     front: dict[str, str] = field(default_factory=dict)    # role (diff, poly, nwell) -> layer
     spacing: dict[str, float] = field(default_factory=dict)  # metal -> least space
     label_purpose: str = "label"                # purpose of the port texts that Magic reads

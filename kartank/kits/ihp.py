@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from kartank.kits import Cut, DeviceLimits, Kit, KitError, Supply, TapStack, files
+from kartank.kits import Cut, DeviceLimits, GateContact, Kit, KitError, Supply, TapStack, files
 
 FILES = {
     "spiceinit": "libs.tech/ngspice/.spiceinit",
@@ -110,6 +110,10 @@ def load(root: Path) -> Kit:
             implants={"p": (("pSD.drawing", rules["pSD_c1"]), ("Substrate.drawing", 0.0)), "n": ()},
             contacts=((cuts["Cont"], "Metal1"),),
         ),
+        gate_contact=GateContact(
+            size=rules["Cnt_a"], space=rules["Cnt_b"], poly_enclosure=rules["Cnt_d"], to_diffusion=rules["Cnt_e"],
+            poly_to_diffusion=rules["Gat_d"], metal_endcap=rules["M1_c1"], metal_space=rules["M1_b"],
+        ),
         front={"diff": "Activ.drawing", "poly": "GatPoly.drawing", "contact": "Cont.drawing",
                "nwell": "NWell.drawing"},
         spacing={"Metal1": rules["M1_b"], **{metal: rules["Mn_b"] for metal in METALS[1:5]}},
@@ -195,17 +199,23 @@ def oxide_rating(path: Path) -> float:
 
 def process_spec_values(pdf: Path, section: str, names: tuple[str, ...]) -> dict[str, float]:
     """Values of named parameters in one section of the process specification, as printed in its
-    'Target' column (pdftotext from poppler-utils reads the document)."""
+    'Target' column."""
+    return section_values(process_spec_text(pdf), section, names, str(pdf))
+
+
+def process_spec_text(pdf: Path) -> str:
+    """The document as text, by pdftotext from poppler-utils."""
     binary = shutil.which("pdftotext")
     if binary is None:
         raise KitError("pdftotext is not on PATH (Debian package poppler-utils)")
     try:
-        result = subprocess.run([binary, "-layout", str(pdf), "-"], capture_output=True, text=True, timeout=60)
+        result = subprocess.run([binary, "-layout", str(pdf), "-"], capture_output=True, text=True,
+                                encoding="utf-8", errors="replace", timeout=60)
     except subprocess.TimeoutExpired:
         raise KitError(f"pdftotext ran longer than 60 s on {pdf}") from None
     if result.returncode != 0:
         raise KitError(f"pdftotext can't read {pdf}: {result.stderr.strip()[:200]}")
-    return section_values(result.stdout, section, names, str(pdf))
+    return result.stdout
 
 
 def section_values(text: str, section: str, names: tuple[str, ...], source: str) -> dict[str, float]:

@@ -176,12 +176,13 @@ def add_gate_contacts(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> None:
     """Join each device's gate fingers above and below the diffusion with a poly bar, contacts and a
     metal 1 pad, for PCells that draw no gate contacts. The pads clear the source and drain strips,
     which run the diffusion's full height, by the metal 1 spacing."""
+    rules = kit.gate_contact
+    if rules is None:
+        raise LayoutError(f"kit {kit.name} gives no rules for drawn gate contacts")
     library = gdstk.read_gds(str(gds))
     cells = {c.name: c for c in library.cells}
-    r = kit.rule
-    contact, enclosure, space = r("Cnt_a"), r("Cnt_d"), r("Cnt_b")
-    endcap, metal_space = r("M1_c1"), r("M1_b")
-    pitch = snap_up(contact + space)
+    contact, enclosure, endcap = rules.size, rules.poly_enclosure, rules.metal_endcap
+    pitch = snap_up(contact + rules.space)
     for spec in specs:
         cell, flat, diff = _device_cell(kit, cells, spec, gds)
         fingers = _gates(kit, flat, diff)
@@ -193,12 +194,12 @@ def add_gate_contacts(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> None:
             x0, x1 = snap((x0 + x1 - least) / 2), snap((x0 + x1 + least) / 2)
         count = int((x1 - x0 - 2 * enclosure - contact) / pitch + 1e-6) + 1
         start = snap((x0 + x1 - (count - 1) * pitch - contact) / 2)
-        offset = max(metal_space, r("Cnt_e") - endcap) + endcap     # diffusion edge to contact edge
+        offset = max(rules.metal_space, rules.to_diffusion - endcap) + endcap     # diffusion edge to contact edge
         for sign, edge in ((1, diff.y1), (-1, diff.y0)):
             near = edge + sign * offset
             far = near + sign * contact
             c0, c1 = sorted((near, far))
-            bar0, bar1 = sorted((edge + sign * r("Gat_d"), far + sign * enclosure))
+            bar0, bar1 = sorted((edge + sign * rules.poly_to_diffusion, far + sign * enclosure))
             _add(cell, kit, kit.role("poly"), Rect(x0, bar0, x1, bar1))
             for i in range(count):
                 _add(cell, kit, kit.role("contact"), Rect(start + i * pitch, c0, start + i * pitch + contact, c1))
