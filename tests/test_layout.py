@@ -415,3 +415,16 @@ def test_gate_contacts_without_kit_rules_fail(ihp_kit, ihp_params, tmp_path):
     bare = replace(ihp_kit, gate_contact=None)
     with pytest.raises(LayoutError, match="ihp gives no rules for drawn gate contacts"):
         generate(bare, [s for s in device_specs(ihp_params) if s.role == "nmos"], tmp_path)
+
+
+def test_pcell_scratch_files_stay_in_the_run_folder(ihp_kit, ihp_params, tmp_path, monkeypatch):
+    # The PCell library writes bondpad_code_pre.py into the temporary folder and deletes it after
+    # loading; a folder of that name in the inherited temporary folder stops that write, so the
+    # build passes only where KLayout is given a temporary folder of its own.
+    shared = tmp_path / "shared_tmp"
+    (shared / "bondpad_code_pre.py").mkdir(parents=True)
+    monkeypatch.setenv("TMPDIR", str(shared))
+    specs = [s for s in device_specs(ihp_params) if s.role == "nmos"]
+    devices = generate(ihp_kit, specs, tmp_path / "run")
+    assert set(devices) == {s.name for s in specs}
+    assert (tmp_path / "run" / "tmp").is_dir()

@@ -161,10 +161,19 @@ def _magic(kit: Kit, specs: list[DeviceSpec], folder: Path) -> Path:
 def _klayout(kit: Kit, specs: list[DeviceSpec], folder: Path) -> Path:
     script = folder / "devices.py"
     script.write_text(klayout_script(kit, specs, "devices.gds"))
-    env = {**os.environ, "KLAYOUT_PATH": kit.extras["klayout_path"], "KLAYOUT_HOME": str(folder)}
-    gds = _run(["klayout", "-zz", "-r", script.name], folder, "KLayout's PCells", env)
+    gds = _run(["klayout", "-zz", "-r", script.name], folder, "KLayout's PCells", klayout_env(kit, folder))
     add_gate_contacts(kit, gds, specs)
     return gds
+
+
+def klayout_env(kit: Kit, folder: Path) -> dict:
+    """KLayout's environment for one run folder. The IHP PCell library writes each preprocessed
+    module to a fixed name in the temporary folder and deletes it after loading, so two runs that
+    share that folder race and one fails; TMPDIR gives each run folder its own."""
+    tmp = folder / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    return {**os.environ, "KLAYOUT_PATH": kit.extras["klayout_path"], "KLAYOUT_HOME": str(folder),
+            "TMPDIR": str(tmp)}
 
 
 GENERATORS = {"sky130": _magic, "ihp": _klayout}
