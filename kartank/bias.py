@@ -1,17 +1,12 @@
 from __future__ import annotations
 
-import math
-import os
-import re
-import shutil
-import subprocess
-import tempfile
 from dataclasses import dataclass
-from pathlib import Path
 
+from kartank import spice
 from kartank.kits import Kit, KitError
 from kartank.netlist import Instance, instance_line
 from kartank.params import CoreParams
+from kartank.spice import SpiceError
 
 HEADROOM_MIN_V = 0.05
 TIMEOUT_S = 120
@@ -23,10 +18,9 @@ PROBES = {
 }
 
 VALUES = ("pair_vgs", "pair_gm", "ref_vsg", "tail_vdsat", "tail_current", "enable_drop")
-PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
-class BiasError(RuntimeError):
+class BiasError(SpiceError):
     """ngspice is missing, failed, or did not print a value."""
 
 
@@ -130,37 +124,15 @@ def deck(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) ->
 
 # RUN
 def run_ngspice(text: str, kit: Kit) -> dict[str, float]:
-    binary = shutil.which("ngspice")
-    if binary is None:
-        raise BiasError("ngspice not found on PATH")
-    with tempfile.TemporaryDirectory(prefix="kartank_bias_") as folder:
-        Path(folder, ".spiceinit").write_text(f"{kit.spice_init}\nset num_threads=1\nset rndseed=1\n")
-        Path(folder, "bias.sp").write_text(text)
-        try:
-            result = subprocess.run(
-                [binary, "-b", "bias.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S,
-                env={**os.environ, **kit.spice_env},
-            )
-        except subprocess.TimeoutExpired:
-            raise BiasError(f"ngspice ran longer than {TIMEOUT_S} s on the bias deck") from None
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
-        raise BiasError(f"ngspice failed with exit code {result.returncode}:\n{tail}")
-    return parse_output(result.stdout, result.stderr)
+    try:
+        output = spice.run(text, kit, name="bias", timeout_s=TIMEOUT_S)
+    except SpiceError as error:
+        raise BiasError(str(error)) from None
+    return parse_output(output)
 
 
 def parse_output(stdout: str, stderr: str = "") -> dict[str, float]:
-    printed = dict(PRINTED.findall(stdout))
-    values = {}
-    for name in VALUES:
-        if name not in printed:
-            detail = "\n".join(line for line in stderr.splitlines() if "rror" in line)[:500]
-            raise BiasError(f"ngspice printed no value for {name}" + (f":\n{detail}" if detail else ""))
-        try:
-            value = float(printed[name])
-        except ValueError:
-            raise BiasError(f"ngspice printed {name} = {printed[name]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise BiasError(f"ngspice printed {name} = {printed[name]}")
-        values[name] = value
-    return values
+    try:
+        return spice.printed(stdout + stderr, VALUES)
+    except SpiceError as error:
+        raise BiasError(str(error)) from None
