@@ -64,6 +64,33 @@ class GateContact:
 
 
 @dataclass(frozen=True)
+class CoilMetal:
+    """A metal of the spiral, with its values at each metal corner (-1 low, 0 typical, 1 high)."""
+
+    name: str                               # the kit's metal, such as "met5"
+    thickness_um: float
+    sheet_ohm: dict[int, float]             # metal_res corner -> ohm per square at tnom_c
+    tc1: float                              # 1/K
+    tc2: float                              # 1/K^2
+    tnom_c: float
+    area_af_um2: dict[int, float]           # metal_cap corner -> capacitance to substrate
+    perimeter_af_um: dict[int, float]       # metal_cap corner -> fringe capacitance to substrate
+
+
+@dataclass(frozen=True)
+class CoilStack:
+    """The spiral's turn metal, its underpass metal and the cut between them."""
+
+    turns: CoilMetal
+    underpass: CoilMetal
+    via_ohm: dict[int, float]               # metal_res corner -> one cut from underpass to turns
+    via_tc1: float | None                   # 1/K; None where the kit states none
+    via_tc2: float | None                   # 1/K^2
+    via_tnom_c: float
+    overlap_af_um2: dict[int, float]        # metal_cap corner -> turns over underpass
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str                                   # kartank's name: "sky130" or "ihp"
     signoff_kit: str                            # signoff's name: "sky130" or "ihp-sg13g2"
@@ -80,6 +107,7 @@ class Kit:
     cuts: dict[str, Cut] = field(default_factory=dict)     # lower metal -> cut to the next metal
     tap: TapStack | None = None
     gate_contact: GateContact | None = None     # for devices whose generator draws no gate contacts
+    coil: CoilStack | None = None               # metals of the spiral
     front: dict[str, str] = field(default_factory=dict)    # role (diff, poly, nwell) -> layer
     spacing: dict[str, float] = field(default_factory=dict)  # metal -> least space
     label_purpose: str = "label"                # purpose of the port texts that Magic reads
