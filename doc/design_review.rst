@@ -12,7 +12,8 @@ was eased.
 The table below gives one row for each finding, with the test or run that
 covers it. The design so far holds the core ``kartank_core`` on SKY130 and
 IHP SG13G2 (the pair with dummies and guard ring, the PMOS tail mirror with
-enable) and the kit modules, parameter file, schematic writer and bias tests. Where the covering
+enable), the kit modules, parameter file, schematic writer and bias tests,
+and the tank and spiral models. Where the covering
 test does not exist yet, the row says so and names the part that will bring
 it.
 
@@ -73,9 +74,15 @@ First review
      - The model density uses the full parallel RLC impedance with
        Rp = Q omega0 L from the model's own Q, so doubling Q moves it by
        3 dB.
-     - Not built yet. Comes with the tank model study and the noise bench
-       (passive-tank test, fault ``tank_q_doubled`` against
-       ``spec:noise_crosscheck``).
+     - In part. ``kartank/tank.py`` takes Q from one function and builds
+       the model density from the full parallel RLC impedance.
+       ``tests/test_tank.py`` shows that a passive tank of Q 5.4 reads
+       4kT Rp within 0.01 dB at 1 MHz offset, that the asymptote reads
+       47.1 dB above it, that doubling Q (three ways, one of them a patched
+       Q function) moves the density by 3.01 dB, and that ngspice's
+       ``.noise`` on an ideal RLC tank at 125 C agrees with 4kT Re{Z} at
+       f0 and f0 + 1 MHz. The noise bench and the fault ``tank_q_doubled``
+       against ``spec:noise_crosscheck`` come later.
    * - 5
      - About 670 transients per kit do not fit the CI time on a 2-core
        machine.
@@ -145,8 +152,10 @@ First review
        (3700 ppm/K) and TC1RSTM2 (3800 ppm/K) as cited constants.
        ``tests/test_kits_ihp.py`` reads section 2.13 of the kit's own copy
        of the process specification with pdftotext and fails when the
-       values differ or the section can't be read. The spiral model that
-       uses them comes later.
+       values differ or the section can't be read. The spiral model
+       (``kartank/spiral.py``) puts them on its resistors, and
+       ``tests/test_spiral.py`` runs its subcircuit in ngspice at 27 C and
+       125 C and holds the rise to the kit's coefficients.
 
 Second review
 -------------
@@ -328,10 +337,15 @@ from 5.4 to 4.8 and Rp from 500 to 441 ohm. The plan's estimate
 (2/pi) I Rp then falls from 0.80 to 0.70 V. That stays above the 400 mV row,
 but neither the engine nor the benches would see the lost 12%.
 
-The spiral model will carry metal sheet resistance and oxide capacitance for
-each locked corner (high and low on SKY130, wcs and bcs on IHP), selected by
-the corner being run, and the sizing engine will use the same values. Pending
-row ``kartank:miss:review2_spiral_rc_corners``.
+The spiral model (``kartank/spiral.py``) now carries the low, typical and
+high metal sheet resistance and oxide capacitance of each kit, and its
+ngspice subcircuit selects them with the locked corners' ``metal_res`` and
+``metal_cap``, with no default on the subcircuit. ``tests/test_spiral.py``
+runs the subcircuit at each corner and fails when the high resistance corner
+does not come out above the low one. The row
+``kartank:miss:review2_spiral_rc_corners`` is therefore dropped. The sizing
+engine that uses the same values, and the tank bench's comparison at
+signoff's corner, come later.
 
 5. Load on the outputs
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -89,29 +89,32 @@ TOP_KEYS = ("rp_ohm", "gm_rp_min", "iref_ma", "itail_ma")
 
 def load_params(path: str | Path, kit: Kit) -> CoreParams:
     path = Path(path)
+    return parse_params(read_document(path, "parameter file"), kit, str(path))
+
+
+def read_document(path: Path, what: str) -> dict:
     try:
         with path.open("rb") as handle:
-            document = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
-        raise ParamsError(f"can't read parameter file {path}: {error.strerror}") from None
+        raise ParamsError(f"can't read {what} {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
-        raise ParamsError(f"parameter file {path} is not valid TOML: {error}") from None
-    return parse_params(document, kit, str(path))
+        raise ParamsError(f"{what} {path} is not valid TOML: {error}") from None
 
 
 def parse_params(document: dict, kit: Kit, source: str = "parameters") -> CoreParams:
     for key in document:
         if key not in KITS:
             raise ParamsError(f"{source}: unknown key '{key}' (kit tables: {', '.join(KITS)})")
-    table = _table(document, kit.name, kit.name, source)
-    _check_keys(table, kit.name, [*TOP_KEYS, *TABLES], source)
+    table = sub_table(document, kit.name, kit.name, source)
+    check_keys(table, kit.name, [*TOP_KEYS, *TABLES], source)
 
     top = {key: _number(table, key, kit.name, source) for key in TOP_KEYS}
     devices = {}
     for name, (role, keys) in TABLES.items():
         prefix = f"{kit.name}.{name}"
-        sub = _table(table, name, prefix, source)
-        _check_keys(sub, prefix, list(keys), source)
+        sub = sub_table(table, name, prefix, source)
+        check_keys(sub, prefix, list(keys), source)
         values = {}
         for key, kind in keys.items():
             if kind in ("fingers", "units"):
@@ -133,7 +136,7 @@ def parse_params(document: dict, kit: Kit, source: str = "parameters") -> CorePa
 
 
 # CHECKS
-def _table(parent: dict, key: str, name: str, source: str) -> dict:
+def sub_table(parent: dict, key: str, name: str, source: str) -> dict:
     if key not in parent:
         raise ParamsError(f"{source}: missing key '{name}'")
     value = parent[key]
@@ -142,7 +145,7 @@ def _table(parent: dict, key: str, name: str, source: str) -> dict:
     return value
 
 
-def _check_keys(table: dict, prefix: str, expected: list[str], source: str) -> None:
+def check_keys(table: dict, prefix: str, expected: list[str], source: str) -> None:
     for key in table:
         if key not in expected:
             raise ParamsError(f"{source}: unknown key '{prefix}.{key}'")

@@ -88,3 +88,89 @@ def property_layers(path: Path, kit: str) -> dict[str, tuple[int, int]]:
         if re.fullmatch(r"\w+\.\w+", name) and source:
             layers.setdefault(name, (int(source.group(1)), int(source.group(2))))
     return layers
+
+
+# MAGIC EXTRACTION RULES
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def number(text: str, what: str, source: str) -> float:
+    if not NUMBER.fullmatch(text):
+        raise KitError(f"{source}: {what} is not a number: {text!r}")
+    return float(text)
+
+
+def check_corners(values: dict[int, float], what: str, source: str) -> dict[int, float]:
+    """Refuse corner values that don't rise from -1 through 0 to 1, which is how a swapped low and
+    high shows."""
+    if not values[-1] < values[0] < values[1]:
+        raise KitError(f"{source}: {what} must rise from low through typical to high, "
+                       f"got {values[-1]}, {values[0]}, {values[1]}")
+    return values
+
+
+class MagicExtraction:
+    """The extract section of a Magic technology file, as blocks of lines by the variants they apply
+    to. Lines before the first `variants` line and under `variants *` apply to every variant."""
+
+    EVERY = frozenset("*")
+
+    def __init__(self, path: Path, kit: str):
+        self.path = path
+        lines = read_text(path, kit).splitlines()
+        starts = [index for index, line in enumerate(lines) if line.split("#", 1)[0].split() == ["extract"]]
+        if not starts:
+            raise KitError(f"Magic technology file {path} has no extract section")
+        self.blocks: list[tuple[frozenset[str], int, list[str]]] = []
+        variants = self.EVERY
+        for line_number, line in enumerate(lines[starts[0] + 1:], starts[0] + 2):
+            fields = line.split("#", 1)[0].split()
+            if fields == ["end"]:
+                break
+            if fields[:1] == ["variants"]:
+                variants = self._variants(" ".join(fields[1:]), line_number)
+            elif fields:
+                self.blocks.append((variants, line_number, fields))
+        else:
+            raise KitError(f"extract section of {path} has no end")
+
+    def _variants(self, text: str, line: int) -> frozenset[str]:
+        if text == "*":
+            return self.EVERY
+        names = re.fullmatch(r"\(\w*\)(?:,\(\w*\))*", text)
+        if not names:
+            raise KitError(f"{self.path} line {line}: garbled variants {text!r}")
+        return frozenset(re.findall(r"\((\w*)\)", text))
+
+    @staticmethod
+    def label(variants: tuple[str, ...]) -> str:
+        return ",".join(f"({name})" for name in variants)
+
+    def values(self, keyword: str, fields: tuple[str, ...], count: int,
+               variants: tuple[str, ...] | None = None) -> tuple[float, ...]:
+        """The numbers that follow `keyword fields` on its one line, in the block of exactly these
+        variants, or in any block where variants is None."""
+        wanted = None if variants is None else frozenset(variants)
+        where = f"variants {self.label(variants)}" if variants is not None else "the extract section"
+        if wanted is not None and not any(block == wanted for block, _, _ in self.blocks):
+            raise KitError(f"extract section of {self.path} has no block 'variants {self.label(variants)}'")
+
+        head = [keyword, *fields]
+        what = " ".join(head)
+        found = [(line, tokens) for block, line, tokens in self.blocks
+                 if (wanted is None or block == wanted) and tokens[:len(head)] == head]
+        if not found:
+            raise KitError(f"{where} of {self.path} has no '{what}'")
+        if len(found) > 1:
+            lines = ", ".join(str(line) for line, _ in found)
+            raise KitError(f"{where} of {self.path} gives '{what}' on more than one line ({lines})")
+        line, tokens = found[0]
+        if len(tokens) != len(head) + count:
+            raise KitError(f"{self.path} line {line}: '{what}' must have {count} value(s): {' '.join(tokens)!r}")
+        return tuple(number(token, f"line {line} '{what}'", str(self.path)) for token in tokens[len(head):])
+
+    def corners(self, keyword: str, fields: tuple[str, ...], variants: dict[int, tuple[str, ...]]) -> dict[int, float]:
+        """One value at each corner (-1 minimum, 0 nominal, 1 maximum), which must rise in that order."""
+        values = {corner: self.values(keyword, fields, 1, names)[0] for corner, names in variants.items()}
+        return check_corners(values, f"'{' '.join((keyword, *fields))}'", str(self.path))

@@ -1,12 +1,14 @@
 from __future__ import annotations
 
+import itertools
 import json
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
-from kartank.kits import Cut, DeviceLimits, GateContact, Kit, KitError, Supply, TapStack, files
+from kartank.kits import CoilMetal, CoilStack, Cut, DeviceLimits, GateContact, Kit, KitError, Supply, TapStack, files
 
 FILES = {
     "spiceinit": "libs.tech/ngspice/.spiceinit",
@@ -19,6 +21,8 @@ FILES = {
     "magicrc": "libs.tech/magic/ihp-sg13g2.magicrc",
     "netgen_setup": "libs.tech/netgen/ihp-sg13g2_setup.tcl",
     "process_spec": "libs.doc/doc/SG13G2_os_process_spec.pdf",
+    "magic_extract": "libs.tech/magic/ihp-sg13g2-extract.tech",
+    "itf": "libs.tech/parasitics/itf/sg13g2_typ.itf",
 }
 
 DEVICES = {
@@ -68,6 +72,25 @@ RULES = (
 PROCESS_SPEC_SECTION = "2.13"
 TEMPERATURE_COEFFICIENTS = {"TC1RSTM1": 3700e-6, "TC1RSTM2": 3800e-6}
 
+# SPIRAL METALS
+
+# Sheet and via resistances as (Min, Target, Max) of "SG13G2 Process Specification", sections 2.13
+# (RSTM1, RSTM2, in ohm per square) and 2.14 (RTV2, in ohm per via), which no machine-readable file of
+# the kit holds; a test reads them from the kit's own copy of the document.
+SHEET_RESISTANCES = {"RSTM1": (15e-3, 18e-3, 21e-3), "RSTM2": (7.5e-3, 11e-3, 14.5e-3)}
+VIA_SECTION = "2.14"
+VIA_RESISTANCES = {"RTV2": (0.5, 1.1, 2.2)}
+# Electrical parameters are measured at T0 = 27 C ("SG13G2 Process Specification", section 1.2).
+CONDITIONS_SECTION = "1.2"
+MEASUREMENT_TEMPERATURE_C = 27.0
+
+CAPACITANCE_VARIANTS = {-1: ("hrlc", "lrlc"), 0: ("",), 1: ("hrhc", "lrhc")}    # Magic's styles
+COIL_METALS = {             # metal -> (sheet resistance, temperature coefficient, Magic type, Magic plane)
+    "TopMetal2": ("RSTM2", "TC1RSTM2", "allm7", "metal7"),
+    "TopMetal1": ("RSTM1", "TC1RSTM1", "allm6", "metal6"),
+}
+COIL_VIA = "RTV2"
+
 
 def load(root: Path) -> Kit:
     kit_root = Path(root) / "ihp-sg13g2"
@@ -88,6 +111,7 @@ def load(root: Path) -> Kit:
         model_lines[process] = f'.lib "{model_lib}" {section}'
 
     cuts = cut_rules(rules)
+    coil = coil_stack(paths)
     klayout = kit_root / "libs.tech" / "klayout"
     return Kit(
         name="ihp",
@@ -117,6 +141,7 @@ def load(root: Path) -> Kit:
         front={"diff": "Activ.drawing", "poly": "GatPoly.drawing", "contact": "Cont.drawing",
                "nwell": "NWell.drawing"},
         spacing={"Metal1": rules["M1_b"], **{metal: rules["Mn_b"] for metal in METALS[1:5]}},
+        coil=coil,
         label_purpose="text",
         spice_init=files.read_text(paths["spiceinit"], "ihp"),
         spice_env={"PDK_ROOT": str(kit_root.parent), "PDK": kit_root.name},
@@ -132,6 +157,57 @@ def load(root: Path) -> Kit:
             "oxide_rating_v": oxide_rating(paths["mos_parameters"]),
         },
     )
+
+
+def coil_stack(paths: dict[str, Path]) -> CoilStack:
+    """TopMetal2 turns over a TopMetal1 underpass. Resistances at metal_res -1, 0 and 1 are the process
+    specification's Min, Target and Max; capacitances come from Magic's extraction styles."""
+    extraction = files.MagicExtraction(paths["magic_extract"], "ihp")
+
+    def metal(name: str) -> CoilMetal:
+        sheet, coefficient, magic_type, plane = COIL_METALS[name]
+        return CoilMetal(
+            name=name,
+            thickness_um=itf_thickness(paths["itf"], name),
+            sheet_ohm=spec_corners(SHEET_RESISTANCES, sheet),
+            tc1=TEMPERATURE_COEFFICIENTS[coefficient],
+            tc2=0.0,                # section 2.13 gives a first-order coefficient only
+            tnom_c=MEASUREMENT_TEMPERATURE_C,
+            area_af_um2=extraction.corners("defaultareacap", (magic_type, plane), CAPACITANCE_VARIANTS),
+            perimeter_af_um=extraction.corners("defaultperimeter", (magic_type, plane), CAPACITANCE_VARIANTS),
+        )
+
+    turns, underpass = metal("TopMetal2"), metal("TopMetal1")
+    # Magic's styles give TopMetal2 over TopMetal1 themselves, so CATOPMET2 of section 2.17 is not used.
+    over = (*COIL_METALS["TopMetal2"][2:], *COIL_METALS["TopMetal1"][2:])
+    overlap = extraction.corners("defaultoverlap", over, CAPACITANCE_VARIANTS)
+    return CoilStack(
+        turns=turns,
+        underpass=underpass,
+        via_ohm=spec_corners(VIA_RESISTANCES, COIL_VIA),
+        # Section 2.14 gives no temperature coefficient for vias.
+        via_tc1=None,
+        via_tc2=None,
+        via_tnom_c=MEASUREMENT_TEMPERATURE_C,
+        overlap_af_um2=overlap,
+    )
+
+
+def spec_corners(table: dict[str, tuple[float, float, float]], name: str) -> dict[int, float]:
+    return files.check_corners(dict(zip((-1, 0, 1), table[name])), f"Min, Target and Max of {name}", "ihp constants")
+
+
+def itf_thickness(path: Path, conductor: str) -> float:
+    text = files.read_text(path, "ihp")
+    found = re.findall(rf"^\s*CONDUCTOR\s+{re.escape(conductor)}\s*\{{([^}}]*)\}}", text, re.M)
+    if not found:
+        raise KitError(f"ITF file {path} has no CONDUCTOR {conductor}")
+    if len(found) > 1:
+        raise KitError(f"ITF file {path} describes CONDUCTOR {conductor} {len(found)} times")
+    fields = dict(re.findall(r"(\w+)\s*=\s*(\S+)", found[0]))
+    if "THICKNESS" not in fields:
+        raise KitError(f"ITF file {path} gives no THICKNESS for CONDUCTOR {conductor}")
+    return files.number(fields["THICKNESS"], f"THICKNESS of CONDUCTOR {conductor}", str(path))
 
 
 def cut_rules(rules: dict[str, float]) -> dict[str, Cut]:
@@ -197,6 +273,23 @@ def oxide_rating(path: Path) -> float:
 
 # PROCESS SPECIFICATION
 
+@dataclass(frozen=True)
+class SpecRow:
+    """A parameter row of the process specification, scaled by its printed unit. A row that prints
+    its Target alone, as the temperature coefficients do, has no minimum or maximum."""
+
+    unit: str
+    target: float
+    minimum: float | None = None
+    maximum: float | None = None
+
+
+# Units as pdftotext prints them, scaled to those of the kit records (1/K, ohm, um, aF/um^2). The
+# document's Omega is the private-use glyph U+F057.
+UNIT_SCALES = {"ppm/K": 1e-6, "m\uf057": 1e-3, "\uf057/VIA": 1.0, "nm": 1e-3, "aF/µm²": 1.0}
+NUMBER = re.compile(r"-?(?:\d+\.?\d*|\.\d+)")
+
+
 def process_spec_values(pdf: Path, section: str, names: tuple[str, ...]) -> dict[str, float]:
     """Values of named parameters in one section of the process specification, as printed in its
     'Target' column."""
@@ -218,7 +311,7 @@ def process_spec_text(pdf: Path) -> str:
     return result.stdout
 
 
-def section_values(text: str, section: str, names: tuple[str, ...], source: str) -> dict[str, float]:
+def section_text(text: str, section: str, source: str) -> str:
     heading = re.compile(rf"^{re.escape(section)}\s+\S.*$", re.M)
     starts = [m for m in heading.finditer(text) if not re.search(r"\.{5}", m.group(0))]   # not the contents
     if not starts:
@@ -229,12 +322,48 @@ def section_values(text: str, section: str, names: tuple[str, ...], source: str)
     parts = [int(part) for part in section.split(".")]
     successors = [".".join(map(str, parts[:level] + [parts[level] + 1])) for level in range(len(parts))]
     following = re.compile(rf"^(?:{'|'.join(map(re.escape, successors))})\s+\S", re.M).search(text, start)
-    body = text[start:following.start() if following else len(text)]
-    values = {}
+    return text[start:following.start() if following else len(text)]
+
+
+def section_values(text: str, section: str, names: tuple[str, ...], source: str) -> dict[str, float]:
+    return {name: row.target for name, row in section_rows(text, section, names, source).items()}
+
+
+def section_rows(text: str, section: str, names: tuple[str, ...], source: str) -> dict[str, SpecRow]:
+    """Rows of named parameters: the name, its unit, then either the Target alone or Min, Target and
+    Max. Text after the numbers (conditions, comments) is ignored."""
+    lines = [line.split() for line in section_text(text, section, source).splitlines()]
+    rows = {}
     for name in names:
-        match = re.search(rf"\b{re.escape(name)}\s+(\S+)\s+(-?\d[\d.]*)\b", body)
-        if not match:
+        printed = next(filter(None, (printed_row(tokens, name) for tokens in lines)), None)
+        if printed is None:
             raise KitError(f"section {section} of {source} gives no value for {name}")
-        unit, value = match.group(1), float(match.group(2))
-        values[name] = value * {"ppm/K": 1e-6}.get(unit, 1.0)
-    return values
+        unit, numbers = printed
+        where = f"section {section} of {source}, row {name}"
+        if unit not in UNIT_SCALES:
+            raise KitError(f"{where}: unit {unit!r} is not one kartank reads")
+        values = [float(number) * UNIT_SCALES[unit] for number in numbers]
+        if len(values) == 1:
+            rows[name] = SpecRow(unit, values[0])
+        elif len(values) == 3 and values[0] <= values[1] <= values[2]:
+            rows[name] = SpecRow(unit, values[1], values[0], values[2])
+        else:
+            raise KitError(f"{where}: expected the Target alone or Min <= Target <= Max, got {' '.join(numbers)}")
+    return rows
+
+
+def printed_row(tokens: list[str], name: str) -> tuple[str, list[str]] | None:
+    """The unit and the numbers that follow `name` on one line, or None where no number follows."""
+    if name not in tokens:
+        return None
+    unit, *rest = tokens[tokens.index(name) + 1:] or [""]
+    numbers = list(itertools.takewhile(NUMBER.fullmatch, rest))
+    return (unit, numbers) if numbers else None
+
+
+def measurement_temperature(text: str, source: str) -> float:
+    """T0 of section 1.2, in C."""
+    match = re.search(r"\bT0\s*=\s*(-?\d+(?:\.\d+)?)\s*°C", section_text(text, CONDITIONS_SECTION, source))
+    if not match:
+        raise KitError(f"section {CONDITIONS_SECTION} of {source} states no measurement temperature T0")
+    return float(match.group(1))

@@ -4,7 +4,7 @@ import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from kartank.kits import Cut, DeviceLimits, Kit, KitError, Supply, TapStack, files
+from kartank.kits import CoilMetal, CoilStack, Cut, DeviceLimits, Kit, KitError, Supply, TapStack, files
 
 FILES = {
     "generators": "libs.tech/magic/sky130A.tcl",
@@ -14,6 +14,11 @@ FILES = {
     "layer_properties": "libs.tech/klayout/tech/sky130A.lyp",
     "klayout_drc": "libs.tech/klayout/drc/sky130A.lydrc",
     "netgen_setup": "libs.tech/netgen/sky130A_setup.tcl",
+    "magic_tech": "libs.tech/magic/sky130A.tech",
+    "resistor_models": "libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice",
+    "resistance_low": "libs.tech/ngspice/r+c/res_low__cap_low.spice",
+    "resistance_typical": "libs.tech/ngspice/r+c/res_typical__cap_typical.spice",
+    "resistance_high": "libs.tech/ngspice/r+c/res_high__cap_high.spice",
 }
 
 DEVICES = {
@@ -63,6 +68,19 @@ RULES = (
     "m5.1", "m5.2", "m5.3",
 )
 
+# SPIRAL METALS
+
+# The locked corners pair resistance and capacitance in the same sense (ss is res high with cap high,
+# ff low with low), so each metal_res corner reads the r+c file of the matching pair.
+RESISTANCE_FILES = {-1: "resistance_low", 0: "resistance_typical", 1: "resistance_high"}
+CAPACITANCE_VARIANTS = {-1: ("hrlc", "lrlc"), 0: ("", "orig", "si"), 1: ("hrhc", "lrhc")}  # Magic's styles
+COIL_METALS = {             # metal -> (resistor model, Magic type, Magic plane)
+    "met5": ("sky130_fd_pr__res_generic_m5", "allm5", "metal5"),
+    "met4": ("sky130_fd_pr__res_generic_m4", "allm4", "metal4"),
+}
+COIL_VIA_MODEL = "mrcvia4"
+
+
 def load(root: Path) -> Kit:
     kit_root = Path(root) / "sky130A"
     paths = {key: (kit_root / relative).absolute() for key, relative in FILES.items()}
@@ -82,6 +100,7 @@ def load(root: Path) -> Kit:
 
     rules = read_rules(paths["klayout_drc"])
     cuts = cut_rules(rules)
+    coil = coil_stack(paths)
     return Kit(
         name="sky130",
         signoff_kit="sky130",
@@ -103,6 +122,7 @@ def load(root: Path) -> Kit:
         ),
         front={"diff": "diff.drawing", "poly": "poly.drawing", "nwell": "nwell.drawing"},
         spacing={"met1": rules["m1.2"], "met2": rules["m2.2"], "met3": rules["m3.2"]},
+        coil=coil,
         extras={**{key: paths[key] for key in ("magicrc", "netgen_setup", "klayout_drc")},
                 "oxide_rating_v": OXIDE_RATING_V},
     )
@@ -179,3 +199,96 @@ def read_rules(deck: Path, required: tuple[str, ...] = RULES) -> dict[str, float
         if name not in rules:
             raise KitError(f"DRC deck {deck} has no value for rule {name}")
     return rules
+
+
+# SPIRAL METALS
+
+def coil_stack(paths: dict[str, Path]) -> CoilStack:
+    """met5 turns over a met4 underpass, with resistances as the kit's resistor models resolve them
+    at each metal_res corner and capacitances from Magic's extraction styles."""
+    model_file = paths["resistor_models"]
+    models = model_cards(model_file)
+    model_parameters = spice_parameters(model_file)
+    corners = {corner: spice_parameters(paths[key]) for corner, key in RESISTANCE_FILES.items()}
+    extraction = files.MagicExtraction(paths["magic_tech"], "sky130")
+
+    def resistance(model: str, value_key: str) -> tuple[dict[int, float], float, float, float]:
+        card = models.get(model)
+        if card is None:
+            raise KitError(f"{model_file} has no .model {model}")
+        values = {corner: model_value(card, value_key, model, corners[corner], paths[key], model_file)
+                  for corner, key in RESISTANCE_FILES.items()}
+        sources = ", ".join(str(paths[key]) for key in RESISTANCE_FILES.values())
+        files.check_corners(values, f"{value_key} of {model}", sources)
+        tc1, tc2, tnom = (model_value(card, key, model, model_parameters, model_file, model_file)
+                          for key in ("tc1r", "tc2r", "tnom"))
+        return values, tc1, tc2, tnom
+
+    def metal(name: str) -> CoilMetal:
+        model, magic_type, plane = COIL_METALS[name]
+        sheet, tc1, tc2, tnom = resistance(model, "rsh")
+        return CoilMetal(
+            name=name,
+            thickness_um=extraction.values("height", (magic_type,), 2)[1],
+            sheet_ohm=sheet, tc1=tc1, tc2=tc2, tnom_c=tnom,
+            area_af_um2=extraction.corners("defaultareacap", (magic_type, plane), CAPACITANCE_VARIANTS),
+            perimeter_af_um=extraction.corners("defaultperimeter", (magic_type, plane), CAPACITANCE_VARIANTS),
+        )
+
+    turns, underpass = metal("met5"), metal("met4")
+    via, via_tc1, via_tc2, via_tnom = resistance(COIL_VIA_MODEL, "res")
+    overlap = extraction.corners("defaultoverlap", (*COIL_METALS["met5"][1:], *COIL_METALS["met4"][1:]),
+                                 CAPACITANCE_VARIANTS)
+    return CoilStack(turns=turns, underpass=underpass, via_ohm=via, via_tc1=via_tc1, via_tc2=via_tc2,
+                     via_tnom_c=via_tnom, overlap_af_um2=overlap)
+
+
+ASSIGNMENT = re.compile(r"""(\w+)\s*=\s*(\{[^}]*\}|"[^"]*"|'[^']*'|[^\s{"']+)""")
+
+
+def spice_statements(path: Path) -> list[str]:
+    """Statements with their continuation lines joined and comments removed."""
+    statements: list[str] = []
+    for line in _read(path).splitlines():
+        line = line.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and statements:
+            statements[-1] += " " + line.lstrip()[1:]
+        else:
+            statements.append(line.strip())
+    return statements
+
+
+def spice_parameters(path: Path) -> dict[str, str]:
+    parameters: dict[str, str] = {}
+    for statement in spice_statements(path):
+        if statement.split(None, 1)[0].lower() == ".param":
+            for name, value in ASSIGNMENT.findall(statement):
+                parameters[name] = value
+    return parameters
+
+
+def model_cards(path: Path) -> dict[str, dict[str, str]]:
+    """Each .model of a SPICE file by name, with its parameters as written."""
+    cards: dict[str, dict[str, str]] = {}
+    for statement in spice_statements(path):
+        fields = statement.split(None, 3)
+        if fields[0].lower() == ".model" and len(fields) >= 3:
+            cards[fields[1]] = dict(ASSIGNMENT.findall(fields[3] if len(fields) > 3 else ""))
+    return cards
+
+
+def model_value(card: dict[str, str], key: str, model: str, parameters: dict[str, str], source: Path,
+                models: Path) -> float:
+    """A number of a model card in `models`, or the .param in `source` that the card names."""
+    if key not in card:
+        raise KitError(f"{models}: .model {model} has no {key}")
+    text = card[key].strip()
+    reference = re.fullmatch(r"\{\s*(\w+)\s*\}|([A-Za-z_]\w*)", text)
+    if reference:
+        name = reference.group(1) or reference.group(2)
+        if name not in parameters:
+            raise KitError(f"{source} has no .param {name} (the {key} of {model})")
+        return files.number(parameters[name], f"{name} (the {key} of {model})", str(source))
+    return files.number(text, f"{key} of .model {model}", str(models))

@@ -1,0 +1,341 @@
+Spiral model
+============
+
+The tank inductor is a symmetric octagonal spiral with a centre tap. Its ends
+``la`` and ``lb`` are the tank nodes ``outp`` and ``outn``, and its centre tap
+``lc`` takes the tail current. Extraction sees the spiral only as wiring, so
+every bench simulates it through the stated model in ``kartank/spiral.py``.
+The model gives the differential inductance, the coupling of the two halves,
+the series resistance with a skin-effect term, the oxide capacitance to
+substrate, and an ngspice subcircuit built from the same values.
+
+Geometry
+--------
+
+A spiral is given by its turns (an even count of at least 2), outer size (flat
+to flat), trace width and space, all in um. Turn 1 is the outermost. Half A
+runs on the left side of odd turns and the right side of even turns, half B on
+the other sides, so both halves meet at the bottom of the innermost turn, where
+the centre tap sits. The ports leave the outer turn on the symmetry axis at the
+bottom, and the outer turn opens by one pitch there for the two leads.
+
+Each of the n - 1 crossovers sits on a flat edge on the symmetry axis,
+alternately at the top and bottom. Over the crossover span (along the edge)
+both paths step one pitch inward as straight diagonals. One path stays on the
+turn metal. The other drops to the underpass metal through a via landing on
+each track, placed half a width plus one space past each end of the span,
+where the tracks run straight and keep their drawn space. Each landing is one
+width square and holds the stated number of cuts. The underpass therefore runs
+from landing centre to landing centre over the diagonal and two landing
+offsets. Only the turn-metal diagonal crosses over it.
+
+The feed line of each port holds a lead of turn metal and a link device. On
+SKY130 the link is met5 under the met5.res marker, which Magic extracts as
+``sky130_fd_pr__res_generic_m5`` with its drawn W and L. On IHP it is an rsil
+resistor whose resistance is a stated input until the link is drawn.
+
+The checks refuse an odd or small turn count, a width or space that is not
+positive, an outer size that leaves no inner opening, and a crossover longer
+than the inner edge of the innermost turn. The stated geometry is in
+``params/spiral.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - SKY130
+     - IHP SG13G2
+   * - turns, outer size, width, space
+     - 4, 300 um, 12 um, 2 um
+     - 4, 250 um, 8 um, 5 um
+   * - turn metal, underpass metal
+     - met5, met4
+     - TopMetal2, TopMetal1
+   * - crossover span
+     - 14 um (45 degree steps)
+     - 13 um (45 degree steps)
+   * - lead from the outer turn to the link, each side
+     - 20 um
+     - 20 um
+   * - cuts per landing
+     - 49 via4 (7 by 7)
+     - 16 TopVia2 (4 by 4)
+   * - link in each feed
+     - met5, 10 um wide, 4 um long
+     - rsil, 0.4 ohm stated, tc1 3.1e-3, tc2 3e-7 from the kit's rsil model
+       card, referred to 27 C
+
+The cut counts are the most that fit a landing one width square with the
+kit's cut size, cut space and the larger of the two metal enclosures
+(``test_via_cuts_fill_the_landing_by_the_kit_rules``).
+
+Inductance
+----------
+
+The differential inductance (``la`` to ``lb``) is the current-sheet expression
+of "Simple Accurate Expressions for Planar Spiral Inductances" (Mohan, del Mar
+Hershenson, Boyd and Lee, IEEE Journal of Solid-State Circuits, 1999), section
+on the current-sheet approximation, with the coefficients for octagonal
+spirals::
+
+    d_in  = d_out - 2 n w - 2 (n - 1) s
+    d_avg = (d_out + d_in) / 2
+    rho   = (d_out - d_in) / (d_out + d_in)
+    L     = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2)
+
+with c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19.
+
+The model is checked against three second methods. Two are closed forms of the
+same paper, the modified Wheeler expression (K1 = 2.25, K2 = 3.55 for
+octagons) and the monomial fit (beta = 1.33e-3 with exponents -1.21 on d_out,
+-0.163 on w, 2.43 on d_avg, 1.75 on n and -0.049 on s, in nH with lengths in
+um). The third is our own segment summation, described below. The closed forms
+must agree with the current-sheet value within 5% and the summation within
+10%.
+
+Coupling of the halves
+----------------------
+
+The coupling factor k of the two halves comes from a segment summation over
+concentric octagons, with the crossovers and leads left out. Every turn is cut
+on the symmetry axis, so each half of each turn has five straight segments.
+The current runs clockwise in every turn when it flows from ``la`` to ``lb``.
+
+- The self inductance of each segment is the rectangular-bar formula of Grover
+  as used by Greenhouse ("Design of Planar Rectangular Microelectronic
+  Inductors", IEEE Transactions on Parts, Hybrids, and Packaging, 1974),
+  L = (mu0 l / 2 pi)(ln(2 l / (w + t)) + 0.50049 + (w + t) / (3 l)), with t the
+  turn metal's thickness.
+- The mutual inductance of every other pair of segments is Neumann's double
+  integral over filaments. Each trace is split into three filaments across
+  its width, and a pair's value is the mean over the nine filament pairs. The
+  integral along one filament is done in closed form, and the one along the
+  other by Gauss-Legendre points in panels crowded towards both ends, because
+  segments that meet at a corner have a logarithmic singularity there. The
+  sign comes from the dot product of the current directions, so opposed
+  currents give negative terms.
+
+This gives L_A, L_B and M_AB, the coupling k = M_AB / sqrt(L_A L_B) and a
+second differential inductance L_A + L_B + 2 M_AB. The model keeps the
+current-sheet L_diff and gives each half L_half = L_diff / (2 (1 + k)), so that
+the two coupled halves reproduce it.
+
+The filament mutual inductance matches the closed form for two parallel
+filaments within 1e-6 (``test_parallel_filaments_against_the_closed_form``)
+and Grover's closed form for two filaments that meet at 135 degrees within
+1e-5 (``test_touching_filaments_against_grover``). The summation changes by
+0.12% or less from three to seven filaments per trace, and by up to 0.8% from
+one to three (``kartank.spiral.segment_summation`` with ``filaments`` 1, 3 and
+7).
+
+Series resistance
+-----------------
+
+Every series element of a half is a resistor with its own temperature
+coefficients, referred to its own tnom:
+
+- turn metal, from the centre-line length of the turns, the leads and the
+  crossovers' turn-metal diagonals, less the port opening
+- underpass metal, landing centre to landing centre
+- vias, one cut's resistance over the cuts per landing, two landings per
+  crossover
+- the link (met5 squares on SKY130, the stated rsil value on IHP)
+
+The two halves share the turn metal and the underpasses evenly. With n - 1 odd
+crossovers one half holds one more underpass in the layout, which the model
+averages out.
+
+A metal element is R = R_sheet (l / w) F, with R_sheet at the metal_res
+corner and tnom, l the centre-line length and F the skin-effect factor at the
+design frequency (2.44 GHz unless given)::
+
+    rho   = R_sheet t
+    delta = sqrt(rho / (pi f mu0))
+    F     = t / (delta (1 - exp(-t / delta)))
+
+Temperature enters as R(T) = R(tnom)(1 + tc1 dT + tc2 dT^2) for each element,
+which is what the subcircuit's resistor cards do.
+
+Oxide capacitance
+-----------------
+
+The capacitance to substrate is the drawn area and perimeter of each metal
+(centre-line length times width, and both long edges) times the kit's area and
+perimeter capacitance at the metal_cap corner. The turn metal over each
+underpass is left out of the area term, and the SKY130 met5 links are counted
+with the turn metal. Each half's capacitance is split half to its port and
+half to ``lc``.
+
+Each crossing of the turn metal over an underpass (area w^2 / sin(theta), with
+theta the crossing angle) adds the kit's turns-over-underpass capacitance
+between the two halves. It is placed between ``la`` and ``lb``. A crossing that
+lies a share x of the half length from the ports sees (1 - x) of the port
+voltage, so it counts with the weight (1 - x)^2, which stores the same energy.
+
+Subcircuit
+----------
+
+``kartank.spiral.subcircuit`` writes ``.subckt kartank_spiral_model la lb lc``.
+Its first line says that kartank.spiral generated it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - between
+     - value
+   * - Rturns, Runderpass, Rvias, Rlink (each half)
+     - ``la`` to La, ``lb`` to Lb, in series
+     - per metal_res corner, with a ``.model`` R card per element kind holding
+       tc1, tc2 and tnom
+   * - La, Lb
+     - to ``lc``
+     - L_half each
+   * - Kab
+     - La and Lb
+     - k
+   * - Cla, Clb
+     - ``la``, ``lb`` to node 0
+     - per metal_cap corner
+   * - Clc
+     - ``lc`` to node 0
+     - per metal_cap corner
+   * - Cab
+     - ``la`` to ``lb``
+     - per metal_cap corner
+
+Node 0 is the substrate. Each corner-dependent value is a ternary expression
+in braces on the global parameters metal_res and metal_cap. The subcircuit
+holds no default for either, neither on the ``.subckt`` line nor in a
+``.param``, because a default there would override signoff's global value.
+An own deck must therefore carry ``kartank.spice.corner_header``, and a deck
+without it fails in ngspice
+(``test_subcircuit_carries_no_corner_default``). A value other than -1 or 1
+selects the typical value.
+
+The subcircuit holds the skin factor at the design frequency, so its
+resistances are right near that frequency only.
+
+Kit values
+----------
+
+The kit modules fill ``Kit.coil``, and the model fails with an error naming
+the kit when a kit has none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - SKY130
+     - IHP SG13G2
+   * - sheet resistance at each metal_res corner
+     - the kit's resistor model cards resolved with its r+c corner files
+       (rm5, rm4)
+     - "SG13G2 Process Specification", section 2.13 (RSTM2, RSTM1, Min,
+       Target and Max)
+   * - temperature coefficients and tnom
+     - the kit's resistor model cards (tc1rm5, tc2rm5, tc1rm4, tc2rm4, tnom)
+     - the same document, section 2.13 (TC1RSTM2, TC1RSTM1), first order only
+   * - thickness
+     - the heights in the kit's Magic extraction rules
+     - the kit's interconnect technology file
+   * - via resistance
+     - the kit's resistor model cards and r+c corner files (rcvia4, tc1rvia4,
+       tc2rvia4)
+     - "SG13G2 Process Specification", section 2.14 (RTV2), with no
+       temperature coefficient
+   * - area, perimeter and overlap capacitance
+     - minimum, nominal and maximum styles of the kit's Magic extraction rules
+     - the same, from the kit's Magic extraction rules
+
+The plan's spirals
+------------------
+
+All figures are at the typical metal corner (metal_res 0, metal_cap 0) and
+2.44 GHz. The model's figures are held by ``test_documented_figures`` within
+0.2%. The ngspice figures come from ``test_subcircuit_impedance_matches_the_model``,
+which runs the subcircuit with a 1 A ac current between ``la`` and ``lb`` and
+``lc`` grounded, and holds it to the model within 1% (impedance and Q) and 2%
+(self-resonance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - SKY130
+     - IHP SG13G2
+   * - L_diff, current sheet (the model)
+     - 6.229 nH
+     - 5.026 nH
+   * - L_diff, modified Wheeler
+     - 6.255 nH
+     - 5.041 nH
+   * - L_diff, monomial
+     - 6.302 nH
+     - 5.032 nH
+   * - L_diff, segment summation
+     - 6.089 nH (2.3% below current sheet)
+     - 4.813 nH (4.2% below current sheet)
+   * - coupling k
+     - 0.757
+     - 0.722
+   * - L_half
+     - 1.773 nH
+     - 1.459 nH
+   * - R_diff at 27 C
+     - 10.87 ohm
+     - 8.943 ohm
+   * - R_diff at 125 C
+     - 14.55 ohm
+     - 12.06 ohm
+   * - Q = omega L / R at 27 C, 125 C
+     - 8.79, 6.56
+     - 8.62, 6.39
+   * - Q from the subcircuit's elements (Im Z / Re Z) at 27 C, 125 C
+     - 7.84, 5.85
+     - 8.29, 6.14
+   * - Cla and Clb each, Clc
+     - 129.9 fF, 259.8 fF
+     - 62.53 fF, 125.1 fF
+   * - Cab
+     - 7.28 fF
+     - 0.600 fF
+   * - self-resonance, model
+     - 7.50 GHz
+     - 12.57 GHz
+   * - Z at 2.44 GHz, ngspice
+     - 13.59 + j106.6 ohm
+     - 9.656 + j80.03 ohm
+   * - self-resonance, ngspice ac sweep
+     - 7.498 GHz
+     - 12.57 GHz
+
+The plan recorded a trial summation 3.3% (SKY130) and 4.8% (IHP) below the
+current-sheet value. Ours comes out 2.3% and 4.2% below. The coefficients were
+not tuned to either.
+
+On IHP the two rsil links (0.8 ohm) and the six via landings (0.41 ohm) make
+up 1.2 ohm of the 8.94 ohm at 27 C (``kartank.spiral.resistors``), which is
+why the IHP Q stays below the plan's estimate of about 9.5. On SKY130 the same
+parts add under 0.08 ohm.
+
+Limits of the model
+-------------------
+
+- Substrate loss is not modelled. The oxide capacitance goes straight to node
+  0, so Q counts metal loss only.
+- The skin factor is taken at tnom and scaled with the metal's temperature
+  coefficients. At 125 C the higher resistivity deepens the skin depth, so the
+  model overstates the turn metal's R there, by 3.8% on SKY130 met5 and 8.6%
+  on IHP TopMetal2 (``kartank.spiral.skin_factor`` at the sheet resistance of
+  tnom and of 125 C). Q at 125 C is therefore on the low side.
+- The factor assumes current on one face of the strip and no proximity
+  effect between turns.
+- The centre tap's lead is left out. It carries the tail's common-mode current
+  only.
+- The IHP link is one stated value at every metal_res corner. The kit's rsil
+  sheet resistance spreads by about 14% over its process corners, which the
+  model does not follow.
+- Inputs are refused outside 0.1 to 10 GHz and -40 to 125 C. The SKY130
+  spiral resonates at 7.5 GHz, so the lumped model is rough in the upper part
+  of that range.
