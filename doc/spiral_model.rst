@@ -146,15 +146,23 @@ crossovers one half holds one more underpass in the layout, which the model
 averages out.
 
 A metal element is R = R_sheet (l / w) F, with R_sheet at the metal_res
-corner and tnom, l the centre-line length and F the skin-effect factor at the
-design frequency (2.44 GHz unless given)::
+corner and the temperature, l the centre-line length and F the skin-effect
+factor at the design frequency (2.44 GHz unless given)::
 
     rho   = R_sheet t
     delta = sqrt(rho / (pi f mu0))
     F     = t / (delta (1 - exp(-t / delta)))
 
-Temperature enters as R(T) = R(tnom)(1 + tc1 dT + tc2 dT^2) for each element,
-which is what the subcircuit's resistor cards do.
+The sheet resistance follows the kit's coefficients, and the skin depth
+follows the resistivity, so a metal element's AC resistance rises more slowly
+with temperature than its sheet resistance. Each metal element therefore
+carries its own coefficients, fitted so that R(T) = R(tnom)(1 + tc1 dT +
+tc2 dT^2) meets the value above exactly at tnom, -40 C and 125 C. In between
+it stays within 0.2% (``test_resistance_follows_corner_and_temperature``).
+The coefficients differ between metal corners, because the skin depth does.
+On SKY130 met5 at the typical corner the AC resistance rises 28.7% from 27 C
+to 125 C, against 34.0% for the sheet resistance. The vias and the IHP link
+take the coefficients they are given.
 
 Oxide capacitance
 -----------------
@@ -186,8 +194,8 @@ Its first line says that kartank.spiral generated it.
      - value
    * - Rturns, Runderpass, Rvias, Rlink (each half)
      - ``la`` to La, ``lb`` to Lb, in series
-     - per metal_res corner, with a ``.model`` R card per element kind holding
-       tc1, tc2 and tnom
+     - resistance, tc1 and tc2 per metal_res corner on the instance, and a
+       ``.model`` R card per element kind holding tnom
    * - La, Lb
      - to ``lc``
      - L_half each
@@ -283,17 +291,17 @@ which runs the subcircuit with a 1 A ac current between ``la`` and ``lb`` and
      - 1.773 nH
      - 1.459 nH
    * - R_diff at 27 C
-     - 10.87 ohm
+     - 10.89 ohm
      - 8.943 ohm
    * - R_diff at 125 C
-     - 14.55 ohm
-     - 12.06 ohm
+     - 14.01 ohm
+     - 11.16 ohm
    * - Q = omega L / R at 27 C, 125 C
-     - 8.79, 6.56
-     - 8.62, 6.39
+     - 8.77, 6.82
+     - 8.62, 6.90
    * - Q from the subcircuit's elements (Im Z / Re Z) at 27 C, 125 C
-     - 7.84, 5.85
-     - 8.29, 6.14
+     - 7.83, 6.08
+     - 8.29, 6.64
    * - Cla and Clb each, Clc
      - 129.9 fF, 259.8 fF
      - 62.53 fF, 125.1 fF
@@ -304,7 +312,7 @@ which runs the subcircuit with a 1 A ac current between ``la`` and ``lb`` and
      - 7.50 GHz
      - 12.57 GHz
    * - Z at 2.44 GHz, ngspice
-     - 13.59 + j106.6 ohm
+     - 13.61 + j106.6 ohm
      - 9.656 + j80.03 ohm
    * - self-resonance, ngspice ac sweep
      - 7.498 GHz
@@ -324,11 +332,6 @@ Limits of the model
 
 - Substrate loss is not modelled. The oxide capacitance goes straight to node
   0, so Q counts metal loss only.
-- The skin factor is taken at tnom and scaled with the metal's temperature
-  coefficients. At 125 C the higher resistivity deepens the skin depth, so the
-  model overstates the turn metal's R there, by 3.8% on SKY130 met5 and 8.6%
-  on IHP TopMetal2 (``kartank.spiral.skin_factor`` at the sheet resistance of
-  tnom and of 125 C). Q at 125 C is therefore on the low side.
 - The factor assumes current on one face of the strip and no proximity
   effect between turns.
 - The centre tap's lead is left out. It carries the tail's common-mode current

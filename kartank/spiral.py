@@ -432,12 +432,28 @@ class Resistor:
         return self.ohm * (1 + self.tc1 * rise + self.tc2 * rise ** 2)
 
 
-def skin_factor(metal: CoilMetal, metal_res: int, frequency_hz: float) -> float:
+def skin_factor(thickness_um: float, sheet_ohm: float, frequency_hz: float) -> float:
     """AC over DC resistance of a strip carrying current on one face, t / (delta (1 - exp(-t/delta)))."""
-    thickness = metal.thickness_um * 1e-6
-    resistivity = metal.sheet_ohm[metal_res] * thickness
-    depth = math.sqrt(resistivity / (math.pi * frequency_hz * MU0))
+    thickness = thickness_um * 1e-6
+    depth = math.sqrt(sheet_ohm * thickness / (math.pi * frequency_hz * MU0))
     return thickness / (depth * (1 - math.exp(-thickness / depth)))
+
+
+def metal_resistor(name: str, metal: CoilMetal, squares: float, metal_res: int, frequency_hz: float) -> Resistor:
+    """Sheet resistance times squares times the skin factor, both at temperature. The skin depth grows
+    with the resistivity, so the AC resistance rises more slowly than the sheet resistance. The element
+    carries coefficients that meet that rise exactly at both ends of the temperature range."""
+    def exact(temperature_c: float) -> float:
+        rise = temperature_c - metal.tnom_c
+        sheet = metal.sheet_ohm[metal_res] * (1 + metal.tc1 * rise + metal.tc2 * rise ** 2)
+        return sheet * squares * skin_factor(metal.thickness_um, sheet, frequency_hz)
+
+    ohm = exact(metal.tnom_c)
+    rises = [t - metal.tnom_c for t in TEMPERATURE_RANGE_C]
+    matrix = np.array([[rise, rise ** 2] for rise in rises])
+    ratios = np.array([exact(t) / ohm - 1 for t in TEMPERATURE_RANGE_C])
+    tc1, tc2 = np.linalg.solve(matrix, ratios)
+    return Resistor(name, ohm, float(tc1), float(tc2), metal.tnom_c)
 
 
 def resistors(spiral: Spiral, kit: Kit, metal_res: int = 0, frequency_hz: float = DESIGN_HZ) -> tuple[Resistor, ...]:
@@ -448,20 +464,16 @@ def resistors(spiral: Spiral, kit: Kit, metal_res: int = 0, frequency_hz: float 
     shape = drawn(spiral)
     width = spiral.geometry.width_um
 
-    def metal(part: CoilMetal, squares: float) -> tuple[float, float, float, float]:
-        ohm = part.sheet_ohm[metal_res] * squares * skin_factor(part, metal_res, frequency_hz)
-        return ohm, part.tc1, part.tc2, part.tnom_c
-
     turns, underpass = stack.turns, stack.underpass
     elements = [
-        Resistor("turns", *metal(turns, shape.turn_um / 2 / width)),
-        Resistor("underpass", *metal(underpass, shape.underpass_um / 2 / width)),
+        metal_resistor("turns", turns, shape.turn_um / 2 / width, metal_res, frequency_hz),
+        metal_resistor("underpass", underpass, shape.underpass_um / 2 / width, metal_res, frequency_hz),
         Resistor("vias", stack.via_ohm[metal_res] / spiral.via_cuts * shape.landings / 2,
                  stack.via_tc1 or 0.0, stack.via_tc2 or 0.0, stack.via_tnom_c),
     ]
     link = spiral.link
     if isinstance(link, MetalLink):
-        elements.append(Resistor("link", *metal(turns, link.length_um / link.width_um)))
+        elements.append(metal_resistor("link", turns, link.length_um / link.width_um, metal_res, frequency_hz))
     else:
         elements.append(Resistor("link", link.ohm, link.tc1, link.tc2, link.tnom_c))
     return tuple(elements)
@@ -581,15 +593,17 @@ def subcircuit(spiral: Spiral, kit: Kit, frequency_hz: float = DESIGN_HZ) -> str
         f".subckt {SUBCIRCUIT} la lb lc",
     ]
     for part in by_corner[0]:
-        lines.append(f".model r{part.name} r tc1={part.tc1:.6e} tc2={part.tc2:.6e} tnom={part.tnom_c:g}")
+        lines.append(f".model r{part.name} r tnom={part.tnom_c:g}")
 
     lines.append("* SERIES")
     for half, port in (("a", "la"), ("b", "lb")):
         node = port
         for index, part in enumerate(by_corner[0]):
             following = f"{half}{index + 1}"
-            values = {corner: by_corner[corner][index].ohm for corner in METAL_CORNERS}
-            lines.append(f"R{part.name}_{half} {node} {following} r{part.name} r={_select('metal_res', values)}")
+            values = {name: {corner: getattr(by_corner[corner][index], attribute) for corner in METAL_CORNERS}
+                      for name, attribute in (("r", "ohm"), ("tc1", "tc1"), ("tc2", "tc2"))}
+            selected = " ".join(f"{name}={_select('metal_res', values[name])}" for name in values)
+            lines.append(f"R{part.name}_{half} {node} {following} r{part.name} {selected}")
             node = following
         lines.append(f"L{half} {node} lc {half_h:.6e}" if half == "a" else f"L{half} lc {node} {half_h:.6e}")
     lines.append(f"Kab La Lb {k:.6f}")

@@ -257,6 +257,12 @@ def test_touching_filaments_against_grover():
 
 # SERIES RESISTANCE
 
+def skin(sheet, thickness_um):
+    depth = math.sqrt(sheet * thickness_um * 1e-6 / (math.pi * 2.44e9 * 4e-7 * math.pi))
+    ratio = thickness_um * 1e-6 / depth
+    return ratio / (1 - math.exp(-ratio))
+
+
 def test_series_resistance_by_hand():
     """Plan's SKY130 spiral at 27 C, typical metal, 2.44 GHz."""
     octagons = 8 * math.tan(math.pi / 8) * (288 + 260 + 232 + 204)     # centre lines, 3260.7 um
@@ -264,24 +270,29 @@ def test_series_resistance_by_hand():
     turn_squares = (octagons - 14 - 3 * crossover + 2 * 20) / 12 + 4 / 10   # port opening, leads, link
     underpass_squares = 3 * (2 * 8 + math.hypot(14, 14)) / 12
 
-    def skin(sheet, thickness_um):
-        depth = math.sqrt(sheet * thickness_um * 1e-6 / (math.pi * 2.44e9 * 4e-7 * math.pi))
-        ratio = thickness_um * 1e-6 / depth
-        return ratio / (1 - math.exp(-ratio))
-
     assert skin(0.0285, 1.26) == pytest.approx(1.3615, rel=1e-3)
-    turns = turn_squares * 0.0285 * skin(0.0285, 1.26) * (1 - 3 * 3.5e-3 + 9 * -7.5e-7)
-    underpass = underpass_squares * 0.047 * skin(0.047, 0.845) * (1 - 3 * 3.424e-3 + 9 * -7.739e-7)
+    met5 = 0.0285 * (1 - 3 * 3.5e-3 + 9 * -7.5e-7)                     # at 27 C, tnom 30 C
+    met4 = 0.047 * (1 - 3 * 3.424e-3 + 9 * -7.739e-7)
+    turns = turn_squares * met5 * skin(met5, 1.26)
+    underpass = underpass_squares * met4 * skin(met4, 0.845)
     vias = 6 * 0.38 / 49 * (1 - 3 * 1.77e-3)
     kit, loaded = model("sky130")
     assert spiral.series_resistance(loaded, kit, 0, 27.0) == pytest.approx(turns + underpass + vias, rel=0.01)
 
 
-def kit_rise(kit):
-    """Turn metal's R at 125 C over R at 27 C by the kit's coefficients."""
+def sheet_rise(kit, temperature_c):
+    """Turn metal's sheet resistance at a temperature over that at 27 C, by the kit's coefficients."""
     metal = kit.coil.turns
-    return ((1 + metal.tc1 * (125 - metal.tnom_c) + metal.tc2 * (125 - metal.tnom_c) ** 2)
+    return ((1 + metal.tc1 * (temperature_c - metal.tnom_c) + metal.tc2 * (temperature_c - metal.tnom_c) ** 2)
             / (1 + metal.tc1 * (27 - metal.tnom_c) + metal.tc2 * (27 - metal.tnom_c) ** 2))
+
+
+def kit_rise(kit, temperature_c=125.0):
+    """Turn metal's AC resistance at a temperature over that at 27 C, the skin depth taken at each."""
+    metal = kit.coil.turns
+    cold = metal.sheet_ohm[0] * sheet_rise(kit, 27.0) / sheet_rise(kit, metal.tnom_c)
+    hot = cold * sheet_rise(kit, temperature_c)
+    return hot * skin(hot, metal.thickness_um) / (cold * skin(cold, metal.thickness_um))
 
 
 def test_resistance_follows_corner_and_temperature(case):
@@ -289,8 +300,10 @@ def test_resistance_follows_corner_and_temperature(case):
     low, typical, high = (spiral.series_resistance(loaded, kit, corner) for corner in (-1, 0, 1))
     assert low < typical < high
     turns = {part.name: part for part in spiral.resistors(loaded, kit)}["turns"]
-    assert turns.at(125.0) / turns.at(27.0) == pytest.approx(kit_rise(kit), rel=1e-12)
-    assert spiral.series_resistance(loaded, kit, 0, 125.0) > 1.25 * typical
+    for temperature in (-40.0, 85.0, 125.0):
+        assert turns.at(temperature) / turns.at(27.0) == pytest.approx(kit_rise(kit, temperature), rel=2e-3)
+    assert 1.25 < kit_rise(kit) < sheet_rise(kit, 125.0)
+    assert spiral.series_resistance(loaded, kit, 0, 125.0) > 1.2 * typical
 
 
 def test_capacitance_follows_corner(case):
@@ -380,10 +393,10 @@ def test_subcircuit_carries_no_corner_default(case):
 
 DOCUMENTED = {              # doc/spiral_model.rst, typical corner, 2.44 GHz
     "sky130": {"sheet_nh": 6.229, "wheeler_nh": 6.255, "monomial_nh": 6.302, "summed_nh": 6.089, "k": 0.7572,
-               "half_nh": 1.7725, "r27": 10.87, "r125": 14.55, "q27": 8.79, "q125": 6.56, "q_full27": 7.84, "q_full125": 5.85,
+               "half_nh": 1.7725, "r27": 10.89, "r125": 14.01, "q27": 8.77, "q125": 6.82, "q_full27": 7.83, "q_full125": 6.08,
                "port_ff": 129.9, "tap_ff": 259.8, "between_ff": 7.28, "srf_ghz": 7.50},
     "ihp": {"sheet_nh": 5.026, "wheeler_nh": 5.041, "monomial_nh": 5.032, "summed_nh": 4.813, "k": 0.7222,
-            "half_nh": 1.4593, "r27": 8.943, "r125": 12.06, "q27": 8.62, "q125": 6.39, "q_full27": 8.29, "q_full125": 6.14,
+            "half_nh": 1.4593, "r27": 8.943, "r125": 11.16, "q27": 8.62, "q125": 6.90, "q_full27": 8.29, "q_full125": 6.64,
             "port_ff": 62.53, "tap_ff": 125.1, "between_ff": 0.600, "srf_ghz": 12.57},
 }
 
