@@ -208,6 +208,14 @@ Checks
   f0 = 2.44 GHz, 125 C) through ngspice ``noise`` with a current source into
   the tank node. ngspice printed 3.315736 nV per root Hz at f0, and its
   density at f0, f0 + 1 MHz and f0 + 226 MHz differs from
-  ``noise_density`` by 1.5e-6 dB. That offset equals the ratio of the
-  Boltzmann constant 1.38064852e-23 J/K to scipy's 1.380649e-23 J/K. The
-  density peaks at f0.
+  ``noise_density`` by 1.5e-6 dB. That offset equals the ratio of
+  1.38064852e-23 J/K (an older value of the Boltzmann constant) to scipy's
+  1.380649e-23 J/K. We did not read ngspice's source to confirm which value
+  it uses. The density peaks at f0.
+- ``tests/test_tank_spiral.py`` closes each plan spiral's subcircuit
+  (``kartank_spiral_model``, typical metal corner) with an ideal capacitor to
+  the plan's tank capacitance (0.68 pF on SKY130, 0.85 pF on IHP) and runs
+  ngspice ``noise`` at 125 C. Against ``noise_density`` of a tank built from
+  the spiral model's L and series R, ngspice read 0.09 dB lower at f0 and at
+  f0 + 1 MHz on both kits (3.790 against 3.832 nV per root Hz on SKY130 at
+  f0 + 1 MHz, where Q = 6.98 and R_p = 668 ohm). The test holds 0.25 dB.

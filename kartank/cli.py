@@ -4,15 +4,18 @@ import argparse
 import sys
 from pathlib import Path
 
-from kartank.bias import BiasError, operating_point
+from kartank.bias import operating_point
 from kartank.kits import KITS, KitError, load_kit
 from kartank.layout.core import CELL, PORT_SPECS, build_core
 from kartank.layout.devices import LayoutError
 from kartank.layout.lef import LefError, write_lef
 from kartank.netlist import write_core
 from kartank.params import ParamsError, load_params
+from kartank.spice import SpiceError
 
 DEFAULT_PARAMS = Path("params/core.toml")
+DEFAULT_SPIRALS = Path("params/spiral.toml")
+SPIRAL_TEMPERATURES_C = (27.0, 125.0)
 
 
 def build(kit_name: str, params_path: Path, out: Path) -> list[Path]:
@@ -47,6 +50,42 @@ def bias_table(kit_name: str, params_path: Path) -> str:
     return "\n".join(lines)
 
 
+def spiral_table(kit_name: str, spirals: Path, out: Path | None = None) -> str:
+    """Figures of the spiral model at each metal corner, and the subcircuit written where out is given."""
+    from kartank import spiral
+
+    kit = load_kit(kit_name)
+    loaded = spiral.load_spiral(spirals, kit_name)
+    geometry = loaded.geometry
+    summed = spiral.segment_summation(geometry, spiral.coil(kit).turns.thickness_um)
+    lines = [
+        f"{geometry.turns} turns, {geometry.outer_um:g} um outer, {geometry.width_um:g} um wide, "
+        f"{geometry.space_um:g} um space, {spiral.DESIGN_HZ / 1e9:g} GHz",
+        f"L current sheet {spiral.inductance(geometry) * 1e9:.3f} nH, modified Wheeler "
+        f"{spiral.wheeler_inductance(geometry) * 1e9:.3f} nH, monomial {spiral.monomial_inductance(geometry) * 1e9:.3f} nH, "
+        f"segment summation {summed.differential_h * 1e9:.3f} nH, k {summed.coupling:.3f}",
+        "",
+        "| metal_res, metal_cap | temp (C) | R (ohm) | Q = wL/R | Q of the subcircuit | C port, tap, between (fF) | self-resonance (GHz) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in spiral.METAL_CORNERS:
+        caps = spiral.capacitance(loaded, kit, corner)
+        for temperature in SPIRAL_TEMPERATURES_C:
+            lines.append(
+                f"| {corner:+d} | {temperature:g} | {spiral.series_resistance(loaded, kit, corner, temperature):.3f} | "
+                f"{spiral.quality_factor(loaded, kit, corner, temperature):.2f} | "
+                f"{spiral.quality_factor_full(loaded, kit, corner, corner, temperature):.2f} | "
+                f"{caps.port_f * 1e15:.1f}, {caps.tap_f * 1e15:.1f}, {caps.between_f * 1e15:.2f} | "
+                f"{spiral.self_resonance(loaded, kit, corner, corner, temperature) / 1e9:.2f} |")
+    if out is not None:
+        folder = out / kit_name
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{spiral.SUBCIRCUIT}.spice"
+        path.write_text(spiral.subcircuit(loaded, kit))
+        lines += ["", f"wrote {path}"]
+    return "\n".join(lines)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="kartank")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -57,16 +96,23 @@ def main(argv: list[str] | None = None) -> int:
     o = sub.add_parser("bias", help="print the operating point of the pair and the tail mirror at the sizing points")
     o.add_argument("--kit", action="append", choices=KITS, help="kit (default: every kit)")
     o.add_argument("--params", type=Path, default=DEFAULT_PARAMS)
+    m = sub.add_parser("spiral", help="print the spiral model's figures and write its ngspice subcircuit")
+    m.add_argument("--kit", action="append", choices=KITS, help="kit (default: every kit)")
+    m.add_argument("--spirals", type=Path, default=DEFAULT_SPIRALS)
+    m.add_argument("--out", type=Path, default=Path("build"), help="folder for <kit>/kartank_spiral_model.spice")
     args = parser.parse_args(argv)
     try:
         for kit_name in args.kit or KITS:
             if args.command == "build":
                 for path in build(kit_name, args.params, args.out):
                     print(f"wrote {path}")
+            elif args.command == "spiral":
+                print(f"{kit_name}, {args.spirals}\n")
+                print(spiral_table(kit_name, args.spirals, args.out) + "\n")
             else:
                 print(f"{kit_name}, {args.params}\n")
                 print(bias_table(kit_name, args.params))
-    except (KitError, ParamsError, LayoutError, LefError, BiasError) as err:
+    except (KitError, ParamsError, LayoutError, LefError, SpiceError) as err:
         print(f"kartank: {err}", file=sys.stderr)
         return 1
     return 0

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 import sympy as sp
@@ -145,3 +146,13 @@ def test_stated_model_is_leeson_in_its_limit():
 def test_worked_example_by_the_stated_model():
     values = {F: 2, k: Boltzmann, T: 398.15, R: 500, A: 0.8, f0: 2.44e9, Q: 5.4, d_f: 1e6}
     assert float(te.stated_model().subs(values)) == pytest.approx(-117.56, abs=0.01)
+
+
+# SCANNED TEXT
+
+THESIS_TEXT = Path(__file__).resolve().parent / "fixtures" / "thesis_chapter6_vco_theory.txt"
+
+
+@pytest.mark.parametrize("form", THESIS_FORMS, ids=lambda form: form.equation)
+def test_scanned_forms_stand_in_the_thesis(form):
+    assert form.scanned in THESIS_TEXT.read_text()

@@ -6,9 +6,10 @@ judge the layouts after extraction.
 
 The oscillator is a top-biased NMOS cross-coupled pair. A PMOS current mirror feeds the centre tap
 of a symmetric spiral, whose two ends are the tank nodes `outp` and `outn`. This version builds the
-first central cell, `kartank_core`, on both kits: the pair with its dummies and guard ring, and the
-tail mirror with its enable switch. The spiral, the varactor and coarse banks, the benches and the
-sizing engine come later, and `signoff/pending` lists every part not built yet.
+first central cell, `kartank_core`, on both kits (the pair with its dummies and guard ring, and the
+tail mirror with its enable switch), and the stated tank and spiral models. The spiral layout, the
+varactor and coarse banks, the benches and the sizing engine come later, and `signoff/pending` lists
+every part not built yet.
 
 ## Set-up
 
@@ -29,7 +30,7 @@ substitute.
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, rebuilt views, planted faults and the specification table |
 | Magic 8.3 | the SKY130 kit's device generators (`magic::gencell`) |
 | KLayout 0.30 | the IHP kit's SG13_dev PCells (`klayout -zz -r`); also called by `signoff` |
-| ngspice 45 | the operating-point check of the hand sizing (`kartank bias`) |
+| ngspice 45 | the operating-point check of the hand sizing (`kartank bias`) and the second checks of the tank and spiral models |
 | Netgen | called by `signoff` |
 | pdftotext (poppler-utils) | reads the IHP process specification for the cited kit constants |
 | `$PDK_ROOT/sky130A`, `$PDK_ROOT/ihp-sg13g2` | the kits: models, device generators, layer maps and DRC decks |
@@ -126,6 +127,41 @@ The LEFs (`lef/sky130/kartank_core.lef` and `lef/ihp/kartank_core.lef`, committe
 the same GDS: a pin for every labelled port shape and an obstruction over all other metal.
 signoff's `rebuilt` check compares each with the one just built.
 
+## Tank and spiral models
+
+The tank-noise equations of the thesis that the specification names ("SiGe wideband 77-GHz and
+94-GHz front end receivers with integrated antennas for passive imaging", sections 6.1.1 and 6.1.2)
+are derived again in sympy in `kartank/study/tank_equations.py`, and `doc/tank_model.rst` lists
+each place where the scanned text differs. `kartank/tank.py` holds the stated phase-noise model
+
+L(df) = 10 log10(F 4kT Rp / A^2 (f0 / (2 Q df))^2), F = 2
+
+with Q from one function that the noise density 4kT Re{Z} uses too, on the full parallel RLC
+impedance. With the plan's SKY130 figures (Q 5.4, Rp 500 ohm, A 0.8 V, 125 C) it gives
+-117.56 dBc/Hz at 1 MHz (`tests/test_tank.py`).
+
+`kartank/spiral.py` is the stated spiral model (`doc/spiral_model.rst`): current-sheet inductance
+with the two halves coupled by k from a segment summation, series resistance from each metal's
+sheet resistance and temperature coefficients with a skin-effect factor, and oxide capacitance from
+the kit's Magic extraction rules. Each value comes at the low, typical and high metal corner, and
+the ngspice subcircuit `kartank_spiral_model` (ports la, lb, lc) selects them with the locked
+corners' `metal_res` and `metal_cap`. `params/spiral.toml` holds the plan's two spirals.
+`kartank spiral` prints the figures and writes `build/<kit>/kartank_spiral_model.spice`. It
+printed, at the typical corner and 2.44 GHz:
+
+| | SKY130 | IHP SG13G2 |
+|---|---|---|
+| spiral | 4 turns, 300 um, 12 um wide, 2 um space, met5 over met4 | 4 turns, 250 um, 8 um wide, 5 um space, TopMetal2 over TopMetal1 |
+| L, current sheet (modified Wheeler, monomial, summation) | 6.229 nH (6.255, 6.302, 6.089) | 5.026 nH (5.041, 5.032, 4.813) |
+| k of the halves | 0.757 | 0.722 |
+| R at 27 C, 125 C | 10.89, 14.01 ohm | 8.94, 11.16 ohm |
+| Q = omega L / R at 27 C, 125 C | 8.77, 6.82 | 8.62, 6.90 |
+| self-resonance | 7.50 GHz | 12.57 GHz |
+
+The tests run the subcircuit in ngspice against the model's impedance, resistance at each corner
+and temperature and self-resonance, and each spiral closed to the plan's tank capacitance in a
+`.noise` run against 4kT Re{Z} (`tests/test_spiral.py`, `tests/test_tank_spiral.py`).
+
 ## Sign-off
 
 `signoff/vco_sky130.toml` and `signoff/vco_ihp.toml` include the locked limits of their kit and list
@@ -153,6 +189,9 @@ The specification rows stay open until the spiral, the banks and the benches exi
 | `kartank/params.py`, `params/core.toml` | the hand sizing and its limits |
 | `kartank/netlist.py` | the schematic `build/<kit>/kartank_core.spice` |
 | `kartank/bias.py` | the ngspice operating-point check |
+| `kartank/spice.py` | the ngspice runner of own decks and their corner header |
+| `kartank/study/`, `kartank/tank.py`, `doc/tank_model.rst` | the tank-model study and the stated tank and phase-noise model |
+| `kartank/spiral.py`, `params/spiral.toml`, `doc/spiral_model.rst` | the stated spiral model and its subcircuit |
 | `kartank/layout/` | device generation, gdstk assembly and the LEF writer |
 | `signoff/` | sign-off configurations, locked limits and the open-items list |
 | `doc/design_review.rst` | the project's table of the design review findings |
