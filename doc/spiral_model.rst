@@ -218,8 +218,9 @@ holds no default for either, neither on the ``.subckt`` line nor in a
 ``.param``, because a default there would override signoff's global value.
 An own deck must therefore carry ``kartank.spice.corner_header``, and a deck
 without it fails in ngspice
-(``test_subcircuit_carries_no_corner_default``). A value other than -1 or 1
-selects the typical value.
+(``test_subcircuit_carries_no_corner_default``). A value other than -1, 0 or
+1 selects 1/0, which ngspice refuses as an unknown parameter, so a deck with
+an unknown corner stops (``test_subcircuit_refuses_an_unknown_corner``).
 
 The subcircuit holds the skin factor at the design frequency, so its
 resistances are right near that frequency only.

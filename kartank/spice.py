@@ -13,6 +13,7 @@ from kartank.kits import Kit
 TIMEOUT_S = 120
 METAL_CORNERS = (-1, 0, 1)      # metal_res and metal_cap: low, typical, high
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+CAUSE = re.compile(r"error|unknown|undefined|can't|cannot|not found", re.I)    # lines that name a failure
 
 
 class SpiceError(RuntimeError):
@@ -52,8 +53,10 @@ def _run(binary: str, deck: str, kit: Kit | None, name: str, folder: Path, timeo
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran longer than {timeout_s:g} s on {name}") from None
     if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
-        raise SpiceError(f"ngspice failed on {name} with exit code {result.returncode}:\n{tail}")
+        lines = (result.stdout + result.stderr).strip().splitlines()
+        causes = [line.strip() for line in lines if CAUSE.search(line)][:5]
+        detail = "\n".join(dict.fromkeys(causes + [line.strip() for line in lines[-3:]]))
+        raise SpiceError(f"ngspice failed on {name} with exit code {result.returncode}:\n{detail}")
     return result.stdout + result.stderr
 
 

@@ -571,9 +571,12 @@ def self_resonance(spiral: Spiral, kit: Kit, metal_res: int = 0, metal_cap: int 
 # SUBCIRCUIT
 
 def _select(name: str, values: dict[int, float]) -> str:
+    """A value other than -1, 0 or 1 gives 1/0, which ngspice refuses as 'unknown parameter (inf)', so an
+    unknown corner stops the run instead of falling back to typical."""
     if values[-1] == values[0] == values[1]:
         return f"{values[0]:.6e}"
-    return f"{{{name} == 1 ? {values[1]:.6e} : {name} == -1 ? {values[-1]:.6e} : {values[0]:.6e}}}"
+    return (f"{{{name} == 1 ? {values[1]:.6e} : {name} == -1 ? {values[-1]:.6e} : "
+            f"{name} == 0 ? {values[0]:.6e} : 1/0}}")
 
 
 def subcircuit(spiral: Spiral, kit: Kit, frequency_hz: float = DESIGN_HZ) -> str:

@@ -40,3 +40,9 @@ def test_run_of_a_broken_deck_fails(tmp_path):
 def test_missing_or_garbled_values_fail(output, fault):
     with pytest.raises(SpiceError, match=fault):
         spice.printed(output, ["half"])
+
+
+def test_failure_names_its_cause_above_the_tail():
+    deck = "cause\nR1 a 0 {nosuchparam}\nI1 0 a 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="nosuchparam"):
+        spice.run(deck, name="cause")

@@ -377,6 +377,17 @@ def test_subcircuit_with_the_kit_models_and_set_up(name):
     assert values["rhot"] == pytest.approx(spiral.series_resistance(loaded, kit, 1, 125.0), rel=1e-4)
 
 
+@pytest.mark.parametrize("value", ["0.5", "2", "-2"])
+def test_subcircuit_refuses_an_unknown_corner(case, value):
+    kit, loaded = case
+    for header in (f".param metal_res={value} metal_cap=0\n", f".param metal_res=0 metal_cap={value}\n"):
+        deck = ("unknown corner\n" + header + spiral.subcircuit(loaded, kit)
+                + "X1 la lb lc kartank_spiral_model\nVlc lc 0 0\nI1 lb la dc 1\n"
+                + ".control\nop\nlet r = v(la) - v(lb)\nprint r\n.endc\n.end\n")
+        with pytest.raises(SpiceError, match="inf"):
+            spice.run(deck, name="spiral_unknown_corner")
+
+
 def test_subcircuit_carries_no_corner_default(case):
     kit, loaded = case
     text = spiral.subcircuit(loaded, kit)
