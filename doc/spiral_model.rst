@@ -337,6 +337,15 @@ Limits of the model
   effect between turns.
 - The centre tap's lead is left out. It carries the tail's common-mode current
   only.
+- Squares are counted on the drawn width. The kits narrow their metal lines:
+  SKY130's met5 resistor model applies a width delta from tol_m5 and m5_dw,
+  and a 12 by 100 um line of ``sky130_fd_pr__res_generic_m5`` runs in ngspice
+  at tnom 0.24% below sheet times squares at the low corner, 0.76% above at
+  typical and 1.77% above at high
+  (``test_sky130_met5_resistor_against_sheet_times_squares``). "SG13G2 Process Specification", section
+  2.13, gives a TopMetal2 line width delta of -140 nm (target), which would
+  add about 1.8% on an 8 um line. The model leaves both out, so its
+  resistance reads low by up to about 2%.
 - The IHP link is one stated value at every metal_res corner. The kit's rsil
   sheet resistance spreads by about 14% over its process corners, which the
   model does not follow.

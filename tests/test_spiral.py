@@ -435,3 +435,22 @@ def test_documented_figures(case):
         "srf_ghz": spiral.self_resonance(loaded, kit) / 1e9,
     }
     assert figures == pytest.approx(DOCUMENTED[kit.name], rel=2e-3)
+
+
+# LINE WIDTH DELTA LEFT OUT
+
+CORNER_FILES = {-1: "res_low__cap_low", 0: "res_typical__cap_typical", 1: "res_high__cap_high"}
+
+
+@pytest.mark.parametrize("metal_res, gap", [(-1, -0.0024), (0, 0.0076), (1, 0.0177)])
+def test_sky130_met5_resistor_against_sheet_times_squares(metal_res, gap):
+    """The kit's met5 resistor narrows the line, which the model's squares leave out (doc/spiral_model.rst)."""
+    kit = load_kit("sky130")
+    models = kit.root / "libs.tech" / "ngspice"
+    deck = (f"met5 line\n.include {models / 'r+c' / (CORNER_FILES[metal_res] + '.spice')}\n"
+            f".include {models / 'sky130_fd_pr__model__r+c.model.spice'}\n"
+            "R1 a 0 sky130_fd_pr__res_generic_m5 w=12 l=100\nI1 0 a 1\n.option scale=1e-6\n"
+            f".temp {kit.coil.turns.tnom_c:g}\n.control\nop\nlet r = v(a)\nprint r\n.endc\n.end\n")
+    measured = spice.printed(spice.run(deck, name="met5_line"), ["r"])["r"]
+    by_squares = kit.coil.turns.sheet_ohm[metal_res] * 100 / 12
+    assert measured / by_squares - 1 == pytest.approx(gap, abs=5e-4)
