@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -71,3 +72,8 @@ def make_fake_kit(tmp_path: Path, folder: str, files: dict[str, str], **edits) -
         elif edits[key] is not None:
             target.write_text(edits[key](original.read_text()))
     return tmp_path
+
+
+def drop_line(pattern: str):
+    """An edit for make_fake_kit that removes every line matching pattern."""
+    return lambda text: "\n".join(line for line in text.splitlines() if not re.search(pattern, line))

@@ -1,18 +1,14 @@
 import re
 
 import pytest
-from conftest import make_fake_kit
+from conftest import drop_line, make_fake_kit
 
 from kartank.kits import DeviceLimits, KitError, load_kit
-from kartank.kits import sky130
+from kartank.kits import ihp, sky130
 
 
 def fake_kit(tmp_path, **edits):
     return make_fake_kit(tmp_path, "sky130A", sky130.FILES, **edits)
-
-
-def drop_line(pattern):
-    return lambda text: "\n".join(line for line in text.splitlines() if not re.search(pattern, line))
 
 
 # REAL KIT
@@ -72,11 +68,16 @@ def test_pdk_root_unset(monkeypatch):
 
 # BROKEN KITS
 
-@pytest.mark.parametrize("key", sorted(sky130.FILES))
-def test_missing_file(tmp_path, key):
-    root = fake_kit(tmp_path, **{key: None})
-    with pytest.raises(KitError, match=re.escape(sky130.FILES[key])):
-        load_kit("sky130", root)
+KIT_MODULES = {"sky130": ("sky130A", sky130), "ihp": ("ihp-sg13g2", ihp)}
+
+
+@pytest.mark.parametrize("name, key", [(name, key) for name, (_, module) in KIT_MODULES.items()
+                                       for key in sorted(module.FILES)])
+def test_missing_file(tmp_path, name, key):
+    folder, module = KIT_MODULES[name]
+    root = make_fake_kit(tmp_path, folder, module.FILES, **{key: None})
+    with pytest.raises(KitError, match=re.escape(module.FILES[key])):
+        load_kit(name, root)
 
 
 def test_map_without_layer(tmp_path):

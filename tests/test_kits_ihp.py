@@ -2,7 +2,7 @@ import json
 import re
 
 import pytest
-from conftest import make_fake_kit
+from conftest import drop_line, make_fake_kit
 
 from kartank.kits import Cut, DeviceLimits, KitError, load_kit, pdk_root
 from kartank.kits import ihp
@@ -12,10 +12,6 @@ KIT = "ihp-sg13g2"
 
 def fake_kit(tmp_path, **edits):
     return make_fake_kit(tmp_path, KIT, ihp.FILES, **edits)
-
-
-def drop_line(pattern):
-    return lambda text: "\n".join(line for line in text.splitlines() if not re.search(pattern, line))
 
 
 def edit_parameters(change):
@@ -110,19 +106,7 @@ def test_spice_setup(kit):
     assert kit.label_purpose == "text"
 
 
-def test_unknown_kit():
-    with pytest.raises(KitError, match="nokit"):
-        load_kit("nokit")
-
-
 # BROKEN KITS
-
-@pytest.mark.parametrize("key", sorted(ihp.FILES))
-def test_missing_file(tmp_path, key):
-    root = fake_kit(tmp_path, **{key: None})
-    with pytest.raises(KitError, match=re.escape(ihp.FILES[key])):
-        load_kit("ihp", root)
-
 
 @pytest.mark.parametrize("line", ["Metal2 NET 10 ten", "Metal2 NET 10", "Metal2 NET -10 0"])
 def test_garbled_map_line(tmp_path, line):

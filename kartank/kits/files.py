@@ -17,10 +17,13 @@ def read_text(path: Path, kit: str) -> str:
         raise KitError(f"can't read {kit} kit file {path}: {error}") from None
 
 
-def check_files(paths: dict[str, Path], kit: str) -> None:
+def kit_paths(kit_root: Path, relative: dict[str, str], kit: str) -> dict[str, Path]:
+    """Every file a kit module reads, by key, each of which must exist."""
+    paths = {key: (kit_root / name).absolute() for key, name in relative.items()}
     for path in paths.values():
         if not path.is_file():
             raise KitError(f"{kit} kit file missing: {path}")
+    return paths
 
 
 # LAYERS

@@ -94,8 +94,7 @@ COIL_VIA = "RTV2"
 
 def load(root: Path) -> Kit:
     kit_root = Path(root) / "ihp-sg13g2"
-    paths = {key: (kit_root / relative).absolute() for key, relative in FILES.items()}
-    files.check_files(paths, "ihp")
+    paths = files.kit_paths(kit_root, FILES, "ihp")
 
     parameters = tech_parameters(paths["tech_parameters"])
     rules = read_rules(paths["tech_parameters"], parameters)

@@ -83,8 +83,7 @@ COIL_VIA_MODEL = "mrcvia4"
 
 def load(root: Path) -> Kit:
     kit_root = Path(root) / "sky130A"
-    paths = {key: (kit_root / relative).absolute() for key, relative in FILES.items()}
-    files.check_files(paths, "sky130")
+    paths = files.kit_paths(kit_root, FILES, "sky130")
 
     generators = _read(paths["generators"])
     limits = {
