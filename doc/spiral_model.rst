@@ -31,8 +31,9 @@ offsets. Only the turn-metal diagonal crosses over it.
 
 The feed line of each port holds a lead of turn metal and a link device. On
 SKY130 the link is met5 under the met5.res marker, which Magic extracts as
-``sky130_fd_pr__res_generic_m5`` with its drawn W and L. On IHP it is an rsil
-resistor whose resistance is a stated input until the link is drawn.
+``sky130_fd_pr__res_generic_m5`` with its drawn W and L. On IHP it is the
+kit's rsil resistor, 40 um wide or more in total, whose resistance comes from
+the kit's own model (see The IHP link below).
 
 The checks refuse an odd or small turn count, a width or space that is not
 positive, an outer size that leaves no inner opening, and a crossover longer
@@ -62,8 +63,7 @@ than the inner edge of the innermost turn. The stated geometry is in
      - 16 TopVia2 (4 by 4)
    * - link in each feed
      - met5, 10 um wide, 4 um long
-     - rsil, 0.4 ohm stated, tc1 3.1e-3, tc2 3e-7 from the kit's rsil model
-       card, referred to 27 C
+     - rsil, one unit 40 um wide and 0.5 um long
 
 The cut counts are the most that fit a landing one width square with the
 kit's cut size, cut space and the larger of the two metal enclosures
@@ -139,7 +139,7 @@ coefficients, referred to its own tnom:
 - underpass metal, landing centre to landing centre
 - vias, one cut's resistance over the cuts per landing, two landings per
   crossover
-- the link (met5 squares on SKY130, the stated rsil value on IHP)
+- the link (met5 squares on SKY130, the kit's rsil model on IHP)
 
 The two halves share the turn metal and the underpasses evenly. With n - 1 odd
 crossovers one half holds one more underpass in the layout, which the model
@@ -161,8 +161,66 @@ tc2 dT^2) meets the value above exactly at tnom, -40 C and 125 C. In between
 it stays within 0.2% (``test_resistance_follows_corner_and_temperature``).
 The coefficients differ between metal corners, because the skin depth does.
 On SKY130 met5 at the typical corner the AC resistance rises 28.7% from 27 C
-to 125 C, against 34.0% for the sheet resistance. The vias and the IHP link
-take the coefficients they are given.
+to 125 C, against 34.0% for the sheet resistance. The vias take the kit's
+coefficients, and the IHP link is fitted the same way from ngspice runs.
+
+The IHP link
+------------
+
+The link in each IHP feed is the kit's rsil (silicided poly) resistor, drawn by
+its SG13_dev PCell in one or more equal units placed in parallel. The PCell's
+technology parameters allow one unit from 0.5 um to 1 mm wide and 0.5 um to
+1 mm long, and the PCell code sets no other width limit, so one unit 40 um
+wide and 0.5 um long serves. The loader refuses a link device narrower than
+40 um over all its units, naming ``ihp.link.width_um``, and the model refuses
+a unit outside the kit's limits, a device other than the kit's, a link device
+on SKY130 and a turn-metal link on IHP, where Magic would extract it as an
+ideal resistor that joins the nets.
+
+The resistance comes from ngspice runs of the rsil subcircuit in the kit's
+resistor library, one unit per instance, with the kit's own set-up, at -40 C,
+27 C and 125 C. The link carries its value at 27 C and coefficients that meet
+the other two exactly, like a metal element. The metal_res corners select the
+library's sections as the locked corners pair them (ss takes res "wcs" with
+metal_res 1, ff takes res "bcs" with metal_res -1). The table gives one
+40 by 0.5 um unit as ``test_link_by_hand`` prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - metal_res
+     - section
+     - rsh_rsil (ohm/sq)
+     - -40 C
+     - 27 C
+     - 125 C
+   * - -1
+     - res_bcs
+     - 6.02
+     - 0.2383 ohm
+     - 0.3002 ohm
+     - 0.3923 ohm
+   * - 0
+     - res_typ
+     - 7.0
+     - 0.2480 ohm
+     - 0.3125 ohm
+     - 0.4083 ohm
+   * - 1
+     - res_wcs
+     - 7.98
+     - 0.2577 ohm
+     - 0.3247 ohm
+     - 0.4243 ohm
+
+The runs are made once per process and link, because every model figure asks
+for them. By the model card, one unit is the body rsh_rsil l / (w + 0.01 um)
+plus an end resistance rzspec / w at each end (rzspec = 4.5e-6 ohm m), both
+with tc1 = 3.1e-3 and tc2 = 3e-7 about 27 C. The ends make 0.225 ohm of the
+0.3125 ohm at res_typ, so only a wider link lowers the loss much. The hand
+values agree with ngspice within 0.01% at every corner and temperature
+(``test_link_by_hand``, held to 0.5%), and two 20 um units in parallel give
+the same 0.3124 ohm (``test_link_units_in_parallel_by_hand``).
 
 Oxide capacitance
 -----------------
@@ -256,6 +314,11 @@ the kit when a kit has none.
    * - area, perimeter and overlap capacitance
      - minimum, nominal and maximum styles of the kit's Magic extraction rules
      - the same, from the kit's Magic extraction rules
+   * - link
+     - met5, as the turn metal
+     - the rsil subcircuit of the kit's resistor library (sections res_bcs,
+       res_typ and res_wcs) and the unit limits of its PCell's technology
+       parameters
 
 The plan's spirals
 ------------------
@@ -293,16 +356,16 @@ which runs the subcircuit with a 1 A ac current between ``la`` and ``lb`` and
      - 1.459 nH
    * - R_diff at 27 C
      - 10.89 ohm
-     - 8.943 ohm
+     - 8.768 ohm
    * - R_diff at 125 C
      - 14.01 ohm
-     - 11.16 ohm
+     - 10.94 ohm
    * - Q = omega L / R at 27 C, 125 C
      - 8.77, 6.82
-     - 8.62, 6.90
+     - 8.79, 7.05
    * - Q from the subcircuit's elements (Im Z / Re Z) at 27 C, 125 C
      - 7.83, 6.08
-     - 8.29, 6.64
+     - 8.45, 6.78
    * - Cla and Clb each, Clc
      - 129.9 fF, 259.8 fF
      - 62.53 fF, 125.1 fF
@@ -314,7 +377,7 @@ which runs the subcircuit with a 1 A ac current between ``la`` and ``lb`` and
      - 12.57 GHz
    * - Z at 2.44 GHz, ngspice
      - 13.61 + j106.6 ohm
-     - 9.656 + j80.03 ohm
+     - 9.467 + j80.03 ohm
    * - self-resonance, ngspice ac sweep
      - 7.498 GHz
      - 12.57 GHz
@@ -323,10 +386,53 @@ The plan recorded a trial summation 3.3% (SKY130) and 4.8% (IHP) below the
 current-sheet value. Ours comes out 2.3% and 4.2% below. The coefficients were
 not tuned to either.
 
-On IHP the two rsil links (0.8 ohm) and the six via landings (0.41 ohm) make
-up 1.2 ohm of the 8.94 ohm at 27 C (``kartank.spiral.resistors``), which is
+On IHP the two rsil links (0.62 ohm) and the six via landings (0.41 ohm) make
+up 1.04 ohm of the 8.77 ohm at 27 C (``kartank.spiral.resistors``), which is
 why the IHP Q stays below the plan's estimate of about 9.5. On SKY130 the same
 parts add under 0.08 ohm.
+
+The metal corners
+-----------------
+
+``kartank spiral`` prints the model's figures at each metal corner, with
+metal_cap set equal to metal_res. R is the differential series resistance at
+2.44 GHz, and C gives Cla (and Clb), Clc and Cab.
+
+.. list-table::
+   :header-rows: 1
+
+   * - metal_res, metal_cap
+     - SKY130 R at 27 C, 125 C
+     - SKY130 C
+     - IHP R at 27 C, 125 C
+     - IHP C
+   * - -1
+     - 9.200, 11.80 ohm
+     - 115.0, 230.0, 5.19 fF
+     - 6.784, 8.412 ohm
+     - 58.4, 116.7, 0.54 fF
+   * - 0
+     - 10.89, 14.01 ohm
+     - 129.9, 259.8, 7.28 fF
+     - 8.768, 10.94 ohm
+     - 62.5, 125.1, 0.60 fF
+   * - 1
+     - 12.56, 16.21 ohm
+     - 154.9, 309.8, 12.25 fF
+     - 10.85, 13.55 ohm
+     - 66.6, 133.3, 0.66 fF
+
+At the high corner the series resistance is checked against a hand
+calculation on both kits, with the kit's values written as literal numbers.
+On SKY130 these are rm5 (0.03361 ohm/sq), rm4 (0.0533 ohm/sq) and rcvia4
+(0.7377 ohm) of the high r+c corner with the coefficients of the kit's
+resistor models about tnom 30 C. On IHP they are the Max of RSTM2, RSTM1 and
+RTV2 with TC1RSTM2 and TC1RSTM1 from "SG13G2 Process Specification", sections
+2.13 and 2.14, and the links at res_wcs by the rsil card. The hand values are
+12.56 and 16.21 ohm on SKY130 and 10.85 and 13.55 ohm on IHP at 27 C and
+125 C, and the model meets them within 0.01%
+(``test_series_resistance_by_hand_at_the_high_corner_sky130`` and ``_ihp``,
+held to 0.1%, which print both).
 
 Limits of the model
 -------------------
@@ -346,9 +452,8 @@ Limits of the model
   2.13, gives a TopMetal2 line width delta of -140 nm (target), which would
   add about 1.8% on an 8 um line. The model leaves both out, so its
   resistance reads low by up to about 2%.
-- The IHP link is one stated value at every metal_res corner. The kit's rsil
-  sheet resistance spreads by about 14% over its process corners, which the
-  model does not follow.
+- The IHP link's resistance is taken at DC, and its own capacitance to
+  substrate is left out.
 - Inputs are refused outside 0.1 to 10 GHz and -40 to 125 C. The SKY130
   spiral resonates at 7.5 GHz, so the lumped model is rough in the upper part
   of that range.

@@ -2,12 +2,14 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from functools import lru_cache
+from functools import cache, lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from kartank.kits import KITS, CoilMetal, CoilStack, Kit, KitError
+from kartank import spice
+from kartank.kits import KITS, CoilMetal, CoilStack, Kit, KitError, load_kit
+from kartank.kits.files import check_corners
 from kartank.params import ParamsError, check_keys, read_document, sub_table
 
 MU0 = 4e-7 * math.pi        # H/m
@@ -17,6 +19,10 @@ TEMPERATURE_RANGE_C = (-40.0, 125.0)
 METAL_CORNERS = (-1, 0, 1)
 TAN_EIGHTH = math.tan(math.pi / 8)      # edge over flat-to-flat size of a regular octagon
 SUBCIRCUIT = "kartank_spiral_model"
+LEAST_DEVICE_LINK_UM = 40.0     # total width of a link device's parallel units
+LINK_TNOM_C = 27.0
+LINK_CURRENT_A = 1e-3
+LINK_TEMPERATURES_C = (TEMPERATURE_RANGE_C[0], LINK_TNOM_C, TEMPERATURE_RANGE_C[1])
 
 # Octagonal coefficients of "Simple Accurate Expressions for Planar Spiral Inductances"
 CURRENT_SHEET = (1.07, 2.29, 0.0, 0.19)                     # c1, c2, c3, c4
@@ -88,13 +94,17 @@ class MetalLink:
 
 
 @dataclass(frozen=True)
-class ResistorLink:
-    """A link device whose resistance is a stated input."""
+class DeviceLink:
+    """A link drawn as the kit's link resistor, in units of equal size placed in parallel."""
 
-    ohm: float
-    tc1: float
-    tc2: float
-    tnom_c: float
+    device: str
+    width_um: float             # each unit
+    length_um: float
+    units: int
+
+    @property
+    def total_width_um(self) -> float:
+        return self.width_um * self.units
 
 
 @dataclass(frozen=True)
@@ -103,7 +113,7 @@ class Spiral:
     crossover_span_um: float    # along the edge, over which each path steps one pitch inward
     lead_um: float              # turn metal from the outer turn to the link, each side
     via_cuts: int               # per landing
-    link: MetalLink | ResistorLink
+    link: MetalLink | DeviceLink
 
     def __post_init__(self):
         geometry = self.geometry
@@ -136,8 +146,8 @@ class Spiral:
 # PARAMETER FILE
 SPIRAL_KEYS = {"turns": "integer", "outer_um": "number", "width_um": "number", "space_um": "number",
                "crossover_span_um": "number", "lead_um": "number", "via_cuts": "integer", "link": "table"}
-METAL_LINK_KEYS = ("width_um", "length_um")
-RESISTOR_LINK_KEYS = ("ohm", "tc1", "tc2", "tnom_c")
+METAL_LINK_KEYS = {"width_um": "number", "length_um": "number"}
+DEVICE_LINK_KEYS = {"device": "name", "width_um": "number", "length_um": "number", "units": "integer"}
 
 
 def load_spiral(path: str | Path, kit_name: str) -> Spiral:
@@ -156,13 +166,17 @@ def parse_spiral(document: dict, kit_name: str, source: str = "spiral") -> Spira
 
     prefix = f"{kit_name}.link"
     link_table = sub_table(table, "link", prefix, source)
-    keys = RESISTOR_LINK_KEYS if "ohm" in link_table else METAL_LINK_KEYS
+    keys = DEVICE_LINK_KEYS if "device" in link_table else METAL_LINK_KEYS
     check_keys(link_table, prefix, list(keys), source)
-    link_values = {key: _value(link_table, key, "number", prefix, source) for key in keys}
-    for key in ("ohm", "width_um", "length_um"):
+    link_values = {key: _value(link_table, key, kind, prefix, source) for key, kind in keys.items()}
+    for key in ("width_um", "length_um", "units"):
         if key in link_values and link_values[key] <= 0:
             raise SpiralError(f"{source}: '{prefix}.{key}' = {link_values[key]:g} must be above zero")
-    link = ResistorLink(**link_values) if "ohm" in link_values else MetalLink(**link_values)
+    link = DeviceLink(**link_values) if "device" in link_values else MetalLink(**link_values)
+    if isinstance(link, DeviceLink) and link.total_width_um < LEAST_DEVICE_LINK_UM:
+        raise SpiralError(f"{source}: '{prefix}.width_um' = {link.width_um:g} um in {link.units} unit(s) gives "
+                          f"{link.total_width_um:g} um, below the {LEAST_DEVICE_LINK_UM:g} um a link device must "
+                          f"have in total")
 
     try:
         geometry = Geometry(values.pop("turns"), values.pop("outer_um"), values.pop("width_um"),
@@ -172,8 +186,12 @@ def parse_spiral(document: dict, kit_name: str, source: str = "spiral") -> Spira
         raise SpiralError(f"{source}: [{kit_name}] {error}") from None
 
 
-def _value(table: dict, key: str, kind: str, prefix: str, source: str) -> float | int:
+def _value(table: dict, key: str, kind: str, prefix: str, source: str) -> float | int | str:
     value = table[key]
+    if kind == "name":
+        if not isinstance(value, str) or not value.strip():
+            raise SpiralError(f"{source}: '{prefix}.{key}' must be a device name, got {value!r}")
+        return value
     if kind == "integer" and (isinstance(value, bool) or not isinstance(value, int)):
         raise SpiralError(f"{source}: '{prefix}.{key}' must be an integer, got {value!r}")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -448,12 +466,81 @@ def metal_resistor(name: str, metal: CoilMetal, squares: float, metal_res: int, 
         sheet = metal.sheet_ohm[metal_res] * (1 + metal.tc1 * rise + metal.tc2 * rise ** 2)
         return sheet * squares * skin_factor(metal.thickness_um, sheet, frequency_hz)
 
-    ohm = exact(metal.tnom_c)
-    rises = [t - metal.tnom_c for t in TEMPERATURE_RANGE_C]
+    return fitted(name, {t: exact(t) for t in (metal.tnom_c, *TEMPERATURE_RANGE_C)}, metal.tnom_c)
+
+
+def fitted(name: str, ohm_at: dict[float, float], tnom_c: float) -> Resistor:
+    """A resistor at tnom whose tc1 and tc2 meet the given values exactly at both ends of the
+    temperature range."""
+    ohm = ohm_at[tnom_c]
+    rises = [t - tnom_c for t in TEMPERATURE_RANGE_C]
     matrix = np.array([[rise, rise ** 2] for rise in rises])
-    ratios = np.array([exact(t) / ohm - 1 for t in TEMPERATURE_RANGE_C])
+    ratios = np.array([ohm_at[t] / ohm - 1 for t in TEMPERATURE_RANGE_C])
     tc1, tc2 = np.linalg.solve(matrix, ratios)
-    return Resistor(name, ohm, float(tc1), float(tc2), metal.tnom_c)
+    return Resistor(name, ohm, float(tc1), float(tc2), tnom_c)
+
+
+# LINK DEVICE
+
+def link_device(kit: Kit):
+    """The kit module's link device (name, resistor library lines per metal_res corner, unit limits)."""
+    device = kit.extras.get("link_device")
+    if device is None:
+        raise KitError(f"kit {kit.name} has no link device, so a link in units can't be modelled on it")
+    return device
+
+
+def check_link(link: MetalLink | DeviceLink, kit: Kit) -> MetalLink | DeviceLink:
+    """Refuse a link the kit can't hold: a device other than the kit's, a unit its PCell can't draw,
+    or turn metal on a kit whose links must be devices."""
+    if isinstance(link, MetalLink):
+        if "link_device" in kit.extras:
+            name = link_device(kit).name
+            raise SpiralError(f"kit {kit.name} links its spiral with the device {name}, not with turn metal: "
+                              f"a metal link there joins la, lb and lc in LVS")
+        return link
+    device = link_device(kit)
+    if link.device != device.name:
+        raise SpiralError(f"link device '{link.device}' is not the link device of kit {kit.name} ('{device.name}')")
+    for name, value, (least, greatest) in (("width_um", link.width_um, device.width_um),
+                                           ("length_um", link.length_um, device.length_um)):
+        if not least <= value <= greatest:
+            raise SpiralError(f"link {name} = {value:g} is outside {least:g} to {greatest:g} um, the size of one "
+                              f"{device.name} unit in kit {kit.name}")
+    return link
+
+
+def link_resistor(link: DeviceLink, kit: Kit, metal_res: int) -> Resistor:
+    """The link's units in parallel, from the kit's own models in ngspice at -40 C, tnom and 125 C."""
+    check_link(link, kit)
+    metal_res = check_corner("metal_res", metal_res)
+    return fitted("link", link_ohms(kit.name, kit.root.parent, link)[metal_res], LINK_TNOM_C)
+
+
+def link_deck(link: DeviceLink, kit: Kit, metal_res: int) -> str:
+    device = link_device(kit)
+    units = "".join(f"X{index} a 0 0 {device.name} w={link.width_um:.12g}u l={link.length_um:.12g}u\n"
+                    for index in range(1, link.units + 1))
+    points = "".join(f"set temp={t:g}\nop\nlet r{index} = v(a) / {LINK_CURRENT_A:g}\nprint r{index}\n"
+                     for index, t in enumerate(LINK_TEMPERATURES_C))
+    return (f"kartank {device.name} link, metal_res {metal_res}\n{device.lines[metal_res]}\n{units}"
+            f"I1 0 a {LINK_CURRENT_A:g}\n.control\nset numdgt=12\n{points}.endc\n.end\n")
+
+
+@cache
+def link_ohms(kit_name: str, pdk_root: Path, link: DeviceLink) -> dict[int, dict[float, float]]:
+    """Resistance of the link at each metal_res corner and temperature. Cached per process, because
+    every model figure asks for it."""
+    kit = load_kit(kit_name, pdk_root)
+    values = {}
+    for corner in METAL_CORNERS:
+        output = spice.run(link_deck(link, kit, corner), kit=kit, name=f"link_{kit_name}")
+        printed = spice.printed(output, [f"r{index}" for index in range(len(LINK_TEMPERATURES_C))])
+        values[corner] = {t: printed[f"r{index}"] for index, t in enumerate(LINK_TEMPERATURES_C)}
+    nominal = {corner: values[corner][LINK_TNOM_C] for corner in METAL_CORNERS}
+    check_corners(nominal, f"{link_device(kit).name} link resistance at {LINK_TNOM_C:g} C",
+                  f"kit {kit_name} resistor library")
+    return values
 
 
 def resistors(spiral: Spiral, kit: Kit, metal_res: int = 0, frequency_hz: float = DESIGN_HZ) -> tuple[Resistor, ...]:
@@ -471,11 +558,11 @@ def resistors(spiral: Spiral, kit: Kit, metal_res: int = 0, frequency_hz: float 
         Resistor("vias", stack.via_ohm[metal_res] / spiral.via_cuts * shape.landings / 2,
                  stack.via_tc1 or 0.0, stack.via_tc2 or 0.0, stack.via_tnom_c),
     ]
-    link = spiral.link
+    link = check_link(spiral.link, kit)
     if isinstance(link, MetalLink):
         elements.append(metal_resistor("link", turns, link.length_um / link.width_um, metal_res, frequency_hz))
     else:
-        elements.append(Resistor("link", link.ohm, link.tc1, link.tc2, link.tnom_c))
+        elements.append(link_resistor(link, kit, metal_res))
     return tuple(elements)
 
 
@@ -515,7 +602,7 @@ def capacitance(spiral: Spiral, kit: Kit, metal_cap: int = 0) -> Capacitance:
 
     turn_area = shape.turn_um * geometry.width_um - crossovers * shape.overlap_um2
     turn_perimeter = 2 * shape.turn_um
-    if isinstance(spiral.link, MetalLink):
+    if isinstance(check_link(spiral.link, kit), MetalLink):
         turn_area += 2 * spiral.link.width_um * spiral.link.length_um
         turn_perimeter += 4 * spiral.link.length_um
     turns, underpass = stack.turns, stack.underpass

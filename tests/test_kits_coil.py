@@ -74,7 +74,7 @@ def test_coil_values(any_kit):
     for metal, sheet, (tc1, tc2, tnom), thickness, area, perimeter in zip(
             metals, expected["sheet_ohm"], expected["coefficients"], expected["thickness_um"],
             expected["area_af_um2"], expected["perimeter_af_um"]):
-        assert metal.sheet_ohm == pytest.approx(sheet, rel=1e-12), metal.name
+        assert metal.sheet_ohm == pytest.approx(sheet, rel=1e-12, abs=0), metal.name
         assert (metal.tc1, metal.tc2, metal.tnom_c) == (tc1, tc2, tnom), metal.name
         assert metal.thickness_um == thickness, metal.name
         assert (metal.area_af_um2, metal.perimeter_af_um) == (area, perimeter), metal.name

@@ -106,6 +106,21 @@ def test_spice_setup(kit):
     assert kit.label_purpose == "text"
 
 
+def test_link_device(kit):
+    device = kit.extras["link_device"]
+    library = kit.root / ihp.FILES["resistor_lib"]
+    assert device.name == "rsil"
+    assert device.lines == {-1: f'.lib "{library}" res_bcs', 0: f'.lib "{library}" res_typ',
+                            1: f'.lib "{library}" res_wcs'}
+    assert device.width_um == (0.5, 1000.0)
+    assert device.length_um == (0.5, 1000.0)
+
+
+@pytest.mark.parametrize(("text", "um"), [("0.50u", 0.5), ("1m", 1000.0), (" 40u ", 40.0), (".5u", 0.5)])
+def test_pcell_length(text, um):
+    assert ihp.pcell_length(text, "rsil_maxW", "tech") == um
+
+
 # BROKEN KITS
 
 @pytest.mark.parametrize("line", ["Metal2 NET 10 ten", "Metal2 NET 10", "Metal2 NET -10 0"])
@@ -176,6 +191,41 @@ def test_models_without_corner(tmp_path, process):
     root = fake_kit(tmp_path, model_lib=rename)
     with pytest.raises(KitError, match=f"'mos_{process}'"):
         load_kit("ihp", root)
+
+
+@pytest.mark.parametrize("section", ["res_bcs", "res_typ", "res_wcs"])
+def test_resistor_library_without_corner(tmp_path, section):
+    rename = lambda text: re.sub(rf"^\.LIB {section}$", ".LIB res_other", text, flags=re.M)
+    root = fake_kit(tmp_path, resistor_lib=rename)
+    with pytest.raises(KitError, match=rf"cornerRES\.lib has no section '{section}'"):
+        load_kit("ihp", root)
+
+
+def test_resistor_models_without_link_device(tmp_path):
+    root = fake_kit(tmp_path, resistor_models=lambda text: text.replace(".subckt rsil ", ".subckt rsil2 "))
+    with pytest.raises(KitError, match=r"resistors_mod\.lib define no subcircuit 'rsil'"):
+        load_kit("ihp", root)
+
+
+@pytest.mark.parametrize("value", ["1 mm", "1000", "u", "-1m", 1000, None])
+def test_link_limit_not_a_length(tmp_path, value):
+    root = fake_kit(tmp_path, tech_parameters=edit_parameters(lambda parameters: parameters.update(rsil_maxW=value)))
+    with pytest.raises(KitError, match="rsil_maxW"):
+        load_kit("ihp", root)
+
+
+@pytest.mark.parametrize(("name", "value", "fails"), [
+    ("rsil_minW", "1m", False), ("rsil_minW", "1000.01u", True),
+    ("rsil_maxL", "0.5u", False), ("rsil_maxL", "0.49u", True), ("rsil_minL", "0u", True),
+])
+def test_link_limits_in_order(tmp_path, name, value, fails):
+    root = fake_kit(tmp_path, tech_parameters=edit_parameters(lambda parameters: parameters.update({name: value})))
+    if fails:
+        with pytest.raises(KitError, match=f"{name} = .* must be above zero and in order"):
+            load_kit("ihp", root)
+    else:
+        device = load_kit("ihp", root).extras["link_device"]
+        assert ihp.pcell_length(value, name, "tech") in (*device.width_um, *device.length_um)
 
 
 # TECHNOLOGY PARAMETERS

@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import math
 import re
@@ -7,11 +8,13 @@ from pathlib import Path
 
 import pytest
 
+from conftest import make_fake_kit
+
 from kartank import spice, spiral
-from kartank.kits import KITS, KitError, load_kit
+from kartank.kits import KITS, KitError, ihp, load_kit, pdk_root
 from kartank.params import ParamsError
 from kartank.spice import SpiceError
-from kartank.spiral import Geometry, MetalLink, ResistorLink, SpiralError
+from kartank.spiral import DeviceLink, Geometry, MetalLink, SpiralError
 
 SPIRALS = Path(__file__).resolve().parent.parent / "params" / "spiral.toml"
 PLAN = {"sky130": Geometry(4, 300.0, 12.0, 2.0), "ihp": Geometry(4, 250.0, 8.0, 5.0)}
@@ -70,7 +73,7 @@ def toml_value(value):
 def test_committed_spirals_are_the_plans(name):
     loaded = spiral.load_spiral(SPIRALS, name)
     assert loaded.geometry == PLAN[name]
-    assert isinstance(loaded.link, MetalLink if name == "sky130" else ResistorLink)
+    assert loaded.link == (MetalLink(10.0, 4.0) if name == "sky130" else DeviceLink("rsil", 40.0, 0.5, 1))
 
 
 def test_edited_file_round_trip(document, tmp_path):
@@ -85,17 +88,37 @@ def test_edited_file_round_trip(document, tmp_path):
     ("sky130", "via_cuts", True, "'sky130.via_cuts' must be an integer"),
     ("sky130", "outer_um", "300", "'sky130.outer_um' must be a number"),
     ("sky130", "turns", 3, "turns = 3 must be an even count"),
-    ("sky130.link", "ohm", 0.4, "unknown key 'sky130.link.width_um'"),
+    ("sky130.link", "ohm", 0.4, "unknown key 'sky130.link.ohm'"),
+    ("sky130.link", "units", 2, "unknown key 'sky130.link.units'"),
     ("sky130.link", "length_um", None, "missing key 'sky130.link.length_um'"),
     ("sky130.link", "length_um", 0.0, "'sky130.link.length_um' = 0 must be above zero"),
-    ("ihp.link", "tc1", None, "missing key 'ihp.link.tc1'"),
-    ("ihp.link", "ohm", -0.4, "'ihp.link.ohm' = -0.4 must be above zero"),
-    ("ihp.link", "tnom_c", False, "'ihp.link.tnom_c' must be a number"),
+    ("ihp.link", "units", None, "missing key 'ihp.link.units'"),
+    ("ihp.link", "ohm", 0.4, "unknown key 'ihp.link.ohm'"),
+    ("ihp.link", "units", 1.0, "'ihp.link.units' must be an integer"),
+    ("ihp.link", "units", 0, "'ihp.link.units' = 0 must be above zero"),
+    ("ihp.link", "device", 1, "'ihp.link.device' must be a device name"),
+    ("ihp.link", "device", " ", "'ihp.link.device' must be a device name"),
+    ("ihp.link", "length_um", -0.5, "'ihp.link.length_um' = -0.5 must be above zero"),
+    ("ihp.link", "width_um", False, "'ihp.link.width_um' must be a number"),
 ])
 def test_bad_file_values_name_their_key(document, tmp_path, table, key, value, fault):
     path = write(tmp_path, edited(document, table, key, value))
     with pytest.raises(ParamsError, match=re.escape(fault)):
         spiral.load_spiral(path, table.split(".")[0])
+
+
+@pytest.mark.parametrize("width, units, passes", [
+    (40.0, 1, True), (39.99, 1, False), (20.0, 2, True), (19.99, 2, False), (13.34, 3, True),
+])
+def test_link_device_at_least_40_um_in_total(document, tmp_path, width, units, passes):
+    changed = copy.deepcopy(document)
+    changed["ihp"]["link"].update(width_um=width, units=units)
+    path = write(tmp_path, edited(changed))
+    if passes:
+        assert spiral.load_spiral(path, "ihp").link == DeviceLink("rsil", width, 0.5, units)
+    else:
+        with pytest.raises(SpiralError, match=re.escape(f"'ihp.link.width_um' = {width:g} um in {units} unit(s)")):
+            spiral.load_spiral(path, "ihp")
 
 
 def test_unknown_kit_table_and_missing_kit(document, tmp_path):
@@ -207,7 +230,7 @@ def test_current_sheet_by_hand():
     average, rho = (300 + inner) / 2, (300 - inner) / (300 + inner)
     hand = 4e-7 * math.pi * 16 * average * 1e-6 * 1.07 / 2 * (math.log(2.29 / rho) + 0.19 * rho ** 2)
     assert hand == pytest.approx(6.229e-9, rel=1e-3)
-    assert spiral.inductance(PLAN["sky130"]) == pytest.approx(hand, rel=1e-9)
+    assert spiral.inductance(PLAN["sky130"]) == pytest.approx(hand, rel=1e-9, abs=0)
     assert spiral.inductance(PLAN["ihp"]) == pytest.approx(5.03e-9, rel=2e-3)
 
 
@@ -223,14 +246,14 @@ def test_segment_summation_agrees_within_10_percent(case):
     kit, loaded = case
     summed = spiral.segment_summation(loaded.geometry, kit.coil.turns.thickness_um)
     assert summed.differential_h == pytest.approx(spiral.inductance(loaded.geometry), rel=0.10)
-    assert summed.half_a_h == pytest.approx(summed.half_b_h, rel=1e-9)
+    assert summed.half_a_h == pytest.approx(summed.half_b_h, rel=1e-9, abs=0)
     assert 0.5 < summed.coupling < 0.9
 
 
 def test_halves_rebuild_the_current_sheet_value(case):
     kit, loaded = case
     half, k = spiral.half_inductance(loaded, kit), spiral.coupling(loaded, kit)
-    assert 2 * half * (1 + k) == pytest.approx(spiral.inductance(loaded.geometry), rel=1e-12)
+    assert 2 * half * (1 + k) == pytest.approx(spiral.inductance(loaded.geometry), rel=1e-12, abs=0)
 
 
 def test_parallel_filaments_against_the_closed_form():
@@ -239,8 +262,8 @@ def test_parallel_filaments_against_the_closed_form():
         math.asinh(length / distance) - math.hypot(1, distance / length) + distance / length)
     same = spiral.filament_mutual([0, 0], [length, 0], [0, distance], [length, distance])[0]
     opposed = spiral.filament_mutual([0, 0], [length, 0], [length, distance], [0, distance])[0]
-    assert same == pytest.approx(closed, rel=1e-6)
-    assert opposed == pytest.approx(-closed, rel=1e-6)
+    assert same == pytest.approx(closed, rel=1e-6, abs=0)
+    assert opposed == pytest.approx(-closed, rel=1e-6, abs=0)
     assert spiral.filament_mutual([0, 0], [length, 0], [0, 5], [0, 50])[0] == pytest.approx(0, abs=1e-20)
 
 
@@ -251,7 +274,7 @@ def test_touching_filaments_against_grover():
     closed = 1e-7 * 1e-6 * 2 * math.cos(angle) * (
         first * math.atanh(second / (first + far)) + second * math.atanh(first / (second + far)))
     ours = spiral.filament_mutual([0, 0], [first, 0], [0, 0], [second * math.cos(angle), second * math.sin(angle)])
-    assert ours[0] == pytest.approx(closed, rel=1e-5)
+    assert ours[0] == pytest.approx(closed, rel=1e-5, abs=0)
     assert closed < 0
 
 
@@ -267,7 +290,7 @@ def test_series_resistance_by_hand():
     """Plan's SKY130 spiral at 27 C, typical metal, 2.44 GHz."""
     octagons = 8 * math.tan(math.pi / 8) * (288 + 260 + 232 + 204)     # centre lines, 3260.7 um
     crossover = 2 * (14 + 2 * 8) - (2 * 8 + math.hypot(14, 14))         # octagon tracks less the turn-metal path
-    turn_squares = (octagons - 14 - 3 * crossover + 2 * 20) / 12 + 4 / 10   # port opening, leads, link
+    turn_squares = (octagons - 14 - 3 * crossover + 2 * 20) / 12 + 2 * 4 / 10   # port opening, leads, links
     underpass_squares = 3 * (2 * 8 + math.hypot(14, 14)) / 12
 
     assert skin(0.0285, 1.26) == pytest.approx(1.3615, rel=1e-3)
@@ -278,6 +301,52 @@ def test_series_resistance_by_hand():
     vias = 6 * 0.38 / 49 * (1 - 3 * 1.77e-3)
     kit, loaded = model("sky130")
     assert spiral.series_resistance(loaded, kit, 0, 27.0) == pytest.approx(turns + underpass + vias, rel=0.01)
+
+
+def test_series_resistance_by_hand_at_the_high_corner_sky130():
+    """Plan's SKY130 spiral at metal_res 1, 2.44 GHz, with met5, met4 and via4 of the kit's high r+c
+    corner and the coefficients of its resistor models (tnom 30 C)."""
+    octagons = 8 * math.tan(math.pi / 8) * (288 + 260 + 232 + 204)
+    crossover = 2 * (14 + 2 * 8) - (2 * 8 + math.hypot(14, 14))
+    turn_squares = (octagons - 14 - 3 * crossover + 2 * 20) / 12 + 2 * 4 / 10
+    underpass_squares = 3 * (2 * 8 + math.hypot(14, 14)) / 12
+
+    kit, loaded = model("sky130")
+    for temperature, expected in ((27.0, 12.56), (125.0, 16.21)):
+        rise = temperature - 30
+        met5 = 0.03361 * (1 + 3.5e-3 * rise - 7.5e-7 * rise ** 2)
+        met4 = 0.0533 * (1 + 3.424e-3 * rise - 7.739e-7 * rise ** 2)
+        vias = 6 * 0.7377 / 49 * (1 + 1.77e-3 * rise - 1.6e-7 * rise ** 2)
+        hand = turn_squares * met5 * skin(met5, 1.26) + underpass_squares * met4 * skin(met4, 0.845) + vias
+        ours = spiral.series_resistance(loaded, kit, 1, temperature)
+        print(f"sky130 metal_res 1, {temperature:g} C: hand {hand:.4f} ohm, model {ours:.4f} ohm")
+        assert ours == pytest.approx(hand, rel=1e-3)
+        assert hand == pytest.approx(expected, rel=0.005)
+
+
+def test_series_resistance_by_hand_at_the_high_corner_ihp():
+    """Plan's IHP spiral at metal_res 1, 2.44 GHz, with the Max of RSTM2, RSTM1 and RTV2 and the
+    coefficients TC1RSTM2 and TC1RSTM1 of "SG13G2 Process Specification" (sections 2.13 and 2.14, T0
+    27 C), TopMetal2 3.0 um and TopMetal1 2.0 um thick by the kit's interconnect file, and the links at
+    res_wcs."""
+    octagons = 8 * math.tan(math.pi / 8) * (242 + 216 + 190 + 164)     # centre lines, 2690.7 um
+    crossover = 2 * (13 + 2 * 9) - (2 * 9 + math.hypot(13, 13))
+    turn_squares = (octagons - 13 - 3 * crossover + 2 * 20) / 8
+    underpass_squares = 3 * (2 * 9 + math.hypot(13, 13)) / 8
+
+    kit, loaded = model("ihp")
+    for temperature, expected in ((27.0, 10.85), (125.0, 13.55)):
+        rise = temperature - 27
+        topmetal2 = 14.5e-3 * (1 + 3800e-6 * rise)
+        topmetal1 = 21e-3 * (1 + 3700e-6 * rise)
+        vias = 6 * 2.2 / 16
+        links = 2 * rsil_by_hand(1, 40.0, 0.5, 1, temperature)
+        hand = (turn_squares * topmetal2 * skin(topmetal2, 3.0) + underpass_squares * topmetal1 * skin(topmetal1, 2.0)
+                + vias + links)
+        ours = spiral.series_resistance(loaded, kit, 1, temperature)
+        print(f"ihp metal_res 1, {temperature:g} C: hand {hand:.4f} ohm, model {ours:.4f} ohm")
+        assert ours == pytest.approx(hand, rel=1e-3)
+        assert hand == pytest.approx(expected, rel=0.005)
 
 
 def sheet_rise(kit, temperature_c):
@@ -310,8 +379,118 @@ def test_capacitance_follows_corner(case):
     kit, loaded = case
     low, typical, high = (spiral.capacitance(loaded, kit, corner) for corner in (-1, 0, 1))
     assert low.total_f < typical.total_f < high.total_f
-    assert typical.tap_f == pytest.approx(2 * typical.port_f)
+    assert typical.tap_f == pytest.approx(2 * typical.port_f, abs=0)
     assert 0 < typical.between_f < typical.port_f
+
+
+# LINK DEVICE
+
+RSIL_SHEET = {-1: 6.02, 0: 7.0, 1: 7.98}       # rsh_rsil of res_bcs, res_typ and res_wcs
+
+
+def rsil_by_hand(metal_res, width_um, length_um, units, temperature_c):
+    """The kit's rsil card: the body over weff = w + 0.01 um, an end resistance rzspec / w at each end
+    (rzspec 4.5e-6 ohm m), both with tc1 3100e-6 and tc2 0.3e-6 about r3_cmc's tnom of 27 C."""
+    body = RSIL_SHEET[metal_res] * length_um / (width_um + 0.01)
+    ends = 2 * 4.5e-6 / (width_um * 1e-6)
+    rise = temperature_c - 27
+    return (body + ends) * (1 + 3100e-6 * rise + 0.3e-6 * rise ** 2) / units
+
+
+def test_rsil_card_values_are_the_kits():
+    kit = load_kit("ihp")
+    device = kit.extras["link_device"]
+    library = (kit.root / ihp.FILES["resistor_lib"]).read_text()
+    for corner, sheet in RSIL_SHEET.items():
+        section = device.lines[corner].split()[-1]
+        body = re.search(rf"^\.LIB {section}$(.*?)^\.ENDL {section}$", library, re.M | re.S | re.I).group(1)
+        assert re.search(rf"^\s*\.param rsh_rsil\s*=\s*{re.escape(str(sheet))}\s*$", body, re.M), section
+    card = (kit.root / ihp.FILES["resistor_models"]).read_text()
+    rsil = re.search(r"^\.subckt rsil .*?^\.ends rsil$", card, re.M | re.S).group(0)
+    for line in ("+weff=w+0.01e-6", "+leff=(b+1)*l+(2/kappa*weff+ps)*b", "+rzspec=4.5e-6", "+rc=rz",
+                 "+tc1=3100e-6", "+tc2=0.3e-6", "+tc1rc=3100e-6", "+tc2rc=0.3e-6", "+rsh=rsh_rsil"):
+        assert line in rsil.splitlines(), line
+    assert re.search(r"^\+rz=rzspec/w-", rsil, re.M)
+
+
+@pytest.mark.parametrize("metal_res", spiral.METAL_CORNERS)
+def test_link_by_hand(metal_res):
+    kit, loaded = model("ihp")
+    link = spiral.link_resistor(loaded.link, kit, metal_res)
+    for temperature in (-40.0, 27.0, 125.0):
+        hand = rsil_by_hand(metal_res, 40.0, 0.5, 1, temperature)
+        print(f"rsil 40 by 0.5 um, metal_res {metal_res}, {temperature:g} C: hand {hand:.5f} ohm, "
+              f"ngspice {link.at(temperature):.5f} ohm")
+        assert link.at(temperature) == pytest.approx(hand, rel=0.005)
+
+
+def test_link_units_in_parallel_by_hand():
+    kit, _ = model("ihp")
+    link = spiral.link_resistor(DeviceLink("rsil", 20.0, 0.5, 2), kit, 0)
+    assert link.at(27.0) == pytest.approx(rsil_by_hand(0, 20.0, 0.5, 2, 27.0), rel=0.005)
+    assert link.at(27.0) == pytest.approx(0.3124, rel=0.005)
+
+
+def test_link_follows_the_locked_pairing():
+    kit, loaded = model("ihp")
+    sections = {corner: line.split()[-1] for corner, line in kit.extras["link_device"].lines.items()}
+    assert sections == {-1: "res_bcs", 0: "res_typ", 1: "res_wcs"}
+    low, high = (spiral.link_resistor(loaded.link, kit, corner).ohm for corner in (-1, 1))
+    assert low == pytest.approx(0.3002, rel=1e-3)
+    assert high == pytest.approx(0.3247, rel=1e-3)
+
+
+@pytest.mark.parametrize("width, length, fault", [
+    (1000.0, 0.5, None), (1000.01, 0.5, "link width_um = 1000.01 is outside 0.5 to 1000 um"),
+    (40.0, 0.5, None), (40.0, 0.49, "link length_um = 0.49 is outside 0.5 to 1000 um"),
+])
+def test_link_unit_within_the_pcell_limits(width, length, fault):
+    kit, _ = model("ihp")
+    link = DeviceLink("rsil", width, length, 1)
+    if fault is None:
+        assert spiral.check_link(link, kit) == link
+    else:
+        with pytest.raises(SpiralError, match=re.escape(fault)):
+            spiral.check_link(link, kit)
+
+
+def test_link_must_be_the_kits():
+    ihp_kit, loaded = model("ihp")
+    sky130, metal = model("sky130")
+    with pytest.raises(SpiralError, match="link device 'rppd' is not the link device of kit ihp"):
+        spiral.series_resistance(dataclasses.replace(loaded, link=DeviceLink("rppd", 40.0, 0.5, 1)), ihp_kit)
+    with pytest.raises(SpiralError, match="kit ihp links its spiral with the device rsil"):
+        spiral.capacitance(dataclasses.replace(loaded, link=MetalLink(10.0, 4.0)), ihp_kit)
+    with pytest.raises(KitError, match="kit sky130 has no link device"):
+        spiral.series_resistance(dataclasses.replace(metal, link=loaded.link), sky130)
+
+
+def ihp_fake_kit(tmp_path, **edits):
+    """A fake IHP kit that also holds the kit's compiled models, which its .spiceinit loads, and every
+    other model file, because ngspice reads the includes of each section of a library."""
+    root = make_fake_kit(tmp_path, "ihp-sg13g2", ihp.FILES, **edits)
+    real, fake = (base / "ihp-sg13g2" / "libs.tech" / "ngspice" for base in (pdk_root(), root))
+    (fake / "osdi").symlink_to(real / "osdi")
+    for path in (real / "models").iterdir():
+        if not (fake / "models" / path.name).exists():
+            (fake / "models" / path.name).symlink_to(path)
+    return root
+
+
+def test_link_corners_swapped_in_the_kit_fail(tmp_path):
+    def swap(text):
+        return text.replace("rsh_rsil  = 6.02", "rsh_rsil  = TEMP").replace(
+            "rsh_rsil  = 7.98", "rsh_rsil  = 6.02").replace("rsh_rsil  = TEMP", "rsh_rsil  = 7.98")
+    kit = load_kit("ihp", ihp_fake_kit(tmp_path, resistor_lib=swap))
+    with pytest.raises(KitError, match="rsil link resistance at 27 C must rise"):
+        spiral.link_resistor(DeviceLink("rsil", 40.0, 0.5, 1), kit, 0)
+
+
+def test_link_run_that_fails_stops_the_model(tmp_path):
+    garble = lambda text: text.replace("+rsh=rsh_rsil", "+rsh=rsh_none")
+    kit = load_kit("ihp", ihp_fake_kit(tmp_path, resistor_models=garble))
+    with pytest.raises(SpiceError, match="rsh_none"):
+        spiral.link_resistor(DeviceLink("rsil", 40.0, 0.5, 1), kit, 0)
 
 
 # SUBCIRCUIT IN NGSPICE
@@ -407,7 +586,7 @@ DOCUMENTED = {              # doc/spiral_model.rst, typical corner, 2.44 GHz
                "half_nh": 1.7725, "r27": 10.89, "r125": 14.01, "q27": 8.77, "q125": 6.82, "q_full27": 7.83, "q_full125": 6.08,
                "port_ff": 129.9, "tap_ff": 259.8, "between_ff": 7.28, "srf_ghz": 7.50},
     "ihp": {"sheet_nh": 5.026, "wheeler_nh": 5.041, "monomial_nh": 5.032, "summed_nh": 4.813, "k": 0.7222,
-            "half_nh": 1.4593, "r27": 8.943, "r125": 11.16, "q27": 8.62, "q125": 6.90, "q_full27": 8.29, "q_full125": 6.64,
+            "half_nh": 1.4593, "r27": 8.768, "r125": 10.94, "q27": 8.79, "q125": 7.05, "q_full27": 8.45, "q_full125": 6.78,
             "port_ff": 62.53, "tap_ff": 125.1, "between_ff": 0.600, "srf_ghz": 12.57},
 }
 

@@ -13,6 +13,8 @@ from kartank.kits import CoilMetal, CoilStack, Cut, DeviceLimits, GateContact, K
 FILES = {
     "spiceinit": "libs.tech/ngspice/.spiceinit",
     "model_lib": "libs.tech/ngspice/models/cornerMOSlv.lib",
+    "resistor_lib": "libs.tech/ngspice/models/cornerRES.lib",
+    "resistor_models": "libs.tech/ngspice/models/resistors_mod.lib",
     "mos_parameters": "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
     "layer_map": "libs.tech/klayout/tech/sg13g2.map",
     "layer_properties": "libs.tech/klayout/tech/sg13g2.lyp",
@@ -91,6 +93,24 @@ COIL_METALS = {             # metal -> (sheet resistance, temperature coefficien
 }
 COIL_VIA = "RTV2"
 
+# SPIRAL LINK
+
+# The locked corners pair the kit's resistor corners with the metal corners (ss takes res "wcs" with
+# metal_res 1, ff takes res "bcs" with metal_res -1), so the link's resistance follows metal_res the
+# same way.
+RESISTOR_SECTIONS = {-1: "res_bcs", 0: "res_typ", 1: "res_wcs"}
+LINK_DEVICE = "rsil"        # subcircuit of the resistor library, and PCell of SG13_dev
+
+
+@dataclass(frozen=True)
+class LinkDevice:
+    """The resistor in each spiral feed, as the kit's resistor library and PCell give it."""
+
+    name: str
+    lines: dict[int, str]               # metal_res corner -> line that loads the resistor models
+    width_um: tuple[float, float]       # least and greatest drawn width of one unit
+    length_um: tuple[float, float]
+
 
 def load(root: Path) -> Kit:
     kit_root = Path(root) / "ihp-sg13g2"
@@ -111,6 +131,7 @@ def load(root: Path) -> Kit:
 
     cuts = cut_rules(rules)
     coil = coil_stack(paths)
+    link = link_device(paths, parameters)
     klayout = kit_root / "libs.tech" / "klayout"
     return Kit(
         name="ihp",
@@ -154,6 +175,7 @@ def load(root: Path) -> Kit:
             "technology": TECHNOLOGY,
             "temperature_coefficients": dict(TEMPERATURE_COEFFICIENTS),
             "oxide_rating_v": oxide_rating(paths["mos_parameters"]),
+            "link_device": link,
         },
     )
 
@@ -190,6 +212,41 @@ def coil_stack(paths: dict[str, Path]) -> CoilStack:
         via_tnom_c=MEASUREMENT_TEMPERATURE_C,
         overlap_af_um2=overlap,
     )
+
+
+def link_device(paths: dict[str, Path], parameters: dict[str, object]) -> LinkDevice:
+    library, models = paths["resistor_lib"], paths["resistor_models"]
+    sections = model_sections(library)
+    for section in RESISTOR_SECTIONS.values():
+        if section not in sections:
+            raise KitError(f"resistor library {library} has no section '{section}'")
+    if not re.search(rf"^\s*\.subckt\s+{LINK_DEVICE}\s", files.read_text(models, "ihp"), re.M | re.I):
+        raise KitError(f"resistor models {models} define no subcircuit '{LINK_DEVICE}'")
+
+    path = paths["tech_parameters"]
+    sizes = {}
+    for key in ("minW", "maxW", "minL", "maxL"):
+        name = f"{LINK_DEVICE}_{key}"
+        sizes[key] = pcell_length(parameters.get(name), name, path)
+    for least, greatest in (("minW", "maxW"), ("minL", "maxL")):
+        if not 0 < sizes[least] <= sizes[greatest]:
+            raise KitError(f"technology parameters {path}: {LINK_DEVICE}_{least} = {sizes[least]:g} um and "
+                           f"{LINK_DEVICE}_{greatest} = {sizes[greatest]:g} um must be above zero and in order")
+    return LinkDevice(
+        name=LINK_DEVICE,
+        lines={corner: f'.lib "{library}" {section}' for corner, section in RESISTOR_SECTIONS.items()},
+        width_um=(sizes["minW"], sizes["maxW"]),
+        length_um=(sizes["minL"], sizes["maxL"]),
+    )
+
+
+def pcell_length(text: object, name: str, path: Path) -> float:
+    """A PCell length as the technology parameters print it ("0.50u", "1m"), in um."""
+    scales = {"u": 1.0, "m": 1e3}
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?|\.\d+)([um])\s*", text) if isinstance(text, str) else None
+    if not match:
+        raise KitError(f"technology parameters {path} have no length for {name}: {text!r}")
+    return float(match.group(1)) * scales[match.group(2)]
 
 
 def spec_corners(table: dict[str, tuple[float, float, float]], name: str) -> dict[int, float]:
