@@ -19,6 +19,7 @@ TIMEOUT_S = 120
 
 SKY130_VDD = 1.8
 SKY130_TANK_V = 0.8
+SKY130_VARACTOR = "sky130_fd_pr__cap_var_lvt"     # the varactor of the first plan, which this study ran
 IHP_VDD = 1.2
 IHP_TANK_V = 0.6
 IHP_KIT = "ihp-sg13g2"
@@ -66,7 +67,7 @@ def sky130_deck() -> str:
         "* GATE ON THE TANK, WELL ON VTUNE",
         f"Vtank tank 0 dc {SKY130_TANK_V:g} ac 1",
         "Vtune vtune 0 dc 0",
-        f"Xvar tank vtune 0 {kit.devices['varactor']} w=5 l=0.5 vm=1",
+        f"Xvar tank vtune 0 {SKY130_VARACTOR} w=5 l=0.5 vm=1",
         "",
         *sweep(SKY130_VDD),
     ]

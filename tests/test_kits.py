@@ -16,7 +16,7 @@ def fake_kit(tmp_path, **edits):
 def test_devices_and_limits():
     kit = load_kit("sky130")
     assert kit.devices["nmos"] == "sky130_fd_pr__nfet_01v8"
-    assert kit.devices["varactor"] == "sky130_fd_pr__cap_var_lvt"
+    assert kit.devices["varactor"] == "sky130_fd_pr__nfet_01v8"
     assert kit.limits["nmos"] == DeviceLimits(0.42, 0.15)
     assert kit.limits["pmos"] == DeviceLimits(0.42, 0.15)
     assert (kit.supply.minimum, kit.supply.maximum) == (1.62, 1.98)

@@ -24,7 +24,7 @@ FILES = {
 DEVICES = {
     "nmos": "sky130_fd_pr__nfet_01v8",
     "pmos": "sky130_fd_pr__pfet_01v8",
-    "varactor": "sky130_fd_pr__cap_var_lvt",
+    "varactor": "sky130_fd_pr__nfet_01v8",       # inversion mode, body on vss
     "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
 
