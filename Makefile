@@ -5,7 +5,7 @@ KITS := sky130 ihp
 BUILDS := $(addprefix build-,$(KITS))
 CONFIGS := $(foreach kit,$(KITS),signoff/vco_$(kit).toml)
 
-.PHONY: all build $(BUILDS) test pytest signoff clean
+.PHONY: all build $(BUILDS) tables test pytest signoff clean
 
 all: build
 
@@ -19,6 +19,9 @@ build: $(BUILDS)
 
 $(BUILDS): build-%: $(BIN)/kartank
 	$(BIN)/kartank build --out build --kit $*
+
+tables: $(BIN)/kartank
+	$(BIN)/kartank tables --out build
 
 pytest: $(BIN)/kartank
 	$(BIN)/python -m pytest -q

@@ -13,9 +13,10 @@ The table below gives one row for each finding, with the test or run that
 covers it. The design so far holds the core ``kartank_core`` on SKY130 and
 IHP SG13G2 (the pair with dummies and guard ring, the PMOS tail mirror with
 enable), the kit modules, parameter file, schematic writer and bias tests,
-and the tank and spiral models. Where the covering
-test does not exist yet, the row says so and names the part that will bring
-it.
+the tank and spiral models, the typed specification and the device tables.
+Where the covering test does not exist yet, the row says so and names the
+part that will bring it. The later rows (17 to 31) come from the trials and
+reviews of the changed plan and follow the second review.
 
 First review
 ------------
@@ -35,8 +36,10 @@ First review
      - high
      - The IHP link is a short rsil resistor (about 0.4 ohm) in each feed
        line, and its resistance is added to the spiral model.
-     - Not built yet. Comes with the IHP spiral layout, through sign-off LVS
-       of ``kartank_spiral`` and ``kartank_vco`` on IHP.
+     - In part. The spiral model holds the link as the kit's rsil, one unit
+       40 um wide and 0.5 um long (0.31 ohm at 27 C), with its resistance
+       from the kit's model (row 17). Sign-off LVS of ``kartank_spiral`` and
+       ``kartank_vco`` on IHP comes with the IHP spiral layout.
    * - 2
      - With the pair at a quarter width the 1 mV kick decays, the settled
        amplitude is near zero and t90 reads near 0 ns, so a dead oscillator
@@ -359,5 +362,252 @@ of the band-edge margin.
 
 The specification will state a load capacitance per output, the datasheet will
 repeat it, the sizing engine will add it to the tank, and every bench will
-place it on ``outp`` and ``outn``. Pending row
-``kartank:miss:review2_output_load``.
+place it on ``outp`` and ``outn``. The typed specification
+(``kartank/spec.py``) now states it, 50 fF per output by default
+(``specs/ism_2g4.toml``), and ``tests/test_spec.py`` holds the default, an
+explicit 0 and values past its range. The pending row
+``kartank:miss:review2_output_load`` is narrowed to the engine and the
+benches, which do not use it yet.
+
+Trials of the spiral links
+--------------------------
+
+A throw-away trial drew a 2-turn, 120 um spiral with its links on each kit and
+ran the sign-off command's drc, lvs and pex on it. All three passed on both
+kits. Two findings changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - A 10 um wide, 0.5 um long rsil link measured 1.25 ohm at tt. Two of
+       them in the tank path add about 2.5 ohm to a spiral of about 8 ohm at
+       2.44 GHz, a quarter of its Q.
+     - high
+     - The IHP links are rsil 40 um wide or more, and their resistance is in
+       the spiral model.
+     - ``params/spiral.toml`` gives each IHP link as one rsil unit 40 um
+       wide and 0.5 um long, and the loader refuses a link narrower than
+       40 um over its units, naming ``ihp.link.width_um``
+       (``test_link_device_at_least_40_um_in_total``). The spiral model takes
+       the link's resistance from ngspice runs of the kit's rsil model at
+       each metal corner (0.31 ohm at 27 C with res_typ), and
+       ``test_link_by_hand`` in ``tests/test_spiral.py`` compares it with a
+       hand calculation from the model card. The amplitude and phase-noise
+       rows on IHP come with the benches.
+   * - 18
+     - The recommended TopMetal2 rule TM2.bR asks for 5 um between lines wider
+       than 5 um that run in parallel for more than 50 um. The sign-off deck
+       does not flag it, and the plan's IHP spiral had 2 um spaces.
+     - medium
+     - The IHP spiral is spaced 5 um by construction.
+     - In part. The committed IHP spiral in ``params/spiral.toml`` has 5 um
+       spaces, and ``test_committed_spirals_are_the_plans`` in
+       ``tests/test_spiral.py`` holds it. The spiral generator and its test
+       on the IHP geometry come with the IHP spiral layout.
+
+Review of the changed plan
+--------------------------
+
+One reviewer who had no part in the change read the changed plan and ran
+small ngspice checks of the varactor units and of parameter passing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - Near 1.98 V a SKY130 varactor step moves f0 by 2 to 5 kHz, so the sign
+       of that step, and the count of wrong steps, flip with any netlist
+       change.
+     - high
+     - A step counts as wrong only past a dead band measured in the same run
+       by repeating one identical step, and each code's whole span must have
+       the stated sign.
+     - Not built yet. Comes with the sweep bench and its measurement tests,
+       which place steps just past the dead band in both directions.
+   * - 20
+     - A default for ``metal_res`` on the subcircuit line overrides the
+       sign-off command's global value (100 instead of 118 ohm in a trial),
+       while no default at all stops every own deck.
+     - high
+     - No default on the subcircuit line. Every own deck includes a generated
+       corner header. The tank bench prints the resolved R and C, and its
+       post script compares them with the engine at the corner that signoff
+       names (own row ``spiral_corner_error_pct`` at 1%).
+     - In part. ``kartank.spice.corner_header`` writes the header, and every
+       own deck that holds the spiral model includes it.
+       ``test_subcircuit_carries_no_corner_default`` shows that a deck
+       without the header fails, ``test_subcircuit_follows_the_corners`` that
+       the low and high corners give the model's values, and
+       ``test_subcircuit_refuses_an_unknown_corner`` that a value other than
+       -1, 0 or 1 stops ngspice. The own row comes with the tank bench.
+   * - 21
+     - The IHP spiral's capacitance taken from CATOPMET2 (TopMetal2 to
+       TopMetal1) instead of the coil over substrate gives 292 fF of area
+       term instead of 73 fF, about -3.8% in f0, unseen because the engine and
+       the benches share it.
+     - high
+     - Capacitance from the kit's Magic extraction styles on both kits, with
+       the TopMetal2 to TopMetal1 overlap only at the underpass crossings.
+     - ``kartank/kits/ihp.py`` reads the area, perimeter and overlap values of
+       the nominal, minimum and maximum styles from Magic's extraction rules,
+       and ``test_ihp_overlap_against_spec`` in ``tests/test_kits_coil.py``
+       compares the overlap with the process specification at one point.
+   * - 22
+     - A via that merges the two halves on the symmetry axis leaves each
+       traced path exactly one half long with the turn count unchanged, so a
+       length and turn check passes it.
+     - high
+     - The links must fall in separate components once the centre tap is
+       removed, each half must be a simple path, and the signed winding count
+       is checked.
+     - Not built yet. Comes with the spiral layout and its own check
+       ``spiral_path``, with a merged via on the axis among its cases.
+   * - 23
+     - The IHP varactor well on vdd couples the supply, about -5.5 fF/V of
+       vdd per unit against +34 fF/V of vtune, about 27 MHz/V of pushing
+       against the 20 MHz/V stretch row.
+     - medium
+     - The engine predicts pushing from dC/dvdd in its tables and sizes the
+       bank and code step to hold it. Pushing is measured at the mid-band
+       vtune.
+     - In part. The IHP varactor table has a vdd axis (1.08, 1.2 and
+       1.32 V). ``test_ihp_varactor_supply_slope_against_its_tuning_slope``
+       in ``tests/test_tables.py`` holds dC/dvdd negative and under half of
+       dC/dvtune; it printed -2.90 fF/V against +20.98 fF/V for the 10 um
+       table unit at tt, 27 C, a 0.5 V common mode and vtune near 1 V. The prediction comes with the sizing engine, and the
+       measurement with the pushing bench.
+
+Trials of the banks and varactors
+---------------------------------
+
+Two throw-away trials ran the bank devices through the sign-off command's
+drc, lvs and pex on both kits, and compared five varactor candidates alone and
+inside the whole oscillator schematic at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - Magic's full rules flag licon.16 on the channel of every
+       sky130_fd_pr__cap_var_lvt unit the kit's own generator draws, so a core
+       holding it can never pass DRC. Its Q was also the lowest (7 at worst).
+     - high
+     - The SKY130 varactor is an nfet_01v8 in inversion mode, body on vss,
+       L 0.15 um.
+     - In part. The kit module now names nfet_01v8 as the SKY130
+       varactor, and the device tables sweep that unit (3 um, L 0.15 um, body
+       on vss). The sign-off drc and lvs of ``kartank_core`` with its
+       banks come with the SKY130 banks.
+   * - 25
+     - At L 0.5 um the IHP varactor's Q falls to 3 to 12 and its Kvco ratio
+       rises past 30 once ``rfmode=1`` adds channel and gate resistance.
+     - medium
+     - L 0.13 um units, and device tables taken with ``rfmode=1``.
+     - In part. The IHP varactor table takes 0.13 um units with their
+       loss at ``rfmode=1``. At tt, 27 C its least Q over the whole table is
+       117 (``kartank tables``), and
+       ``test_ihp_rfmode_changes_c_and_gives_finite_q`` in
+       ``tests/test_tables_varactor.py`` holds a finite, positive Q. The stretch row ``kvco_flatness`` comes with the sweep
+       bench.
+   * - 26
+     - With vtune at the rail at ff, -40 C and 1.98 V the SKY130 varactor
+       gates see 2.02 V, above the 1.98 V rating of the 1.8 V devices.
+     - medium
+     - The engine bounds the amplitude at the fast, cold corner as well. The
+       own row ``oxide_stress`` holds 1.98 V on SKY130 and 1.6 V on IHP (the
+       lv MOS models' limits).
+     - In part. Both configurations carry the own row ``oxide_stress`` at
+       every corner, and it stays on the pending list until the tuning bench
+       prints ``stress_v``. The IHP limit is read from the kit's model file
+       (``oxide_rating`` in ``kartank/kits/ihp.py``). The bound comes with the
+       sizing engine.
+
+Review of the varactor change
+-----------------------------
+
+One reviewer who had no part in the change read the changed plan and the trial
+notes and reran the trial oscillator schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 27
+     - The running common mode sits 0.1 to 0.17 V below the operating
+       point's, so with the SKY130 nfet varactor the oscillator runs up to
+       4.3% above the ac resonance and a code's running span is 60 to 75% of
+       its ac span. A margin from the ac error alone leaves ``band_low``
+       failing.
+     - high
+     - The engine predicts the running frequency from capacitance averaged
+       over the swing at the running common mode. The tuning bench prints
+       ``f_run_error_pct``, which feeds the band margin.
+     - In part. The varactor tables give C against vtune over a grid of
+       tank common modes (0.5 to 1.0 V on SKY130, 0.3 to 0.7 V on IHP), which
+       the running prediction needs. The prediction comes with the sizing engine, and
+       ``f_run_error_pct`` with the tuning bench.
+   * - 28
+     - The IHP model's ``rfmode`` switch changes capacitance as well as loss
+       (23% more at vtune 0 with ``rfmode=1``), while the extracted netlist
+       simulates ``rfmode=0``.
+     - high
+     - Capacitance at ``rfmode=0``, loss at ``rfmode=1``, and the frequency
+       difference between them carried in the band margin.
+     - In part. The IHP varactor table keeps C at ``rfmode=0`` and at
+       ``rfmode=1`` and its loss at ``rfmode=1``.
+       ``test_ihp_rfmode_changes_c_and_gives_finite_q`` finds C 23.2% higher
+       with ``rfmode=1`` at vtune 0, as the trial did. The margin comes with the sizing engine.
+   * - 29
+     - ``oxide_stress`` read from the start-up bench, which never sets vtune
+       to the rail, passes at about 1.5 V while the rail case reaches 2.02 V.
+     - high
+     - Stress is read from the tuning bench, which visits both rails on every
+       code (``oxide_stress``), and from the start-up bench with both ``en``
+       edges (``oxide_stress_startup``).
+     - In part. Both own rows stand in both configurations at every corner.
+       They stay on the pending list until the benches print ``stress_v``.
+   * - 30
+     - An off coarse switch whose floating node is pulled to vdd swings to
+       2.67 V at ff, -40 C and 1.98 V on SKY130, and to 1.88 V against 1.6 V
+       on IHP. The stress row left the switches out.
+     - high
+     - Every device with a terminal on the tank or a MIM plate counts. The
+       floating node is biased near the tank's common mode through a kit
+       resistor, and the switch must not conduct in reverse at the trough.
+     - In part. The switch table gives the off capacitance at the drain
+       over the tank's common-mode range and the on-resistance at each supply
+       end. The bias resistor and the bank schematic test come
+       with the banks.
+   * - 31
+     - The static noise tank cannot hold the SKY130 nfet varactor's
+       gate-to-body bias, and shifting vtune below 0 forward-biases its source
+       and drain (19 uA at vtune 0).
+     - medium
+     - Static vtune at 0 V or above, printed. The model is evaluated at the
+       bias the bench sets, and the phase noise takes the lower of the static
+       Rp and the running pi A / (2 I).
+     - Not built yet. Comes with the noise and pnoise benches. The varactor tables hold vtune from 0 V upwards only.

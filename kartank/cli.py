@@ -11,6 +11,7 @@ from kartank.layout.devices import LayoutError
 from kartank.layout.lef import LefError, write_lef
 from kartank.netlist import write_core
 from kartank.params import ParamsError, load_params
+from kartank.spec import SpecError, load_spec, load_specs
 from kartank.spice import SpiceError
 
 DEFAULT_PARAMS = Path("params/core.toml")
@@ -86,6 +87,41 @@ def spiral_table(kit_name: str, spirals: Path, out: Path | None = None) -> str:
     return "\n".join(lines)
 
 
+def tables_report(kit_name: str, out: Path, jobs: int | None) -> str:
+    """Build or reuse every device table of a kit under out/<kit>/tables and summarise them."""
+    from kartank import tables
+
+    kit = load_kit(kit_name)
+    return tables.summary(tables.build_tables(kit, folder=out, jobs=jobs))
+
+
+def spec_table(path: Path, kit_name: str | None = None) -> str:
+    specs = [load_spec(path, kit_name)] if kit_name else load_specs(path)
+    rows = [
+        ("band (GHz)", lambda s: f"{s.band.low_ghz:g} to {s.band.high_ghz:g}"),
+        ("supply (V)", lambda s: f"{s.supply.nominal_v:g} +/-{s.supply.tolerance_pct:g}%, "
+                                 f"{s.supply.low_v:g} to {s.supply.high_v:g}"),
+        ("temperature (C)", lambda s: f"{s.temperature.low_c:g} to {s.temperature.high_c:g}"),
+        ("core current (mA)", lambda s: f"at most {s.current_max_ma:g}"),
+        ("area (mm2)", lambda s: f"at most {s.area_max_mm2:g}"),
+        ("phase noise (dBc/Hz)", lambda s: f"at most {s.phase_noise.max_dbc_hz:g} at {s.phase_noise.offset_mhz:g} MHz"),
+        ("load on each output (fF)", lambda s: f"{s.load_ff:g}"),
+        ("kit", lambda s: s.kit),
+    ]
+    lines = ["| quantity | " + " | ".join(s.kit for s in specs) + " |", "|---|" + "---|" * len(specs)]
+    lines += [f"| {name} | " + " | ".join(cell(s) for s in specs) + " |" for name, cell in rows]
+    return "\n".join(lines)
+
+
+def show_spec(path: Path, kit_name: str | None) -> int:
+    try:
+        print(spec_table(path, kit_name))
+    except SpecError as err:
+        print(f"kartank: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="kartank")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -100,12 +136,23 @@ def main(argv: list[str] | None = None) -> int:
     m.add_argument("--kit", action="append", choices=KITS, help="kit (default: every kit)")
     m.add_argument("--spirals", type=Path, default=DEFAULT_SPIRALS)
     m.add_argument("--out", type=Path, default=Path("build"), help="folder for <kit>/kartank_spiral_model.spice")
+    t = sub.add_parser("tables", help="build or reuse the device tables and print their summary")
+    t.add_argument("--kit", action="append", choices=KITS, help="kit (default: every kit)")
+    t.add_argument("--out", type=Path, default=Path("build"), help="folder for <kit>/tables")
+    t.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
+    p = sub.add_parser("spec", help="print the parsed specification, one column per kit")
+    p.add_argument("spec", type=Path)
+    p.add_argument("--kit", help="kit (default: every kit the file lists)")
     args = parser.parse_args(argv)
+    if args.command == "spec":
+        return show_spec(args.spec, args.kit)
     try:
         for kit_name in args.kit or KITS:
             if args.command == "build":
                 for path in build(kit_name, args.params, args.out):
                     print(f"wrote {path}")
+            elif args.command == "tables":
+                print(tables_report(kit_name, args.out, args.jobs))
             elif args.command == "spiral":
                 print(f"{kit_name}, {args.spirals}\n")
                 print(spiral_table(kit_name, args.spirals, args.out) + "\n")

@@ -31,3 +31,64 @@ def test_spiral_command_refuses_an_unknown_kit(capsys):
     with pytest.raises(SystemExit):
         main(["spiral", "--kit", "nokit"])
     assert "nokit" in capsys.readouterr().err
+
+
+# SPEC
+SPEC = Path(__file__).resolve().parent.parent / "specs" / "ism_2g4.toml"
+
+
+def test_spec_command_prints_both_kits(capsys):
+    assert main(["spec", str(SPEC)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "| quantity | sky130 | ihp |"
+    assert "| supply (V) | 1.8 +/-10%, 1.62 to 1.98 | 1.2 +/-10%, 1.08 to 1.32 |" in printed
+    assert "| band (GHz) | 2.4 to 2.48 | 2.4 to 2.48 |" in printed
+    assert "| phase noise (dBc/Hz) | at most -105 at 1 MHz | at most -105 at 1 MHz |" in printed
+    assert "| load on each output (fF) | 50 | 50 |" in printed
+    assert printed[-1] == "| kit | sky130 | ihp |"
+    assert len(printed) == 10       # header, rule, eight rows
+
+
+def test_spec_command_prints_one_kit(capsys):
+    assert main(["spec", str(SPEC), "--kit", "ihp"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "| quantity | ihp |"
+    assert "| temperature (C) | -40 to 125 |" in printed
+
+
+def test_spec_command_names_a_bad_key(tmp_path, capsys):
+    bad = tmp_path / "spec.toml"
+    bad.write_text(SPEC.read_text().replace("max_mm2 = 0.3", "max_mm2 = 0", 1))
+    assert main(["spec", str(bad)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"kartank: {bad}: 'area.max_mm2' = 0 mm2 is outside")
+
+
+def test_spec_command_refuses_an_unknown_kit(capsys):
+    assert main(["spec", str(SPEC), "--kit", "nokit"]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("kartank: ")
+    assert "kit 'nokit' is not on this machine" in err
+
+
+# TABLES
+def test_tables_command_builds_then_reuses(tmp_path, capsys):
+    """The IHP tables at every corner: a few seconds of ngspice, then none."""
+    assert main(["tables", "--kit", "ihp", "--out", str(tmp_path), "--jobs", "2"]) == 0
+    first = capsys.readouterr().out
+    assert "27 tables built and 0 reused" in first
+    for heading in ("## Pair, sg13_lv_nmos", "## Tail, sg13_lv_pmos", "## Coarse switch", "## Varactor unit"):
+        assert heading in first
+    assert sum(line.startswith("| ss 125 C |") for line in first.splitlines()) == 4
+
+    assert main(["tables", "--kit", "ihp", "--out", str(tmp_path), "--jobs", "2"]) == 0
+    second = capsys.readouterr().out
+    assert "0 tables built and 27 reused" in second
+    tables_only = [[line for line in text.splitlines() if "tables built" not in line] for text in (first, second)]
+    assert tables_only[0] == tables_only[1]
+
+
+def test_tables_command_refuses_no_workers(tmp_path, capsys):
+    assert main(["tables", "--kit", "ihp", "--out", str(tmp_path), "--jobs", "0"]) == 1
+    assert "jobs must be at least 1" in capsys.readouterr().err

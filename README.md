@@ -7,7 +7,8 @@ judge the layouts after extraction.
 The oscillator is a top-biased NMOS cross-coupled pair. A PMOS current mirror feeds the centre tap
 of a symmetric spiral, whose two ends are the tank nodes `outp` and `outn`. This version builds the
 first central cell, `kartank_core`, on both kits (the pair with its dummies and guard ring, and the
-tail mirror with its enable switch), and the stated tank and spiral models. The spiral layout, the
+tail mirror with its enable switch), the stated tank and spiral models, the typed specification and
+the device tables of both kits. The spiral layout, the
 varactor and coarse banks, the benches and the sizing engine come later, and `signoff/pending` lists
 every part not built yet.
 
@@ -18,10 +19,10 @@ make          # creates .venv, installs the package, builds every kit's views in
 make test     # pytest, then `signoff run` whole on every configuration, then prints signoff/pending
 ```
 
-`make build-sky130` and `make build-ihp` build one kit. `.ci/run` installs the Debian packages it
-needs and calls `make test`. The Python dependencies (numpy, scipy, sympy, gdstk, klayout,
-spicelib, pytest, matplotlib) all install from PyPI into `.venv`, so none is replaced by a
-substitute.
+`make build-sky130` and `make build-ihp` build one kit, and `make tables` builds or reuses the
+device tables. `.ci/run` installs the Debian packages it needs and calls `make test`. The Python
+dependencies (numpy, scipy, sympy, gdstk, klayout, spicelib, pytest, matplotlib) all install from
+PyPI into `.venv`, so none is replaced by a substitute.
 
 ### Tools the project needs
 
@@ -30,7 +31,7 @@ substitute.
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, rebuilt views, planted faults and the specification table |
 | Magic 8.3 | the SKY130 kit's device generators (`magic::gencell`) |
 | KLayout 0.30 | the IHP kit's SG13_dev PCells (`klayout -zz -r`); also called by `signoff` |
-| ngspice 45 | the operating-point check of the hand sizing (`kartank bias`) and the second checks of the tank and spiral models |
+| ngspice 45 | the device tables (`kartank tables`, through spicelib), the operating-point check of the hand sizing (`kartank bias`), the IHP link's resistance and the second checks of the tank and spiral models |
 | Netgen | called by `signoff` |
 | pdftotext (poppler-utils) | reads the IHP process specification for the cited kit constants |
 | `$PDK_ROOT/sky130A`, `$PDK_ROOT/ihp-sg13g2` | the kits: models, device generators, layer maps and DRC decks |
@@ -145,7 +146,10 @@ with the two halves coupled by k from a segment summation, series resistance fro
 sheet resistance and temperature coefficients with a skin-effect factor, and oxide capacitance from
 the kit's Magic extraction rules. Each value comes at the low, typical and high metal corner, and
 the ngspice subcircuit `kartank_spiral_model` (ports la, lb, lc) selects them with the locked
-corners' `metal_res` and `metal_cap`. `params/spiral.toml` holds the plan's two spirals.
+corners' `metal_res` and `metal_cap`. `params/spiral.toml` holds the plan's two spirals. The
+link in each IHP feed is the kit's rsil resistor, one unit 40 um wide and 0.5 um long, whose
+resistance (0.31 ohm at 27 C, res_typ) the model takes from ngspice runs of the kit's own rsil
+model.
 `kartank spiral` prints the figures and writes `build/<kit>/kartank_spiral_model.spice`. It
 printed, at the typical corner and 2.44 GHz:
 
@@ -154,13 +158,97 @@ printed, at the typical corner and 2.44 GHz:
 | spiral | 4 turns, 300 um, 12 um wide, 2 um space, met5 over met4 | 4 turns, 250 um, 8 um wide, 5 um space, TopMetal2 over TopMetal1 |
 | L, current sheet (modified Wheeler, monomial, summation) | 6.229 nH (6.255, 6.302, 6.089) | 5.026 nH (5.041, 5.032, 4.813) |
 | k of the halves | 0.757 | 0.722 |
-| R at 27 C, 125 C | 10.89, 14.01 ohm | 8.94, 11.16 ohm |
-| Q = omega L / R at 27 C, 125 C | 8.77, 6.82 | 8.62, 6.90 |
+| R at 27 C, 125 C, links included | 10.89, 14.01 ohm | 8.77, 10.94 ohm |
+| Q = omega L / R at 27 C, 125 C | 8.77, 6.82 | 8.79, 7.05 |
 | self-resonance | 7.50 GHz | 12.57 GHz |
 
 The tests run the subcircuit in ngspice against the model's impedance, resistance at each corner
 and temperature and self-resonance, and each spiral closed to the plan's tank capacitance in a
 `.noise` run against 4kT Re{Z} (`tests/test_spiral.py`, `tests/test_tank_spiral.py`).
+
+## Specification
+
+A specification is one TOML file, read into frozen dataclasses by `kartank/spec.py`. The default,
+`specs/ism_2g4.toml`, serves both kits. `kartank spec specs/ism_2g4.toml` printed:
+
+| quantity | SKY130 | IHP SG13G2 |
+|---|---|---|
+| band (GHz) | 2.4 to 2.48 | 2.4 to 2.48 |
+| supply (V) | 1.8 +/-10%, 1.62 to 1.98 | 1.2 +/-10%, 1.08 to 1.32 |
+| temperature (C) | -40 to 125 | -40 to 125 |
+| core current (mA) | at most 3 | at most 3 |
+| area (mm2) | at most 0.3 | at most 0.3 |
+| phase noise (dBc/Hz) | at most -105 at 1 MHz | at most -105 at 1 MHz |
+| load on each output (fF) | 50 | 50 |
+
+The load key is the only one that may be left out (50 fF). The loader refuses an unknown or
+missing key, a wrong type, a band whose low edge is not below its high edge, a zero or negative
+limit, a kit that is not on this machine and a value outside the range the engine can size, and
+each message names the key:
+
+| key | range |
+|---|---|
+| `band.low_ghz`, `band.high_ghz` | 1.5 to 6 GHz, the band no wider than 20% of its centre |
+| `supply.nominal_v`, `supply.tolerance_pct` | both supply ends inside the kit's core device range (1.62 to 1.98 V, 1.08 to 1.32 V) |
+| `temperature.low_c`, `temperature.high_c` | -40 to 125 C, the span of the device tables |
+| `current.max_ma` | above 0, at most 20 mA |
+| `area.max_mm2` | above 0, at most 4 mm2 |
+| `phase_noise.max_dbc_hz`, `phase_noise.offset_mhz` | -160 to -60 dBc/Hz, above 0 and at most 100 MHz |
+| `load.capacitance_ff` | 0 to 1000 fF |
+
+The sizing engine that reads the specification, and the benches that place the load on both
+outputs, come later (`signoff/pending`).
+
+## Device tables
+
+`kartank tables [--kit KIT] [--jobs N]` runs ngspice sweeps of each kit's own models at tt, ss and
+ff and at -40, 27 and 125 C, and prints a summary. The decks run through spicelib, one thread a
+run, each in its own folder, with up to N runs at once. Each table is cached under
+`build/<kit>/tables/` in a file named by kit, kind, corner and a hash of the kit's model files and
+the deck, so a second call reuses it and a changed model file rebuilds it. A cache file that is
+not valid JSON, lacks a field or carries hashes other than its name's is refused, never read.
+
+| kind | device | holds |
+|---|---|---|
+| `mos` | pair (nfet_01v8 at L 0.15 um, sg13_lv_nmos at L 0.13 um), tail (pfet_01v8 at L 0.5, 0.8 and 1 um, sg13_lv_pmos at L 0.5 and 1 um) | diode-connected Vgs sweep per um of width: Id/W, gm/Id, gds, Vdsat, cgg, cgs, cgd and the drain junction capacitance, looked up at a current density |
+| `switch` | coarse switch, the pair's device | Ron W at Vds = 0 for gate at each supply end and nominal, off capacitance per um at the drain over the tank's common mode |
+| `varactor` | one unit (SKY130 nfet_01v8, 3 um, L 0.15 um, body on vss; IHP sg13_lv_pmos, 4 fingers of 2.5 um, L 0.13 um, well on vdd) | C, series R and Q at 2.44 GHz against vtune, tank common mode and (IHP) vdd |
+
+Some choices the engine must know:
+
+- gm and gds are taken at the terminals, by differences of the same sweep 1 mV apart. On SKY130
+  the diffusion resistance sits outside the BSIM4 device, whose own gm reads 1.7% high.
+- The capacitances include the gate overlap, which neither model family counts in its op-point
+  cgg, cgs and cgd.
+- The stock SKY130 models carry no channel resistance, so the varactor's loss comes from the
+  model's NQS option (`acnqsmod=1`), which changes its C by 0.03% at most. The IHP varactor's C is
+  taken at `rfmode=0`, which the benches simulate, and its loss at `rfmode=1`, whose C (7 to 23%
+  higher) the table keeps for the engine's band margin.
+- The IHP model does not scale a varactor's C and loss in proportion to its finger count (per
+  finger at tt, 27 C, vtune 0: 2.44 fF and Q 290 with 1 finger, 2.06 fF and Q 184 with 4), so the
+  bank must repeat the 4-finger unit with `m`.
+- SKY130's ff model is not the low-resistance corner when hot: at 125 C its switch Ron W is
+  1117 ohm um at a 1.8 V gate against 1050 at ss, so the engine takes the worst over all corners.
+
+One full build (27 tables a kit) took 212 core-seconds on SKY130 and 10 on IHP (`kartank tables
+--jobs 4`), and loading the SKY130 model library takes about 9 s of each SKY130 run. A second call
+reused every table in about a second.
+
+One entry of each kind was compared with a plain ngspice run written apart from the table code, at
+tt and 27 C (`tests/test_tables_second.py`, `tests/test_tables_varactor.py`):
+
+| entry | SKY130 table | second run | IHP table | second run |
+|---|---|---|---|---|
+| pair gm (S), ac run, 10 um at Vgs = Vds = 0.8 V (SKY130), 0.6 V (IHP) | 2.0287e-3 | 2.0287e-3 | 2.4858e-3 | 2.4858e-3 |
+| pair cgg (fF), ac Im(Y)/omega | 12.332 | 12.261 | 14.163 | 14.163 |
+| switch Ron (ohm), 10 um at the nominal gate, op at 1 mV | 75.822 | 75.878 | 62.137 | 62.179 |
+| switch Coff (fF), 10 um, slow drain ramp | 3.9969 | 3.9976 | 6.5937 | 6.6175 |
+| varactor C (fF), slow gate ramp | 2.6044 | 2.6044 | 12.621 | 12.621 |
+| varactor Q at 2.44 GHz, own ac deck | 234.91 | 234.91 | 117.17 | 117.17 |
+
+The varactor points are vtune 0.297 V at a 0.7 V common mode (SKY130) and vtune 0.99 V at 0.5 V
+with vdd 1.2 V (IHP). The SKY130 cgg differs by 0.58% because the op-point value does not see the
+diffusion resistance outside the device.
 
 ## Sign-off
 
@@ -192,6 +280,8 @@ The specification rows stay open until the spiral, the banks and the benches exi
 | `kartank/spice.py` | the ngspice runner of own decks and their corner header |
 | `kartank/study/`, `kartank/tank.py`, `doc/tank_model.rst` | the tank-model study and the stated tank and phase-noise model |
 | `kartank/spiral.py`, `params/spiral.toml`, `doc/spiral_model.rst` | the stated spiral model and its subcircuit |
+| `kartank/spec.py`, `specs/ism_2g4.toml` | the typed specification and the default one |
+| `kartank/tables.py`, `kartank/tables_varactor.py` | the device tables, their runner and cache |
 | `kartank/layout/` | device generation, gdstk assembly and the LEF writer |
 | `signoff/` | sign-off configurations, locked limits and the open-items list |
 | `doc/design_review.rst` | the project's table of the design review findings |
