@@ -77,3 +77,20 @@ def make_fake_kit(tmp_path: Path, folder: str, files: dict[str, str], **edits) -
 def drop_line(pattern: str):
     """An edit for make_fake_kit that removes every line matching pattern."""
     return lambda text: "\n".join(line for line in text.splitlines() if not re.search(pattern, line))
+
+
+# DEVICE TABLES AT TT, 27 C
+
+@pytest.fixture(scope="session")
+def typical(tmp_path_factory):
+    """Every kind of a kit's device tables at tt, 27 C, built once per session."""
+    from kartank import tables
+
+    folder = tmp_path_factory.getbasetemp() / "kartank_tables"
+    done = {}
+
+    def get(kit):
+        if kit.name not in done:
+            done[kit.name] = tables.build_tables(kit, ("tt",), (27,), folder, jobs=2)
+        return done[kit.name]
+    return get

@@ -10,20 +10,7 @@ from kartank import spice, tables
 from kartank.kits import KitError
 from kartank.table_errors import TableError
 
-SHARED = "kartank_tables"       # build folder below pytest's base temporary folder, shared with the second checks
-
-
-@pytest.fixture(scope="session")
-def typical(tmp_path_factory):
-    """Every kind of a kit's tables at tt, 27 C, built once per session."""
-    folder = tmp_path_factory.getbasetemp() / SHARED
-    done = {}
-
-    def get(kit):
-        if kit.name not in done:
-            done[kit.name] = tables.build_tables(kit, ("tt",), (27,), folder, jobs=2)
-        return done[kit.name]
-    return get
+SHARED = "kartank_tables"       # the build folder of the typical fixture in conftest
 
 
 @pytest.fixture(scope="session")

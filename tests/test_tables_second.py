@@ -2,9 +2,8 @@ import math
 
 import pytest
 
-from kartank import spice, tables
+from kartank import spice
 
-SHARED = "kartank_tables"       # the build folder of tests/test_tables.py, so a session builds each table once
 # The SKY130 models put each finger's diffusion resistance outside the BSIM4 device, so a capacitance
 # seen at the terminals falls below the model's own by up to gm Rs, 1.6% at this point (cgs 1.1%).
 TOLERANCE = 0.02
@@ -27,17 +26,6 @@ VDS_ON = 1e-3
 RAMP_V = 0.1
 RAMP_S = 10e-9
 
-
-@pytest.fixture(scope="session")
-def typical(tmp_path_factory):
-    folder = tmp_path_factory.getbasetemp() / SHARED
-    done = {}
-
-    def get(kit):
-        if kit.name not in done:
-            done[kit.name] = tables.build_tables(kit, ("tt",), (27,), folder, jobs=2, kinds=("mos", "switch"))
-        return done[kit.name]
-    return get
 
 
 def second_deck(kit) -> str:
