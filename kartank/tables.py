@@ -562,6 +562,8 @@ def build_tables(kit: Kit, processes=PROCESSES, temperatures=TEMPERATURES, folde
     if jobs < 1:
         raise TableError(f"jobs must be at least 1, not {jobs}")
 
+    # ngspice runs inside each run folder, so a relative build folder would point elsewhere there
+    folder = Path(folder).resolve()
     models = model_hash(kit, model_files(kit))
     init = spice_init(kit)
     tables = Tables(kit.name)

@@ -89,6 +89,13 @@ def test_tables_command_builds_then_reuses(tmp_path, capsys):
     assert tables_only[0] == tables_only[1]
 
 
+def test_tables_command_with_a_relative_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(["tables", "--kit", "ihp", "--out", "build", "--jobs", "2"]) == 0
+    assert "27 tables built and 0 reused" in capsys.readouterr().out
+    assert len(list((tmp_path / "build" / "ihp" / "tables").glob("*.json"))) == 27
+
+
 def test_tables_command_refuses_no_workers(tmp_path, capsys):
     assert main(["tables", "--kit", "ihp", "--out", str(tmp_path), "--jobs", "0"]) == 1
     assert "jobs must be at least 1" in capsys.readouterr().err
