@@ -230,9 +230,10 @@ Some choices the engine must know:
 - SKY130's ff model is not the low-resistance corner when hot: at 125 C its switch Ron W is
   1117 ohm um at a 1.8 V gate against 1050 at ss, so the engine takes the worst over all corners.
 
-One full build (27 tables a kit) took 212 core-seconds on SKY130 and 10 on IHP (`kartank tables
---jobs 4`), and loading the SKY130 model library takes about 9 s of each SKY130 run. A second call
-reused every table in about a second.
+On a fresh clone limited to 2 cores, `kartank tables --jobs 2` built the 27 tables of each kit in
+2 min 24 s of wall time: 261 core-seconds on SKY130 and 12 on IHP, about 4.6 core-minutes in all.
+Loading the SKY130 model library takes about 9 s of each SKY130 run. A second call reused all 54
+tables in 2.1 s.
 
 One entry of each kind was compared with a plain ngspice run written apart from the table code, at
 tt and 27 C (`tests/test_tables_second.py`, `tests/test_tables_varactor.py`):
