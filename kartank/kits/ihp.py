@@ -301,14 +301,7 @@ def read_rules(path: Path, parameters: dict[str, object], required: tuple[str, .
 
 
 def device_limits(parameters: dict[str, object], role: str, path: Path) -> DeviceLimits:
-    values = {}
-    for key in ("minW", "minL"):
-        name = f"{role}_{key}"
-        text = parameters.get(name)
-        match = re.fullmatch(r"\s*(\d+(?:\.\d*)?|\.\d+)u\s*", text) if isinstance(text, str) else None
-        if not match:
-            raise KitError(f"technology parameters {path} have no length in um for {name}: {text!r}")
-        values[key] = float(match.group(1))
+    values = {key: pcell_length(parameters.get(f"{role}_{key}"), f"{role}_{key}", path) for key in ("minW", "minL")}
     return DeviceLimits(min_width=values["minW"], min_length=values["minL"])
 
 
