@@ -91,6 +91,26 @@ class CoilStack:
 
 
 @dataclass(frozen=True)
+class MimCap:
+    """The coarse bank's MIM capacitor at each capacitance corner (-1 low, 0 typical, 1 high), as the kit's
+    models resolve it: area term on the drawn sides grown by grow_um, plus a term on the drawn perimeter."""
+
+    area_f_um2: dict[int, float]
+    perimeter_f_um: dict[int, float]
+    grow_um: dict[int, float]
+    bottom_af_um2: dict[int, float]         # bottom plate to substrate, from Magic's extraction styles
+    bottom_metal: str
+
+    def capacitance(self, width_um: float, length_um: float, corner: int = 0) -> float:
+        grow = self.grow_um[corner]
+        return (self.area_f_um2[corner] * (width_um + grow) * (length_um + grow)
+                + self.perimeter_f_um[corner] * 2 * (width_um + length_um))
+
+    def bottom_f(self, width_um: float, length_um: float, corner: int = 0) -> float:
+        return self.bottom_af_um2[corner] * width_um * length_um * 1e-18
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str                                   # kartank's name: "sky130" or "ihp"
     signoff_kit: str                            # signoff's name: "sky130" or "ihp-sg13g2"

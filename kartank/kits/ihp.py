@@ -2,13 +2,14 @@ from __future__ import annotations
 
 import itertools
 import json
+import math
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from kartank.kits import CoilMetal, CoilStack, Cut, DeviceLimits, GateContact, Kit, KitError, Supply, TapStack, files
+from kartank.kits import CoilMetal, CoilStack, Cut, DeviceLimits, GateContact, Kit, KitError, MimCap, Supply, TapStack, files
 
 FILES = {
     "spiceinit": "libs.tech/ngspice/.spiceinit",
@@ -25,6 +26,8 @@ FILES = {
     "process_spec": "libs.doc/doc/SG13G2_os_process_spec.pdf",
     "magic_extract": "libs.tech/magic/ihp-sg13g2-extract.tech",
     "itf": "libs.tech/parasitics/itf/sg13g2_typ.itf",
+    "capacitor_lib": "libs.tech/ngspice/models/cornerCAP.lib",
+    "capacitor_models": "libs.tech/ngspice/models/capacitors_mod.lib",
 }
 
 DEVICES = {
@@ -93,6 +96,13 @@ COIL_METALS = {             # metal -> (sheet resistance, temperature coefficien
 }
 COIL_VIA = "RTV2"
 
+# MIM CAPACITOR
+
+# signoff loads cap_wcs at ss and cap_bcs at ff, which the metal_cap corners follow.
+CAPACITOR_SECTIONS = {-1: "cap_bcs", 0: "cap_typ", 1: "cap_wcs"}
+MIM_CORE_MODEL = "cmim_core"
+MIM_BOTTOM = ("Metal5", "allm5", "metal5")              # metal, Magic type and plane
+
 # SPIRAL LINK
 
 # The locked corners pair the kit's resistor corners with the metal corners (ss takes res "wcs" with
@@ -132,6 +142,7 @@ def load(root: Path) -> Kit:
     cuts = cut_rules(rules)
     coil = coil_stack(paths)
     link = link_device(paths, parameters)
+    mim = mim_cap(paths)
     klayout = kit_root / "libs.tech" / "klayout"
     return Kit(
         name="ihp",
@@ -176,6 +187,7 @@ def load(root: Path) -> Kit:
             "temperature_coefficients": dict(TEMPERATURE_COEFFICIENTS),
             "oxide_rating_v": oxide_rating(paths["mos_parameters"]),
             "link_device": link,
+            "mim": mim,
         },
     )
 
@@ -212,6 +224,33 @@ def coil_stack(paths: dict[str, Path]) -> CoilStack:
         via_tnom_c=MEASUREMENT_TEMPERATURE_C,
         overlap_af_um2=overlap,
     )
+
+
+def mim_cap(paths: dict[str, Path]) -> MimCap:
+    """cap_cmim is the semiconductor capacitor cmim_core: CJ = cap_carea of the corner's section on the
+    drawn area, plus CJSW on the drawn perimeter."""
+    library = files.read_text(paths["capacitor_lib"], "ihp")
+    area = {}
+    for corner, section in CAPACITOR_SECTIONS.items():
+        body = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl\b", library, re.M | re.S | re.I)
+        value = body and re.search(r"^\.param\s+cap_carea\s*=\s*([-+0-9.eE*]+)\s*$", body.group(1), re.M | re.I)
+        if not value:
+            raise KitError(f"{paths['capacitor_lib']}: section {section} sets no cap_carea")
+        area[corner] = math.prod(files.number(factor, f"cap_carea of {section}", str(paths["capacitor_lib"]))
+                                 for factor in value.group(1).split("*"))
+    files.check_corners(area, "cap_carea", str(paths["capacitor_lib"]))
+
+    models = files.read_text(paths["capacitor_models"], "ihp")
+    card = re.search(rf"^\.model\s+{MIM_CORE_MODEL}\s+C\s*\((.*?)\)", models, re.M | re.I)
+    side = card and re.search(r"\bCJSW\s*=\s*([-+0-9.eE]+)", card.group(1), re.I)
+    if not side:
+        raise KitError(f"{paths['capacitor_models']} has no .model {MIM_CORE_MODEL} with CJSW")
+    perimeter = files.number(side.group(1), f"CJSW of {MIM_CORE_MODEL}", str(paths["capacitor_models"]))
+
+    extraction = files.MagicExtraction(paths["magic_extract"], "ihp")
+    bottom = extraction.corners("defaultareacap", MIM_BOTTOM[1:], CAPACITANCE_VARIANTS)
+    return MimCap(area_f_um2=area, perimeter_f_um={corner: perimeter for corner in area},
+                  grow_um={corner: 0.0 for corner in area}, bottom_af_um2=bottom, bottom_metal=MIM_BOTTOM[0])
 
 
 def link_device(paths: dict[str, Path], parameters: dict[str, object]) -> LinkDevice:

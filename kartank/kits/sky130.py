@@ -4,7 +4,7 @@ import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from kartank.kits import CoilMetal, CoilStack, Cut, DeviceLimits, Kit, KitError, Supply, TapStack, files
+from kartank.kits import CoilMetal, CoilStack, Cut, DeviceLimits, Kit, KitError, MimCap, Supply, TapStack, files
 
 FILES = {
     "generators": "libs.tech/magic/sky130A.tcl",
@@ -19,6 +19,9 @@ FILES = {
     "resistance_low": "libs.tech/ngspice/r+c/res_low__cap_low.spice",
     "resistance_typical": "libs.tech/ngspice/r+c/res_typical__cap_typical.spice",
     "resistance_high": "libs.tech/ngspice/r+c/res_high__cap_high.spice",
+    "capacitance_low": "libs.tech/combined/continuous/parameters_cap_low.spice",
+    "capacitance_typical": "libs.tech/combined/continuous/parameters_cap_nom.spice",
+    "capacitance_high": "libs.tech/combined/continuous/parameters_cap_high.spice",
 }
 
 DEVICES = {
@@ -80,6 +83,14 @@ COIL_METALS = {             # metal -> (resistor model, Magic type, Magic plane)
 }
 COIL_VIA_MODEL = "mrcvia4"
 
+# MIM CAPACITOR
+
+# signoff loads the cap_high parameters at ss and cap_low at ff, which the metal_cap corners follow.
+CAPACITANCE_FILES = {-1: "capacitance_low", 0: "capacitance_typical", 1: "capacitance_high"}
+MIM_PARAMETERS = ("sw_cap_mim_ca", "sw_cap_mim_dw")     # F/um2 of the grown area, and the growth in m
+MIM_BOTTOM = ("met3", "allm3", "metal3")                # metal, Magic type and plane
+CORNER_VALUE = re.compile(r"\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}")
+
 
 def load(root: Path) -> Kit:
     kit_root = Path(root) / "sky130A"
@@ -100,6 +111,7 @@ def load(root: Path) -> Kit:
     rules = read_rules(paths["klayout_drc"])
     cuts = cut_rules(rules)
     coil = coil_stack(paths)
+    mim = mim_cap(paths)
     return Kit(
         name="sky130",
         signoff_kit="sky130",
@@ -123,7 +135,7 @@ def load(root: Path) -> Kit:
         spacing={"met1": rules["m1.2"], "met2": rules["m2.2"], "met3": rules["m3.2"]},
         coil=coil,
         extras={**{key: paths[key] for key in ("magicrc", "netgen_setup", "klayout_drc")},
-                "oxide_rating_v": OXIDE_RATING_V},
+                "oxide_rating_v": OXIDE_RATING_V, "mim": mim},
     )
 
 
@@ -240,6 +252,26 @@ def coil_stack(paths: dict[str, Path]) -> CoilStack:
                                  CAPACITANCE_VARIANTS)
     return CoilStack(turns=turns, underpass=underpass, via_ohm=via, via_tc1=via_tc1, via_tc2=via_tc2,
                      via_tnom_c=via_tnom, overlap_af_um2=overlap)
+
+
+def mim_cap(paths: dict[str, Path]) -> MimCap:
+    """cap_mim_m3_1 is ca (w + dw) (l + dw); every section of the model library sets corner_factor to 1."""
+    values: dict[str, dict[int, float]] = {name: {} for name in MIM_PARAMETERS}
+    for corner, key in CAPACITANCE_FILES.items():
+        parameters = spice_parameters(paths[key])
+        for name in MIM_PARAMETERS:
+            match = CORNER_VALUE.fullmatch(parameters.get(name, "").strip())
+            if not match:
+                raise KitError(f"{paths[key]} has no .param {name} of the form {{base+corner_factor*step}}")
+            values[name][corner] = float(match.group(1)) + float(match.group(2))
+    sources = ", ".join(str(paths[key]) for key in CAPACITANCE_FILES.values())
+    area = files.check_corners(values["sw_cap_mim_ca"], "sw_cap_mim_ca", sources)
+    grow = files.check_corners({corner: value * 1e6 for corner, value in values["sw_cap_mim_dw"].items()},
+                               "sw_cap_mim_dw", sources)
+    extraction = files.MagicExtraction(paths["magic_tech"], "sky130")
+    bottom = extraction.corners("defaultareacap", MIM_BOTTOM[1:], CAPACITANCE_VARIANTS)
+    return MimCap(area_f_um2=area, perimeter_f_um={corner: 0.0 for corner in area}, grow_um=grow,
+                  bottom_af_um2=bottom, bottom_metal=MIM_BOTTOM[0])
 
 
 ASSIGNMENT = re.compile(r"""(\w+)\s*=\s*(\{[^}]*\}|"[^"]*"|'[^']*'|[^\s{"']+)""")
