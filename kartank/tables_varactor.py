@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator
 
 from kartank.kits import Kit, KitError
 from kartank.netlist import Instance, instance_line
@@ -39,10 +39,12 @@ UNITS = {
 }
 
 # GRID
-VTUNE_STEPS = {"sky130": 20, "ihp": 12}        # 0.099 V and 0.11 V up to the highest supply
-COMMON_MODES_V = {
-    "sky130": (0.5, 0.6, 0.7, 0.8, 0.9, 1.0),
-    "ihp": (0.3, 0.4, 0.5, 0.6, 0.7),
+VTUNE_STEPS = {"sky130": 20, "ihp": 24}        # 0.099 V and 0.055 V up to the highest supply
+# DC voltage of the gate's tank node, wide enough to hold each node's whole swing, so that the engine can
+# average the unit over it
+TANK_V = {
+    "sky130": tuple(round(0.1 * k, 1) for k in range(21)),     # 0 to 2.0 V
+    "ihp": tuple(round(0.05 * k, 2) for k in range(29)),       # 0 to 1.4 V
 }
 # The SKY130 body sits on vss, so no vdd reaches the unit and its table has no vdd axis.
 VDD_AXIS = {"sky130": False, "ihp": True}
@@ -76,7 +78,7 @@ def axes(kit: Kit) -> dict[str, list[float]]:
     steps = VTUNE_STEPS[kit.name]
     grid = {
         "vtune_v": [round(top * k / steps, 6) for k in range(steps + 1)],
-        "common_mode_v": list(COMMON_MODES_V[kit.name]),
+        "tank_v": list(TANK_V[kit.name]),
     }
     if VDD_AXIS[kit.name]:
         grid["vdd_v"] = [kit.supply.minimum, kit.supply.nominal, kit.supply.maximum]
@@ -104,15 +106,15 @@ def deck(kit: Kit, process: str, temp_c: float, device: Unit | None = None) -> s
             line += " rfmode=1" if name == "XLOSS" else " rfmode=0"
         return line
 
-    first_cm = grid["common_mode_v"][0]
+    first_tank = grid["tank_v"][0]
     lines = [
         f"* kartank varactor table, {kit.name} {process} {temp_c:g} C",
         kit.spice_models(process),
         f".temp {temp_c:g}",
         "",
         "* UNITS",
-        f"Vplain gplain 0 dc {first_cm:g} ac 1",
-        f"Vloss gloss 0 dc {first_cm:g} ac 1",
+        f"Vplain gplain 0 dc {first_tank:g} ac 1",
+        f"Vloss gloss 0 dc {first_tank:g} ac 1",
         "Vtune vtune 0 dc 0",
         varactor("XPLAIN", "gplain"),
         varactor("XLOSS", "gloss"),
@@ -129,7 +131,7 @@ def deck(kit: Kit, process: str, temp_c: float, device: Unit | None = None) -> s
         control.append(f"alter {NQS_PARAMETER.format(model=model)} = 1")
 
     loop = [
-        f"foreach tankv {' '.join(_labels(grid['common_mode_v']))}",
+        f"foreach tankv {' '.join(_labels(grid['tank_v']))}",
         "alter vplain dc = $tankv",
         "alter vloss dc = $tankv",
         f"foreach tunev {' '.join(_labels(grid['vtune_v']))}",
@@ -283,7 +285,7 @@ class VaractorTable:
             self.grid = [np.asarray(values, dtype=float) for _, values in data["axes"]]
         except (KeyError, TypeError, ValueError):
             raise TableError("varactor table lacks its kit, frequency or axes") from None
-        if self.names[:2] != ["vtune_v", "common_mode_v"] or self.names[2:] not in ([], ["vdd_v"]):
+        if self.names[:2] != ["vtune_v", "tank_v"] or self.names[2:] not in ([], ["vdd_v"]):
             raise TableError(f"varactor table has axes {self.names}")
         for k, (name, axis) in enumerate(zip(self.names, self.grid)):
             if axis.ndim != 1 or len(axis) < (4 if k < 2 else 2) or np.any(np.diff(axis) <= 0):
@@ -296,49 +298,63 @@ class VaractorTable:
             if values.shape != shape:
                 raise TableError(f"varactor table's {name} has shape {values.shape}, its axes {shape}")
             self.values[name] = values
-        self.slices = {name: [RegularGridInterpolator(self.grid[:2], values[..., k] if self.has_vdd else values,
-                                                      method="pchip")
+        # Along the tank voltage first, every vtune row at once
+        self.slices = {name: [PchipInterpolator(self.grid[1], values[..., k] if self.has_vdd else values, axis=1)
                               for k in range(shape[2] if self.has_vdd else 1)]
                        for name, values in self.values.items()}
 
-    def _at(self, name: str, vtune: float, common_mode: float, vdd: float | None) -> float:
-        point = [self._inside(0, vtune), self._inside(1, common_mode)]
+    def _at(self, name: str, vtune, tank_v, vdd: float | None):
+        """Scalars give a float; arrays of vtune and tank_v broadcast and give an array. Each distinct
+        tank voltage is interpolated along that axis on every vtune row, then each distinct vtune along
+        the vtune axis, so an outer product of the two costs two interpolations."""
+        shaped = np.ndim(vtune) or np.ndim(tank_v)
+        vtune, tank_v = np.broadcast_arrays(self._inside(0, vtune), self._inside(1, tank_v))
+        tunes, tune_index = np.unique(vtune, return_inverse=True)
+        tanks, tank_index = np.unique(tank_v, return_inverse=True)
         slices = self.slices[name]
         if not self.has_vdd:
-            return float(slices[0](point)[0])
-        if vdd is None:
-            raise TableError(f"the {self.kit} varactor table needs vdd")
-        vdd = self._inside(2, vdd)
-        axis = self.grid[2]
-        k = min(int(np.searchsorted(axis, vdd, side="right")) - 1, len(axis) - 2)
-        share = (vdd - axis[k]) / (axis[k + 1] - axis[k])
-        low, high = (float(slices[j](point)[0]) for j in (k, k + 1))
-        return low + share * (high - low)
+            grid = self._grid(slices[0], tunes, tanks)
+        else:
+            if vdd is None:
+                raise TableError(f"the {self.kit} varactor table needs vdd")
+            vdd = float(self._inside(2, vdd))
+            axis = self.grid[2]
+            k = min(int(np.searchsorted(axis, vdd, side="right")) - 1, len(axis) - 2)
+            share = (vdd - axis[k]) / (axis[k + 1] - axis[k])
+            low, high = (self._grid(slices[j], tunes, tanks) for j in (k, k + 1))
+            grid = low + share * (high - low)
+        values = grid[tune_index.reshape(vtune.shape), tank_index.reshape(tank_v.shape)]
+        return values if shaped else float(values)
 
-    def _inside(self, k: int, value: float) -> float:
+    def _grid(self, rows: PchipInterpolator, tunes: np.ndarray, tanks: np.ndarray) -> np.ndarray:
+        return PchipInterpolator(self.grid[0], rows(tanks), axis=0)(tunes)
+
+    def _inside(self, k: int, value):
         axis = self.grid[k]
-        if not math.isfinite(value) or value < axis[0] - EDGE_V or value > axis[-1] + EDGE_V:
-            raise TableError(f"{self.names[k]} {value:g} lies outside the {self.kit} varactor table "
+        values = np.asarray(value, dtype=float)
+        if not np.all(np.isfinite(values)) or values.min() < axis[0] - EDGE_V or values.max() > axis[-1] + EDGE_V:
+            outside = values[~np.isfinite(values) | (values < axis[0] - EDGE_V) | (values > axis[-1] + EDGE_V)]
+            raise TableError(f"{self.names[k]} {outside.flat[0]:g} lies outside the {self.kit} varactor table "
                              f"({axis[0]:g} to {axis[-1]:g})")
-        return min(max(value, axis[0]), axis[-1])
+        return np.clip(values, axis[0], axis[-1])
 
-    def capacitance(self, vtune: float, common_mode: float, vdd: float | None = None) -> float:
+    def capacitance(self, vtune, tank_v, vdd: float | None = None) -> float:
         """C in F at the plain setting, what the benches simulate. vdd is needed on a table with a
         vdd axis and ignored on one without."""
-        return self._at("c_f", vtune, common_mode, vdd)
+        return self._at("c_f", vtune, tank_v, vdd)
 
-    def capacitance_loss(self, vtune: float, common_mode: float, vdd: float | None = None) -> float:
+    def capacitance_loss(self, vtune, tank_v, vdd: float | None = None) -> float:
         """C in F at the loss setting (acnqsmod=1 on SKY130, rfmode=1 on IHP)."""
-        return self._at("c_loss_f", vtune, common_mode, vdd)
+        return self._at("c_loss_f", vtune, tank_v, vdd)
 
-    def resistance(self, vtune: float, common_mode: float, vdd: float | None = None) -> float:
+    def resistance(self, vtune, tank_v, vdd: float | None = None) -> float:
         """Series R in ohm at the loss setting."""
-        return self._at("r_ohm", vtune, common_mode, vdd)
+        return self._at("r_ohm", vtune, tank_v, vdd)
 
-    def q(self, vtune: float, common_mode: float, vdd: float | None = None,
+    def q(self, vtune, tank_v, vdd: float | None = None,
           frequency_hz: float = FREQUENCY_HZ) -> float:
         """Q at the loss setting. Away from the table's frequency it scales as a series RC whose R and
         C hold still, so Q falls as 1/f."""
         if not (math.isfinite(frequency_hz) and frequency_hz > 0):
             raise TableError(f"frequency {frequency_hz!r} Hz is not a positive number")
-        return self._at("q", vtune, common_mode, vdd) * self.frequency_hz / frequency_hz
+        return self._at("q", vtune, tank_v, vdd) * self.frequency_hz / frequency_hz

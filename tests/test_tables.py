@@ -476,8 +476,8 @@ def test_summary_reports_each_table(any_kit, typical):
 
 def test_varactor_lookup_from_the_tables(any_kit, typical):
     table = typical(any_kit).varactor("tt", 27)
-    common_mode = {"sky130": 0.7, "ihp": 0.5}[any_kit.name]
-    low, high = (table.capacitance(vtune, common_mode, any_kit.supply.nominal) for vtune in (0.0, 0.99))
+    tank_v = {"sky130": 0.7, "ihp": 0.5}[any_kit.name]
+    low, high = (table.capacitance(vtune, tank_v, any_kit.supply.nominal) for vtune in (0.0, 0.99))
     assert (high < low) if any_kit.name == "sky130" else (high > low)
 
 

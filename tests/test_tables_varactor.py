@@ -42,10 +42,10 @@ def grid(data):
     return {name: axis for name, axis in data["axes"]}
 
 
-def slice_at(data, name, common_mode, vdd=1.2):
+def slice_at(data, name, tank_v, vdd=1.2):
     """One quantity against vtune at a common mode, and at vdd where the table has that axis."""
     axes = grid(data)
-    j = axes["common_mode_v"].index(common_mode)
+    j = axes["tank_v"].index(tank_v)
     array = values(data, name)
     return array[:, j, axes["vdd_v"].index(vdd)] if "vdd_v" in axes else array[:, j]
 
@@ -70,16 +70,16 @@ def test_deck_sizes_and_loss_settings(kit, ihp_kit):
 
 def test_grid(kit, ihp_kit):
     sky130 = tv.axes(kit)
-    assert list(sky130) == ["vtune_v", "common_mode_v"]
+    assert list(sky130) == ["vtune_v", "tank_v"]
     assert len(sky130["vtune_v"]) == 21 and sky130["vtune_v"][-1] == 1.98
     assert np.allclose(np.diff(sky130["vtune_v"]), 0.099)
-    assert sky130["common_mode_v"] == [0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+    assert sky130["tank_v"] == [round(0.1 * k, 1) for k in range(21)]
 
     ihp = tv.axes(ihp_kit)
-    assert list(ihp) == ["vtune_v", "common_mode_v", "vdd_v"]
-    assert len(ihp["vtune_v"]) == 13 and ihp["vtune_v"][-1] == 1.32
-    assert np.allclose(np.diff(ihp["vtune_v"]), 0.11)
-    assert ihp["common_mode_v"] == [0.3, 0.4, 0.5, 0.6, 0.7]
+    assert list(ihp) == ["vtune_v", "tank_v", "vdd_v"]
+    assert len(ihp["vtune_v"]) == 25 and ihp["vtune_v"][-1] == 1.32
+    assert np.allclose(np.diff(ihp["vtune_v"]), 0.055)
+    assert ihp["tank_v"] == [round(0.05 * k, 2) for k in range(29)]
     assert ihp["vdd_v"] == [1.08, 1.2, 1.32]
 
 
@@ -170,7 +170,7 @@ FREQUENCIES_HZ = (1.22e9, 2.44e9, 4.88e9)
 CHECK_POINTS = {"sky130": (0.297, 0.7, None), "ihp": (0.99, 0.5, 1.2)}
 
 
-def check_deck(kit, vtune, common_mode, vdd):
+def check_deck(kit, vtune, tank_v, vdd):
     if kit.name == "sky130":
         units = ["Xplain tune gp tune 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15",
                  "Xloss tune gl tune 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15"]
@@ -180,7 +180,7 @@ def check_deck(kit, vtune, common_mode, vdd):
                  "Xloss tune gl tune well sg13_lv_pmos w=10u l=0.13u ng=4 rfmode=1",
                  f"Vwell well 0 {vdd}"]
         setup = []
-    low, high = common_mode - RAMP_V, common_mode + RAMP_V
+    low, high = tank_v - RAMP_V, tank_v + RAMP_V
     start = 1e-9
     lines = [
         "* varactor second check",
@@ -188,7 +188,7 @@ def check_deck(kit, vtune, common_mode, vdd):
         ".temp 27",
         f"Vtune tune 0 {vtune}",
         f"Vramp gp 0 pwl(0 {low} {start} {low} {start + RAMP_S} {high} {start + 2 * RAMP_S} {low})",
-        f"Vbias bias 0 {common_mode}",
+        f"Vbias bias 0 {tank_v}",
         f"Lbias bias gl {BIAS_H}",
         "Idrive 0 gl dc 0 ac 1",
         *units,
@@ -208,22 +208,22 @@ def check_deck(kit, vtune, common_mode, vdd):
 
 
 def test_second_check(table, any_kit):
-    vtune, common_mode, vdd = CHECK_POINTS[any_kit.name]
+    vtune, tank_v, vdd = CHECK_POINTS[any_kit.name]
     axes = grid(table)
-    assert vtune in axes["vtune_v"] and common_mode in axes["common_mode_v"]
-    output = spice.run(check_deck(any_kit, vtune, common_mode, vdd), kit=any_kit, name="varactor_check")
+    assert vtune in axes["vtune_v"] and tank_v in axes["tank_v"]
+    output = spice.run(check_deck(any_kit, vtune, tank_v, vdd), kit=any_kit, name="varactor_check")
     printed = spice.printed(output, ["c_ramp", *(f"z{part}{k}" for k in range(3) for part in "ri")])
     lookup = tv.VaractorTable(table)
 
-    assert printed["c_ramp"] == near(lookup.capacitance(vtune, common_mode, vdd), rel=0.02)
+    assert printed["c_ramp"] == near(lookup.capacitance(vtune, tank_v, vdd), rel=0.02)
     for k, frequency in enumerate(FREQUENCIES_HZ):
         omega = 2 * math.pi * frequency
         y = 1 / complex(printed[f"zr{k}"], printed[f"zi{k}"]) - 1 / (1j * omega * BIAS_H)
-        q = lookup.q(vtune, common_mode, vdd, frequency)
+        q = lookup.q(vtune, tank_v, vdd, frequency)
         assert y.imag / y.real == near(q, rel=0.01 if frequency == 2.44e9 else 0.02)
         if frequency == 2.44e9:
-            assert y.imag / omega == near(lookup.capacitance_loss(vtune, common_mode, vdd), rel=0.01)
-            assert (1 / y).real == near(lookup.resistance(vtune, common_mode, vdd), rel=0.01)
+            assert y.imag / omega == near(lookup.capacitance_loss(vtune, tank_v, vdd), rel=0.01)
+            assert (1 / y).real == near(lookup.resistance(vtune, tank_v, vdd), rel=0.01)
 
 
 # PARSE
@@ -316,25 +316,25 @@ def linear_table(kit):
 
 def test_lookup_between_points_by_hand(any_kit):
     lookup = tv.VaractorTable(linear_table(any_kit))
-    vtune, common_mode, vdd = 0.4567, 0.5432, 1.1234
+    vtune, tank_v, vdd = 0.4567, 0.5432, 1.1234
     extra = vdd if any_kit.name == "ihp" else 0.0
-    assert lookup.capacitance(vtune, common_mode, vdd) == near(
-        1e-15 * (5 - 2 * vtune + 3 * common_mode + 0.5 * extra), rel=1e-9)
-    assert lookup.capacitance_loss(vtune, common_mode, vdd) == near(
-        1.2e-15 * (5 - 2 * vtune + 3 * common_mode + 0.5 * extra), rel=1e-9)
-    assert lookup.resistance(vtune, common_mode, vdd) == near(
-        100 + 10 * vtune - 5 * common_mode + 2 * extra, rel=1e-9)
-    q = 150 - 20 * vtune + 10 * common_mode - 4 * extra
-    assert lookup.q(vtune, common_mode, vdd) == near(q, rel=1e-9)
-    assert lookup.q(vtune, common_mode, vdd, 1.22e9) == near(2 * q, rel=1e-9)
+    assert lookup.capacitance(vtune, tank_v, vdd) == near(
+        1e-15 * (5 - 2 * vtune + 3 * tank_v + 0.5 * extra), rel=1e-9)
+    assert lookup.capacitance_loss(vtune, tank_v, vdd) == near(
+        1.2e-15 * (5 - 2 * vtune + 3 * tank_v + 0.5 * extra), rel=1e-9)
+    assert lookup.resistance(vtune, tank_v, vdd) == near(
+        100 + 10 * vtune - 5 * tank_v + 2 * extra, rel=1e-9)
+    q = 150 - 20 * vtune + 10 * tank_v - 4 * extra
+    assert lookup.q(vtune, tank_v, vdd) == near(q, rel=1e-9)
+    assert lookup.q(vtune, tank_v, vdd, 1.22e9) == near(2 * q, rel=1e-9)
 
 
 def test_lookup_at_grid_points_is_the_table(table):
     lookup = tv.VaractorTable(table)
     axes = grid(table)
     c, q = values(table, "c_f"), values(table, "q")
-    for i, j in ((0, 0), (3, 2), (len(axes["vtune_v"]) - 1, len(axes["common_mode_v"]) - 1)):
-        point = (axes["vtune_v"][i], axes["common_mode_v"][j])
+    for i, j in ((0, 0), (3, 2), (len(axes["vtune_v"]) - 1, len(axes["tank_v"]) - 1)):
+        point = (axes["vtune_v"][i], axes["tank_v"][j])
         if "vdd_v" in axes:
             assert lookup.capacitance(*point, 1.32) == near(c[i, j, 2], rel=1e-12)
             assert lookup.q(*point, 1.08) == near(q[i, j, 0], rel=1e-12)
@@ -345,12 +345,12 @@ def test_lookup_at_grid_points_is_the_table(table):
 
 def edge_cases(name):
     top = {"sky130": 1.98, "ihp": 1.32}[name]
-    modes = {"sky130": (0.5, 1.0), "ihp": (0.3, 0.7)}[name]
+    modes = {"sky130": (0.0, 2.0), "ihp": (0.0, 1.4)}[name]
     cases = [
         ((0.0, modes[0]), "vtune_v", -0.001),
         ((top, modes[0]), "vtune_v", top + 0.001),
-        ((0.5, modes[0]), "common_mode_v", modes[0] - 0.001),
-        ((0.5, modes[1]), "common_mode_v", modes[1] + 0.001),
+        ((0.5, modes[0]), "tank_v", modes[0] - 0.001),
+        ((0.5, modes[1]), "tank_v", modes[1] + 0.001),
     ]
     if name == "ihp":
         cases += [((0.5, 0.5, 1.08), "vdd_v", 1.079), ((0.5, 0.5, 1.32), "vdd_v", 1.321)]
@@ -363,7 +363,7 @@ def test_lookup_refuses_outside_grid(name, kit, ihp_kit):
     for inside, axis, past in edge_cases(name):
         point = list(inside) + ([1.2] if name == "ihp" and len(inside) == 2 else [])
         lookup.capacitance(*point)
-        k = ["vtune_v", "common_mode_v", "vdd_v"].index(axis)
+        k = ["vtune_v", "tank_v", "vdd_v"].index(axis)
         point[k] = past
         with pytest.raises(TableError, match=axis):
             lookup.capacitance(*point)
