@@ -15,6 +15,7 @@ CURRENT_MAX_MA = 20.0               # above zero
 AREA_MAX_MM2 = 4.0                  # above zero
 PHASE_NOISE_DBC_HZ = (-160.0, -60.0)
 OFFSET_MAX_MHZ = 100.0              # above zero
+AMPLITUDE_MV = (100.0, 2000.0)     # least differential peak
 LOAD_FF = (0.0, 1000.0)             # 0 leaves the tank unloaded
 LOAD_DEFAULT_FF = 50.0
 
@@ -76,6 +77,7 @@ class Spec:
     current_max_ma: float           # core current from vdd
     area_max_mm2: float
     phase_noise: PhaseNoise
+    amplitude_min_mv: float         # least differential peak
     load_ff: float                  # on outp and on outn
 
 
@@ -87,6 +89,7 @@ TABLES = {
     "current": ("max_ma",),
     "area": ("max_mm2",),
     "phase_noise": ("max_dbc_hz", "offset_mhz"),
+    "amplitude": ("min_mv",),
 }
 OPTIONAL_TABLE = "load"
 LOAD_KEY = "capacitance_ff"
@@ -167,6 +170,8 @@ def _parse(document: dict, kit: str, source: str) -> Spec:
     phase_noise = _number(noise, "max_dbc_hz", "phase_noise", source)
     _within(phase_noise, PHASE_NOISE_DBC_HZ, "phase_noise.max_dbc_hz", "dBc/Hz", source)
     offset = _positive(noise, "offset_mhz", "phase_noise", OFFSET_MAX_MHZ, "MHz", source)
+    amplitude = _number(tables["amplitude"], "min_mv", "amplitude", source)
+    _within(amplitude, AMPLITUDE_MV, "amplitude.min_mv", "mV", source)
 
     return Spec(
         kit=kit,
@@ -176,6 +181,7 @@ def _parse(document: dict, kit: str, source: str) -> Spec:
         current_max_ma=current,
         area_max_mm2=area,
         phase_noise=PhaseNoise(phase_noise, offset),
+        amplitude_min_mv=amplitude,
         load_ff=_load(document, source),
     )
 

@@ -45,8 +45,9 @@ def test_spec_command_prints_both_kits(capsys):
     assert "| band (GHz) | 2.4 to 2.48 | 2.4 to 2.48 |" in printed
     assert "| phase noise (dBc/Hz) | at most -105 at 1 MHz | at most -105 at 1 MHz |" in printed
     assert "| load on each output (fF) | 50 | 50 |" in printed
+    assert "| amplitude (mV) | at least 400, differential peak | at least 400, differential peak |" in printed
     assert printed[-1] == "| kit | sky130 | ihp |"
-    assert len(printed) == 10       # header, rule, eight rows
+    assert len(printed) == 11       # header, rule, nine rows
 
 
 def test_spec_command_prints_one_kit(capsys):
