@@ -5,9 +5,11 @@ KITS := sky130 ihp
 BUILDS := $(addprefix build-,$(KITS))
 CONFIGS := $(foreach kit,$(KITS),signoff/vco_$(kit).toml)
 
-.PHONY: all build $(BUILDS) tables test pytest signoff clean
+SPEC := specs/ism_2g4.toml
 
-all: build
+.PHONY: all build $(BUILDS) tables size test pytest signoff clean
+
+all: size build
 
 $(BIN)/kartank: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,6 +24,10 @@ $(BUILDS): build-%: $(BIN)/kartank
 
 tables: $(BIN)/kartank
 	$(BIN)/kartank tables --out build
+
+# Writes build/<kit>/sizing.json and the committed core parameters that the layouts read
+size: $(BIN)/kartank
+	$(BIN)/kartank size $(SPEC) --out build --core params/core.toml
 
 pytest: $(BIN)/kartank
 	$(BIN)/python -m pytest -q

@@ -13,7 +13,7 @@ The table below gives one row for each finding, with the test or run that
 covers it. The design so far holds the core ``kartank_core`` on SKY130 and
 IHP SG13G2 (the pair with dummies and guard ring, the PMOS tail mirror with
 enable), the kit modules, parameter file, schematic writer and bias tests,
-the tank and spiral models, the typed specification and the device tables.
+the tank and spiral models, the typed specification, the device tables and the sizing engine.
 Where the covering test does not exist yet, the row says so and names the
 part that will bring it. The later rows (17 to 31) come from the trials and
 reviews of the changed plan and follow the second review.
@@ -59,16 +59,16 @@ First review
      - Headroom rule at zero swing at ss, -40 C and the low supply, with the
        pair and tail sized together. The start-up bench prints ``ctap_v`` and
        ``tail_vsd_v``.
-     - In part. For SKY130 the bias test (``tests/test_bias.py``) runs
-       ngspice on the core's parameters and checks
-       vdd_min - Vgs(I/2) >= Vdsat(tail) + 50 mV at ss and 1.62 V, both at
-       -40 C and at 125 C. The hot point has the smaller margin (0.457 V
-       against 0.488 V, from ``kartank bias --kit sky130``), because the
-       tail's Vdsat rises with temperature, so the engine will check both.
-       The same test holds the IHP core at ss and 1.08 V, where the margin
-       is 0.196 V hot and 0.204 V cold (``kartank bias --kit ihp``). The
-       engine test comes with the sizing engine, and the printed figures
-       with the start-up bench.
+     - The sizing engine (``kartank/sizing.py``) sizes the pair and the tail
+       together and holds vdd_min - Vgs(I/2) >= Vdsat(tail) + 50 mV at zero
+       swing at ss and the low supply, cold and hot, at every point it
+       judges. ``tests/test_sizing.py`` holds the row just past its limit,
+       and ``test_headroom_against_the_operating_point`` in
+       ``tests/test_sizing_second.py`` compares the engine's figure with
+       ``kartank bias``. The bias test (``tests/test_bias.py``) holds the
+       rule at both ss points on the committed sizes (0.551 V hot and
+       0.559 V cold on SKY130, 0.195 V and 0.202 V on IHP, from
+       ``kartank bias``). The printed figures come with the start-up bench.
    * - 4
      - At 1 MHz offset a passive tank of Q 5.4 reads 4kT Rp, 47 dB below the
        inductive asymptote, so the noise cross-check fails a clean design,
@@ -110,9 +110,14 @@ First review
      - End codes reach past each band edge by the prediction error plus 1%,
        wiring capacitance is taken from the layout, the banks are checked at
        all twelve points, and an own goal holds ``tank.f0_error_pct`` to 2%.
-     - Not built yet. Comes with the sizing engine's bank and wiring steps,
-       the tuning bench (``spec:band_low``, ``spec:band_high``) and the tank
-       bench with its goal.
+     - In part. The sizing engine checks the banks at all twelve points and
+       needs the end codes past each band edge by its prediction error,
+       half the inductance disagreement and 1%
+       (``test_band_margin_just_past_the_needed_margin``,
+       ``test_every_point_reaches_past_the_band_with_its_margin``). The
+       wiring capacitance of the layout's tank nets is not counted yet
+       (``kartank:sizing:engine`` on the pending list); the tuning bench and
+       the tank bench with its goal come later.
    * - 8
      - With the core off, the tank nodes sit near 0.1 V, where a varactor
        unit has a quarter of its operating capacitance and three times its
@@ -121,8 +126,10 @@ First review
      - The tank bench runs at the ``en``-high operating point, and the noise
        and pnoise benches at a biased static state with vtune shifted by the
        common-mode difference.
-     - Not built yet. Comes with the tank and noise benches and the engine
-       test at both states.
+     - In part. The sizing engine predicts the ac resonance at the en-high
+       operating point and the running frequency at the running ``ctap``,
+       and ``tests/test_sizing_second.py`` compares the first with ngspice
+       ac runs of the sized tank. The tank and noise benches come later.
    * - 9
      - A guard-ring spacing cut leaves the ring closed and on its supply, so
        the own check passes. A signed error of -3 dB meets a 1.5 dB maximum.
@@ -365,9 +372,12 @@ repeat it, the sizing engine will add it to the tank, and every bench will
 place it on ``outp`` and ``outn``. The typed specification
 (``kartank/spec.py``) now states it, 50 fF per output by default
 (``specs/ism_2g4.toml``), and ``tests/test_spec.py`` holds the default, an
-explicit 0 and values past its range. The pending row
-``kartank:miss:review2_output_load`` is narrowed to the engine and the
-benches, which do not use it yet.
+explicit 0 and values past its range. The sizing engine
+adds it across the tank at every point, and
+``test_load_lowers_f0_by_its_share_of_the_capacitance`` in
+``tests/test_sizing.py`` holds the shift to the share it should have. The
+pending row ``kartank:miss:review2_output_load`` is narrowed to the benches,
+which do not place it yet.
 
 Trials of the spiral links
 --------------------------
@@ -487,8 +497,11 @@ small ngspice checks of the varactor units and of parameter passing.
        1.32 V). ``test_ihp_varactor_supply_slope_against_its_tuning_slope``
        in ``tests/test_tables.py`` holds dC/dvdd negative and under half of
        dC/dvtune; it printed -2.90 fF/V against +20.98 fF/V for the 10 um
-       table unit at tt, 27 C, a 0.5 V common mode and vtune near 1 V. The prediction comes with the sizing engine, and the
-       measurement with the pushing bench.
+       table unit at tt, 27 C, a 0.5 V common mode and vtune near 1 V. The sizing engine
+       (``kartank/sizing.py``) predicts pushing at 27 C on each process and
+       keeps only banks under 20 MHz/V (14.0 MHz/V at worst for the sized
+       IHP design, ``kartank size``); the measurement comes with the pushing
+       bench.
 
 Trials of the banks and varactors
 ---------------------------------
@@ -538,8 +551,11 @@ inside the whole oscillator schematic at tt, ss and ff.
      - In part. Both configurations carry the own row ``oxide_stress`` at
        every corner, and it stays on the pending list until the tuning bench
        prints ``stress_v``. The IHP limit is read from the kit's model file
-       (``oxide_rating`` in ``kartank/kits/ihp.py``). The bound comes with the
-       sizing engine.
+       (``oxide_rating`` in ``kartank/kits/ihp.py``). The sizing engine bounds the
+       amplitude from above at every point and judges the row; on SKY130 it
+       predicts 1.994 V at ff, -40 C, 1.98 V, unmet, and the README records
+       the four attempts behind calling it out of reach in this circuit.
+       ``tests/test_sizing.py`` holds the row just past its limit.
 
 Review of the varactor change
 -----------------------------
@@ -568,8 +584,12 @@ notes and reran the trial oscillator schematic.
        ``f_run_error_pct``, which feeds the band margin.
      - In part. The varactor tables give C against vtune over a grid of
        tank common modes (0.5 to 1.0 V on SKY130, 0.3 to 0.7 V on IHP), which
-       the running prediction needs. The prediction comes with the sizing engine, and
-       ``f_run_error_pct`` with the tuning bench.
+       the running prediction needs. The tables now span each node's whole swing (0
+       to 2.0 V on SKY130, 0 to 1.4 V on IHP). The sizing engine predicts
+       the running frequency from each varactor averaged over its swing, and
+       ``test_running_oscillator_against_a_transient`` in
+       ``tests/test_sizing_second.py`` compares it with a transient at one
+       point; ``f_run_error_pct`` comes with the tuning bench.
    * - 28
      - The IHP model's ``rfmode`` switch changes capacitance as well as loss
        (23% more at vtune 0 with ``rfmode=1``), while the extracted netlist
@@ -580,7 +600,9 @@ notes and reran the trial oscillator schematic.
      - In part. The IHP varactor table keeps C at ``rfmode=0`` and at
        ``rfmode=1`` and its loss at ``rfmode=1``.
        ``test_ihp_rfmode_changes_c_and_gives_finite_q`` finds C 23.2% higher
-       with ``rfmode=1`` at vtune 0, as the trial did. The margin comes with the sizing engine.
+       with ``rfmode=1`` at vtune 0, as the trial did. The sizing engine adds the frequency shift between
+       the two settings to each point's band margin (up to 5.2% for the sized
+       IHP design).
    * - 29
      - ``oxide_stress`` read from the start-up bench, which never sets vtune
        to the rail, passes at about 1.5 V while the rail case reaches 2.02 V.
@@ -600,7 +622,10 @@ notes and reran the trial oscillator schematic.
        resistor, and the switch must not conduct in reverse at the trough.
      - In part. The switch table gives the off capacitance at the drain
        over the tank's common-mode range and the on-resistance at each supply
-       end. The bias resistor and the bank schematic test come
+       end. The sizing engine counts a 100 kohm bias
+       resistor from each floating node to ``ctap`` and judges the off
+       switch's peak in ``oxide_stress`` and its trough in
+       ``switch_trough``. The kit resistor and the bank schematic test come
        with the banks.
    * - 31
      - The static noise tank cannot hold the SKY130 nfet varactor's

@@ -105,12 +105,43 @@ def spec_table(path: Path, kit_name: str | None = None) -> str:
         ("core current (mA)", lambda s: f"at most {s.current_max_ma:g}"),
         ("area (mm2)", lambda s: f"at most {s.area_max_mm2:g}"),
         ("phase noise (dBc/Hz)", lambda s: f"at most {s.phase_noise.max_dbc_hz:g} at {s.phase_noise.offset_mhz:g} MHz"),
+        ("amplitude (mV)", lambda s: f"at least {s.amplitude_min_mv:g}, differential peak"),
         ("load on each output (fF)", lambda s: f"{s.load_ff:g}"),
         ("kit", lambda s: s.kit),
     ]
     lines = ["| quantity | " + " | ".join(s.kit for s in specs) + " |", "|---|" + "---|" * len(specs)]
     lines += [f"| {name} | " + " | ".join(cell(s) for s in specs) + " |" for name, cell in rows]
     return "\n".join(lines)
+
+
+def size_specification(path: Path, kit_names: list[str] | None, out: Path, jobs: int | None, spirals: Path,
+                       core: Path | None) -> int:
+    """Size each kit of the specification, print its sizes and points, and write build/<kit>/sizing.json;
+    the core parameter file is written only when every kit was sized."""
+    from kartank import sizing, spiral, tables
+
+    specs = [load_spec(path, name) for name in kit_names] if kit_names else load_specs(path)
+    done, failed = [], False
+    for spec in specs:
+        kit = load_kit(spec.kit)
+        built = tables.build_tables(kit, folder=out, jobs=jobs)
+        base = spiral.load_spiral(spirals, spec.kit)
+        print(f"{spec.kit}, {path}\n")
+        try:
+            result = sizing.size(kit, built, spec, base)
+        except sizing.NoDesign as error:
+            print(f"kartank: {error}\n", file=sys.stderr)
+            failed = True
+            continue
+        print(sizing.describe(result, kit))
+        print(f"\nwrote {sizing.write(result, kit, out)}\n")
+        done.append((result, kit))
+    if failed:
+        return 1
+    if core is not None:
+        core.write_text(sizing.core_file(done))
+        print(f"wrote {core}")
+    return 0
 
 
 def show_spec(path: Path, kit_name: str | None) -> int:
@@ -140,12 +171,25 @@ def main(argv: list[str] | None = None) -> int:
     t.add_argument("--kit", action="append", choices=KITS, help="kit (default: every kit)")
     t.add_argument("--out", type=Path, default=Path("build"), help="folder for <kit>/tables")
     t.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
+    z = sub.add_parser("size", help="size every kit of a specification and write build/<kit>/sizing.json")
+    z.add_argument("spec", type=Path)
+    z.add_argument("--kit", action="append", help="kit (default: every kit the file lists)")
+    z.add_argument("--out", type=Path, default=Path("build"), help="folder for <kit>/tables and <kit>/sizing.json")
+    z.add_argument("--jobs", type=int, default=None, help="ngspice runs at once for missing tables")
+    z.add_argument("--spirals", type=Path, default=DEFAULT_SPIRALS, help="spiral drawing settings")
+    z.add_argument("--core", type=Path, default=None, help="also write the core parameter file the layout reads")
     p = sub.add_parser("spec", help="print the parsed specification, one column per kit")
     p.add_argument("spec", type=Path)
     p.add_argument("--kit", help="kit (default: every kit the file lists)")
     args = parser.parse_args(argv)
     if args.command == "spec":
         return show_spec(args.spec, args.kit)
+    if args.command == "size":
+        try:
+            return size_specification(args.spec, args.kit, args.out, args.jobs, args.spirals, args.core)
+        except (KitError, ParamsError, SpiceError) as err:
+            print(f"kartank: {err}", file=sys.stderr)
+            return 1
     try:
         for kit_name in args.kit or KITS:
             if args.command == "build":

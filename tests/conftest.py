@@ -94,3 +94,37 @@ def typical(tmp_path_factory):
             done[kit.name] = tables.build_tables(kit, ("tt",), (27,), folder, jobs=2)
         return done[kit.name]
     return get
+
+
+# DEVICE TABLES AT EVERY CORNER AND THE SIZED DESIGN
+
+@pytest.fixture(scope="session")
+def all_tables():
+    """Every table of a kit, built into the project's build folder or reused from it, as `make tables`
+    leaves them."""
+    from kartank import tables
+
+    done = {}
+
+    def get(kit):
+        if kit.name not in done:
+            done[kit.name] = tables.build_tables(kit, folder=ROOT / "build", jobs=2)
+        return done[kit.name]
+    return get
+
+
+@pytest.fixture(scope="session")
+def sized(all_tables):
+    """The engine's design of the default specification for a kit, sized once per session."""
+    from kartank import sizing, spiral
+    from kartank.spec import load_spec
+
+    done = {}
+
+    def get(kit):
+        if kit.name not in done:
+            spec = load_spec(ROOT / "specs" / "ism_2g4.toml", kit.name)
+            base = spiral.load_spiral(ROOT / "params" / "spiral.toml", kit.name)
+            done[kit.name] = sizing.size(kit, all_tables(kit), spec, base)
+        return done[kit.name]
+    return get

@@ -60,20 +60,23 @@ def test_device_lines(any_kit, any_params, tmp_path):
 def test_ihp_pair_line(ihp_kit, ihp_params, tmp_path):
     text = write_core(ihp_kit, ihp_params, tmp_path / "core.spice").read_text()
     pair_line = next(line for line in text.splitlines() if line.startswith("XMA "))
-    assert pair_line == "XMA outp outn vss vss sg13_lv_nmos w=48u l=0.13u ng=8 m=1"
+    pair = ihp_params.pair
+    fingers = 4 * pair.fingers
+    assert pair_line == (f"XMA outp outn vss vss sg13_lv_nmos w={round(pair.finger_w_um * fingers, 6):g}u "
+                         f"l={pair.l_um:g}u ng={fingers} m=1")
 
 
 @pytest.mark.parametrize("any_kit, change, name, key, value", [
     ("sky130", lambda p: replace(p, pair=replace(p.pair, fingers=3)), "XMA", "m", "12"),
     ("sky130", lambda p: replace(p, pair=replace(p.pair, finger_w_um=3.5)), "XMDUM", "w", "3.5"),
-    ("sky130", lambda p: replace(p, tail=replace(p.tail, l_um=1.0)), "XMOUT", "l", "1"),
+    ("sky130", lambda p: replace(p, tail=replace(p.tail, l_um=0.8)), "XMOUT", "l", "0.8"),
     ("sky130", lambda p: replace(p, tail=replace(p.tail, fingers=3, out_units=25)), "XMOUT", "m", "75"),
     ("sky130", lambda p: replace(p, enable=replace(p.enable, fingers=5)), "XMEN", "m", "5"),
     ("ihp", lambda p: replace(p, pair=replace(p.pair, fingers=3)), "XMA", "ng", "12"),
     ("ihp", lambda p: replace(p, pair=replace(p.pair, finger_w_um=3.5, fingers=3)), "XMB", "w", "42u"),
     ("ihp", lambda p: replace(p, pair=replace(p.pair, finger_w_um=3.5), dummy=replace(p.dummy, fingers=1)),
      "XMDUM", "w", "14u"),
-    ("ihp", lambda p: replace(p, tail=replace(p.tail, l_um=1.0)), "XMOUT", "l", "1u"),
+    ("ihp", lambda p: replace(p, tail=replace(p.tail, l_um=0.5)), "XMOUT", "l", "0.5u"),
     ("ihp", lambda p: replace(p, tail=replace(p.tail, fingers=3, out_units=25)), "XMOUT", "ng", "75"),
     ("ihp", lambda p: replace(p, tail=replace(p.tail, finger_w_um=2.0, fingers=3, ref_units=4)), "XMREF", "w", "24u"),
     ("ihp", lambda p: replace(p, enable=replace(p.enable, fingers=5)), "XMEN", "ng", "5"),

@@ -125,8 +125,12 @@ def test_fingers_at_range_ends_pass(document, kit, tmp_path, dotted, count):
 
 
 def units(document, ref_units, out_units):
+    """The mirror's unit counts, with the tail current they mirror from the reference."""
     variant = changed(document, "sky130.tail.ref_units", ref_units)
-    return changed(variant, "sky130.tail.out_units", out_units)
+    variant = changed(variant, "sky130.tail.out_units", out_units)
+    if ref_units > 0 and out_units > 0:
+        variant = changed(variant, "sky130.itail_ma", document["sky130"]["iref_ma"] * out_units / ref_units)
+    return variant
 
 
 @pytest.mark.parametrize("ref_units, out_units, key", [
@@ -158,7 +162,8 @@ def test_mirror_ratio_within_one_percent_passes(document, kit, tmp_path, iref_ma
 
 
 def core_current(document, itail_ma, iref_ma):
-    variant = changed(document, "sky130.itail_ma", itail_ma)
+    """Tail and reference currents with a 25:1 mirror between them."""
+    variant = changed(units(document, 2, 50), "sky130.itail_ma", itail_ma)
     return changed(variant, "sky130.iref_ma", iref_ma)
 
 

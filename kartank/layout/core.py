@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,6 +40,19 @@ TAIL_COLUMNS = 13           # preferred mirror units per row
 TAIL_COLUMN_RANGE = range(8, 21)
 ROWS_PER_BAR = 2            # mirror rows between n-tap bars, for the latch-up rule on tap distance
 BAR_SPACE = 1.0             # tap bar to device box
+PAIR_NETS = ("outp", "vss", "outn")
+TAIL_NETS = ("vdd", "ctap", "ibias", "en")
+
+
+def track_pitch(kit: Kit) -> float:
+    """Least pitch of the metal2 tracks over a row, which also leaves room for the metal1 landings."""
+    metal1, metal2 = kit.metal(1), kit.metal(2)
+    return max(TRACK_WIDTH + kit.space(metal2) + 0.1, kit.cut(metal1).landing(True) + kit.space(metal1))
+
+
+def least_finger_width(kit: Kit, nets: int) -> float:
+    """Narrowest finger whose row holds a track for each of `nets` nets."""
+    return math.ceil(track_pitch(kit) * (nets + 1) / 0.01 - 1e-6) * 0.01
 
 
 @dataclass
@@ -109,7 +123,7 @@ class CoreLayout:
         diff_y1 = max(p.diff.y1 for p in row)
         landing = self.strap_width
         pitch = (diff_y1 - diff_y0) / (len(nets) + 1)
-        if pitch < TRACK_WIDTH + kit.space(metal2) + 0.1 or pitch < landing + kit.space(metal1):
+        if pitch < track_pitch(kit):
             raise LayoutError(f"fingers of {diff_y1 - diff_y0:.2f} um hold no {len(nets)} tracks")
         x0 = min(p.diff.x0 for p in row) - STRAP_GAP - landing      # left edge of the first gate strap
         tracks = {}
@@ -207,8 +221,8 @@ class CoreLayout:
         self.draw.tap_ring(tail_ring, RING_WIDTH, "n", tail.bars)
         self.draw.rect(self.kit.role("nwell"), Rect(tail_ring.x0 - WELL_ENCLOSURE, tail_ring.y0 - WELL_ENCLOSURE,
                                              tail_ring.x1 + WELL_ENCLOSURE, tail_ring.y1 + WELL_ENCLOSURE))
-        self.wire_block(pair, pair_ring, ["outp", "vss", "outn"], "vss")
-        self.wire_block(tail, tail_ring, ["vdd", "ctap", "ibias", "en"], "vdd")
+        self.wire_block(pair, pair_ring, list(PAIR_NETS), "vss")
+        self.wire_block(tail, tail_ring, list(TAIL_NETS), "vdd")
         return self.cell
 
     def wire_block(self, block: Block, ring: Rect, nets: list[str], supply: str) -> None:

@@ -1,0 +1,209 @@
+import math
+from dataclasses import replace
+
+import pytest
+from pytest import approx
+
+from kartank import sizing, spiral, tank
+from kartank.sizing import Banks, Design, Mirror, Pair, Point, PointFigures, Row, SizingError
+from kartank.spec import load_spec
+from conftest import ROOT
+
+SPEC = ROOT / "specs" / "ism_2g4.toml"
+SPIRALS = ROOT / "params" / "spiral.toml"
+
+
+# WORST POINT
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_takes_the_least_of_a_min_row_and_the_greatest_of_a_max_row(order):
+    values = {"a": 2.5, "b": 3.5}
+    ordered = {name: values[name] for name in order}
+    assert sizing.worst(ordered, "min") == ("a", 2.5)
+    assert sizing.worst(ordered, "max") == ("b", 3.5)
+
+
+@pytest.mark.parametrize("values, sense, fault", [
+    ({}, "min", "no values"),
+    ({"a": float("nan")}, "min", "not a number"),
+    ({"a": "3"}, "max", "not a number"),
+    ({"a": 1.0}, "least", "neither min nor max"),
+])
+def test_worst_refuses_bad_input(values, sense, fault):
+    with pytest.raises(SizingError, match=fault):
+        sizing.worst(values, sense)
+
+
+def test_an_infinite_figure_fails_its_row():
+    assert not Row("phase_noise", math.inf, -105.0, "max", "p").passed
+    assert not Row("amplitude", -math.inf, 440.0, "min", "p").passed
+
+
+# ROWS JUST PAST EACH LIMIT
+@pytest.fixture(scope="module")
+def spec_and_design(kit):
+    spec = load_spec(SPEC, "sky130")
+    base = spiral.load_spiral(SPIRALS, "sky130")
+    design = Design(base, 1.0, Pair(5.0, 2, 0.15), Mirror(4.0, 4, 1.0, 2, 20), Banks(100, 8.0, 10.0))
+    return spec, design
+
+
+def good_figures(spec) -> list[PointFigures]:
+    return [PointFigures(point=point, vcm_op_v=0.8, vcm_run_v=0.7, headroom_v=0.4, gm_rp=4.0, rp_start_ohm=800.0,
+                         rp_min_ohm=800.0, rp_max_ohm=1200.0, q_min=6.0, amplitude_min_v=0.6, amplitude_max_v=0.9,
+                         stress_v=1.5, switch_trough_v=0.2, phase_noise_dbc=-115.0, startup_ns=30.0,
+                         band_low_ghz=2.2, band_high_ghz=2.7, margin_low_pct=8.0, margin_high_pct=8.0,
+                         margin_needed_pct=3.0, rfmode_pct=0.0, overlap=1.0)
+            for point in sizing.points(spec)]
+
+
+PUSHING = {"tt 27 C 1.8 V": 1.0, "ss 27 C 1.8 V": -2.0, "ff 27 C 1.8 V": 0.5}
+
+
+def judged(kit, spec, design, point_name, **values):
+    figures = good_figures(spec)
+    for figure in figures:
+        if figure.point.name == point_name:
+            for name, value in values.items():
+                setattr(figure, name, value)
+    return {row.name: row for row in sizing.judge(kit, spec, design, figures, PUSHING)}
+
+
+def test_good_figures_meet_every_row(kit, spec_and_design):
+    spec, design = spec_and_design
+    rows = judged(kit, spec, design, "none")
+    assert all(row.passed for row in rows.values()), [row for row in rows.values() if not row.passed]
+
+
+STEP = 1e-3
+LIMITS = {      # figure -> (row, value at the limit, sense of the row, point it is judged at)
+    "gm_rp": ("gm_rp", sizing.GM_RP_MIN, "min", "ss 125 C 1.62 V"),
+    "headroom_v": ("headroom", sizing.HEADROOM_MIN_V, "min", "ss -40 C 1.62 V"),
+    "overlap": ("code_overlap", sizing.OVERLAP_MIN, "min", "tt 125 C 1.98 V"),
+    "stress_v": ("oxide_stress", 1.98 - sizing.STRESS_MARGIN_V, "max", "ff -40 C 1.98 V"),
+    "amplitude_min_v": ("amplitude", 0.4 * sizing.AMPLITUDE_MARGIN, "min", "ss 125 C 1.62 V"),
+    "phase_noise_dbc": ("phase_noise", -105.0, "max", "ss 125 C 1.98 V"),
+    "switch_trough_v": ("switch_trough", sizing.SWITCH_TROUGH_MIN_V, "min", "ff -40 C 1.62 V"),
+}
+
+
+@pytest.mark.parametrize("figure", list(LIMITS))
+@pytest.mark.parametrize("side", [-1, 1])
+def test_row_just_past_its_limit(kit, spec_and_design, figure, side):
+    spec, design = spec_and_design
+    name, limit, sense, point = LIMITS[figure]
+    value = limit + side * STEP
+    row = judged(kit, spec, design, point, **{figure: value})[name]
+    assert row.point == point
+    assert row.passed == ((side > 0) == (sense == "min"))
+
+
+@pytest.mark.parametrize("edge", ["low", "high"])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_band_margin_just_past_the_needed_margin(kit, spec_and_design, edge, side):
+    spec, design = spec_and_design
+    row = judged(kit, spec, design, "ff 125 C 1.62 V", margin_needed_pct=4.0,
+                 **{f"margin_{edge}_pct": 4.0 + side * STEP})[f"band_{edge}_margin"]
+    assert row.point == "ff 125 C 1.62 V"
+    assert row.passed == (side > 0)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_area_just_past_the_limit(kit, spec_and_design, side):
+    spec, design = spec_and_design
+    area_mm2 = sizing.area_um2(design.spiral) / 1e6
+    limited = replace(spec, area_max_mm2=area_mm2 + side * STEP)
+    row = judged(kit, limited, design, "none")["area"]
+    assert row.passed == (side > 0)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_current_just_past_the_limit(kit, spec_and_design, side):
+    spec, design = spec_and_design
+    limited = replace(spec, current_max_ma=design.current_ma + side * STEP)
+    assert judged(kit, limited, design, "none")["current"].passed == (side > 0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_point_of_two_failing_points_in_either_order(kit, spec_and_design, order):
+    spec, design = spec_and_design
+    figures = good_figures(spec)
+    chosen = [figures[3], figures[7]]
+    for figure, value in zip([chosen[k] for k in order], (1.99, 2.05)):
+        figure.stress_v = value
+    rows = {row.name: row for row in sizing.judge(kit, spec, design, figures, PUSHING)}
+    worst = [chosen[k] for k in order][1]
+    assert rows["oxide_stress"].point == worst.point.name
+    assert rows["oxide_stress"].value == 2.05
+
+
+def test_pushing_row_takes_the_magnitude(kit, spec_and_design):
+    spec, design = spec_and_design
+    rows = {row.name: row for row in sizing.judge(kit, spec, design, good_figures(spec),
+                                                   {"a": -21.0, "b": 5.0})}
+    assert rows["pushing"].value == 21.0 and not rows["pushing"].passed
+
+
+# TANK PARTS
+def test_high_metal_corner_lowers_q_and_rp(any_kit):
+    base = spiral.load_spiral(SPIRALS, any_kit.name)
+    figures = {}
+    for metal in (-1, 0, 1):
+        coil = sizing.coil_at(base, any_kit, Point("tt", metal, 125.0, any_kit.supply.nominal))
+        model = tank.Tank(coil.inductance_h, coil.series_ohm, 1e-12)
+        figures[metal] = (tank.quality(model), tank.parallel_resistance(model))
+    assert figures[1][0] < figures[0][0] < figures[-1][0]
+    assert figures[1][1] < figures[0][1] < figures[-1][1]
+
+
+def test_load_lowers_f0_by_its_share_of_the_capacitance(any_kit, typical):
+    spec = load_spec(SPEC, any_kit.name)
+    base = spiral.load_spiral(SPIRALS, any_kit.name)
+    design = Design(base, 1.0, Pair(5.0, 2, any_kit.limits["nmos"].min_length),
+                    Mirror(4.0, 4, max(d.l_um for d in sizing.mos_devices(any_kit) if d.role == "tail"), 2, 20),
+                    Banks(40, 8.0, 10.0))
+    point = Point("tt", 0, 27.0, any_kit.supply.nominal)
+    devices = sizing.Devices.at(typical(any_kit), any_kit, point, design)
+    coil = sizing.coil_at(base, any_kit, point)
+    grids = {load: sizing.frequency_grid(any_kit, design, devices, coil, point, replace(spec, load_ff=load), 0.6, 0.0)
+             for load in (0.0, 50.0)}
+    added = grids[50.0]["c"] - grids[0.0]["c"]
+    assert added == approx(25e-15, rel=1e-9, abs=0)
+    share = grids[50.0]["f"] / grids[0.0]["f"] - 1
+    expected = (1 / (1 + added / grids[0.0]["c"])) ** 0.5 - 1
+    assert share == approx(expected, rel=0.02, abs=0)
+    assert (share < -0.004).all()
+
+
+def test_pair_current_hand_cases(kit, typical):
+    curve = typical(kit).mos("pair", kit.limits["nmos"].min_length, "tt", 27)
+    vgs = 0.9
+    on = curve.at_vgs(vgs)
+    assert sizing.pair_current(curve, 10.0, vgs, vgs) == approx(10 * on["id_a_per_um"], rel=1e-9, abs=0)
+    assert sizing.pair_current(curve, 10.0, vgs, 0.0) == 0.0
+    assert sizing.pair_current(curve, 10.0, vgs, -0.05) < 0
+
+
+def test_small_swing_fundamental_by_hand(kit, typical):
+    """A 1 mV swing leaves the pair linear. Each gate falls as its drain rises, so the differential current
+    is (gm - gds) / 2 times the swing."""
+    curve = typical(kit).mos("pair", kit.limits["nmos"].min_length, "tt", 27)
+    width, current = 40.0, 1e-3
+    op = curve.at_current(current / 2 / width)
+    first, common = sizing.fundamental(curve, width, current, 1e-3, 1.8)
+    assert first == approx((op["gm_s_per_um"] - op["gds_s_per_um"]) * width / 2 * 1e-3, rel=0.01, abs=0)
+    assert common == approx(curve.at_current(current / 2 / width)["vgs_v"], abs=1e-3, rel=0)
+
+
+def test_amplitude_is_zero_below_the_start(kit, typical):
+    curve = typical(kit).mos("pair", kit.limits["nmos"].min_length, "tt", 27)
+    op = curve.at_current(0.5e-3 / 40.0)
+    below = 1.5 / (op["gm_s_per_um"] * 40.0)                # gm Rp = 1.5
+    assert sizing.amplitude(curve, 40.0, 1e-3, below, 1.8)[0] == 0.0
+    above = 6.0 / (op["gm_s_per_um"] * 40.0)
+    assert sizing.amplitude(curve, 40.0, 1e-3, above, 1.8)[0] > 0.2
+
+
+def test_spec_with_temperatures_off_the_tables_is_refused():
+    spec = load_spec(SPEC, "ihp")
+    with pytest.raises(SizingError, match="temperature.low_c"):
+        sizing.points(replace(spec, temperature=replace(spec.temperature, low_c=-20.0)))

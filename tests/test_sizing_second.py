@@ -1,0 +1,113 @@
+import tomllib
+
+import numpy as np
+import pytest
+from pytest import approx
+
+from kartank import bias, check_decks, sizing, spice
+from kartank.params import parse_params
+from kartank.sizing import Point
+
+# Second checks of the engine at one point each: the tank's ac resonance and Q against ngspice, gm Rp
+# and the headroom against the operating-point run of `kartank bias`, and the running oscillator's
+# amplitude, frequency and trough against a transient. The ac point is tt, where the check deck's models
+# match signoff's on both kits.
+CODE = 3
+F0_TOLERANCE = 0.01
+Q_TOLERANCE = 0.10
+BIAS_TOLERANCE = 0.05
+# The tail's Vdsat in the tables comes from a 10 um reference device, which the sized mirror's wider
+# fingers and its true current move by some mV
+HEADROOM_TOLERANCE = 0.1
+RUNNING_F_TOLERANCE = 0.02
+AMPLITUDE_TOLERANCE = 0.2
+CTAP_TOLERANCE_V = 0.05
+
+
+def ac_point(spec):
+    return Point("tt", 0, spec.temperature.high_c, spec.supply.low_v)
+
+
+def engine_state(kit, tables, result, point, vtune, **options):
+    design = result.evaluation.design
+    devices = sizing.Devices.at(tables, kit, point, design)
+    coil = sizing.coil_at(design.spiral, kit, point)
+    vcm = devices.pair.at_current(design.itail_ma * 1e-3 / 2 / design.pair.width_um)["vgs_v"]
+    grid = sizing.frequency_grid(kit, design, devices, coil, point, result.spec, vcm, 0.0, vtune=[vtune], **options)
+    f = float(grid["f"][CODE, 0])
+    q = float(grid["rp"][CODE, 0] * 2 * np.pi * f * grid["c"][CODE, 0])
+    return vcm, f, q
+
+
+def ngspice_tank(kit, result, point, vtune, **options):
+    deck = check_decks.ac_deck(kit, result.evaluation.design, point, result.spec, CODE, vtune, **options)
+    return check_decks.resonance(check_decks.read_series(spice.run(deck, kit, name="tank_ac", timeout_s=600)))
+
+
+@pytest.fixture(scope="module")
+def tank_checks(any_kit, all_tables, sized):
+    result = sized(any_kit)
+    tables = all_tables(any_kit)
+    point = ac_point(result.spec)
+    vtune = point.vdd / 2
+    vcm, f_passive, _ = engine_state(any_kit, tables, result, point, vtune, with_pair=False)
+    _, f_loss, q_loss = engine_state(any_kit, tables, result, point, vtune, with_pair=False, varactor_loss=True)
+    _, f_active, _ = engine_state(any_kit, tables, result, point, vtune)
+    measured = {
+        "passive": ngspice_tank(any_kit, result, point, vtune, with_pair=False, ctap_v=vcm),
+        "loss": ngspice_tank(any_kit, result, point, vtune, with_pair=False, ctap_v=vcm, loss=True),
+        "active": ngspice_tank(any_kit, result, point, vtune, with_pair=True),
+    }
+    predicted = {"passive": (f_passive, None), "loss": (f_loss, q_loss), "active": (f_active, None)}
+    return measured, predicted
+
+
+@pytest.mark.parametrize("state", ["passive", "loss", "active"])
+def test_resonance_against_ngspice_ac(any_kit, tank_checks, state):
+    measured, predicted = tank_checks
+    assert measured[state][0] == approx(predicted[state][0], rel=F0_TOLERANCE, abs=0)
+    assert abs(measured[state][0] / predicted[state][0] - 1) * 100 <= sizing.PREDICTION_ERROR_PCT[any_kit.name]
+
+
+def test_q_against_the_ac_bandwidth(tank_checks):
+    measured, predicted = tank_checks
+    assert measured["loss"][1] == approx(predicted["loss"][1], rel=Q_TOLERANCE, abs=0)
+
+
+@pytest.fixture(scope="module")
+def operating(any_kit, sized):
+    result = sized(any_kit)
+    params = parse_params(tomllib.loads(sizing.core_table(result, any_kit)), any_kit)
+    return result, {name: bias.operating_point(any_kit, params, "ss", temp, result.spec.supply.low_v)
+                    for name, temp in (("hot", result.spec.temperature.high_c),
+                                       ("cold", result.spec.temperature.low_c))}
+
+
+def test_gm_rp_against_the_operating_point(operating):
+    result, points = operating
+    row = next(item for item in result.evaluation.rows if item.name == "gm_rp")
+    assert points["hot"].gm_rp == approx(row.value, rel=BIAS_TOLERANCE, abs=0)
+
+
+def test_headroom_against_the_operating_point(operating):
+    result, points = operating
+    row = next(item for item in result.evaluation.rows if item.name == "headroom")
+    least = min(points["cold"].headroom_margin, points["hot"].headroom_margin)
+    assert least == approx(row.value, rel=HEADROOM_TOLERANCE, abs=0)
+
+
+def test_running_oscillator_against_a_transient(any_kit, all_tables, sized):
+    """At tt, 27 C and the nominal supply on the middle code with vtune at half the supply."""
+    result = sized(any_kit)
+    design = result.evaluation.design
+    point = Point("tt", 0, 27.0, result.spec.supply.nominal_v)
+    tables = all_tables(any_kit)
+    devices = sizing.Devices.at(tables, any_kit, point, design)
+    figure = sizing.evaluate_point(any_kit, design, devices, point, result.spec, result.evaluation.doubt_pct)
+    deck = check_decks.transient_deck(any_kit, design, point, result.spec, CODE, point.vdd / 2, figure.vcm_op_v)
+    printed = spice.printed(spice.run(deck, any_kit, name="tank_tran", timeout_s=900),
+                            ("amplitude", "node_min", "ctap_mean", "frequency"))
+    state = sizing.running_state(any_kit, design, devices, point, result.spec, CODE, point.vdd / 2)
+    assert printed["frequency"] == approx(state["f_hz"], rel=RUNNING_F_TOLERANCE, abs=0)
+    assert printed["amplitude"] == approx(state["amplitude_v"], rel=AMPLITUDE_TOLERANCE, abs=0)
+    assert printed["ctap_mean"] == approx(state["common_v"], abs=CTAP_TOLERANCE_V, rel=0)

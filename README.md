@@ -7,20 +7,21 @@ judge the layouts after extraction.
 The oscillator is a top-biased NMOS cross-coupled pair. A PMOS current mirror feeds the centre tap
 of a symmetric spiral, whose two ends are the tank nodes `outp` and `outn`. This version builds the
 first central cell, `kartank_core`, on both kits (the pair with its dummies and guard ring, and the
-tail mirror with its enable switch), the stated tank and spiral models, the typed specification and
-the device tables of both kits. The spiral layout, the
-varactor and coarse banks, the benches and the sizing engine come later, and `signoff/pending` lists
-every part not built yet.
+tail mirror with its enable switch), the stated tank and spiral models, the typed specification,
+the device tables and the sizing engine, from whose sizes the cores are drawn. The spiral layout,
+the varactor and coarse banks in the layout and the benches come later, and `signoff/pending`
+lists every part not built yet.
 
 ## Set-up
 
 ```
-make          # creates .venv, installs the package, builds every kit's views into build/
+make          # creates .venv, installs the package, sizes specs/ism_2g4.toml, builds every kit's views into build/
 make test     # pytest, then `signoff run` whole on every configuration, then prints signoff/pending
 ```
 
-`make build-sky130` and `make build-ihp` build one kit, and `make tables` builds or reuses the
-device tables. `.ci/run` installs the Debian packages it needs and calls `make test`. The Python
+`make build-sky130` and `make build-ihp` build one kit, `make tables` builds or reuses the
+device tables, and `make size` runs the sizing engine and rewrites `params/core.toml`. `.ci/run`
+installs the Debian packages it needs and calls `make test`. The Python
 dependencies (numpy, scipy, sympy, gdstk, klayout, spicelib, pytest, matplotlib) all install from
 PyPI into `.venv`, so none is replaced by a substitute.
 
@@ -31,7 +32,7 @@ PyPI into `.venv`, so none is replaced by a substitute.
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, rebuilt views, planted faults and the specification table |
 | Magic 8.3 | the SKY130 kit's device generators (`magic::gencell`) |
 | KLayout 0.30 | the IHP kit's SG13_dev PCells (`klayout -zz -r`); also called by `signoff` |
-| ngspice 45 | the device tables (`kartank tables`, through spicelib), the operating-point check of the hand sizing (`kartank bias`), the IHP link's resistance and the second checks of the tank and spiral models |
+| ngspice 45 | the device tables (`kartank tables`, through spicelib), the operating-point check of the core's sizes (`kartank bias`), the IHP link's resistance and the second checks of the tank, spiral and sizing engine |
 | Netgen | called by `signoff` |
 | pdftotext (poppler-utils) | reads the IHP process specification for the cited kit constants |
 | `$PDK_ROOT/sky130A`, `$PDK_ROOT/ihp-sg13g2` | the kits: models, device generators, layer maps and DRC decks |
@@ -64,40 +65,41 @@ across the sink at 1.08 V.
 
 ### Sizes
 
-The sizes come from the hand sizing in `params/core.toml`, which the sizing engine will replace.
-The loader (`kartank/params.py`) refuses a value past any of its limits and names the key.
+The sizes come from the sizing engine (see "Sizing engine" below). `kartank size --core
+params/core.toml` writes them to `params/core.toml`, whose first line names its generator, and
+`kartank build` draws the core from that file. A test compares the committed file with a fresh run
+of the engine. The loader (`kartank/params.py`) refuses a value past any of its limits and names the
+key.
 
 | device | SKY130 finger W x L (um) | SKY130 fingers | IHP finger W x L (um) | IHP fingers |
 |---|---|---|---|---|
-| pair, each side | 5 x 0.15 | 4 units of 2 | 6 x 0.13 | 4 units of 2 |
-| dummies | 5 x 0.15 | 4 of 1 | 6 x 0.13 | 4 of 1 |
-| mirror reference | 4 x 0.8 | 2 units of 4 | 8 x 0.5 | 2 units of 1 |
-| mirror output | 4 x 0.8 | 50 units of 4 | 8 x 0.5 | 40 units of 1 |
+| pair, each side | 3.21 x 0.15 | 4 units of 2 | 2.92 x 0.13 | 4 units of 1 |
+| dummies | 3.21 x 0.15 | 4 of 1 | 2.92 x 0.13 | 4 of 1 |
+| mirror reference | 5.81 x 1 | 2 units of 4 | 9.37 x 1 | 2 units of 2 |
+| mirror output | 5.81 x 1 | 16 units of 4 | 9.37 x 1 | 10 units of 2 |
 | enable switch | 4 x 0.15 | 3 | 8 x 0.13 | 2 |
 
-The SKY130 schematic gives each device its finger width with `m` as the finger count. The IHP
-models take the total width and the finger count as `ng`, so the IHP schematic writes, for
-example, `XMA outp outn vss vss sg13_lv_nmos w=48u l=0.13u ng=8 m=1`.
+The tail current is 0.8 mA on SKY130 and 0.5 mA on IHP, each with a 0.1 mA reference. The SKY130
+schematic gives each device its finger width with `m` as the finger count. The IHP models take the
+total width and the finger count as `ng`, so the IHP schematic writes, for example,
+`XMA outp outn vss vss sg13_lv_nmos w=11.68u l=0.13u ng=4 m=1`.
 
-The pair is sized for gm Rp of at least 3 at ss, 125 C and the low supply, and the tail for the
-headroom rule at zero swing, vdd_min - Vgs(I/2) >= Vdsat(tail) + 50 mV at ss, -40 C. The IHP sizes
-came from a sweep of finger widths, counts and tail lengths in ngspice, against the same rules and
-a mirror error of 3% at most at tt. `kartank bias --kit sky130 --kit ihp` runs ngspice on each
-kit's models and printed:
+`kartank bias --kit sky130 --kit ihp` runs ngspice on each kit's models with the core's sizes, and
+printed:
 
 | kit | corner | temp (C) | vdd (V) | gm Rp | pair Vgs (V) | tail Vdsat (V) | headroom margin (V) | tail current (mA) | enable drop (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| SKY130 | ss | 125 | 1.62 | 4.63 | 0.872 | 0.291 | 0.457 | 2.461 | 35.9 |
-| SKY130 | ss | -40 | 1.62 | 5.75 | 0.912 | 0.220 | 0.488 | 2.444 | 36.4 |
-| SKY130 | tt | 27 | 1.8 | 5.35 | 0.855 | 0.248 | 0.697 | 2.475 | 28.3 |
-| IHP | ss | 125 | 1.08 | 4.22 | 0.583 | 0.301 | 0.196 | 1.962 | 18.7 |
-| IHP | ss | -40 | 1.08 | 5.18 | 0.658 | 0.218 | 0.204 | 1.926 | 16.1 |
-| IHP | tt | 27 | 1.2 | 4.79 | 0.576 | 0.252 | 0.372 | 1.996 | 12.8 |
+| SKY130 | ss | 125 | 1.62 | 3.08 | 0.797 | 0.271 | 0.551 | 0.793 | 35.9 |
+| SKY130 | ss | -40 | 1.62 | 4.02 | 0.861 | 0.200 | 0.559 | 0.788 | 36.4 |
+| SKY130 | tt | 27 | 1.8 | 3.67 | 0.797 | 0.229 | 0.774 | 0.795 | 28.3 |
+| IHP | ss | 125 | 1.08 | 3.17 | 0.602 | 0.282 | 0.195 | 0.494 | 18.7 |
+| IHP | ss | -40 | 1.08 | 3.88 | 0.676 | 0.201 | 0.202 | 0.488 | 16.1 |
+| IHP | tt | 27 | 1.2 | 3.60 | 0.594 | 0.234 | 0.372 | 0.500 | 12.8 |
 
-On both kits the headroom margin is smallest hot, because the tail's Vdsat rises with
-temperature. On IHP the two ss points lie within 8 mV of each other, so the tests hold the rule at
-both. `tests/test_bias.py` holds gm Rp at the hot point, the headroom rule at both ss points and
-the mirror current at tt on each kit.
+gm Rp takes the Rp that the engine wrote for the gm point (750.4 ohm on SKY130, 1419.6 ohm on
+IHP). On both kits the headroom margin is smallest hot, because the tail's Vdsat rises with
+temperature, so the engine holds the rule at both ss points. `tests/test_bias.py` holds gm Rp at
+the hot point, the headroom rule at both ss points and the mirror current at tt on each kit.
 
 ### Layout
 
@@ -179,6 +181,7 @@ A specification is one TOML file, read into frozen dataclasses by `kartank/spec.
 | core current (mA) | at most 3 | at most 3 |
 | area (mm2) | at most 0.3 | at most 0.3 |
 | phase noise (dBc/Hz) | at most -105 at 1 MHz | at most -105 at 1 MHz |
+| amplitude (mV) | at least 400, differential peak | at least 400, differential peak |
 | load on each output (fF) | 50 | 50 |
 
 The load key is the only one that may be left out (50 fF). The loader refuses an unknown or
@@ -194,10 +197,11 @@ each message names the key:
 | `current.max_ma` | above 0, at most 20 mA |
 | `area.max_mm2` | above 0, at most 4 mm2 |
 | `phase_noise.max_dbc_hz`, `phase_noise.offset_mhz` | -160 to -60 dBc/Hz, above 0 and at most 100 MHz |
+| `amplitude.min_mv` | 100 to 2000 mV |
 | `load.capacitance_ff` | 0 to 1000 fF |
 
-The sizing engine that reads the specification, and the benches that place the load on both
-outputs, come later (`signoff/pending`).
+The amplitude key gives the least differential peak. The sizing engine reads the specification;
+the benches that place the load on both outputs come later (`signoff/pending`).
 
 ## Device tables
 
@@ -212,7 +216,7 @@ not valid JSON, lacks a field or carries hashes other than its name's is refused
 |---|---|---|
 | `mos` | pair (nfet_01v8 at L 0.15 um, sg13_lv_nmos at L 0.13 um), tail (pfet_01v8 at L 0.5, 0.8 and 1 um, sg13_lv_pmos at L 0.5 and 1 um) | diode-connected Vgs sweep per um of width: Id/W, gm/Id, gds, Vdsat, cgg, cgs, cgd and the drain junction capacitance, looked up at a current density |
 | `switch` | coarse switch, the pair's device | Ron W at Vds = 0 for gate at each supply end and nominal, off capacitance per um at the drain over the tank's common mode |
-| `varactor` | one unit (SKY130 nfet_01v8, 3 um, L 0.15 um, body on vss; IHP sg13_lv_pmos, 4 fingers of 2.5 um, L 0.13 um, well on vdd) | C, series R and Q at 2.44 GHz against vtune, tank common mode and (IHP) vdd |
+| `varactor` | one unit (SKY130 nfet_01v8, 3 um, L 0.15 um, body on vss; IHP sg13_lv_pmos, 4 fingers of 2.5 um, L 0.13 um, well on vdd) | C, series R and Q at 2.44 GHz against vtune, the tank node's voltage at the gate (0 to 2.0 V on SKY130, 0 to 1.4 V on IHP, so that the engine can average a unit over the whole swing) and (IHP) vdd |
 
 Some choices the engine must know:
 
@@ -251,6 +255,142 @@ The varactor points are vtune 0.297 V at a 0.7 V common mode (SKY130) and vtune 
 with vdd 1.2 V (IHP). The SKY130 cgg differs by 0.58% because the op-point value does not see the
 diffusion resistance outside the device.
 
+## Sizing engine
+
+`kartank size SPEC [--kit KIT] [--core FILE]` sizes every kit that the specification lists from the
+device tables (built first where missing) and the spiral model, prints the sizes and a table of
+the twelve points, and writes `build/<kit>/sizing.json`. With `--core` it also writes the core
+parameters that the layout reads, once every kit is sized. `make size` does both for
+`specs/ism_2g4.toml`. The engine is `kartank/sizing.py`; it works in this order:
+
+1. Spiral. Octagonal spirals on a grid (2, 4 and 6 turns, outer size, width; 2 um spaces on
+   SKY130 and 5 um on IHP, for TM2.bR) inside the area limit, whose oxide capacitance and load take
+   at most half of the tank capacitance at the top band edge and whose own resonance lies above
+   twice that edge. The IHP outer size stays at 360 um or less (GFil.i). They are tried in order of
+   their Rp at 125 C and the high metal corner.
+2. Tail current, from the least that the amplitude row asks for with that spiral, upward in steps
+   of two mirror units. The tail mirror takes the longest tail length of the tables, wide enough
+   for a Vdsat of 0.2 V at ss, -40 C. The pair is the narrowest that meets gm Rp >= 3 at ss, 125 C,
+   the low supply and the high metal corner, and the headroom rule at zero swing at ss and the low
+   supply, hot and cold.
+3. Banks. Every bank of a grid (4 to 300 varactor units a side, a square MIM of 4 to 30 um per
+   coarse unit, the switch wide enough for an on-state Q of 15, 30 or 60) is checked at once at
+   all twelve points with vtune from 0 to that point's vdd. The end codes must reach past each band
+   edge by the margin below, adjacent codes must overlap by 30% of their step, and the supply
+   pushing at the middle of the band must stay under 20 MHz/V. Of the banks that pass, the engine
+   takes the one whose least Rp inside the band is closest to its greatest Rp anywhere, because the
+   amplitude row is judged at the first and the oxide stress at the second.
+4. Steps 2 and 3 repeat until the pair and the swing settle, and then every row is judged.
+
+The band margin at each point is the sum of the engine's prediction error (0.5% on SKY130 and 1% on
+IHP, set from the second checks below, the IHP one covering how the switches will be drawn), half the disagreement between the current-sheet
+inductance and the segment-summation method (1.07% for the sized SKY130 spiral, 1.37% for the IHP
+one) and 1%, plus the frequency shift between the varactors' two model settings (up to 5.2% on
+IHP from `rfmode`, 0.01% on SKY130 from `acnqsmod`).
+
+The tank at each point holds the spiral model at that point's metal corner and temperature, the
+pair's capacitance (each cgd between the nodes) and, for gm Rp, its gds, the varactor bank, the
+coarse bank (each unit a MIM in series with a switch, its floating node tied to `ctap` through
+100 kohm), and the specification's load on both outputs. MIM values come from the kit's model files
+at the capacitance corner that signoff pairs with each process (ss high, ff low), the switch's Ron
+and off capacitance from the tables. The engine predicts two frequencies. The ac resonance takes
+the varactors at the en-high operating point. The running frequency averages each varactor over
+its node's swing about the running `ctap` (the describing function's sin^2 weight), and serves the
+band check. The amplitude is where the tank's loss takes the pair's fundamental current, computed
+over a cycle from the pair's table with its triode region and reverse conduction, and `ctap` is
+where each side carries half the tail current on average. Phase noise follows the stated tank
+model with F = 2 at the least amplitude inside the band.
+
+| row | holds | limit |
+|---|---|---|
+| `band_low_margin`, `band_high_margin` | reach past each band edge, less the margin, at every point | 0 % or more |
+| `code_overlap` | least overlap of adjacent codes over their step | 0.3 or more |
+| `gm_rp` | gm of one side times the least start Rp inside the band, with the pair's gds | 3 or more |
+| `headroom` | vdd - Vgs(I/2) - Vdsat(tail) at zero swing | 0.05 V or more |
+| `amplitude` | least differential peak inside the band | the specification's, plus 10% |
+| `oxide_stress` | largest voltage between two terminals of the pair, a varactor (gate to vtune at both rails, and to its well on IHP) or an off switch | 1.98 V on SKY130, 1.6 V on IHP |
+| `switch_trough` | lowest floating node of an off switch | -0.3 V or more |
+| `phase_noise`, `current`, `area` | as the specification states; the area is the spiral with its 20 um clearance and a 120 um strip for the core, an allowance until the whole oscillator is drawn | |
+| `pushing` | df/dvdd at 27 C and the nominal supply, middle of the band | 20 MHz/V or less |
+
+The engine writes no design that fails a row, with one exception. The locked open-items list lets
+the oxide-stress rows stand unmet with their worst figure, so a design that meets every other row is
+written while the engine predicts `oxide_stress` unmet, and the row prints as `UNMET, allowed
+open`. Where no design meets the rows, `kartank size` names each failed row with the best figure any
+design reached and its point, writes nothing and exits with 1.
+
+### Second checks
+
+Each kind of figure the engine reports was compared at one point with a second simulation, by
+`tests/test_sizing_second.py` on the designs sized in the same session. The ac checks run the
+sized tank at tt, 125 C and the low supply, code 3 and vtune at half the supply, with the kit's
+devices, the spiral model and the load (`kartank/check_decks.py`): without the pair and `ctap` held
+at the operating point's voltage, the same with the varactors' loss settings for the bandwidth,
+and with the pair fed by an ideal tail source. The transient runs the sized oscillator with its
+tail mirror at tt, 27 C and the nominal supply, code 3 and vtune at half the supply. The figures
+below come from a run of the same comparisons on the committed design (`build/<kit>/sizing.json`):
+
+| figure | SKY130 engine | SKY130 second | IHP engine | IHP second | tolerance |
+|---|---|---|---|---|---|
+| tank f0 without the pair, ngspice ac (GHz) | 2.5472 | 2.5483 | 2.5765 | 2.5840 | 1% and the prediction error |
+| tank f0 with the pair (GHz) | 2.4773 | 2.4715 | 2.4981 | 2.5080 | 1% and the prediction error |
+| tank Q, loss settings, from the -3 dB bandwidth | 8.28 | 8.23 | 11.10 | 10.94 | 10% |
+| gm Rp at ss, 125 C, low supply, `kartank bias` | 3.185 | 3.079 | 3.212 | 3.173 | 5% |
+| headroom (V), least of the two ss points, `kartank bias` | 0.549 | 0.551 | 0.209 | 0.195 | 10% |
+| running frequency, transient (GHz) | 2.4737 | 2.4751 | 2.4745 | 2.4810 | 2% |
+| differential amplitude, transient (mV) | 859 | 849 | 912 | 962 | 20% |
+| mean ctap, transient (V) | 0.572 | 0.599 | 0.471 | 0.488 | 50 mV |
+
+The IHP f0 error depends on how the coarse switches are drawn: with each switch in one finger
+instead of 5 um fingers, the same check read 0.9% low. The phase noise figure comes from the stated
+tank model, whose own checks are in "Tank and spiral models".
+
+### Sized designs
+
+`make size` with the tables cached took 2 min 22 s of wall time on this machine (8 cores, one used):
+125 s of one core for SKY130 (6 designs tried) and 15 s for IHP (1 design).
+
+| | SKY130 | IHP SG13G2 |
+|---|---|---|
+| spiral | 4 turns, 370 um outer, 14 um wide, 2 um space, 8.08 nH | 6 turns, 360 um outer, 10 um wide, 5 um space, 13.45 nH |
+| tail current | 0.8 mA, 0.9 mA from vdd | 0.5 mA, 0.6 mA from vdd |
+| pair, each side | 4 x 2 x 3.21 um, L 0.15 um | 4 x 2.92 um, L 0.13 um |
+| varactors, each side | 232 units of 3 um, L 0.15 um | 28 units of 4 x 2.5 um, L 0.13 um |
+| coarse unit, 1, 2 and 4 a side | 4.5 um MIM (43.2 fF), 26.83 um switch | 4.5 um MIM (31.1 fF), 14.56 um switch |
+| tuning sense | rises with vtune | falls with vtune |
+| least slack past the band margin, below and above | 6.9% (ff, -40 C, 1.62 V), 0.50% (ss, -40 C, 1.98 V) | 1.12% (ff, -40 C, 1.08 V), 0.71% (ss, 125 C, 1.08 V) |
+| gm Rp at ss, 125 C, low supply | 3.19 | 3.21 |
+| least amplitude inside the band | 444 mV (ss, 125 C, 1.62 V) | 501 mV (ss, 125 C, 1.08 V) |
+| phase noise at 1 MHz, worst | -112.6 dBc/Hz | -113.0 dBc/Hz |
+| oxide stress, worst | 1.994 V (ff, -40 C, 1.98 V), unmet | 1.363 V (ff, -40 C, 1.32 V) |
+| pushing, worst | 0.2 MHz/V | 14.0 MHz/V |
+
+Every point of both kits reaches past 2.40 and 2.48 GHz with its margin. The spirals differ from
+the geometry in `params/spiral.toml`, which is the plan's hand spiral that the model section above
+describes; the engine takes only its drawing settings (leads, via landings, link), and its own
+spiral is recorded in `sizing.json` for the spiral layout to come. The SKY130 oxide-stress
+row is out of reach within this circuit. At ff, -40 C and 1.98 V the tank's Rp is 2.7 times its
+least value inside the band at ss, 125 C, so a current that meets the amplitude row there swings
+the cold tank until its trough reaches ground, where the pair's reverse conduction holds it. A
+varactor whose source and drain sit on vtune at 1.98 V then sees 1.98 V plus the trough's depth.
+Four attempts were run while the engine was written, each a search over the first 40 spirals
+unless stated:
+
+- banks chosen for the largest least Rp, with margins of 20% on the amplitude and 0.1 V on the
+  stress: best stress 2.044 V, and no design met both rows
+- banks chosen to keep the least Rp inside the band closest to the greatest Rp anywhere, with the
+  amplitude judged inside the band only: best stress 1.992 V; with the margins of this version,
+  the committed design at 0.8 mA predicts 1.994 V
+- a longer pair (L 0.25 and 0.35 um instead of 0.15 um), to lift the running `ctap`, on the first
+  spiral at 0.8 mA: 2.000 and 2.004 V, so the tables keep the one length
+- a transient of a 0.8 mA design of that version (kit models, ideal tail source, the check deck of
+  `kartank/check_decks.py`) at ff, -40 C, 1.98 V with code 0 and vtune at 1.98 V: the trough
+  reached -2.9 mV, so the varactors saw 1.983 V
+
+The plan does not yet count the wiring capacitance of the layout's tank nets (its step 5), and the
+running frequency's prediction error is not measured until the tuning bench exists;
+`signoff/pending` holds both.
+
 ## Sign-off
 
 `signoff/vco_sky130.toml` and `signoff/vco_ihp.toml` include the locked limits of their kit and list
@@ -275,12 +415,13 @@ The specification rows stay open until the spiral, the banks and the benches exi
 | path | holds |
 |---|---|
 | `kartank/kits/` | one module per kit: device names, layers, rules and model set-up, read from the kit's files |
-| `kartank/params.py`, `params/core.toml` | the hand sizing and its limits |
+| `kartank/params.py`, `params/core.toml` | the core's sizes as the sizing engine wrote them, and their limits |
+| `kartank/sizing.py`, `kartank/check_decks.py` | the sizing engine and its own ac and transient check decks |
 | `kartank/netlist.py` | the schematic `build/<kit>/kartank_core.spice` |
 | `kartank/bias.py` | the ngspice operating-point check |
 | `kartank/spice.py` | the ngspice runner of own decks and their corner header |
 | `kartank/study/`, `kartank/tank.py`, `doc/tank_model.rst` | the tank-model study and the stated tank and phase-noise model |
-| `kartank/spiral.py`, `params/spiral.toml`, `doc/spiral_model.rst` | the stated spiral model and its subcircuit |
+| `kartank/spiral.py`, `params/spiral.toml`, `doc/spiral_model.rst` | the stated spiral model and its subcircuit; the spiral file also holds the drawing settings (leads, vias, link) that the engine's spirals take |
 | `kartank/spec.py`, `specs/ism_2g4.toml` | the typed specification and the default one |
 | `kartank/tables.py`, `kartank/tables_varactor.py` | the device tables, their runner and cache |
 | `kartank/layout/` | device generation, gdstk assembly and the LEF writer |
