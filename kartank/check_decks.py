@@ -179,10 +179,10 @@ def mirror_lines(kit: Kit, design: Design) -> list[str]:
 
 
 def transient_deck(kit: Kit, design: Design, point: Point, spec: Spec, code: int, vtune: float, ctap_v: float,
-                   kick_v: float = 0.3, settle_ns: float = 60.0, window_ns: float = 20.0) -> str:
+                   kick_v: float = 0.3, settle_ns: float = 60.0, window_ns: float = 20.0, cycles: int = 20) -> str:
     """The running oscillator from a large initial swing, with the sized tail mirror. Prints the
-    differential peak, the lowest and highest tank node, the mean ctap and the frequency over the window
-    after settle_ns."""
+    differential peak, the lowest and highest tank node and the mean ctap over the window after
+    settle_ns, and the frequency over the given count of cycles from its start."""
     start, stop = settle_ns, settle_ns + window_ns
     lines = ["* kartank sizing check, running oscillator", *tank_lines(kit, design, point, spec, code, vtune),
              *pair_lines(kit, design), *mirror_lines(kit, design),
@@ -198,9 +198,9 @@ def transient_deck(kit: Kit, design: Design, point: Point, spec: Spec, code: int
         f"meas tran node_max max v(outp) from={start:g}n to={stop:g}n",
         f"meas tran ctap_mean avg v(ctap) from={start:g}n to={stop:g}n",
         f"meas tran cross_first when vd=0 rise=1 from={start:g}n",
-        f"meas tran cross_last when vd=0 rise=21 from={start:g}n",
+        f"meas tran cross_last when vd=0 rise={cycles + 1} from={start:g}n",
         "let amplitude = (diff_max - diff_min) / 2",
-        "let frequency = 20 / (cross_last - cross_first)",
+        f"let frequency = {cycles} / (cross_last - cross_first)",
         "print amplitude node_min node_max ctap_mean frequency",
         "quit",
         ".endc",

@@ -722,28 +722,36 @@ def judge(kit: Kit, spec: Spec, design: Design, figures: list[PointFigures], pus
     return rows
 
 
+def _running(kit: Kit, tables: Tables, design: Design, spec: Spec, point: Point,
+             vtune: np.ndarray | None) -> dict[str, np.ndarray]:
+    devices = Devices.at(tables, kit, point, design)
+    coil = coil_at(design.spiral, kit, point)
+    width, pair_a = design.pair.width_um, design.itail_ma * 1e-3
+    ac = frequency_grid(kit, design, devices, coil, point, spec,
+                        devices.pair.at_current(pair_a / 2 / width)["vgs_v"], 0.0, vtune=vtune)
+    a, common = amplitude(devices.pair, width, pair_a, float(np.median(ac["rp"])), point.vdd)
+    grid = frequency_grid(kit, design, devices, coil, point, spec, common, a, vtune=vtune)
+    return grid | {"common": common}
+
+
+def middle_of_band(kit: Kit, tables: Tables, design: Design, spec: Spec, process: str) -> tuple[int, float, float]:
+    """Code, vtune and running ctap nearest the middle of the band at 27 C and the nominal supply."""
+    point = Point(process, PROCESS_METAL[process], 27.0, spec.supply.nominal_v)
+    middle = _running(kit, tables, design, spec, point, None)
+    code, k = np.unravel_index(int(np.argmin(np.abs(middle["f"] - spec.band.centre_ghz * 1e9))),
+                               middle["f"].shape)
+    return int(code), float(middle["vtune"][k]), float(middle["common"])
+
+
 def pushing_at(kit: Kit, tables: Tables, design: Design, spec: Spec) -> dict[str, float]:
     """df/dvdd at 27 C and the nominal supply on each process, at the code and vtune nearest the middle of
-    the band, through the supply's effect on the varactors (the IHP well), the switches and the swing."""
+    the band, through the supply's effect on the varactors (the IHP well), the switches and the swing.
+    The tail current is taken as the mirror's ratio at both supplies."""
     result = {}
-    width = design.pair.width_um
-    pair_a = design.itail_ma * 1e-3
-
-    def running(point: Point, vtune: np.ndarray | None) -> dict[str, np.ndarray]:
-        devices = Devices.at(tables, kit, point, design)
-        coil = coil_at(design.spiral, kit, point)
-        ac = frequency_grid(kit, design, devices, coil, point, spec,
-                            devices.pair.at_current(pair_a / 2 / width)["vgs_v"], 0.0, vtune=vtune)
-        a, common = amplitude(devices.pair, width, pair_a, float(np.median(ac["rp"])), point.vdd)
-        return frequency_grid(kit, design, devices, coil, point, spec, common, a, vtune=vtune)
-
-    centre = spec.band.centre_ghz * 1e9
     nominal = spec.supply.nominal_v
     for process, metal in PROCESS_METAL.items():
-        middle = running(Point(process, metal, 27.0, nominal), None)
-        code, k = np.unravel_index(int(np.argmin(np.abs(middle["f"] - centre))), middle["f"].shape)
-        vtune = middle["vtune"][k:k + 1]
-        low, high = (running(Point(process, metal, 27.0, vdd), vtune)
+        code, vtune, _ = middle_of_band(kit, tables, design, spec, process)
+        low, high = (_running(kit, tables, design, spec, Point(process, metal, 27.0, vdd), [vtune])
                      for vdd in (nominal - PUSHING_STEP_V, nominal + PUSHING_STEP_V))
         result[f"{process} 27 C {nominal:g} V"] = \
             float((high["f"][code, 0] - low["f"][code, 0]) / (2 * PUSHING_STEP_V) / 1e6)

@@ -111,3 +111,27 @@ def test_running_oscillator_against_a_transient(any_kit, all_tables, sized):
     assert printed["frequency"] == approx(state["f_hz"], rel=RUNNING_F_TOLERANCE, abs=0)
     assert printed["amplitude"] == approx(state["amplitude_v"], rel=AMPLITUDE_TOLERANCE, abs=0)
     assert printed["ctap_mean"] == approx(state["common_v"], abs=CTAP_TOLERANCE_V, rel=0)
+
+
+# The pushing check steps the supply 50 mV each way about the nominal on the code and vtune nearest the
+# middle of the band at tt, 27 C, and times 60 cycles of each run. The SKY130 figure is a fraction of a
+# MHz/V either way, so it is held in absolute terms.
+PUSHING_TOLERANCE = {"ihp": {"rel": 0.5, "abs": 0}, "sky130": {"rel": 0, "abs": 0.5}}
+PUSHING_CYCLES = 60
+
+
+def test_pushing_against_two_transients(any_kit, all_tables, sized):
+    result = sized(any_kit)
+    design, spec = result.evaluation.design, result.spec
+    tables = all_tables(any_kit)
+    code, vtune, common = sizing.middle_of_band(any_kit, tables, design, spec, "tt")
+    frequencies = []
+    for step in (-sizing.PUSHING_STEP_V, sizing.PUSHING_STEP_V):
+        point = Point("tt", 0, 27.0, spec.supply.nominal_v + step)
+        deck = check_decks.transient_deck(any_kit, design, point, spec, code, vtune, common, window_ns=30.0,
+                                          cycles=PUSHING_CYCLES)
+        frequencies.append(spice.printed(spice.run(deck, any_kit, name="pushing", timeout_s=900),
+                                         ("frequency",))["frequency"])
+    measured = (frequencies[1] - frequencies[0]) / (2 * sizing.PUSHING_STEP_V) / 1e6
+    predicted = result.evaluation.pushing[f"tt 27 C {spec.supply.nominal_v:g} V"]
+    assert measured == approx(predicted, **PUSHING_TOLERANCE[any_kit.name])

@@ -340,8 +340,11 @@ below come from a run of the same comparisons on the committed design (`build/<k
 | running frequency, transient (GHz) | 2.4737 | 2.4751 | 2.4745 | 2.4810 | 2% |
 | differential amplitude, transient (mV) | 859 | 849 | 912 | 962 | 20% |
 | mean ctap, transient (V) | 0.572 | 0.599 | 0.471 | 0.488 | 50 mV |
+| pushing at tt, 27 C, two transients 50 mV either side of the nominal supply (MHz/V) | -0.20 | -0.49 | 13.39 | 10.88 | 50% on IHP, 0.5 MHz/V on SKY130 |
 
-The IHP f0 error depends on how the coarse switches are drawn: with each switch in one finger
+For pushing, the engine keeps the tail current at the mirror's ratio at both supplies, while the
+transients include the mirror's output conductance. The IHP f0 error
+depends on how the coarse switches are drawn: with each switch in one finger
 instead of 5 um fingers, the same check read 0.9% low. The phase noise figure comes from the stated
 tank model, whose own checks are in "Tank and spiral models".
 
