@@ -6,7 +6,7 @@ import numpy as np
 
 from kartank import spiral as coil_model
 from kartank import tables_varactor
-from kartank.kits import Kit, KitError
+from kartank.kits import Kit, KitError, ihp
 from kartank.netlist import Instance, instance_line
 from kartank.params import UNITS_PER_SIDE
 from kartank.sizing import BIAS_OHM, Design, Point, SizingError
@@ -15,7 +15,6 @@ from kartank.spice import SpiceError, corner_header
 
 # The engine's own check decks: the sized tank with the kit's devices, the spiral model and an ideal tail
 # current, for ac and transient runs. They stand in for the benches until the bench generator exists.
-CAPACITOR_SECTIONS = {-1: "cap_bcs", 0: "cap_typ", 1: "cap_wcs"}
 SWITCH_FINGER_UM = 5.0      # switch fingers as wide as the switch table's reference device
 SERIES = re.compile(r"^series (\w+)((?: \S+)+)\s*$", re.M)
 
@@ -26,8 +25,8 @@ def model_lines(kit: Kit, point: Point) -> str:
     signoff exactly; on IHP the capacitor section follows the metal corner as signoff's does."""
     lines = [kit.spice_models(point.process)]
     if kit.name == "ihp":
-        library = kit.root / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
-        lines.append(f'.lib "{library}" {CAPACITOR_SECTIONS[point.metal]}')
+        library = kit.root / ihp.FILES["capacitor_lib"]
+        lines.append(f'.lib "{library}" {ihp.CAPACITOR_SECTIONS[point.metal]}')
     elif kit.name != "sky130":
         raise KitError(f"no check deck known for kit {kit.name}")
     return "\n".join(lines)

@@ -265,14 +265,6 @@ class Devices:
                    tables.switch(point.process, point.temp_c))
 
 
-def ron_ohm_um(switch, gate_v: float) -> float:
-    gates, values = switch.data["gate_v"], switch.data["ron_ohm_um"]
-    if not gates[0] - 1e-9 <= gate_v <= gates[-1] + 1e-9:
-        raise TableError(f"gate {gate_v:g} V lies outside the {switch.label} switch table "
-                         f"({gates[0]:g} to {gates[-1]:g} V)")
-    return float(np.interp(gate_v, gates, values))
-
-
 def coff_f_per_um(switch, drain_v: float) -> float:
     """Off capacitance at the floating node's bias, held at the table's end beyond it."""
     drains = switch.data["drain_v"]
@@ -494,7 +486,7 @@ def coarse_unit(kit: Kit, devices: Devices, banks: Banks, point: Point, common: 
     c_mim = mim.capacitance(banks.mim_side_um, banks.mim_side_um, point.metal)
     c_node = coff_f_per_um(devices.switch, common) * banks.switch_w_um + \
         mim.bottom_f(banks.mim_side_um, banks.mim_side_um, point.metal)
-    ron = ron_ohm_um(devices.switch, point.vdd) / banks.switch_w_um
+    ron = devices.switch.ron_ohm_um(point.vdd) / banks.switch_w_um
     y_mim = 1j * omega * c_mim
     y_off = 1j * omega * c_node + 1 / BIAS_OHM
     y_on = y_off + 1 / ron
@@ -843,7 +835,7 @@ def _bank_grid(kit: Kit, tables: Tables, spec: Spec, design: Design, point: Poin
     c_mim = np.array([mim.capacitance(side, side, point.metal) for side in sides])[:, None]
     c_node = coff_f_per_um(devices.switch, common) * switch_w + \
         np.array([mim.bottom_f(side, side, point.metal) for side in sides])[:, None]
-    ron = ron_ohm_um(devices.switch, point.vdd) / switch_w
+    ron = devices.switch.ron_ohm_um(point.vdd) / switch_w
     y_mim = 1j * omega * c_mim
     y_off = 1j * omega * c_node + 1 / BIAS_OHM
     unit_on = 1 / (1 / y_mim + 1 / (y_off + 1 / ron))
@@ -869,7 +861,7 @@ def search_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: d
 
     # switch width per unit for each on-state Q, Q = 1 / (omega Ron Cmim), at the slow, hot, low supply
     worst = gm_point(spec)
-    ron_worst = ron_ohm_um(Devices.at(tables, kit, worst, design).switch, worst.vdd)
+    ron_worst = Devices.at(tables, kit, worst, design).switch.ron_ohm_um(worst.vdd)
     omega = 2 * math.pi * spec.band.centre_ghz * 1e9
     c_mim = np.array([kit.extras["mim"].capacitance(side, side, worst.metal) for side in MIM_SIDES_UM])
     switch_w = np.array(SWITCH_Q)[None, :] * omega * ron_worst * c_mim[:, None]

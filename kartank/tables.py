@@ -728,11 +728,12 @@ class Switch:
         self.label = label
 
     def ron_ohm_um(self, gate_v: float) -> float:
-        for gate, value in zip(self.data["gate_v"], self.data["ron_ohm_um"]):
-            if math.isclose(gate, gate_v, abs_tol=1e-9):
-                return float(value)
-        raise TableError(f"the {self.label} switch table holds Ron at gate "
-                         f"{', '.join(f'{gate:g}' for gate in self.data['gate_v'])} V, not {gate_v:g} V")
+        """Ron W at a gate voltage, linear between the table's gate voltages; past them it is refused."""
+        gates = self.data["gate_v"]
+        if not math.isfinite(gate_v) or not gates[0] - 1e-9 <= gate_v <= gates[-1] + 1e-9:
+            raise TableError(f"the {self.label} switch table holds Ron at gate "
+                             f"{', '.join(f'{gate:g}' for gate in gates)} V, not {gate_v:g} V")
+        return float(np.interp(gate_v, gates, self.data["ron_ohm_um"]))
 
     def coff_f_per_um(self, drain_v: float) -> float:
         drains = self.data["drain_v"]

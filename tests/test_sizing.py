@@ -207,3 +207,13 @@ def test_spec_with_temperatures_off_the_tables_is_refused():
     spec = load_spec(SPEC, "ihp")
     with pytest.raises(SizingError, match="temperature.low_c"):
         sizing.points(replace(spec, temperature=replace(spec.temperature, low_c=-20.0)))
+
+
+def test_ihp_spirals_keep_five_um_spaces_and_360_um(ihp_kit):
+    spec = load_spec(SPEC, "ihp")
+    candidates = sizing.spiral_candidates(spiral.load_spiral(SPIRALS, "ihp"), ihp_kit, spec)
+    assert candidates
+    assert all(item.geometry.space_um == 5.0 and item.geometry.outer_um <= 360.0 for _, item in candidates)
+    assert all(sizing.area_um2(item) <= spec.area_max_mm2 * 1e6 for _, item in candidates)
+    rps = [rp for rp, _ in candidates]
+    assert rps == sorted(rps, reverse=True)

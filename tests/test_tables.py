@@ -401,6 +401,10 @@ def test_switch_lookups(any_kit, typical):
     assert values[0] > values[1] > values[2] > 0
     with pytest.raises(TableError, match="not 1.5 V"):
         switch.ron_ohm_um(1.5)
+    with pytest.raises(TableError, match=f"not {supply.maximum + 0.001:g} V"):
+        switch.ron_ohm_um(supply.maximum + 0.001)
+    between = (supply.minimum + supply.nominal) / 2
+    assert switch.ron_ohm_um(between) == pytest.approx((values[0] + values[1]) / 2, rel=1e-12, abs=0)
 
     drains = switch.data["drain_v"]
     middle = (drains[0] + drains[1]) / 2

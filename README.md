@@ -215,7 +215,7 @@ not valid JSON, lacks a field or carries hashes other than its name's is refused
 | kind | device | holds |
 |---|---|---|
 | `mos` | pair (nfet_01v8 at L 0.15 um, sg13_lv_nmos at L 0.13 um), tail (pfet_01v8 at L 0.5, 0.8 and 1 um, sg13_lv_pmos at L 0.5 and 1 um) | diode-connected Vgs sweep per um of width: Id/W, gm/Id, gds, Vdsat, cgg, cgs, cgd and the drain junction capacitance, looked up at a current density |
-| `switch` | coarse switch, the pair's device | Ron W at Vds = 0 for gate at each supply end and nominal, off capacitance per um at the drain over the tank's common mode |
+| `switch` | coarse switch, the pair's device | Ron W at Vds = 0 for gate at each supply end and nominal (linear between them), off capacitance per um at the drain over the tank's common mode |
 | `varactor` | one unit (SKY130 nfet_01v8, 3 um, L 0.15 um, body on vss; IHP sg13_lv_pmos, 4 fingers of 2.5 um, L 0.13 um, well on vdd) | C, series R and Q at 2.44 GHz against vtune, the tank node's voltage at the gate (0 to 2.0 V on SKY130, 0 to 1.4 V on IHP, so that the engine can average a unit over the whole swing) and (IHP) vdd |
 
 Some choices the engine must know:
