@@ -428,3 +428,13 @@ def test_pcell_scratch_files_stay_in_the_run_folder(ihp_kit, ihp_params, tmp_pat
     devices = generate(ihp_kit, specs, tmp_path / "run")
     assert set(devices) == {s.name for s in specs}
     assert (tmp_path / "run" / "tmp").is_dir()
+
+
+def test_klayout_temporary_folder_is_absolute_for_a_relative_run_folder(ihp_kit, tmp_path, monkeypatch):
+    from kartank.layout.devices import klayout_env
+
+    monkeypatch.chdir(tmp_path)
+    env = klayout_env(ihp_kit, Path("build") / "ihp" / "devices")
+    assert Path(env["TMPDIR"]).is_absolute() and Path(env["TMPDIR"]).is_dir()
+    assert Path(env["TMPDIR"]) == tmp_path / "build" / "ihp" / "devices" / "tmp"
+    assert Path(env["KLAYOUT_HOME"]).is_absolute()

@@ -169,7 +169,10 @@ def _klayout(kit: Kit, specs: list[DeviceSpec], folder: Path) -> Path:
 def klayout_env(kit: Kit, folder: Path) -> dict:
     """KLayout's environment for one run folder. The IHP PCell library writes each preprocessed
     module to a fixed name in the temporary folder and deletes it after loading, so two runs that
-    share that folder race and one fails; TMPDIR gives each run folder its own."""
+    share that folder race and one fails; TMPDIR gives each run folder its own. Both paths are absolute,
+    because KLayout runs inside the folder and Python's tempfile falls back to /tmp on a TMPDIR that
+    does not resolve there."""
+    folder = Path(folder).resolve()
     tmp = folder / "tmp"
     tmp.mkdir(parents=True, exist_ok=True)
     return {**os.environ, "KLAYOUT_PATH": kit.extras["klayout_path"], "KLAYOUT_HOME": str(folder),
