@@ -305,7 +305,7 @@ model with F = 2 at the least amplitude inside the band.
 |---|---|---|
 | `band_low_margin`, `band_high_margin` | reach past each band edge, less the margin, at every point | 0 % or more |
 | `code_overlap` | least overlap of adjacent codes over their step | 0.3 or more |
-| `gm_rp` | gm of one side times the least start Rp inside the band, with the pair's gds | 3 or more |
+| `gm_rp` | gm of one side times the least start Rp inside the band, with the pair's gds, at ss, 125 C and the low supply; the pair is sized for 6% more, because narrower fingers than the tables' 5 um read less gm in `kartank bias` | 3 or more |
 | `headroom` | vdd - Vgs(I/2) - Vdsat(tail) at zero swing | 0.05 V or more |
 | `amplitude` | least differential peak inside the band | the specification's, plus 10% |
 | `oxide_stress` | largest voltage between two terminals of the pair, a varactor (gate to vtune at both rails, and to its well on IHP) or an off switch | 1.98 V on SKY130, 1.6 V on IHP |
