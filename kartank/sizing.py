@@ -969,7 +969,9 @@ class Result:
 
 def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
     """Spirals in order of their Rp; for each, tail currents from the least that the amplitude row asks
-    for, upward. The first design that meets every row is taken."""
+    for, upward. The first design that meets every row is taken; failing that, the design that meets
+    every row but those in OPEN_ROWS and falls least short on them, once TRIES_AFTER_FALLBACK more
+    spirals have been tried."""
     started = time.process_time()
     if spec.kit != kit.name:
         raise SizingError(f"the specification is for {spec.kit}, the kit is {kit.name}")
@@ -999,7 +1001,7 @@ def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
     if bound_mv < target_mv:
         point = f"{hot.name}, the best spiral alone at {max(top_ma, 0.0):g} mA"
         raise NoDesign(kit.name, [Row("amplitude", bound_mv, target_mv, "min", point, " mV")], 0)
-    lengths = [device.l_um for device in mos_devices(kit) if device.role == "pair"]
+    pair_l = kit.limits["nmos"].min_length
     fallback = None
     spirals_after = 0
     for rp_coil, spiral in candidates[:SPIRAL_TRIES]:
@@ -1012,33 +1014,21 @@ def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
         least_ma = spec.amplitude_min_mv * 1e-3 * AMPLITUDE_MARGIN * math.pi / (2 * rp_coil) * 1e3
         current = max(CURRENT_LEAST_MA, math.floor(least_ma / CURRENT_STEP_MA) * CURRENT_STEP_MA)
         current = min(current, math.floor(top_ma / CURRENT_STEP_MA + 1e-9) * CURRENT_STEP_MA)
-        next_spiral = False
-        while current >= CURRENT_STEP_MA - 1e-9 and current <= top_ma + 1e-9 and tried < DESIGN_TRIES \
-                and not next_spiral:
-            raise_current = False
-            for pair_l in lengths:
-                tried += 1
-                try:
-                    design = size_design(kit, tables, spec, spiral, round(current, 3), pair_l, doubt, rp_guess)
-                except BankError as error:
-                    _keep_best(best, [Row("banks", 0.0, 1.0, "min", error.point, " (1 where some bank fits)")])
-                    next_spiral = True
-                    break
-                result = evaluate(kit, tables, spec, design, doubt)
-                _keep_best(best, result.rows)
-                if result.passed:
-                    return Result(kit.name, spec, result, tried, time.process_time() - started)
-                if result.binding_passed and (fallback is None or _shortfall(result) < _shortfall(fallback)):
-                    fallback = result
-                names = {item.name for item in result.failed}
-                if names & {"amplitude", "phase_noise"}:
-                    raise_current = True
-                    break
-                if names & {"band_low_margin", "band_high_margin", "code_overlap", "pushing", "area"}:
-                    next_spiral = True
-                    break
-                # a longer pair lifts the running ctap, which may clear the stress rows
-            if not raise_current:
+        while CURRENT_STEP_MA - 1e-9 <= current <= top_ma + 1e-9 and tried < DESIGN_TRIES:
+            tried += 1
+            try:
+                design = size_design(kit, tables, spec, spiral, round(current, 3), pair_l, doubt, rp_guess)
+            except BankError as error:
+                _keep_best(best, [Row("banks", 0.0, 1.0, "min", error.point, " (1 where some bank fits)")])
+                break
+            result = evaluate(kit, tables, spec, design, doubt)
+            _keep_best(best, result.rows)
+            if result.passed:
+                return Result(kit.name, spec, result, tried, time.process_time() - started)
+            if result.binding_passed and (fallback is None or _shortfall(result) < _shortfall(fallback)):
+                fallback = result
+            # only the amplitude and phase-noise rows improve with more current
+            if not {item.name for item in result.failed} & {"amplitude", "phase_noise"}:
                 break
             current += CURRENT_STEP_MA
     if fallback is not None:

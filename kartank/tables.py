@@ -40,7 +40,6 @@ FINGER_W_UM = 5.0
 FINGERS = 2
 W_UM = FINGER_W_UM * FINGERS
 
-PAIR_LENGTHS_UM = {"sky130": (0.15,), "ihp": (0.13,)}
 TAIL_LENGTHS_UM = {"sky130": (0.5, 0.8, 1.0), "ihp": (0.5, 1.0)}
 SWEEP_START_V = 0.2
 SWEEP_STEP_V = 0.01
@@ -109,13 +108,10 @@ class MosDevice:
 
 
 def mos_devices(kit: Kit) -> list[MosDevice]:
-    if kit.name not in TAIL_LENGTHS_UM or kit.name not in PAIR_LENGTHS_UM:
+    if kit.name not in TAIL_LENGTHS_UM:
         raise KitError(f"no device table known for kit {kit.name}")
-    pair_lengths = PAIR_LENGTHS_UM[kit.name]
-    if pair_lengths[0] != kit.limits["nmos"].min_length:
-        raise KitError(f"the first pair length {pair_lengths[0]:g} um of kit {kit.name} is not its least, "
-                       f"{kit.limits['nmos'].min_length:g} um")
-    devices = [MosDevice(f"pair_{l:g}", "pair", "nmos", l) for l in pair_lengths]
+    pair_l = kit.limits["nmos"].min_length
+    devices = [MosDevice(f"pair_{pair_l:g}", "pair", "nmos", pair_l)]
     devices += [MosDevice(f"tail_{l:g}", "tail", "pmos", l) for l in TAIL_LENGTHS_UM[kit.name]]
     return devices
 
