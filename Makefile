@@ -7,7 +7,7 @@ CONFIGS := $(foreach kit,$(KITS),signoff/vco_$(kit).toml)
 
 SPEC := specs/ism_2g4.toml
 
-.PHONY: all build $(BUILDS) tables size test pytest signoff clean
+.PHONY: all build $(BUILDS) tables size bench-size test pytest signoff clean
 
 all: size build
 
@@ -25,9 +25,17 @@ $(BUILDS): build-%: $(BIN)/kartank
 tables: $(BIN)/kartank
 	$(BIN)/kartank tables --out build
 
-# Writes build/<kit>/sizing.json and the committed core parameters that the layouts read
+# Writes build/<kit>/sizing.json and the committed core parameters that the layouts read. Status 3 means
+# the designs are written with some row predicted unmet, which the build reports and goes on from.
 size: $(BIN)/kartank
-	$(BIN)/kartank size $(SPEC) --out build --core params/core.toml
+	@$(BIN)/kartank size $(SPEC) --out build --core params/core.toml; status=$$?; \
+	if [ $$status -eq 3 ]; then echo "make size: rows predicted unmet (listed above); the build goes on"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
+
+# A benchmark, not a test: one sizing of the default specification on one core, with the tables built or
+# reused first; it prints the CPU seconds of each kit's search beside the designs tried
+bench-size: tables
+	@taskset -c 0 $(BIN)/kartank size $(SPEC) --out build --brief; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 3 ]
 
 pytest: $(BIN)/kartank
 	$(BIN)/python -m pytest -q

@@ -15,7 +15,7 @@ IHP SG13G2 (the pair with dummies and guard ring, the PMOS tail mirror with
 enable), the kit modules, parameter file, schematic writer and bias tests,
 the tank and spiral models, the typed specification, the device tables and the sizing engine.
 Where the covering test does not exist yet, the row says so and names the
-part that will bring it. The later rows (17 to 31) come from the trials and
+part that will bring it. The later rows (17 to 31, and 34) come from the trials and
 reviews of the changed plan and follow the second review.
 
 First review
@@ -636,3 +636,41 @@ notes and reran the trial oscillator schematic.
        bias the bench sets, and the phase noise takes the lower of the static
        Rp and the running pi A / (2 I).
      - Not built yet. Comes with the noise and pnoise benches. The varactor tables hold vtune from 0 V upwards only.
+
+Review of the oxide-stress fixes
+--------------------------------
+
+This review of the plan ran schematic trials of two fixes for the SKY130
+oxide stress and read the landed sizing engine's rules. Row 34 concerns the
+engine and is covered here. Rows 33 and 35 to 39 concern the trough lift on
+SKY130 and the benches, and come into this table with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 34
+     - The engine's write rule mixed its search with the release gate. A
+       predicted miss of any row stopped ``make`` before any view existed,
+       while a list of rows allowed open let one row through. Rows it can't
+       predict would pass silently, and a stretch row (pushing) rejected
+       every IHP design for 5.15 to 5.35 GHz.
+     - medium
+     - The engine always writes its best design and prints each predicted
+       miss with its point, figure and limit. It lists the misses and the
+       rows it can't predict in ``sizing.json``. Candidates that meet every
+       predicted row come first, then those that also meet the stretch rows,
+       and a stretch row never rejects a design. The writers judge nothing.
+     - ``tests/test_sizing_run.py``: a starved current (``tests/cases/starved.toml``)
+       writes its design with its misses and exit status 3, and the 5.15 to
+       5.35 GHz band (``tests/cases/wifi_5g.toml``) writes its design with
+       pushing as its only, stretch, miss and exit status 0. The schematic
+       writer takes the default design with a quarter-width pair. The layout
+       writer can't draw that pair yet, which stands as
+       ``kartank:miss:quarter_width_pair_layout``. ``tests/test_sizing.py``
+       holds the wording of each kind of miss and the rank of designs.

@@ -17,6 +17,7 @@ from kartank.spice import SpiceError
 DEFAULT_PARAMS = Path("params/core.toml")
 DEFAULT_SPIRALS = Path("params/spiral.toml")
 SPIRAL_TEMPERATURES_C = (27.0, 125.0)
+UNMET_STATUS = 3            # kartank size: designs written, some binding or own row predicted unmet
 
 
 def build(kit_name: str, params_path: Path, out: Path) -> list[Path]:
@@ -115,32 +116,33 @@ def spec_table(path: Path, kit_name: str | None = None) -> str:
 
 
 def size_specification(path: Path, kit_names: list[str] | None, out: Path, jobs: int | None, spirals: Path,
-                       core: Path | None) -> int:
-    """Size each kit of the specification, print its sizes and points, and write build/<kit>/sizing.json;
-    the core parameter file is written only when every kit was sized."""
+                       core: Path | None, brief: bool = False) -> int:
+    """Size each kit of the specification, print its sizes, points and predicted misses, and write
+    build/<kit>/sizing.json and, where asked, the core parameter file. Returns UNMET_STATUS where a
+    binding or own row is predicted unmet; the design is written all the same."""
     from kartank import sizing, spiral, tables
 
     specs = [load_spec(path, name) for name in kit_names] if kit_names else load_specs(path)
-    done, failed = [], False
+    done, unmet = [], []
     for spec in specs:
         kit = load_kit(spec.kit)
         built = tables.build_tables(kit, folder=out, jobs=jobs)
         base = spiral.load_spiral(spirals, spec.kit)
-        print(f"{spec.kit}, {path}\n")
-        try:
-            result = sizing.size(kit, built, spec, base)
-        except sizing.NoDesign as error:
-            print(f"kartank: {error}\n", file=sys.stderr)
-            failed = True
-            continue
-        print(sizing.describe(result, kit))
-        print(f"\nwrote {sizing.write(result, kit, out)}\n")
+        if not brief:
+            print(f"{spec.kit}, {path}\n")
+        result = sizing.size(kit, built, spec, base)
+        written = sizing.write(result, kit, out)
+        print(sizing.summary(result) if brief else f"{sizing.describe(result, kit)}\n\nwrote {written}\n")
         done.append((result, kit))
-    if failed:
-        return 1
+        unmet += [f"{spec.kit} {item.describe()}" for item in result.evaluation.unmet("binding", "own")]
     if core is not None:
         core.write_text(sizing.core_file(done))
         print(f"wrote {core}")
+    if unmet:
+        print("kartank: rows predicted unmet, designs written all the same:", file=sys.stderr)
+        for line in unmet:
+            print(f"  {line}", file=sys.stderr)
+        return UNMET_STATUS
     return 0
 
 
@@ -178,6 +180,7 @@ def main(argv: list[str] | None = None) -> int:
     z.add_argument("--jobs", type=int, default=None, help="ngspice runs at once for missing tables")
     z.add_argument("--spirals", type=Path, default=DEFAULT_SPIRALS, help="spiral drawing settings")
     z.add_argument("--core", type=Path, default=None, help="also write the core parameter file the layout reads")
+    z.add_argument("--brief", action="store_true", help="one line a kit: designs tried, CPU seconds, design, misses")
     p = sub.add_parser("spec", help="print the parsed specification, one column per kit")
     p.add_argument("spec", type=Path)
     p.add_argument("--kit", help="kit (default: every kit the file lists)")
@@ -186,7 +189,7 @@ def main(argv: list[str] | None = None) -> int:
         return show_spec(args.spec, args.kit)
     if args.command == "size":
         try:
-            return size_specification(args.spec, args.kit, args.out, args.jobs, args.spirals, args.core)
+            return size_specification(args.spec, args.kit, args.out, args.jobs, args.spirals, args.core, args.brief)
         except (KitError, ParamsError, SpiceError) as err:
             print(f"kartank: {err}", file=sys.stderr)
             return 1

@@ -11,7 +11,6 @@ DUMMIES = 4                 # one at each end of both rows
 MAX_FINGERS = 64
 MAX_UNITS = 200
 MIRROR_TOLERANCE = 0.01     # iref * out_units / ref_units against itail
-CORE_CURRENT_MAX_MA = 3.0
 GM_RP_MIN = 3.0
 
 
@@ -196,10 +195,4 @@ def _check_currents(params: CoreParams, prefix: str, source: str) -> None:
         raise ParamsError(
             f"{source}: '{prefix}.tail.out_units' = {params.tail.out_units} with ref_units = {params.tail.ref_units} "
             f"mirrors {mirrored:g} mA, not itail_ma = {params.itail_ma:g} mA within {MIRROR_TOLERANCE:.0%}"
-        )
-    total = params.itail_ma + params.iref_ma
-    if total > CORE_CURRENT_MAX_MA:
-        raise ParamsError(
-            f"{source}: '{prefix}.itail_ma' + '{prefix}.iref_ma' = {total:g} mA exceeds the core current "
-            f"limit of {CORE_CURRENT_MAX_MA:g} mA"
         )

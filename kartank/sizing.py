@@ -81,39 +81,25 @@ FIXED_SHARE_MAX = 0.5           # spiral oxide and load, of the tank capacitance
 SELF_RESONANCE_MIN = 2.0        # over the top band edge
 INNER_SHARE_MIN = 0.3           # inner over outer size
 SPIRAL_TRIES = 40
-TRIES_AFTER_FALLBACK = 3        # spirals tried once a design fails only rows allowed to stay open
-
-# The locked open-items list lets the oxide-stress rows stand unmet with their worst figure. A design that
-# meets every other row is written even where the engine predicts this row unmet, and the row is printed
-# as unmet with its figure.
-OPEN_ROWS = frozenset({"oxide_stress"})
+TRIES_AFTER_FALLBACK = 3        # spirals tried once a design meets every binding row
 DESIGN_TRIES = 400
 ITERATIONS = 4
+
+# Rows of the locked limits and the configurations that the engine can't predict; signoff judges them.
+LEFT_TO_SIGNOFF = {
+    "resonance_agreement": "the extracted core's ac resonance against the engine's",
+    "noise_crosscheck": ".noise of the static tank against the tank model",
+    "mismatch_startup": "start-up over the mismatch samples",
+    "mismatch_amplitude": "amplitude over the mismatch samples",
+    "startup": "the start-up transient (the engine holds gm Rp and the headroom)",
+    "tuning_sense": "vtune steps against the stated sense",
+    "oxide_stress_startup": "stress at the enable edges",
+    "jitter": "period jitter (stretch)",
+}
 
 
 class SizingError(ParamsError):
     """A specification, table or file the engine can't use."""
-
-
-class BankError(SizingError):
-    """No bank of the grid reaches past both band edges with the margin and overlaps its codes."""
-
-    def __init__(self, point: str):
-        self.point = point
-        super().__init__(f"no bank of the grid reaches past both band edges with the margin and overlaps "
-                         f"adjacent codes by {OVERLAP_MIN:.0%} of a step, from {point} on")
-
-
-class NoDesign(SizingError):
-    """No design meets every row; carries the rows that failed and the best figure of each."""
-
-    def __init__(self, kit: str, failures: list["Row"], tried: int):
-        self.kit = kit
-        self.failures = failures
-        self.tried = tried
-        lines = [f"{kit}: no design meets every row ({tried} tried)"]
-        lines += [f"  {row.name}: best {row.describe()}" for row in failures]
-        super().__init__("\n".join(lines))
 
 
 # POINTS
@@ -149,6 +135,9 @@ def headroom_point(spec: Spec) -> Point:
 
 
 # ROWS
+KINDS = ("binding", "own", "stretch")
+
+
 @dataclass(frozen=True)
 class Row:
     name: str
@@ -157,6 +146,8 @@ class Row:
     sense: str              # "min": value must be at least limit; "max": at most
     point: str
     unit: str = ""
+    kind: str = "binding"   # binding (the specification's rows and the rules behind them), own or stretch
+    about: str = ""         # what the limit is made of, where it is more than the specification's figure
 
     @property
     def passed(self) -> bool:
@@ -166,9 +157,19 @@ class Row:
     def slack(self) -> float:
         return self.value - self.limit if self.sense == "min" else self.limit - self.value
 
+    @property
+    def shortfall(self) -> float:
+        """How far the value falls short of the limit, as a share of the limit (of one unit where the
+        limit is zero), at most 1, so that a figure without bound (no oscillation, no phase noise) still
+        ranks; zero where the row is met."""
+        return min(max(-self.slack, 0.0) / (abs(self.limit) or 1.0), 1.0)
+
     def describe(self) -> str:
         bound = "at least" if self.sense == "min" else "at most"
-        return f"{self.value:.4g}{self.unit} at {self.point}, {bound} {self.limit:.4g}{self.unit}"
+        about = f" ({self.about})" if self.about else ""
+        tag = f" ({self.kind})" if self.kind != "binding" else ""
+        return (f"{self.name}: {self.value:.4g}{self.unit} at {self.point}, "
+                f"{bound} {self.limit:.4g}{self.unit}{about}{tag}")
 
 
 def worst(values: dict[str, float], sense: str) -> tuple[str, float]:
@@ -185,9 +186,10 @@ def worst(values: dict[str, float], sense: str) -> tuple[str, float]:
     return point, values[point]
 
 
-def row(name: str, values: dict[str, float], limit: float, sense: str, unit: str = "") -> Row:
+def row(name: str, values: dict[str, float], limit: float, sense: str, unit: str = "", kind: str = "binding",
+        about: str = "") -> Row:
     point, value = worst(values, sense)
-    return Row(name, value, limit, sense, point, unit)
+    return Row(name, value, limit, sense, point, unit, kind, about)
 
 
 # SIZES
@@ -244,7 +246,7 @@ class Design:
 
     @property
     def current_ma(self) -> float:
-        return self.itail_ma + REFERENCE_MA
+        return round(self.itail_ma + REFERENCE_MA, 9)
 
 
 # KIT DATA AT ONE POINT
@@ -307,9 +309,9 @@ def area_um2(spiral: Spiral) -> float:
     return (side + CORE_STRIP_UM) * side
 
 
-def spiral_candidates(base: Spiral, kit: Kit, spec: Spec) -> list[tuple[float, Spiral]]:
-    """Every grid spiral inside the area limit that leaves capacitance for the banks, with its Rp at the
-    high temperature and the high metal corner, largest first."""
+def spiral_candidates(base: Spiral, kit: Kit, spec: Spec, area_limit: bool = True) -> list[tuple[float, Spiral]]:
+    """Every grid spiral inside the area limit (unless area_limit is off) that leaves capacitance for the
+    banks, with its Rp at the high temperature and the high metal corner, largest first."""
     grid = SPIRAL_GRID[kit.name]
     hot = Point("ss", 1, spec.temperature.high_c, spec.supply.low_v)
     top = 2 * math.pi * spec.band.high_ghz * 1e9
@@ -327,7 +329,7 @@ def spiral_candidates(base: Spiral, kit: Kit, spec: Spec) -> list[tuple[float, S
                         continue
                     if candidate.geometry.inner_um < INNER_SHARE_MIN * outer:
                         continue
-                    if area_um2(candidate) > spec.area_max_mm2 * 1e6:
+                    if area_limit and area_um2(candidate) > spec.area_max_mm2 * 1e6:
                         continue
                     coil = coil_at(candidate, kit, hot)
                     total = 1 / (top ** 2 * coil.inductance_h)
@@ -350,9 +352,12 @@ def pair_current(curve: Curve, width_um: float, vgs: np.ndarray, vds: np.ndarray
     the source, so a node pulled under ground draws current back and clamps the trough."""
     vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
     reverse = vds < 0
-    forward = _forward_current(curve, width_um, vgs, np.where(reverse, 0.0, vds))
-    backward = _forward_current(curve, width_um, vgs - vds, np.where(reverse, -vds, 0.0))
-    return np.where(reverse, -backward, forward)
+    forward = ~reverse
+    current = np.empty(vgs.shape)
+    current[forward] = _forward_current(curve, width_um, vgs[forward], vds[forward])
+    if reverse.any():
+        current[reverse] = -_forward_current(curve, width_um, vgs[reverse] - vds[reverse], -vds[reverse])
+    return current
 
 
 def _forward_current(curve: Curve, width_um: float, vgs: np.ndarray, vds: np.ndarray) -> np.ndarray:
@@ -397,32 +402,145 @@ def fundamental(curve: Curve, width_um: float, pair_a: float, amplitude_v: float
     return float(np.mean((second - first) * np.cos(theta))), common
 
 
-def amplitude(curve: Curve, width_um: float, pair_a: float, rp_ohm: float, vdd: float) -> tuple[float, float]:
+# DESCRIBING FUNCTION
+SMALL_SWING_V = 1e-3
+SWING_RANGE = 4.0               # largest amplitude solved, in vdd, as the direct solve brackets it
+SWING_MAX_V = 8.0               # largest amplitude of the table, past SWING_RANGE at every supply of both kits
+SWING_STEP_V = 0.01
+COMMON_MAX_V = 3.0              # top of the ctap bisection, past vdd + 1 V at every supply of both kits
+BISECTIONS = 30
+SWING_CHUNK = 200
+
+
+def direct_amplitude(curve: Curve, width_um: float, pair_a: float, rp_ohm: float,
+                     vdd: float) -> tuple[float, float]:
     """Differential peak amplitude where the tank's loss takes the pair's fundamental current, and the
-    running ctap voltage; zero with the op ctap where the loop gain is below one."""
+    running ctap voltage, by a root search on the describing function itself; zero with the op ctap
+    where the loop gain is below one. The engine reads the tabulated form, and this one checks it."""
     def balance(a: float) -> float:
         return rp_ohm * fundamental(curve, width_um, pair_a, a, vdd)[0] - a
 
-    small = 1e-3
-    if balance(small) <= 0:
+    if balance(SMALL_SWING_V) <= 0:
         return 0.0, running_common_mode(curve, width_um, pair_a, 0.0, vdd)
-    high = 4 * vdd
-    a = brentq(balance, small, high, xtol=1e-4)
+    a = brentq(balance, SMALL_SWING_V, SWING_RANGE * vdd, xtol=1e-4)
     return a, fundamental(curve, width_um, pair_a, a, vdd)[1]
+
+
+# DESCRIBING FUNCTION, TABULATED
+def half_phases() -> np.ndarray:
+    """The first half of phases(): the second half repeats its cosines, so averages over a cycle of a
+    function of the cosine alone take half the work."""
+    return phases()[:PHASES // 2]
+
+
+def common_modes(curve: Curve, width_um: float, pair_a: float, amplitudes: np.ndarray) -> np.ndarray:
+    """running_common_mode at every amplitude at once, by bisection between 0 and COMMON_MAX_V."""
+    swing = np.asarray(amplitudes, dtype=float)[:, None] / 2 * np.cos(half_phases())[None, :]
+
+    def excess(common: np.ndarray) -> np.ndarray:
+        level = common[:, None]
+        return np.mean(pair_current(curve, width_um, level - swing, level + swing), axis=1) - pair_a / 2
+
+    low, high = np.zeros(len(swing)), np.full(len(swing), COMMON_MAX_V)
+    if np.any(excess(high) < 0):
+        raise SizingError(f"the pair can't carry {pair_a * 1e3:.3g} mA below {COMMON_MAX_V:g} V ({curve.label})")
+    floor = excess(low) >= 0
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        above = excess(middle) >= 0
+        low, high = np.where(above, low, middle), np.where(above, middle, high)
+    return np.where(floor, 0.0, (low + high) / 2)
+
+
+class Describing:
+    """The pair's fundamental current and running ctap against the differential amplitude, at nodes
+    SWING_STEP_V apart from SMALL_SWING_V to SWING_MAX_V, for one pair width and current on one corner's
+    curve. The supply only bounds a lookup, as it bounds the direct solve. The amplitude at a given Rp
+    lies between the first two nodes where the tank's loss overtakes the fundamental, interpolated
+    linearly. The nodes are solved SWING_CHUNK at a time, as far as the lookups reach."""
+
+    def __init__(self, curve: Curve, width_um: float, pair_a: float):
+        self.curve, self.width_um, self.pair_a = curve, width_um, pair_a
+        self.label = f"{curve.label}, {width_um:g} um, {pair_a * 1e3:.4g} mA"
+        self.nodes = np.append(np.arange(SMALL_SWING_V, SWING_MAX_V, SWING_STEP_V), SWING_MAX_V)
+        self.rest = float(common_modes(curve, width_um, pair_a, np.zeros(1))[0])
+        self.amplitudes = self.common = self.current = np.zeros(0)
+        self._grow()
+
+    def reach(self, amplitude_v: float) -> None:
+        """Solve the nodes up to an amplitude, or to the table's end."""
+        while self.amplitudes[-1] < amplitude_v and len(self.amplitudes) < len(self.nodes):
+            self._grow()
+
+    def _grow(self) -> None:
+        nodes = self.nodes[len(self.amplitudes):len(self.amplitudes) + SWING_CHUNK]
+        common = common_modes(self.curve, self.width_um, self.pair_a, nodes)
+        theta = half_phases()
+        swing = nodes[:, None] / 2 * np.cos(theta)[None, :]
+        level = common[:, None]
+        first = pair_current(self.curve, self.width_um, level - swing, level + swing)   # gate on outn, drain on outp
+        second = pair_current(self.curve, self.width_um, level + swing, level - swing)
+        current = np.mean((second - first) * np.cos(theta)[None, :], axis=1)
+        self.amplitudes = np.append(self.amplitudes, nodes)
+        self.common = np.append(self.common, common)
+        self.current = np.append(self.current, current)
+
+    def __call__(self, rp_ohm, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+        """Amplitude and running ctap at each Rp; zero amplitude and the resting ctap below the start.
+        An amplitude past SWING_RANGE vdd, or a ctap above vdd + 1 V, is refused, never extrapolated."""
+        rp = np.asarray(rp_ohm, dtype=float)
+        flat = rp.reshape(-1)
+        bad = ~(np.isfinite(flat) & (flat > 0))
+        if bad.any():
+            raise SizingError(f"Rp {flat[bad][0]!r} ohm is not a positive number")
+        if self.rest > vdd + 1.0:
+            raise SizingError(f"the pair can't carry its current below {vdd + 1.0:g} V ({self.label})")
+        while True:
+            balance = flat[:, None] * self.current[None, :] - self.amplitudes[None, :]
+            falls = balance <= 0
+            if falls.any(axis=1).all() or len(self.amplitudes) == len(self.nodes):
+                break
+            self._grow()
+        k = np.argmax(falls, axis=1)
+        started = k > 0
+        j = np.maximum(k - 1, 0)
+        rows = np.arange(len(flat))
+        upper, lower = balance[rows, j], balance[rows, k]
+        share = np.where(started, upper / np.where(started, upper - lower, 1.0), 0.0)
+        a = np.where(started, self.amplitudes[j] + share * (self.amplitudes[k] - self.amplitudes[j]), 0.0)
+        beyond = ~falls.any(axis=1) | (a > SWING_RANGE * vdd)
+        if beyond.any():
+            raise SizingError(f"Rp {flat[beyond].max():.4g} ohm swings the pair past {SWING_RANGE:g} vdd "
+                              f"({SWING_RANGE * vdd:g} V), the end of the solved range ({self.label})")
+        common = np.where(started, np.interp(a, self.amplitudes, self.common), self.rest)
+        return a.reshape(rp.shape), common.reshape(rp.shape)
+
+
+def describing(curve: Curve, width_um: float, pair_a: float) -> Describing:
+    """The table of one pair width and current on one corner's curve, made once and kept on the curve."""
+    kept = curve.__dict__.setdefault("describing", {})
+    key = (float(width_um), float(pair_a))
+    if key not in kept:
+        kept[key] = Describing(curve, width_um, pair_a)
+    return kept[key]
+
+
+def amplitude(curve: Curve, width_um: float, pair_a: float, rp_ohm: float, vdd: float) -> tuple[float, float]:
+    """Differential peak amplitude and running ctap at one Rp, from the tabulated describing function."""
+    a, common = describing(curve, width_um, pair_a)(rp_ohm, vdd)
+    return float(a), float(common)
 
 
 RP_SAMPLES = 7
 
 
 class AmplitudeCurve:
-    """Amplitude and running ctap against the tank's Rp at one point, solved at RP_SAMPLES values spaced
-    evenly in log Rp and interpolated between them."""
+    """Amplitude and running ctap against the tank's Rp at one point, taken from the describing function
+    at RP_SAMPLES values spaced evenly in log Rp and interpolated between them."""
 
     def __init__(self, curve: Curve, width_um: float, pair_a: float, vdd: float, rp_low: float, rp_high: float):
         self.rp = np.geomspace(rp_low, rp_high, RP_SAMPLES)
-        solved = [amplitude(curve, width_um, pair_a, rp, vdd) for rp in self.rp]
-        self.amplitude = np.array([a for a, _ in solved])
-        self.common = np.array([c for _, c in solved])
+        self.amplitude, self.common = describing(curve, width_um, pair_a)(self.rp, vdd)
 
     def __call__(self, rp_ohm) -> tuple[np.ndarray, np.ndarray]:
         rp = np.asarray(rp_ohm, dtype=float)
@@ -461,20 +579,32 @@ def varactor_unit(devices: Devices, vtune: np.ndarray, common: float, amplitude_
     C with the describing function's sin^2 weight, the conductance with cos^2. Node voltages past the
     table's ends take the value at the end."""
     table = devices.varactor
+    vt = np.asarray(vtune, dtype=float)
+    kept = table.__dict__.setdefault("averaged", {})
+    key = (vt.tobytes(), float(common), float(amplitude_v), float(vdd), bool(loss_setting))
+    if key not in kept:
+        kept[key] = _varactor_unit(table, vt, common, amplitude_v, vdd, loss_setting)
+    return kept[key]
+
+
+def _varactor_unit(table, vtune: np.ndarray, common: float, amplitude_v: float, vdd: float,
+                   loss_setting: bool) -> tuple[np.ndarray, np.ndarray]:
     theta = phases()
     low, high = table.grid[1][0], table.grid[1][-1]
     node = np.clip(common + amplitude_v / 2 * np.cos(theta), low, high)
     vdd_arg = vdd if table.has_vdd else None
     vt = np.asarray(vtune, dtype=float)[:, None]
-    c = table.capacitance_loss(vt, node[None, :], vdd_arg) if loss_setting else \
-        table.capacitance(vt, node[None, :], vdd_arg)
     c_loss = table.capacitance_loss(vt, node[None, :], vdd_arg)
+    c = c_loss if loss_setting else table.capacitance(vt, node[None, :], vdd_arg)
     r = table.resistance(vt, node[None, :], vdd_arg)
     omega = 2 * np.pi * table.frequency_hz
     g = (omega * c_loss) ** 2 * r / (1 + (omega * c_loss * r) ** 2)
     weight_c = 2 * np.sin(theta) ** 2 / PHASES
     weight_g = 2 * np.cos(theta) ** 2 / PHASES
-    return c @ weight_c, g @ weight_g
+    averaged = c @ weight_c, g @ weight_g
+    for values in averaged:
+        values.flags.writeable = False
+    return averaged
 
 
 def coarse_unit(kit: Kit, devices: Devices, banks: Banks, point: Point, common: float,
@@ -679,13 +809,28 @@ class Evaluation:
     def failed(self) -> list[Row]:
         return [item for item in self.rows if not item.passed]
 
-    @property
-    def binding_passed(self) -> bool:
-        return all(item.passed for item in self.rows if item.name not in OPEN_ROWS)
+    def unmet(self, *kinds: str) -> list[Row]:
+        return [item for item in self.failed if item.kind in (kinds or KINDS)]
 
     @property
-    def unmet(self) -> list[Row]:
-        return [item for item in self.failed if item.name in OPEN_ROWS]
+    def rank(self) -> tuple[float, float, float]:
+        """Summed shortfall of the binding, own and stretch rows, compared in that order: the lower, the
+        better the design."""
+        return tuple(sum(item.shortfall for item in self.rows if item.kind == kind) for kind in KINDS)
+
+
+def band_row(edge: str, by: dict[str, PointFigures], spec: Spec) -> Row:
+    """The frequency reached past one band edge at the point with the least reach beyond its margin."""
+    low = edge == "low"
+    point, _ = worst({name: (figure.margin_low_pct if low else figure.margin_high_pct) - figure.margin_needed_pct
+                      for name, figure in by.items()}, "min")
+    figure = by[point]
+    needed = figure.margin_needed_pct
+    if low:
+        return Row("band_low", figure.band_low_ghz, spec.band.low_ghz * (1 - needed / 100), "max", point, " GHz",
+                   about=f"{spec.band.low_ghz:g} GHz less a {needed:.2f}% margin")
+    return Row("band_high", figure.band_high_ghz, spec.band.high_ghz * (1 + needed / 100), "min", point, " GHz",
+               about=f"{spec.band.high_ghz:g} GHz and a {needed:.2f}% margin")
 
 
 def judge(kit: Kit, spec: Spec, design: Design, figures: list[PointFigures], pushing: dict[str, float]) -> list[Row]:
@@ -696,22 +841,27 @@ def judge(kit: Kit, spec: Spec, design: Design, figures: list[PointFigures], pus
         return {name: getattr(figure, attribute) for name, figure in by.items()}
 
     gm_name = gm_point(spec).name
-    rows = [
-        row("band_low_margin", {n: f.margin_low_pct - f.margin_needed_pct for n, f in by.items()}, 0.0, "min", " %"),
-        row("band_high_margin", {n: f.margin_high_pct - f.margin_needed_pct for n, f in by.items()}, 0.0, "min", " %"),
-        row("code_overlap", each("overlap"), OVERLAP_MIN, "min"),
-        row("gm_rp", {gm_name: by[gm_name].gm_rp} if gm_name in by else each("gm_rp"), GM_RP_MIN, "min"),
-        row("headroom", each("headroom_v"), HEADROOM_MIN_V, "min", " V"),
+    return [
+        band_row("low", by, spec),
+        band_row("high", by, spec),
+        row("code_overlap", each("overlap"), OVERLAP_MIN, "min", " of a step", about="adjacent codes"),
+        row("gm_rp", {gm_name: by[gm_name].gm_rp} if gm_name in by else each("gm_rp"), GM_RP_MIN, "min",
+            about="start-up"),
+        row("headroom", each("headroom_v"), HEADROOM_MIN_V, "min", " V", about="tail at zero swing"),
         row("amplitude", {n: f.amplitude_min_v * 1e3 for n, f in by.items()},
-            spec.amplitude_min_mv * AMPLITUDE_MARGIN, "min", " mV"),
-        row("oxide_stress", each("stress_v"), rating - STRESS_MARGIN_V, "max", " V"),
-        row("switch_trough", each("switch_trough_v"), SWITCH_TROUGH_MIN_V, "min", " V"),
-        row("phase_noise", each("phase_noise_dbc"), spec.phase_noise.max_dbc_hz, "max", " dBc/Hz"),
-        row("current", {"every point": design.current_ma}, spec.current_max_ma, "max", " mA"),
+            spec.amplitude_min_mv * AMPLITUDE_MARGIN, "min", " mV",
+            about=f"{spec.amplitude_min_mv:g} mV and a {AMPLITUDE_MARGIN - 1:.0%} margin"),
+        row("phase_noise", each("phase_noise_dbc"), spec.phase_noise.max_dbc_hz, "max", " dBc/Hz",
+            about=f"at {spec.phase_noise.offset_mhz:g} MHz"),
+        row("core_current", {"every point": design.current_ma}, spec.current_max_ma, "max", " mA"),
         row("area", {"layout estimate": area_um2(design.spiral) / 1e6}, spec.area_max_mm2, "max", " mm2"),
-        row("pushing", {name: abs(value) for name, value in pushing.items()}, PUSHING_MAX_MHZ_V, "max", " MHz/V"),
+        row("oxide_stress", each("stress_v"), rating - STRESS_MARGIN_V, "max", " V", "own",
+            about="device rating"),
+        row("switch_trough", each("switch_trough_v"), SWITCH_TROUGH_MIN_V, "min", " V", "own",
+            about="off switch's floating node"),
+        row("pushing", {name: abs(value) for name, value in pushing.items()}, PUSHING_MAX_MHZ_V, "max", " MHz/V",
+            "stretch"),
     ]
-    return rows
 
 
 def _running(kit: Kit, tables: Tables, design: Design, spec: Spec, point: Point,
@@ -816,13 +966,37 @@ def size_pair(kit: Kit, tables: Tables, spec: Spec, itail_ma: float, rp_ohm: flo
     return Pair(max(snap_up(width / (UNITS_PER_SIDE * fingers)), least), fingers, pair_l)
 
 
+@dataclass(frozen=True)
+class BankGrid:
+    """Banks of the search as flat lists, in the order of the grid (varactor count, MIM side, switch Q):
+    varactor units a side, index into MIM_SIDES_UM, and switch width."""
+
+    counts: np.ndarray
+    sides: np.ndarray
+    switch_w: np.ndarray
+
+    @classmethod
+    def full(cls, switch_w: np.ndarray) -> "BankGrid":
+        """Every bank of the grid; switch_w holds one width for each MIM side and switch Q."""
+        i, j, k = np.meshgrid(np.arange(len(VARACTOR_UNITS)), np.arange(len(MIM_SIDES_UM)),
+                              np.arange(len(SWITCH_Q)), indexing="ij")
+        return cls(np.array(VARACTOR_UNITS, dtype=float)[i.ravel()], j.ravel(), switch_w[j.ravel(), k.ravel()])
+
+    def take(self, keep: np.ndarray) -> "BankGrid":
+        return BankGrid(self.counts[keep], self.sides[keep], self.switch_w[keep])
+
+    def banks(self, n: int) -> Banks:
+        return Banks(int(self.counts[n]), float(MIM_SIDES_UM[self.sides[n]]), snap_up(float(self.switch_w[n])))
+
+    def __len__(self) -> int:
+        return len(self.counts)
+
+
 def _bank_grid(kit: Kit, tables: Tables, spec: Spec, design: Design, point: Point, common: float,
-               amplitude_v: float, switch_w: np.ndarray, varactor_vdd: float | None = None) -> dict[str, np.ndarray]:
-    """Frequency and Rp of every bank of the grid at one point, on axes (varactor count, MIM side, switch Q,
-    code, vtune), and the frequency shift of the varactors' loss setting. varactor_vdd, where given,
-    takes the varactor table at that supply instead of the point's."""
-    sides = np.array(MIM_SIDES_UM)
-    counts = np.array(VARACTOR_UNITS, dtype=float)[:, None, None, None, None]
+               amplitude_v: float, grid: BankGrid, varactor_vdd: float | None = None) -> dict[str, np.ndarray]:
+    """Frequency and Rp of every bank of the grid at one point, on axes (bank, code, vtune), and the
+    frequency shift of the varactors' loss setting. varactor_vdd, where given, takes the varactor table at
+    that supply instead of the point's."""
     devices = Devices.at(tables, kit, point, design)
     coil = coil_at(design.spiral, kit, point)
     vtune = np.linspace(0.0, point.vdd, VTUNE_POINTS)
@@ -832,85 +1006,110 @@ def _bank_grid(kit: Kit, tables: Tables, spec: Spec, design: Design, point: Poin
     lossy_c, _ = varactor_unit(devices, vtune, common, amplitude_v, supply, loss_setting=True)
     mim = kit.extras["mim"]
     omega = 2 * math.pi * spec.band.centre_ghz * 1e9
-    c_mim = np.array([mim.capacitance(side, side, point.metal) for side in sides])[:, None]
-    c_node = coff_f_per_um(devices.switch, common) * switch_w + \
-        np.array([mim.bottom_f(side, side, point.metal) for side in sides])[:, None]
-    ron = devices.switch.ron_ohm_um(point.vdd) / switch_w
+    c_mim = np.array([mim.capacitance(side, side, point.metal) for side in MIM_SIDES_UM])[grid.sides]
+    bottom = np.array([mim.bottom_f(side, side, point.metal) for side in MIM_SIDES_UM])[grid.sides]
+    c_node = coff_f_per_um(devices.switch, common) * grid.switch_w + bottom
+    ron = devices.switch.ron_ohm_um(point.vdd) / grid.switch_w
     y_mim = 1j * omega * c_mim
     y_off = 1j * omega * c_node + 1 / BIAS_OHM
     unit_on = 1 / (1 / y_mim + 1 / (y_off + 1 / ron))
     unit_off = 1 / (1 / y_mim + 1 / y_off)
-    on = np.arange(1 << BITS, dtype=float)[:, None, None]         # binary weights: code k turns on k units
-    bank = ((on * unit_on[None] + ((1 << BITS) - 1 - on) * unit_off[None]) / 2).transpose(1, 2, 0)[None, ..., None]
+    on = np.arange(1 << BITS, dtype=float)[None, :]              # binary weights: code k turns on k units
+    bank = ((on * unit_on[:, None] + ((1 << BITS) - 1 - on) * unit_off[:, None]) / 2)[..., None]
+    counts = grid.counts[:, None, None]
     base = coil.oxide_f + pair_c + kit_load(spec)
     cap = base + counts * unit_c / 2 + bank.imag / omega
     f = resonance(coil, cap)
     lossy = resonance(coil, cap + counts * (lossy_c - unit_c) / 2)
     g = coil_conductance(coil, f) + counts * unit_g / 2 + bank.real
-    return {"f": f, "rp": 1 / g, "rfmode": np.max(np.abs(lossy - f) / f, axis=(3, 4))}
+    return {"f": f, "rp": 1 / g, "rfmode": np.max(np.abs(lossy - f) / f, axis=(1, 2))}
 
 
-def search_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: dict[str, tuple[float, float]],
-                 doubt_pct: float) -> Banks:
-    """Every bank of the grid at once, each point's varactors averaged over the swing given in states
-    (point name -> ctap, amplitude): keep the banks that reach past both band edges with the margin,
-    overlap adjacent codes at every point and push less than PUSHING_MAX_MHZ_V at the middle of the band,
-    and take the one whose least Rp inside the band is closest to its greatest Rp anywhere."""
+def _band_figures(spec: Spec, grid: dict[str, np.ndarray], needed: float) -> dict[str, np.ndarray]:
+    """Each bank's reach past both band edges with its margin, and its codes' overlap, at one point."""
     band_low, band_high = spec.band.low_ghz * 1e9, spec.band.high_ghz * 1e9
-    needed = (PREDICTION_ERROR_PCT[kit.name] + doubt_pct + BAND_MARGIN_PCT) / 100
+    f = grid["f"]
+    margin = needed + grid["rfmode"]
+    lows, highs = f.min(axis=2), f.max(axis=2)
+    middle = (lows + highs) / 2
+    # codes run from high frequency at code 0 to low at the top code
+    step = middle[:, :-1] - middle[:, 1:]
+    overlap = highs[:, 1:] - lows[:, :-1]
+    ratio = np.where(step > 0, overlap / np.where(step > 0, step, 1.0), -np.inf).min(axis=1)
+    below = lows.min(axis=1) - band_low * (1 - margin)            # at or under zero where the bank reaches
+    above = band_high * (1 + margin) - highs.max(axis=1)
+    short = np.maximum(OVERLAP_MIN * np.abs(step) - np.where(step > 0, overlap, 0.0), 0.0).max(axis=1)
+    inside = (f >= band_low * (1 - margin)[:, None, None]) & (f <= band_high * (1 + margin)[:, None, None])
+    return {"ok": (below <= 0) & (above <= 0) & (ratio >= OVERLAP_MIN),
+            "shortfall": (np.maximum(below, 0) + np.maximum(above, 0) + short) / (spec.band.centre_ghz * 1e9),
+            "rp_inside": np.where(inside, grid["rp"], np.inf).min(axis=(1, 2)),
+            "rp_most": grid["rp"].max(axis=(1, 2))}
 
-    # switch width per unit for each on-state Q, Q = 1 / (omega Ron Cmim), at the slow, hot, low supply
+
+def _switch_widths(kit: Kit, tables: Tables, spec: Spec, design: Design) -> np.ndarray:
+    """Switch width per unit for each MIM side and on-state Q, Q = 1 / (omega Ron Cmim), at the slow,
+    hot, low supply."""
     worst = gm_point(spec)
     ron_worst = Devices.at(tables, kit, worst, design).switch.ron_ohm_um(worst.vdd)
     omega = 2 * math.pi * spec.band.centre_ghz * 1e9
     c_mim = np.array([kit.extras["mim"].capacitance(side, side, worst.metal) for side in MIM_SIDES_UM])
-    switch_w = np.array(SWITCH_Q)[None, :] * omega * ron_worst * c_mim[:, None]
+    return np.array(SWITCH_Q)[None, :] * omega * ron_worst * c_mim[:, None]
 
-    feasible = least = most = None
-    blocked = None
+
+def _nearest_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: dict[str, tuple[float, float]],
+                   needed: float) -> Banks:
+    """The bank of the grid whose worst point falls least short of both band edges and the code overlap,
+    as a share of the band's centre."""
+    grid = BankGrid.full(_switch_widths(kit, tables, spec, design))
+    shortfall = np.zeros(len(grid))
     for point in points(spec):
-        grid = _bank_grid(kit, tables, spec, design, point, *states[point.name], switch_w)
-        f, rp = grid["f"], grid["rp"]
-        margin = needed + grid["rfmode"]
-        lows, highs = f.min(axis=4), f.max(axis=4)
-        middle = (lows + highs) / 2
-        # codes run from high frequency at code 0 to low at the top code
-        step = middle[..., :-1] - middle[..., 1:]
-        overlap = highs[..., 1:] - lows[..., :-1]
-        ratio = np.where(step > 0, overlap / np.where(step > 0, step, 1.0), -np.inf).min(axis=3)
-        ok = (lows.min(axis=3) <= band_low * (1 - margin)) & (highs.max(axis=3) >= band_high * (1 + margin)) \
-            & (ratio >= OVERLAP_MIN)
-        inside = (f >= band_low * (1 - margin)[..., None, None]) & (f <= band_high * (1 + margin)[..., None, None])
-        feasible = ok if feasible is None else feasible & ok
-        if blocked is None and not feasible.any():
-            blocked = point.name
-        rp_inside = np.where(inside, rp, np.inf).min(axis=(3, 4))
-        least = rp_inside if least is None else np.minimum(least, rp_inside)
-        most = rp.max(axis=(3, 4)) if most is None else np.maximum(most, rp.max(axis=(3, 4)))
+        figures = _band_figures(spec, _bank_grid(kit, tables, spec, design, point, *states[point.name], grid),
+                                needed)
+        shortfall = np.maximum(shortfall, figures["shortfall"])
+    return grid.banks(int(np.argmin(shortfall)))
+
+
+def search_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: dict[str, tuple[float, float]],
+                 doubt_pct: float) -> Banks:
+    """The banks of the grid that reach past both band edges with the margin and overlap adjacent codes at
+    every point, each point's varactors averaged over the swing given in states (point name -> ctap,
+    amplitude), taken point by point so that each point judges only the banks still standing. Of those,
+    the banks that push less than PUSHING_MAX_MHZ_V at the middle of the band come first, a stretch row
+    that never empties the choice, and the one whose least Rp inside the band is closest to its greatest
+    Rp anywhere is taken. Where no bank reaches at every point, the one that falls least short is taken
+    and the rows judge it."""
+    needed = (PREDICTION_ERROR_PCT[kit.name] + doubt_pct + BAND_MARGIN_PCT) / 100
+    grid = BankGrid.full(_switch_widths(kit, tables, spec, design))
+
+    least = most = None
+    for point in points(spec):
+        figures = _band_figures(spec, _bank_grid(kit, tables, spec, design, point, *states[point.name], grid),
+                                needed)
+        ok = figures["ok"]
+        if not ok.any():
+            return _nearest_banks(kit, tables, spec, design, states, needed)
+        least = figures["rp_inside"] if least is None else np.minimum(least, figures["rp_inside"])
+        most = figures["rp_most"] if most is None else np.maximum(most, figures["rp_most"])
+        grid, least, most = grid.take(ok), least[ok], most[ok]
 
     # PUSHING AT THE MIDDLE OF THE BAND, FROM THE VARACTORS' SUPPLY SENSE, WITH THE SWING AND CTAP OF THE
     # PROCESS'S FOUR POINTS AVERAGED
     centre = spec.band.centre_ghz * 1e9
+    calm = np.ones(len(grid), dtype=bool)
     for process, metal in PROCESS_METAL.items():
         point = Point(process, metal, 27.0, spec.supply.nominal_v)
         running = [states[item.name] for item in points(spec) if item.process == process]
         common, amplitude_v = (float(np.mean(values)) for values in zip(*running))
-        low, high = (_bank_grid(kit, tables, spec, design, point, common, amplitude_v, switch_w, vdd)["f"]
+        low, high = (_bank_grid(kit, tables, spec, design, point, common, amplitude_v, grid, vdd)["f"]
                      for vdd in (point.vdd - PUSHING_STEP_V, point.vdd + PUSHING_STEP_V))
-        slope = np.abs(high - low) / (2 * PUSHING_STEP_V) / 1e6
-        nearest = np.abs(low - centre).reshape(*low.shape[:3], -1).argmin(axis=3)
-        pushing = np.take_along_axis(slope.reshape(*slope.shape[:3], -1), nearest[..., None], axis=3)[..., 0]
-        feasible = feasible & (pushing <= PUSHING_MAX_MHZ_V)
-        if blocked is None and not feasible.any():
-            blocked = f"{point.name} (supply pushing)"
+        slope = (np.abs(high - low) / (2 * PUSHING_STEP_V) / 1e6).reshape(len(grid), -1)
+        nearest = np.abs(low - centre).reshape(len(grid), -1).argmin(axis=1)
+        calm &= slope[np.arange(len(grid)), nearest] <= PUSHING_MAX_MHZ_V
 
-    if not feasible.any():
-        raise BankError(blocked or "every point")
     # The amplitude row takes the least Rp inside the band and the stress rows the greatest anywhere, so
     # the bank that keeps them closest together leaves the widest window for the tail current.
-    score = np.where(feasible, least / most, -np.inf)
-    i, j, k = np.unravel_index(int(np.argmax(score)), score.shape)
-    return Banks(VARACTOR_UNITS[i], float(MIM_SIDES_UM[j]), snap_up(float(switch_w[j, k])))
+    score = np.where(calm if calm.any() else True, least / most, -np.inf)
+    return grid.banks(int(np.argmax(score)))
 
 
 def size_design(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: float, pair_l: float,
@@ -965,47 +1164,57 @@ class Result:
     evaluation: Evaluation
     tried: int
     seconds: float
+    unsolved: list[str] = field(default_factory=list)     # candidates the engine could not solve, and why
 
 
 def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
     """Spirals in order of their Rp; for each, tail currents from the least that the amplitude row asks
-    for, upward. The first design that meets every row is taken; failing that, the design that meets
-    every row but those in OPEN_ROWS and falls least short on them, once TRIES_AFTER_FALLBACK more
-    spirals have been tried."""
+    for, upward. The first design that meets every row, stretch rows included, is taken. Otherwise the
+    search goes on for TRIES_AFTER_FALLBACK more spirals once a design meets every binding row, and ends
+    with the design of the lowest rank: least shortfall on the binding rows, then on the own rows, then on
+    the stretch rows. A design is always returned; its unmet rows are the caller's to report."""
     started = time.process_time()
     if spec.kit != kit.name:
         raise SizingError(f"the specification is for {spec.kit}, the kit is {kit.name}")
     points(spec)
+    top_ma = spec.current_max_ma - REFERENCE_MA
+    if top_ma < CURRENT_STEP_MA - 1e-9:
+        raise SizingError(f"'current.max_ma' = {spec.current_max_ma:g} mA leaves no tail current beside the "
+                          f"{REFERENCE_MA:g} mA reference (at least {REFERENCE_MA + CURRENT_STEP_MA:g} mA)")
     candidates = spiral_candidates(base, kit, spec)
     if not candidates:
-        raise NoDesign(kit.name, [Row("area", area_um2(base) / 1e6, spec.area_max_mm2, "max", "any spiral",
-                                      " mm2")], 0)
-    best: dict[str, Row] = {}
-    tried = 0
-    top_ma = spec.current_max_ma - REFERENCE_MA
+        # none fits the area: the smallest spiral that meets the rest, for the area row to report
+        everywhere = spiral_candidates(base, kit, spec, area_limit=False)
+        candidates = sorted(everywhere, key=lambda item: area_um2(item[1]))[:1]
+    if not candidates:
+        raise SizingError(f"no spiral of the {kit.name} grid leaves capacitance for the banks and resonates "
+                          f"above {SELF_RESONANCE_MIN:g} times {spec.band.high_ghz:g} GHz")
+    top_ma = math.floor(top_ma / CURRENT_STEP_MA + 1e-9) * CURRENT_STEP_MA
 
     # The best spiral alone, taken at the top of the band and 10% above, bounds the tank's Rp inside the
-    # band from above, so the amplitude at the highest current the limit allows bounds every design's
+    # band from above, so the amplitude at the highest current the limit allows bounds every design's.
+    # Below the row, only the best spiral at that current is sized: no other design can come nearer.
     target_mv = spec.amplitude_min_mv * AMPLITUDE_MARGIN
     hot = gm_point(spec)
     rp_bound = candidates[0][0] * (spec.band.high_ghz / spec.band.centre_ghz) ** 2 * 1.1
-    bound_mv = 0.0
-    if top_ma >= CURRENT_STEP_MA:
-        tail = size_tail(kit, tables, spec, top_ma)
-        pair = size_pair(kit, tables, spec, top_ma, rp_bound, tail, kit.limits["nmos"].min_length)
-        curve = tables.mos("pair", pair.l_um, hot.process, hot.temp_c)
-        try:
-            bound_mv = amplitude(curve, pair.width_um, top_ma * 1e-3, rp_bound, hot.vdd)[0] * 1e3
-        except SizingError:
-            bound_mv = math.inf         # a pair that can't carry the current bounds nothing
-    if bound_mv < target_mv:
-        point = f"{hot.name}, the best spiral alone at {max(top_ma, 0.0):g} mA"
-        raise NoDesign(kit.name, [Row("amplitude", bound_mv, target_mv, "min", point, " mV")], 0)
+    tail = size_tail(kit, tables, spec, top_ma)
+    pair = size_pair(kit, tables, spec, top_ma, rp_bound, tail, kit.limits["nmos"].min_length)
+    curve = tables.mos("pair", pair.l_um, hot.process, hot.temp_c)
+    try:
+        bound_mv = amplitude(curve, pair.width_um, top_ma * 1e-3, rp_bound, hot.vdd)[0] * 1e3
+    except SizingError:
+        bound_mv = math.inf         # a pair that can't carry the current bounds nothing
+    starved = bound_mv < target_mv
+    if starved:
+        candidates = candidates[:1]
+
     pair_l = kit.limits["nmos"].min_length
-    fallback = None
-    spirals_after = 0
+    best: Evaluation | None = None
+    tried = 0
+    spirals_after = None
+    unsolved = []
     for rp_coil, spiral in candidates[:SPIRAL_TRIES]:
-        if fallback is not None:
+        if spirals_after is not None:
             if spirals_after >= TRIES_AFTER_FALLBACK:
                 break
             spirals_after += 1
@@ -1013,38 +1222,29 @@ def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
         rp_guess = 0.7 * rp_coil
         least_ma = spec.amplitude_min_mv * 1e-3 * AMPLITUDE_MARGIN * math.pi / (2 * rp_coil) * 1e3
         current = max(CURRENT_LEAST_MA, math.floor(least_ma / CURRENT_STEP_MA) * CURRENT_STEP_MA)
-        current = min(current, math.floor(top_ma / CURRENT_STEP_MA + 1e-9) * CURRENT_STEP_MA)
+        current = top_ma if starved else min(current, top_ma)
         while CURRENT_STEP_MA - 1e-9 <= current <= top_ma + 1e-9 and tried < DESIGN_TRIES:
             tried += 1
             try:
                 design = size_design(kit, tables, spec, spiral, round(current, 3), pair_l, doubt, rp_guess)
-            except BankError as error:
-                _keep_best(best, [Row("banks", 0.0, 1.0, "min", error.point, " (1 where some bank fits)")])
+                result = evaluate(kit, tables, spec, design, doubt)
+            except SizingError as error:
+                unsolved.append(f"{spiral.geometry.turns} turns, {spiral.geometry.outer_um:g} um, "
+                                f"{current:.3g} mA: {error}")
                 break
-            result = evaluate(kit, tables, spec, design, doubt)
-            _keep_best(best, result.rows)
+            if best is None or result.rank < best.rank:
+                best = result
             if result.passed:
-                return Result(kit.name, spec, result, tried, time.process_time() - started)
-            if result.binding_passed and (fallback is None or _shortfall(result) < _shortfall(fallback)):
-                fallback = result
+                return Result(kit.name, spec, result, tried, time.process_time() - started, unsolved)
+            if not result.unmet("binding") and spirals_after is None:
+                spirals_after = 0
             # only the amplitude and phase-noise rows improve with more current
             if not {item.name for item in result.failed} & {"amplitude", "phase_noise"}:
                 break
             current += CURRENT_STEP_MA
-    if fallback is not None:
-        return Result(kit.name, spec, fallback, tried, time.process_time() - started)
-    failures = [item for item in best.values() if not item.passed]
-    raise NoDesign(kit.name, failures or list(best.values()), tried)
-
-
-def _shortfall(evaluation: Evaluation) -> float:
-    return sum(-item.slack for item in evaluation.unmet)
-
-
-def _keep_best(best: dict[str, Row], rows: list[Row]) -> None:
-    for item in rows:
-        if item.name not in best or item.slack > best[item.name].slack:
-            best[item.name] = item
+    if best is None:
+        raise SizingError(f"{kit.name}: no design could be solved ({tried} tried); first: {unsolved[0]}")
+    return Result(kit.name, spec, best, tried, time.process_time() - started, unsolved)
 
 
 # OUTPUT
@@ -1073,8 +1273,10 @@ def to_json(result: Result, kit: Kit) -> dict:
             "mim_ff": mim.capacitance(design.banks.mim_side_um, design.banks.mim_side_um, 0) * 1e15,
             "bias_ohm": BIAS_OHM,
         },
-        "rows": [asdict(item) | {"passed": bool(item.passed), "open_allowed": item.name in OPEN_ROWS}
-                 for item in evaluation.rows],
+        "rows": [asdict(item) | {"passed": bool(item.passed)} for item in evaluation.rows],
+        "unmet": [item.describe() for item in evaluation.failed],
+        "left_to_signoff": LEFT_TO_SIGNOFF,
+        "unsolved": result.unsolved,
         "pushing_mhz_v": evaluation.pushing,
         "points": [_figures_json(figure) for figure in evaluation.figures],
     }
@@ -1179,13 +1381,28 @@ def describe(result: Result, kit: Kit) -> str:
             f"{figure.overlap:.2f} | {figure.gm_rp:.2f} | {figure.headroom_v:.3f} | "
             f"{figure.amplitude_min_v * 1e3:.0f} to {figure.amplitude_max_v * 1e3:.0f} | {figure.stress_v:.2f} | "
             f"{figure.phase_noise_dbc:.1f} | {design.current_ma:g} |")
-    lines += ["", "| row | worst | at | limit | |", "|---|---|---|---|---|"]
+    lines += ["", "| row | kind | worst | at | limit | |", "|---|---|---|---|---|---|"]
     for item in result.evaluation.rows:
         bound = ">=" if item.sense == "min" else "<="
-        verdict = "met" if item.passed else "UNMET, allowed open" if item.name in OPEN_ROWS else "FAILED"
-        lines.append(f"| {item.name} | {item.value:.4g}{item.unit} | {item.point} | "
-                     f"{bound} {item.limit:.4g}{item.unit} | {verdict} |")
+        lines.append(f"| {item.name} | {item.kind} | {item.value:.4g}{item.unit} | {item.point} | "
+                     f"{bound} {item.limit:.4g}{item.unit} | {'met' if item.passed else 'UNMET'} |")
+    lines += ["", "Predicted unmet:" if result.evaluation.failed else "Every predicted row is met."]
+    lines += [f"- {item.describe()}" for item in result.evaluation.failed]
+    lines += ["", "Left to signoff: " + ", ".join(LEFT_TO_SIGNOFF) + "."]
+    if result.unsolved:
+        lines += ["", f"Candidates the engine could not solve ({len(result.unsolved)}):"]
+        lines += [f"- {message}" for message in result.unsolved]
     return "\n".join(lines)
+
+
+def summary(result: Result) -> str:
+    """One line: designs tried, CPU seconds of the search, the design in short, and its predicted misses."""
+    design = result.evaluation.design
+    geometry = design.spiral.geometry
+    missed = ", ".join(f"{item.name} ({item.kind})" for item in result.evaluation.failed) or "none"
+    return (f"{result.kit}: {result.tried} designs tried in {result.seconds:.1f} s of CPU; {geometry.turns} turns, "
+            f"{geometry.outer_um:g} um, {design.itail_ma:g} mA, {design.banks.varactors} varactors a side; "
+            f"predicted unmet: {missed}")
 
 
 def _tuning_rises(result: Result) -> bool:

@@ -510,6 +510,7 @@ class Tables:
     kit: str
     entries: dict[tuple[str, str, float], Entry] = field(default_factory=dict)
     cpu_seconds: float = 0.0        # of every ngspice child in this call
+    lookups: dict = field(default_factory=dict, repr=False, compare=False)
 
     def entry(self, kind: str, process: str, temp_c: float) -> Entry:
         check_corner(process, temp_c)
@@ -531,15 +532,29 @@ class Tables:
         """Seconds of the runs made in this call, each on one thread."""
         return sum(entry.seconds for entry in self.entries.values() if entry.built)
 
+    def _lookup(self, key: tuple, entry: Entry, make):
+        """One lookup object for each table and device, made on first use and kept while its entry
+        stands, because the varactor's interpolators take milliseconds to set up and the engine asks for
+        them thousands of times."""
+        kept = self.lookups.get(key)
+        if kept is None or kept[0] is not entry:
+            kept = self.lookups[key] = (entry, make())
+        return kept[1]
+
     def mos(self, role: str, l_um: float, process: str, temp_c: float) -> Curve:
         entry = self.entry("mos", process, temp_c)
-        return curve(entry.data, role, l_um, f"{self.kit} {process} {temp_c:g} C")
+        return self._lookup(("mos", role, float(l_um), process, float(temp_c)), entry,
+                            lambda: curve(entry.data, role, l_um, f"{self.kit} {process} {temp_c:g} C"))
 
     def switch(self, process: str, temp_c: float) -> Switch:
-        return Switch(self.entry("switch", process, temp_c).data, f"{self.kit} {process} {temp_c:g} C")
+        entry = self.entry("switch", process, temp_c)
+        return self._lookup(("switch", process, float(temp_c)), entry,
+                            lambda: Switch(entry.data, f"{self.kit} {process} {temp_c:g} C"))
 
     def varactor(self, process: str, temp_c: float):
-        return kind_module("varactor").table(self.entry("varactor", process, temp_c).data)
+        entry = self.entry("varactor", process, temp_c)
+        return self._lookup(("varactor", process, float(temp_c)), entry,
+                            lambda: kind_module("varactor").table(entry.data))
 
 
 def check_corner(process: str, temp_c: float) -> None:

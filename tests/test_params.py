@@ -6,7 +6,6 @@ from pathlib import Path
 import pytest
 
 from kartank.params import (
-    CORE_CURRENT_MAX_MA,
     GM_RP_MIN,
     MAX_FINGERS,
     MAX_UNITS,
@@ -167,17 +166,11 @@ def core_current(document, itail_ma, iref_ma):
     return changed(variant, "sky130.iref_ma", iref_ma)
 
 
-def test_core_current_above_limit_fails(document, kit, tmp_path):
-    itail_ma = 2.885                    # mirror 25:1, itail + iref = 3.0004 mA
-    assert itail_ma + itail_ma / 25 > CORE_CURRENT_MAX_MA
-    with pytest.raises(ParamsError, match=r"sky130\.itail_ma"):
-        load(core_current(document, itail_ma, itail_ma / 25), kit, tmp_path)
-
-
-def test_core_current_below_limit_passes(document, kit, tmp_path):
-    itail_ma = 2.88
-    assert itail_ma + itail_ma / 25 <= CORE_CURRENT_MAX_MA
-    load(core_current(document, itail_ma, itail_ma / 25), kit, tmp_path)
+def test_core_current_past_the_specification_loads(document, kit, tmp_path):
+    """The writers judge no row of the specification: the sizing engine reports the current row."""
+    itail_ma = 2.885                    # mirror 25:1, itail + iref = 3.0004 mA, past the default 3 mA
+    params = load(core_current(document, itail_ma, itail_ma / 25), kit, tmp_path)
+    assert params.itail_ma + params.iref_ma > 3.0
 
 
 @pytest.mark.parametrize("key", ["iref_ma", "itail_ma"])

@@ -99,12 +99,31 @@ def test_row_just_past_its_limit(kit, spec_and_design, figure, side):
 
 @pytest.mark.parametrize("edge", ["low", "high"])
 @pytest.mark.parametrize("side", [-1, 1])
-def test_band_margin_just_past_the_needed_margin(kit, spec_and_design, edge, side):
+def test_band_edge_just_past_the_needed_margin(kit, spec_and_design, edge, side):
     spec, design = spec_and_design
+    margin = 4.0 + side * STEP
+    reached = spec.band.low_ghz * (1 - margin / 100) if edge == "low" else spec.band.high_ghz * (1 + margin / 100)
     row = judged(kit, spec, design, "ff 125 C 1.62 V", margin_needed_pct=4.0,
-                 **{f"margin_{edge}_pct": 4.0 + side * STEP})[f"band_{edge}_margin"]
+                 **{f"margin_{edge}_pct": margin, f"band_{edge}_ghz": reached})[f"band_{edge}"]
     assert row.point == "ff 125 C 1.62 V"
+    assert row.value == approx(reached, rel=1e-12, abs=0)
     assert row.passed == (side > 0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_band_row_takes_the_point_with_the_least_reach_past_its_margin(kit, spec_and_design, order):
+    """Two points short of the low edge by unequal amounts, in either order: the row names the one further
+    short, even where its margin is smaller."""
+    spec, design = spec_and_design
+    figures = good_figures(spec)
+    chosen = [figures[2], figures[9]]
+    cases = [(1.0, 2.0), (0.5, 3.0)]                # (margin reached, margin needed): short by 1.0 and 2.5
+    for figure, (reached, needed) in zip([chosen[k] for k in order], cases):
+        figure.margin_low_pct, figure.margin_needed_pct = reached, needed
+        figure.band_low_ghz = spec.band.low_ghz * (1 - reached / 100)
+    rows = {row.name: row for row in sizing.judge(kit, spec, design, figures, PUSHING)}
+    assert rows["band_low"].point == [chosen[k] for k in order][1].point.name
+    assert not rows["band_low"].passed
 
 
 @pytest.mark.parametrize("side", [-1, 1])
@@ -120,7 +139,7 @@ def test_area_just_past_the_limit(kit, spec_and_design, side):
 def test_current_just_past_the_limit(kit, spec_and_design, side):
     spec, design = spec_and_design
     limited = replace(spec, current_max_ma=design.current_ma + side * STEP)
-    assert judged(kit, limited, design, "none")["current"].passed == (side > 0)
+    assert judged(kit, limited, design, "none")["core_current"].passed == (side > 0)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -141,6 +160,101 @@ def test_pushing_row_takes_the_magnitude(kit, spec_and_design):
     rows = {row.name: row for row in sizing.judge(kit, spec, design, good_figures(spec),
                                                    {"a": -21.0, "b": 5.0})}
     assert rows["pushing"].value == 21.0 and not rows["pushing"].passed
+
+
+# KINDS, WORDING AND RANK OF THE ROWS
+KIND_OF_ROW = {"band_low": "binding", "band_high": "binding", "code_overlap": "binding", "gm_rp": "binding",
+               "headroom": "binding", "amplitude": "binding", "phase_noise": "binding", "core_current": "binding",
+               "area": "binding", "oxide_stress": "own", "switch_trough": "own", "pushing": "stretch"}
+
+
+def test_every_row_has_its_kind(kit, spec_and_design):
+    spec, design = spec_and_design
+    rows = judged(kit, spec, design, "none")
+    assert {name: row.kind for name, row in rows.items()} == KIND_OF_ROW
+
+
+def test_a_stretch_miss_reads_as_the_specification_names_it():
+    row = Row("pushing", 23.4, 20.0, "max", "ss 27 C 1.2 V", " MHz/V", "stretch")
+    assert row.describe() == "pushing: 23.4 MHz/V at ss 27 C 1.2 V, at most 20 MHz/V (stretch)"
+
+
+def test_a_binding_miss_names_what_its_limit_holds():
+    row = Row("amplitude", 336.4, 440.0, "min", "ss 125 C 1.08 V", " mV", about="400 mV and a 10% margin")
+    assert row.describe() == "amplitude: 336.4 mV at ss 125 C 1.08 V, at least 440 mV (400 mV and a 10% margin)"
+
+
+FAILING = {     # figure -> value that fails its row, at the point named in LIMITS (band at ff 125 C 1.62 V)
+    "gm_rp": 2.0, "headroom_v": 0.01, "overlap": 0.1, "stress_v": 2.1, "amplitude_min_v": 0.3,
+    "phase_noise_dbc": -100.0, "switch_trough_v": -0.5,
+}
+
+
+@pytest.mark.parametrize("figure", list(FAILING))
+def test_each_miss_names_its_row_figure_unit_point_limit_and_kind(kit, spec_and_design, figure):
+    spec, design = spec_and_design
+    name, _, sense, point = LIMITS[figure]
+    row = judged(kit, spec, design, point, **{figure: FAILING[figure]})[name]
+    text = row.describe()
+    bound = "at least" if sense == "min" else "at most"
+    assert not row.passed
+    assert text.startswith(f"{name}: {row.value:.4g}{row.unit} at {point}, {bound} {row.limit:.4g}{row.unit}")
+    assert text.endswith(f" ({row.kind})") == (row.kind != "binding")
+
+
+@pytest.mark.parametrize("edge", ["low", "high"])
+def test_a_band_miss_names_the_edge_and_its_margin(kit, spec_and_design, edge):
+    spec, design = spec_and_design
+    reached = 2.39 if edge == "low" else 2.49
+    figures = {f"margin_{edge}_pct": 0.4, f"band_{edge}_ghz": reached}
+    row = judged(kit, spec, design, "ff 125 C 1.62 V", margin_needed_pct=2.5, **figures)[f"band_{edge}"]
+    edge_ghz = spec.band.low_ghz if edge == "low" else spec.band.high_ghz
+    needed = edge_ghz * (1 - 0.025) if edge == "low" else edge_ghz * (1 + 0.025)
+    bound = "at most" if edge == "low" else "at least"
+    joined = "less" if edge == "low" else "and"
+    assert row.describe() == (f"band_{edge}: {reached:.4g} GHz at ff 125 C 1.62 V, {bound} {needed:.4g} GHz "
+                              f"({edge_ghz:g} GHz {joined} a 2.50% margin)")
+
+
+def test_core_current_and_area_misses_read_plainly(kit, spec_and_design):
+    spec, design = spec_and_design
+    rows = judged(kit, replace(spec, current_max_ma=0.5, area_max_mm2=0.01), design, "none")
+    assert rows["core_current"].describe() == f"core_current: {design.current_ma:.4g} mA at every point, at most 0.5 mA"
+    assert rows["area"].describe().startswith("area: ") and "at layout estimate, at most 0.01 mm2" in rows["area"].describe()
+
+
+def evaluation_with(rows: list[Row]) -> sizing.Evaluation:
+    return sizing.Evaluation(design=None, figures=[], rows=rows, pushing={}, doubt_pct=0.0)
+
+
+BINDING_MISS = Row("amplitude", 430.0, 440.0, "min", "p", " mV")
+OWN_MISS = Row("oxide_stress", 2.1, 1.98, "max", "p", " V", "own")
+STRETCH_MISS = Row("pushing", 60.0, 20.0, "max", "p", " MHz/V", "stretch")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("better, worse", [
+    ([OWN_MISS, STRETCH_MISS], [BINDING_MISS]),             # a binding miss ranks last, however small
+    ([STRETCH_MISS], [OWN_MISS]),                           # an own miss ranks after a stretch miss
+    ([replace(BINDING_MISS, value=435.0)], [BINDING_MISS]), # the nearer binding miss ranks first
+])
+def test_rank_orders_designs_by_binding_then_own_then_stretch_rows(order, better, worse):
+    pair = [evaluation_with(better), evaluation_with(worse)]
+    first, second = (pair[k] for k in order)
+    assert (min(first, second, key=lambda e: e.rank).rows == better)
+
+
+def test_a_row_without_bound_still_ranks():
+    dead = Row("phase_noise", math.inf, -105.0, "max", "p", " dBc/Hz")
+    assert dead.shortfall == 1.0
+    assert evaluation_with([dead]).rank > evaluation_with([replace(dead, value=-100.0)]).rank
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_shortfall_just_past_the_limit(side):
+    row = Row("amplitude", 440.0 + side * STEP, 440.0, "min", "p", " mV")
+    assert (row.shortfall > 0) == (side < 0)
+    assert row.shortfall == approx(STEP / 440.0 if side < 0 else 0.0, rel=1e-9, abs=0)
 
 
 # TANK PARTS

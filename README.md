@@ -20,7 +20,9 @@ make test     # pytest, then `signoff run` whole on every configuration, then pr
 ```
 
 `make build-sky130` and `make build-ihp` build one kit, `make tables` builds or reuses the
-device tables, and `make size` runs the sizing engine and rewrites `params/core.toml`. `.ci/run`
+device tables, `make size` runs the sizing engine and rewrites `params/core.toml`, and
+`make bench-size` times one sizing of the default specification on one core (a benchmark, not a
+test). `.ci/run`
 installs the Debian packages it needs and calls `make test`. The Python
 dependencies (numpy, scipy, sympy, gdstk, klayout, spicelib, pytest, matplotlib) all install from
 PyPI into `.venv`, so none is replaced by a substitute.
@@ -276,10 +278,14 @@ parameters that the layout reads, once every kit is sized. `make size` does both
 3. Banks. Every bank of a grid (4 to 300 varactor units a side, a square MIM of 4 to 30 um per
    coarse unit, the switch wide enough for an on-state Q of 15, 30 or 60) is checked at once at
    all twelve points with vtune from 0 to that point's vdd. The end codes must reach past each band
-   edge by the margin below, adjacent codes must overlap by 30% of their step, and the supply
-   pushing at the middle of the band must stay under 20 MHz/V. Of the banks that pass, the engine
-   takes the one whose least Rp inside the band is closest to its greatest Rp anywhere, because the
-   amplitude row is judged at the first and the oxide stress at the second.
+   edge by the margin below, and adjacent codes must overlap by 30% of their step. The points are
+   taken one after another, each judging only the banks that the points before it left standing.
+   Banks whose supply pushing at the middle of the band stays under 20 MHz/V come first, but
+   pushing is a stretch row and never empties the choice. Of the banks that pass, the engine takes
+   the one whose least Rp inside the band is closest to its greatest Rp anywhere, because the
+   amplitude row is judged at the first and the oxide stress at the second. Where no bank reaches
+   past both edges at every point, the one that falls least short is taken, and the band rows
+   report it.
 4. Steps 2 and 3 repeat until the pair and the swing settle, and then every row is judged.
 
 The band margin at each point is the sum of the engine's prediction error (0.5% on SKY130 and 1% on
@@ -301,23 +307,51 @@ over a cycle from the pair's table with its triode region and reverse conduction
 where each side carries half the tail current on average. Phase noise follows the stated tank
 model with F = 2 at the least amplitude inside the band.
 
-| row | holds | limit |
-|---|---|---|
-| `band_low_margin`, `band_high_margin` | reach past each band edge, less the margin, at every point | 0 % or more |
-| `code_overlap` | least overlap of adjacent codes over their step | 0.3 or more |
-| `gm_rp` | gm of one side times the least start Rp inside the band, with the pair's gds, at ss, 125 C and the low supply; the pair is sized for 6% more, because narrower fingers than the tables' 5 um read less gm in `kartank bias` | 3 or more |
-| `headroom` | vdd - Vgs(I/2) - Vdsat(tail) at zero swing | 0.05 V or more |
-| `amplitude` | least differential peak inside the band | the specification's, plus 10% |
-| `oxide_stress` | largest voltage between two terminals of the pair, a varactor (gate to vtune at both rails, and to its well on IHP) or an off switch | 1.98 V on SKY130, 1.6 V on IHP |
-| `switch_trough` | lowest floating node of an off switch | -0.3 V or more |
-| `phase_noise`, `current`, `area` | as the specification states; the area is the spiral with its 20 um clearance and a 120 um strip for the core, an allowance until the whole oscillator is drawn | |
-| `pushing` | df/dvdd at 27 C and the nominal supply, middle of the band | 20 MHz/V or less |
+This describing function is tabulated once for each pair width and tail current on each corner's
+table: the fundamental current and the running `ctap` at amplitudes 10 mV apart, solved 200 at a
+time as far as the lookups reach. An amplitude is read where the tank's loss first overtakes the
+fundamental, interpolated between two nodes. Against the direct root search it agrees within
+0.43 mV in amplitude and 0.04 mV in `ctap` over 180 random cases on each kit (all twelve points,
+Rp from 200 ohm to 3 kohm), and `tests/test_describing.py` holds 1 mV and 2 mV between the nodes.
+An amplitude past four times the point's supply, which the direct search does not bracket, is
+refused. Within a point, the amplitude over the tuning states is read from seven values of Rp
+spaced evenly in log Rp, as before.
 
-The engine writes no design that fails a row, with one exception. The locked open-items list lets
-the oxide-stress rows stand unmet with their worst figure, so a design that meets every other row is
-written while the engine predicts `oxide_stress` unmet, and the row prints as `UNMET, allowed
-open`. Where no design meets the rows, `kartank size` names each failed row with the best figure any
-design reached and its point, writes nothing and exits with 1.
+Each row is binding (a row of the specification, or the engine's rule behind one), own (the
+project's own rows) or stretch:
+
+| row | kind | holds | limit |
+|---|---|---|---|
+| `band_low`, `band_high` | binding | the frequency reached past each band edge at the point with the least reach beyond its margin | the edge less or plus the margin |
+| `code_overlap` | binding | least overlap of adjacent codes over their step | 0.3 or more |
+| `gm_rp` | binding | gm of one side times the least start Rp inside the band, with the pair's gds, at ss, 125 C and the low supply; the pair is sized for 6% more, because narrower fingers than the tables' 5 um read less gm in `kartank bias` | 3 or more |
+| `headroom` | binding | vdd - Vgs(I/2) - Vdsat(tail) at zero swing | 0.05 V or more |
+| `amplitude` | binding | least differential peak inside the band | the specification's, plus 10% |
+| `phase_noise`, `core_current`, `area` | binding | as the specification states; the area is the spiral with its 20 um clearance and a 120 um strip for the core, an allowance until the whole oscillator is drawn | |
+| `oxide_stress` | own | largest voltage between two terminals of the pair, a varactor (gate to vtune at both rails, and to its well on IHP) or an off switch | 1.98 V on SKY130, 1.6 V on IHP |
+| `switch_trough` | own | lowest floating node of an off switch | -0.3 V or more |
+| `pushing` | stretch | df/dvdd at 27 C and the nominal supply, middle of the band | 20 MHz/V or less |
+
+The engine always writes its best design. It tries spirals in order and tail currents upward, and
+takes the first design that meets every row, stretch rows included. Once a design meets every
+binding row, it tries three more spirals. It then writes the design with the least shortfall on
+the binding rows, then on the own rows, then on the stretch rows, each shortfall taken as a share
+of its limit. Each row it predicts unmet is printed in the specification's terms, with its figure,
+point, limit and kind, for example
+
+```
+pushing: 60.59 MHz/V at tt 27 C 1.2 V, at most 20 MHz/V (stretch)
+```
+
+and `sizing.json` lists the same lines under `unmet`, beside the rows the engine can't predict,
+which signoff judges (`left_to_signoff`: resonance agreement, noise cross-check, mismatch, the
+start-up transient, tuning sense, stress at the enable edges, jitter). `kartank size` exits with
+3 where a binding or own row is predicted unmet, after writing every design and, with `--core`,
+the core file, and `make size` reports that status and goes on. A stretch miss alone exits with
+0. The netlist and layout writers judge nothing, so a deliberately weakened sizing output still
+builds. The one exception is a pair finger narrower than the pair row's three tracks, which the
+layout can't draw (`kartank:miss:quarter_width_pair_layout`). A specification whose current leaves
+no tail current beside the reference is refused, naming `current.max_ma`.
 
 ### Second checks
 
@@ -350,8 +384,13 @@ tank model, whose own checks are in "Tank and spiral models".
 
 ### Sized designs
 
-`make size` with the tables cached took 2 min 22 s of wall time on this machine (8 cores, one used):
-125 s of one core for SKY130 (6 designs tried) and 15 s for IHP (1 design).
+`make bench-size` sizes the default specification on one core from cached tables and prints, for
+each kit, the CPU seconds of the search beside the designs tried. Two runs of the same command on
+one core of an 8-core machine (`taskset -c 6 kartank size specs/ism_2g4.toml --brief`, tables
+cached) took 5.8 and 6.8 s for SKY130 (6 designs tried) and 1.2 and 1.5 s for IHP (1 design). The
+engine before the tabulated describing function, run the same way on the same core just before,
+took 51.6 and 54.9 s for SKY130 and 5.6 and 5.7 s for IHP, and wrote the same designs and the same
+`params/core.toml`.
 
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
