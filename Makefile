@@ -6,6 +6,8 @@ BUILDS := $(addprefix build-,$(KITS))
 CONFIGS := $(foreach kit,$(KITS),signoff/vco_$(kit).toml)
 
 SPEC := specs/ism_2g4.toml
+OUT := build
+CORE := params/core.toml
 
 .PHONY: all build $(BUILDS) tables size bench-size test pytest signoff clean
 
@@ -28,7 +30,7 @@ tables: $(BIN)/kartank
 # Writes build/<kit>/sizing.json and the committed core parameters that the layouts read. Status 3 means
 # the designs are written with some row predicted unmet, which the build reports and goes on from.
 size: $(BIN)/kartank
-	@$(BIN)/kartank size $(SPEC) --out build --core params/core.toml; status=$$?; \
+	@$(BIN)/kartank size $(SPEC) --out $(OUT) --core $(CORE); status=$$?; \
 	if [ $$status -eq 3 ]; then echo "make size: rows predicted unmet (listed above); the build goes on"; \
 	elif [ $$status -ne 0 ]; then exit $$status; fi
 

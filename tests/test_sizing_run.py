@@ -1,4 +1,5 @@
 import json
+import subprocess
 from dataclasses import replace
 
 import pytest
@@ -72,6 +73,27 @@ def test_a_starved_current_writes_its_best_design_and_names_the_misses(ihp_kit, 
     assert "ihp amplitude: 0 mV at " in printed.err
     assert record["itail_ma"] == 0.2 and record["iref_ma"] == 0.1
     assert (tmp_path / "core.toml").exists()
+
+
+def test_make_size_reports_a_predicted_miss_and_goes_on(ihp_kit, all_tables, tmp_path):
+    all_tables(ihp_kit)
+    out = tmp_path / "out"
+    (out / "ihp").mkdir(parents=True)
+    (out / "ihp" / "tables").symlink_to(ROOT / "build" / "ihp" / "tables")
+    run = subprocess.run(["make", "--no-print-directory", "size", f"SPEC={CASES / 'starved.toml'}", f"OUT={out}",
+                          f"CORE={tmp_path / 'core.toml'}"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stderr
+    assert "make size: rows predicted unmet (listed above); the build goes on" in run.stdout
+    assert "ihp amplitude: 0 mV at " in run.stderr
+    assert (out / "ihp" / "sizing.json").exists() and (tmp_path / "core.toml").exists()
+
+
+def test_make_size_stops_on_an_error(tmp_path):
+    run = subprocess.run(["make", "--no-print-directory", "size", f"SPEC={tmp_path / 'absent.toml'}",
+                          f"OUT={tmp_path}", f"CORE={tmp_path / 'core.toml'}"], cwd=ROOT, capture_output=True,
+                         text=True, timeout=600)
+    assert run.returncode != 0
+    assert "absent.toml" in run.stderr and not (tmp_path / "core.toml").exists()
 
 
 def test_a_stretch_miss_alone_writes_the_design_and_exits_cleanly(ihp_kit, all_tables, tmp_path, capsys):

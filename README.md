@@ -314,8 +314,11 @@ fundamental, interpolated between two nodes. Against the direct root search it a
 0.43 mV in amplitude and 0.04 mV in `ctap` over 180 random cases on each kit (all twelve points,
 Rp from 200 ohm to 3 kohm), and `tests/test_describing.py` holds 1 mV and 2 mV between the nodes.
 An amplitude past four times the point's supply, which the direct search does not bracket, is
-refused. Within a point, the amplitude over the tuning states is read from seven values of Rp
-spaced evenly in log Rp, as before.
+refused. Within a point, the amplitude over the tuning states is still read from seven values of
+Rp spaced evenly in log Rp and interpolated, as before, so that the designs stay the same. That
+interpolation is optimistic by a few millivolts: for the committed SKY130 design, reading every
+state from the table instead gave 440.1 mV for the least amplitude inside the band (443.9 mV with
+the seven values) and 1.996 V for the stress (1.994 V), in a throw-away run of the same engine.
 
 Each row is binding (a row of the specification, or the engine's rule behind one), own (the
 project's own rows) or stretch:
@@ -385,12 +388,12 @@ tank model, whose own checks are in "Tank and spiral models".
 ### Sized designs
 
 `make bench-size` sizes the default specification on one core from cached tables and prints, for
-each kit, the CPU seconds of the search beside the designs tried. Two runs of the same command on
-one core of an 8-core machine (`taskset -c 6 kartank size specs/ism_2g4.toml --brief`, tables
-cached) took 5.8 and 6.8 s for SKY130 (6 designs tried) and 1.2 and 1.5 s for IHP (1 design). The
-engine before the tabulated describing function, run the same way on the same core just before,
-took 51.6 and 54.9 s for SKY130 and 5.6 and 5.7 s for IHP, and wrote the same designs and the same
-`params/core.toml`.
+each kit, the CPU seconds of the search beside the designs tried. Two runs of it on core 0 of an
+idle 8-core machine took 6.0 and 5.6 s for SKY130 (6 designs tried) and 1.5 and 1.3 s for IHP
+(1 design). The engine before the tabulated describing function had no such target. Its
+`kartank size specs/ism_2g4.toml` on the same core with the same cached tables, run twice just
+before, took 61.9 and 48.8 s for SKY130 and 6.9 and 5.1 s for IHP, and wrote the same designs and
+the same `params/core.toml`.
 
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
