@@ -160,9 +160,9 @@ class Row:
     @property
     def shortfall(self) -> float:
         """How far the value falls short of the limit, as a share of the limit (of one unit where the
-        limit is zero), at most 1, so that a figure without bound (no oscillation, no phase noise) still
-        ranks; zero where the row is met."""
-        return min(max(-self.slack, 0.0) / (abs(self.limit) or 1.0), 1.0)
+        limit is zero); zero where the row is met, and infinite for a figure without bound, such as the
+        phase noise of a tank that does not oscillate."""
+        return max(-self.slack, 0.0) / (abs(self.limit) or 1.0)
 
     def describe(self) -> str:
         bound = "at least" if self.sense == "min" else "at most"

@@ -244,10 +244,17 @@ def test_rank_orders_designs_by_binding_then_own_then_stretch_rows(order, better
     assert (min(first, second, key=lambda e: e.rank).rows == better)
 
 
-def test_a_row_without_bound_still_ranks():
+def test_a_design_that_does_not_oscillate_ranks_after_any_that_does():
     dead = Row("phase_noise", math.inf, -105.0, "max", "p", " dBc/Hz")
-    assert dead.shortfall == 1.0
-    assert evaluation_with([dead]).rank > evaluation_with([replace(dead, value=-100.0)]).rank
+    assert dead.shortfall == math.inf
+    assert evaluation_with([dead]).rank > evaluation_with([replace(dead, value=-60.0)]).rank
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_smaller_of_two_large_stretch_misses_ranks_first(order):
+    near, far = replace(STRETCH_MISS, value=45.0), replace(STRETCH_MISS, value=61.0)
+    pair = [evaluation_with([near]), evaluation_with([far])]
+    assert min((pair[k] for k in order), key=lambda e: e.rank).rows == [near]
 
 
 @pytest.mark.parametrize("side", [-1, 1])
