@@ -392,14 +392,20 @@ def running_common_mode(curve: Curve, width_um: float, pair_a: float, amplitude_
     return brentq(excess, low, high, xtol=1e-5)
 
 
+def fundamental_current(curve: Curve, width_um: float, common, amplitude_v, theta: np.ndarray) -> np.ndarray:
+    """The pair's differential current at the fundamental, in phase with the swing, at each ctap and
+    amplitude, averaged over the phases theta."""
+    level = np.asarray(common, dtype=float)[..., None]
+    swing = np.asarray(amplitude_v, dtype=float)[..., None] / 2 * np.cos(theta)
+    first = pair_current(curve, width_um, level - swing, level + swing)       # gate on outn, drain on outp
+    second = pair_current(curve, width_um, level + swing, level - swing)
+    return np.mean((second - first) * np.cos(theta), axis=-1)
+
+
 def fundamental(curve: Curve, width_um: float, pair_a: float, amplitude_v: float, vdd: float) -> tuple[float, float]:
     """The pair's differential current at the fundamental, in phase with the swing, and ctap."""
-    theta = phases()
     common = running_common_mode(curve, width_um, pair_a, amplitude_v, vdd)
-    swing = amplitude_v / 2 * np.cos(theta)
-    first = pair_current(curve, width_um, common - swing, common + swing)     # gate on outn, drain on outp
-    second = pair_current(curve, width_um, common + swing, common - swing)
-    return float(np.mean((second - first) * np.cos(theta))), common
+    return float(fundamental_current(curve, width_um, common, amplitude_v, phases())), common
 
 
 # DESCRIBING FUNCTION
@@ -475,12 +481,7 @@ class Describing:
     def _grow(self) -> None:
         nodes = self.nodes[len(self.amplitudes):len(self.amplitudes) + SWING_CHUNK]
         common = common_modes(self.curve, self.width_um, self.pair_a, nodes)
-        theta = half_phases()
-        swing = nodes[:, None] / 2 * np.cos(theta)[None, :]
-        level = common[:, None]
-        first = pair_current(self.curve, self.width_um, level - swing, level + swing)   # gate on outn, drain on outp
-        second = pair_current(self.curve, self.width_um, level + swing, level - swing)
-        current = np.mean((second - first) * np.cos(theta)[None, :], axis=1)
+        current = fundamental_current(self.curve, self.width_um, common, nodes, half_phases())
         self.amplitudes = np.append(self.amplitudes, nodes)
         self.common = np.append(self.common, common)
         self.current = np.append(self.current, current)
@@ -1057,10 +1058,9 @@ def _switch_widths(kit: Kit, tables: Tables, spec: Spec, design: Design) -> np.n
 
 
 def _nearest_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: dict[str, tuple[float, float]],
-                   needed: float) -> Banks:
+                   needed: float, grid: BankGrid) -> Banks:
     """The bank of the grid whose worst point falls least short of both band edges and the code overlap,
     as a share of the band's centre."""
-    grid = BankGrid.full(_switch_widths(kit, tables, spec, design))
     shortfall = np.zeros(len(grid))
     for point in points(spec):
         figures = _band_figures(spec, _bank_grid(kit, tables, spec, design, point, *states[point.name], grid),
@@ -1079,7 +1079,7 @@ def search_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: d
     Rp anywhere is taken. Where no bank reaches at every point, the one that falls least short is taken
     and the rows judge it."""
     needed = (PREDICTION_ERROR_PCT[kit.name] + doubt_pct + BAND_MARGIN_PCT) / 100
-    grid = BankGrid.full(_switch_widths(kit, tables, spec, design))
+    grid = everything = BankGrid.full(_switch_widths(kit, tables, spec, design))
 
     least = most = None
     for point in points(spec):
@@ -1087,7 +1087,7 @@ def search_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: d
                                 needed)
         ok = figures["ok"]
         if not ok.any():
-            return _nearest_banks(kit, tables, spec, design, states, needed)
+            return _nearest_banks(kit, tables, spec, design, states, needed, everything)
         least = figures["rp_inside"] if least is None else np.minimum(least, figures["rp_inside"])
         most = figures["rp_most"] if most is None else np.maximum(most, figures["rp_most"])
         grid, least, most = grid.take(ok), least[ok], most[ok]

@@ -50,12 +50,18 @@ def test_tuning_sense_of_each_kit(kit, ihp_kit, sized):
     assert not sizing._tuning_rises(sized(ihp_kit))
 
 
-def sized_from(case: str, kit_name: str, tmp_path):
-    """`kartank size` of a specification under tests/cases, its tables taken from the project's build
-    folder: exit status, printed text and the written record."""
+def linked_tables(tmp_path, kit_name: str):
+    """A build folder whose kit tables are the project's, so a sizing writes nothing into the project."""
     out = tmp_path / "out"
     (out / kit_name).mkdir(parents=True)
     (out / kit_name / "tables").symlink_to(ROOT / "build" / kit_name / "tables")
+    return out
+
+
+def sized_from(case: str, kit_name: str, tmp_path):
+    """`kartank size` of a specification under tests/cases, its tables taken from the project's build
+    folder: exit status, printed text and the written record."""
+    out = linked_tables(tmp_path, kit_name)
     status = cli.main(["size", str(CASES / case), "--kit", kit_name, "--out", str(out),
                        "--core", str(tmp_path / "core.toml")])
     return status, json.loads((out / kit_name / "sizing.json").read_text())
@@ -77,9 +83,7 @@ def test_a_starved_current_writes_its_best_design_and_names_the_misses(ihp_kit, 
 
 def test_make_size_reports_a_predicted_miss_and_goes_on(ihp_kit, all_tables, tmp_path):
     all_tables(ihp_kit)
-    out = tmp_path / "out"
-    (out / "ihp").mkdir(parents=True)
-    (out / "ihp" / "tables").symlink_to(ROOT / "build" / "ihp" / "tables")
+    out = linked_tables(tmp_path, "ihp")
     run = subprocess.run(["make", "--no-print-directory", "size", f"SPEC={CASES / 'starved.toml'}", f"OUT={out}",
                           f"CORE={tmp_path / 'core.toml'}"], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stderr
