@@ -41,6 +41,10 @@ FINGERS = 2
 W_UM = FINGER_W_UM * FINGERS
 
 TAIL_LENGTHS_UM = {"sky130": (0.5, 0.8, 1.0), "ihp": (0.5, 1.0)}
+TRICKLE_LENGTHS_UM = {"sky130": (4.0,)}     # the long PMOS that holds the disabled tank up
+# A copy of the pair with its body below its source, for the threshold's rise where the pair's sources sit
+# on a resistor
+BODY_BIAS_V = {"sky130": 0.2}
 SWEEP_START_V = 0.2
 SWEEP_STEP_V = 0.01
 ID_FLOOR_A_PER_UM = 1e-9    # a table starts where every row carries more
@@ -102,9 +106,10 @@ TABLE_LINE = re.compile(r"^table (\S+) (\S+)((?: \S+)*)\s*$", re.M)
 @dataclass(frozen=True)
 class MosDevice:
     name: str               # "pair_0.15", "tail_0.8"
-    role: str               # "pair" or "tail"
+    role: str               # "pair", "pair_body", "tail" or "trickle"
     kit_role: str           # "nmos" or "pmos"
     l_um: float
+    body_v: float = 0.0     # source above the body
 
 
 def mos_devices(kit: Kit) -> list[MosDevice]:
@@ -112,7 +117,10 @@ def mos_devices(kit: Kit) -> list[MosDevice]:
         raise KitError(f"no device table known for kit {kit.name}")
     pair_l = kit.limits["nmos"].min_length
     devices = [MosDevice(f"pair_{pair_l:g}", "pair", "nmos", pair_l)]
+    if kit.name in BODY_BIAS_V:
+        devices.append(MosDevice(f"pair_{pair_l:g}_body", "pair_body", "nmos", pair_l, BODY_BIAS_V[kit.name]))
     devices += [MosDevice(f"tail_{l:g}", "tail", "pmos", l) for l in TAIL_LENGTHS_UM[kit.name]]
+    devices += [MosDevice(f"trickle_{l:g}", "trickle", "pmos", l) for l in TRICKLE_LENGTHS_UM.get(kit.name, ())]
     return devices
 
 
@@ -125,8 +133,10 @@ def _probe(kit: Kit, instance: str, kit_role: str, parameter: str) -> str:
     return PROBES[kit.name].format(instance=instance.lower(), model=kit.devices[kit_role], parameter=parameter)
 
 
-def _instance(kit: Kit, name: str, drain: str, gate: str, source: str, kit_role: str, l_um: float) -> str:
-    return instance_line(kit, Instance(name, drain, gate, source, source, kit_role, FINGER_W_UM, l_um, FINGERS))
+def _instance(kit: Kit, name: str, drain: str, gate: str, source: str, kit_role: str, l_um: float,
+              bulk: str | None = None) -> str:
+    return instance_line(kit, Instance(name, drain, gate, source, bulk or source, kit_role, FINGER_W_UM, l_um,
+                                       FINGERS))
 
 
 def _where(kit: Kit, kind: str, process: str, temp_c: float) -> str:
@@ -166,10 +176,13 @@ def mos_deck(kit: Kit, process: str, temp_c: float) -> str:
             ends = (source, node) if device.kit_role == "nmos" else (node, source)
             lines.append(f"{ammeter} {ends[0]} {ends[1]} 0")
             lines.append(_instance(kit, instance, node, node if copy == "diode" else base + gate, "0",
-                                   device.kit_role, device.l_um))
+                                   device.kit_role, device.l_um, f"b{index}" if device.body_v else None))
             saved.append(f"i({ammeter.lower()})")
         saved += [_probe(kit, f"X{index}diode", device.kit_role, parameter)
                   for terms in INTERNALS[kit.name].values() for parameter, _ in terms]
+        if device.body_v:
+            sign = -1 if device.kit_role == "nmos" else 1
+            lines.append(f"Vb{index} b{index} 0 {sign * device.body_v:g}")
 
     control = [
         ".control",

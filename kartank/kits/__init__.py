@@ -111,6 +111,41 @@ class MimCap:
 
 
 @dataclass(frozen=True)
+class PolyResistor:
+    """A poly resistor of fixed drawn width as the kit's subcircuit resolves it: a head term over the
+    effective width and a body term over the effective length, with the body's temperature coefficients.
+    Sheet and head values are held at each resistor corner (-1 low, 0 typical, 1 high), the critical
+    dimension's shift at each process corner."""
+
+    width_um: float
+    body_ohm_sq: dict[int, float]
+    head_ohm_um: dict[int, float]           # head sheet value times its corner scale
+    head_grow_um: float                     # head width beyond the effective width
+    length_grow_um: float                   # effective length beyond the drawn length
+    width_shift_um: float                   # effective width beside the drawn width at zero shift
+    shift_per_cd: float                     # effective width per metre of the process's poly shift
+    polycd_m: dict[str, float]              # process -> poly critical-dimension shift
+    tc1: float
+    tc2: float
+    tnom_c: float
+
+    def resistance(self, l_um: float, segments: int, corner: int, process: str, temp_c: float) -> float:
+        """Ohms of `segments` parallel segments of body length l_um."""
+        if l_um <= 0 or segments < 1:
+            raise KitError(f"a poly resistor needs a positive length and at least one segment, got {l_um:g} um "
+                           f"and {segments}")
+        try:
+            shift = self.polycd_m[process]
+            body, head = self.body_ohm_sq[corner], self.head_ohm_um[corner]
+        except KeyError as error:
+            raise KitError(f"no poly resistor value at {error.args[0]!r}") from None
+        width = self.width_um + self.width_shift_um + self.shift_per_cd * shift
+        dt = temp_c - self.tnom_c
+        body_ohm = body * (l_um + self.length_grow_um) / width * (1 + self.tc1 * dt + self.tc2 * dt * dt)
+        return (head / (width + self.head_grow_um) + body_ohm) / segments
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str                                   # kartank's name: "sky130" or "ihp"
     signoff_kit: str                            # signoff's name: "sky130" or "ihp-sg13g2"

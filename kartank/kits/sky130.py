@@ -4,7 +4,8 @@ import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from kartank.kits import CoilMetal, CoilStack, Cut, DeviceLimits, Kit, KitError, MimCap, Supply, TapStack, files
+from kartank.kits import (CoilMetal, CoilStack, Cut, DeviceLimits, Kit, KitError, MimCap, PolyResistor, Supply,
+                          TapStack, files)
 
 FILES = {
     "generators": "libs.tech/magic/sky130A.tcl",
@@ -22,6 +23,14 @@ FILES = {
     "capacitance_low": "libs.tech/combined/continuous/parameters_cap_low.spice",
     "capacitance_typical": "libs.tech/combined/continuous/parameters_cap_nom.spice",
     "capacitance_high": "libs.tech/combined/continuous/parameters_cap_high.spice",
+    "resistor_subcircuits": "libs.tech/combined/continuous/models_resistors.spice",
+    "fixed_resistors": "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice",
+    "poly_low": "libs.tech/combined/continuous/parameters_res_low.spice",
+    "poly_typical": "libs.tech/combined/continuous/parameters_res_nom.spice",
+    "poly_high": "libs.tech/combined/continuous/parameters_res_high.spice",
+    "process_tt": "libs.tech/combined/continuous/parameters_fet_tt.spice",
+    "process_ss": "libs.tech/combined/continuous/parameters_fet_ss.spice",
+    "process_ff": "libs.tech/combined/continuous/parameters_fet_ff.spice",
 }
 
 DEVICES = {
@@ -29,6 +38,7 @@ DEVICES = {
     "pmos": "sky130_fd_pr__pfet_01v8",
     "varactor": "sky130_fd_pr__nfet_01v8",       # inversion mode, body on vss
     "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "poly_resistor": "sky130_fd_pr__res_high_po_5p73",     # the common-source resistor, widest fixed width
 }
 
 SUPPLY = Supply(1.8, 1.62, 1.98)
@@ -100,6 +110,7 @@ def load(root: Path) -> Kit:
     limits = {
         "nmos": generator_limits(generators, DEVICES["nmos"], paths["generators"]),
         "pmos": generator_limits(generators, DEVICES["pmos"], paths["generators"]),
+        "poly_resistor": generator_limits(generators, DEVICES["poly_resistor"], paths["generators"]),
     }
 
     model_lib = paths["model_lib"]
@@ -135,7 +146,7 @@ def load(root: Path) -> Kit:
         spacing={"met1": rules["m1.2"], "met2": rules["m2.2"], "met3": rules["m3.2"]},
         coil=coil,
         extras={**{key: paths[key] for key in ("magicrc", "netgen_setup", "klayout_drc")},
-                "oxide_rating_v": OXIDE_RATING_V, "mim": mim},
+                "oxide_rating_v": OXIDE_RATING_V, "mim": mim, "poly_resistor": poly_resistor(paths)},
     )
 
 
@@ -174,6 +185,39 @@ def generator_limits(text: str, device: str, path: Path) -> DeviceLimits:
 
 def model_sections(path: Path) -> list[str]:
     return re.findall(r"^\s*\.lib\s+(\S+)\s*$", _read(path), re.M | re.I)
+
+
+PASSIVE_NAMES = {-1: "low", 1: "high"}
+
+
+def corner_model_lines(model_lib: Path, process: str, passive: int) -> str:
+    """A process section of the combined library written out with whole paths, its resistor and capacitor
+    parameters swapped for the low (-1) or high (1) passive corner, as signoff loads them with its locked
+    corners; the section itself carries the nominal passives only."""
+    text = _read(model_lib)
+    section = re.search(rf"^\.lib\s+{re.escape(process)}[ \t]*$(.*?)^\.endl", text, re.M | re.S)
+    if not section:
+        raise KitError(f"model library {model_lib} has no section '{process}'")
+    lines = []
+    for line in section.group(1).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".include" and len(words) == 2:
+            line = f'.include "{model_lib.parent / words[1].strip(chr(34) + chr(39))}"'
+        elif words[0].lower() == ".lib":
+            raise KitError(f"section '{process}' of {model_lib} calls another section, which is not written out")
+        lines.append(line)
+    written = "\n".join(lines)
+    if passive:
+        if passive not in PASSIVE_NAMES:
+            raise KitError(f"passive corner {passive!r} is none of -1, 0 and 1")
+        name = PASSIVE_NAMES[passive]
+        if "res_nom" not in written or "res_typical__cap_typical" not in written:
+            raise KitError(f"section '{process}' of {model_lib} names no nominal passive files to swap")
+        written = written.replace("res_nom", f"res_{name}").replace("cap_nom", f"cap_{name}")
+        written = written.replace("res_typical__cap_typical", f"res_{name}__cap_{name}")
+    return written
 
 
 # LAYERS
@@ -272,6 +316,85 @@ def mim_cap(paths: dict[str, Path]) -> MimCap:
     bottom = extraction.corners("defaultareacap", MIM_BOTTOM[1:], CAPACITANCE_VARIANTS)
     return MimCap(area_f_um2=area, perimeter_f_um={corner: 0.0 for corner in area}, grow_um=grow,
                   bottom_af_um2=bottom, bottom_metal=MIM_BOTTOM[0])
+
+
+# POLY RESISTOR
+
+# Signoff loads the high resistor corner at ss and the low one at ff, which the metal_res corners follow.
+POLY_FILES = {-1: "poly_low", 0: "poly_typical", 1: "poly_high"}
+POLY_SUBCIRCUIT = "sky130_fd_pr__res_high_po"
+POLY_SHEET = "sw_sky130_fd_pr__res_high_po_rs"
+POLY_HEAD = "sw_poly_head_res"
+POLY_CD = "sw_polycd"
+
+
+def poly_resistor(paths: dict[str, Path]) -> PolyResistor:
+    """The common-source resistor's fixed-width variant, resolved through the scalable subcircuit it calls."""
+    fixed = DEVICES["poly_resistor"]
+    source = paths["fixed_resistors"]
+    text = _read(source)
+    match = re.search(rf"^\.subckt\s+{fixed}\b.*?^\s*x\S*\s+\S+\s+\S+\s+\S+\s+{POLY_SUBCIRCUIT}\b(.*?)$",
+                      text, re.M | re.S | re.I)
+    width = re.search(r"\bw\s*=\s*([0-9.]+)", match.group(1)) if match else None
+    if not width:
+        raise KitError(f"{source} has no subcircuit {fixed} that calls {POLY_SUBCIRCUIT} with a width")
+
+    models = paths["resistor_subcircuits"]
+    text = _read(models)
+    body = re.search(rf"^\.subckt\s+{POLY_SUBCIRCUIT}\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise KitError(f"{models} has no subcircuit {POLY_SUBCIRCUIT}")
+    body = body.group(1)
+
+    def find(pattern: str, what: str) -> list[float]:
+        found = re.search(pattern, body, re.M | re.S)
+        if not found:
+            raise KitError(f"{models}: subcircuit {POLY_SUBCIRCUIT} has no {what}")
+        return [float(value) for value in found.groups()]
+
+    number = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
+    head_sheet, = find(rf"\brhead_ps\s*=\s*{number}", "rhead_ps")
+    shift, per_cd = find(rf"\brbody_dw\s*=\s*\{{\s*{number}\s*\+\s*{POLY_CD}\s*\*\s*{number}\s*\}}", "rbody_dw")
+    cd_twice, = find(rf"\bweff\s*=\s*\{{\s*w\s*\+\s*rbody_dw[^\n]*?\+\s*{number}\s*\*\s*{POLY_CD}\s*\}}", "weff")
+    length_grow, = find(rf"\bleff\s*=\s*\{{\s*l\s*\+\s*{number}\s*\}}", "leff")
+    head_grow, = find(rf"^\s*rhead\s[^\n]*?\bw\s*=\s*\{{\s*weff\s*\+\s*{number}\s*\}}", "rhead width")
+    tnom, = find(rf"\brbody_model\b.*?\btnom\s*=\s*{number}", "tnom of rbody_model")
+    for name, pattern in ((POLY_SHEET, rf"\brsh\s*=\s*\{{\s*{POLY_SHEET}\b"),
+                          (POLY_HEAD, rf"\brsh\s*=\s*\{{\s*rhead_ps\s*\*\s*{POLY_HEAD}\b")):
+        if not re.search(pattern, body, re.S):
+            raise KitError(f"{models}: subcircuit {POLY_SUBCIRCUIT} does not scale its sheet by {name}")
+    coefficients = {}
+    parameters = spice_parameters(models)
+    for key in ("tc1", "tc2"):
+        named = re.search(rf"\brbody_model\b.*?\b{key}\s*=\s*\{{\s*(\w+)\s*\}}", body, re.S)
+        if not named or named.group(1) not in parameters:
+            raise KitError(f"{models}: the {key} of {POLY_SUBCIRCUIT}'s body names no .param of the file")
+        coefficients[key] = files.number(parameters[named.group(1)], named.group(1), str(models))
+
+    sheet, head = {}, {}
+    for corner, key in POLY_FILES.items():
+        values = spice_parameters(paths[key])
+        sheet[corner] = _corner_value(values, POLY_SHEET, paths[key])
+        head[corner] = head_sheet * _corner_value(values, POLY_HEAD, paths[key])
+    sources = ", ".join(str(paths[key]) for key in POLY_FILES.values())
+    files.check_corners(sheet, POLY_SHEET, sources)
+    files.check_corners(head, POLY_HEAD, sources)
+    polycd = {}
+    for process in PROCESSES:
+        path = paths[f"process_{process}"]
+        polycd[process] = _corner_value(spice_parameters(path), POLY_CD, path)
+    return PolyResistor(width_um=float(width.group(1)), body_ohm_sq=sheet, head_ohm_um=head, head_grow_um=head_grow,
+                        length_grow_um=length_grow, width_shift_um=shift, shift_per_cd=per_cd + cd_twice,
+                        polycd_m=polycd, tc1=coefficients["tc1"], tc2=coefficients["tc2"], tnom_c=tnom)
+
+
+def _corner_value(parameters: dict[str, str], name: str, path: Path) -> float:
+    """A .param of the form {base+corner_factor*step}; every section of the model library sets corner_factor
+    to 1."""
+    match = CORNER_VALUE.fullmatch(parameters.get(name, "").strip())
+    if not match:
+        raise KitError(f"{path} has no .param {name} of the form {{base+corner_factor*step}}")
+    return float(match.group(1)) + float(match.group(2))
 
 
 ASSIGNMENT = re.compile(r"""(\w+)\s*=\s*(\{[^}]*\}|"[^"]*"|'[^']*'|[^\s{"']+)""")
