@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from kartank import spice
-from kartank.kits import Kit, KitError
+from kartank.kits import Kit, KitError, sky130
 from kartank.netlist import Instance, instance_line
 from kartank.params import CoreParams
 from kartank.spice import SpiceError
@@ -17,7 +17,8 @@ PROBES = {
     "ihp": ("@n.{instance}.n{model}[{parameter}]", {"gm": "gm", "vdsat": "vdss"}),
 }
 
-VALUES = ("pair_vgs", "pair_gm", "ref_vsg", "tail_vdsat", "tail_current", "enable_drop")
+VALUES = ("pair_vgs", "pair_gm", "source_v", "ref_vsg", "tail_vdsat", "tail_current", "enable_drop")
+PASSIVES = {"tt": 0, "ss": 1, "ff": -1}     # the resistor corner signoff loads with each process
 
 
 class BiasError(SpiceError):
@@ -31,6 +32,7 @@ class OperatingPoint:
     vdd: float              # V
     pair_vgs: float         # V, one side at half the tail current with Vds = Vgs
     pair_gm: float          # S, one side
+    source_v: float         # V, the pair's joined sources, on the common-source resistor where there is one
     gm_rp: float
     ref_vsg: float          # V, mirror diode at iref
     tail_vdsat: float       # V, output device
@@ -40,7 +42,7 @@ class OperatingPoint:
 
     @property
     def headroom_margin(self) -> float:
-        return self.vdd - self.pair_vgs - self.tail_vdsat
+        return self.vdd - self.pair_vgs - self.source_v - self.tail_vdsat
 
 
 def operating_point(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) -> OperatingPoint:
@@ -51,10 +53,11 @@ def operating_point(kit: Kit, params: CoreParams, process: str, temp: float, vdd
         vdd=vdd,
         pair_vgs=values["pair_vgs"],
         pair_gm=values["pair_gm"],
+        source_v=values["source_v"],
         gm_rp=values["pair_gm"] * params.rp_ohm,
         ref_vsg=values["ref_vsg"],
         tail_vdsat=abs(values["tail_vdsat"]),
-        tail_vsd=vdd - values["pair_vgs"],
+        tail_vsd=vdd - values["pair_vgs"] - values["source_v"],
         tail_current_ma=values["tail_current"] * 1e3,
         enable_drop=values["enable_drop"],
     )
@@ -83,15 +86,21 @@ def deck(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) ->
     def at(instance, model, parameter):
         return probe.format(instance=instance.lower(), model=model, parameter=names[parameter])
 
+    models = sky130.corner_model_lines(kit.model_lib, process, PASSIVES[process]) if kit.name == "sky130" \
+        else kit.spice_models(process)
+    source = params.source_resistor
     lines = [
         "* kartank bias check",
-        kit.spice_models(process),
+        models,
         f".temp {temp:g}",
         f"Vdd vdd 0 {vdd:g}",
         "",
-        "* PAIR SIDE AT HALF THE TAIL CURRENT",
-        device("XPAIR", "gate", "gate", "0", "0", "nmos", pair, params.side_fingers),
-        f"Ipair 0 gate {params.itail_ma / 2:g}m",
+        "* BOTH PAIR SIDES DIODE-CONNECTED AT THE TAIL CURRENT, SOURCES ON THE COMMON-SOURCE RESISTOR",
+        device("XPAIR", "gate", "gate", "src" if source else "0", "0", "nmos", pair, params.side_fingers),
+        device("XPAIRB", "gate", "gate", "src" if source else "0", "0", "nmos", pair, params.side_fingers),
+        f"Ipair 0 gate {params.itail_ma:g}m",
+        *([f"XRS{k} src 0 0 {kit.devices['poly_resistor']} l={source.l_um:g}" for k in range(source.segments)]
+          if source else []),
         "",
         "* MIRROR ENABLED, CTAP HELD AT THE PAIR GATE",
         device("XREF", "ibias", "ibias", "vdd", "vdd", "pmos", tail, tail.ref_fingers),
@@ -109,7 +118,8 @@ def deck(kit: Kit, params: CoreParams, process: str, temp: float, vdd: float) ->
         ".control",
         "set num_threads=1",
         "op",
-        "let pair_vgs = v(gate)",
+        f"let pair_vgs = v(gate) - {'v(src)' if source else '0'}",
+        f"let source_v = {'v(src)' if source else '0'}",
         f"let pair_gm = {at('XPAIR', nmos, 'gm')}",
         "let ref_vsg = v(vdd) - v(ibias)",
         f"let tail_vdsat = {at('XOUT', pmos, 'vdsat')}",

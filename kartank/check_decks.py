@@ -6,30 +6,35 @@ import numpy as np
 
 from kartank import spiral as coil_model
 from kartank import tables_varactor
-from kartank.kits import Kit, KitError, ihp
+from kartank.kits import Kit, KitError, ihp, sky130
 from kartank.netlist import Instance, instance_line
 from kartank.params import UNITS_PER_SIDE
-from kartank.sizing import BIAS_OHM, Design, Point, SizingError
+from kartank.sizing import ENABLE, Design, Point, SizingError
 from kartank.spec import Spec
 from kartank.spice import SpiceError, corner_header
 
-# The engine's own check decks: the sized tank with the kit's devices, the spiral model and an ideal tail
-# current, for ac and transient runs. They stand in for the benches until the bench generator exists.
+# The engine's own check decks: the sized tank and core with the kit's devices, the spiral model and an
+# ideal tail or reference current, for ac and transient runs. They stand in for the benches until the
+# bench generator exists.
 SWITCH_FINGER_UM = 5.0      # switch fingers as wide as the switch table's reference device
+# vtune is driven through a resistor with a shunt capacitor on the node, as a loop filter would; 1 us
+# is long beside every run, so the node holds its operating-point value within a few mV
+VTUNE_OHM = 10e3
+VTUNE_SHUNT_F = 100e-12
+EDGE_NS = 0.1               # rise and fall time of en
 SERIES = re.compile(r"^series (\w+)((?: \S+)+)\s*$", re.M)
 
 
 def model_lines(kit: Kit, point: Point) -> str:
-    """The process corner's models. On SKY130 the MIM takes the library's nominal capacitance at every
-    process, while signoff loads the high and low capacitance parameters at ss and ff, so only tt matches
-    signoff exactly; on IHP the capacitor section follows the metal corner as signoff's does."""
-    lines = [kit.spice_models(point.process)]
+    """The process corner's models with the passive corner that signoff loads beside it: on SKY130 the
+    resistor and capacitor parameters of the metal corner, on IHP the capacitor section."""
+    if kit.name == "sky130":
+        return sky130.corner_model_lines(kit.model_lib, point.process, point.metal)
     if kit.name == "ihp":
         library = kit.root / ihp.FILES["capacitor_lib"]
-        lines.append(f'.lib "{library}" {ihp.CAPACITOR_SECTIONS[point.metal]}')
-    elif kit.name != "sky130":
-        raise KitError(f"no check deck known for kit {kit.name}")
-    return "\n".join(lines)
+        return "\n".join([kit.spice_models(point.process),
+                          f'.lib "{library}" {ihp.CAPACITOR_SECTIONS[point.metal]}'])
+    raise KitError(f"no check deck known for kit {kit.name}")
 
 
 def _mim_line(kit: Kit, name: str, top: str, bottom: str, side_um: float) -> str:
@@ -62,7 +67,9 @@ def tank_lines(kit: Kit, design: Design, point: Point, spec: Spec, code: int, vt
         coil_model.subcircuit(design.spiral, kit).strip(),
         f".temp {point.temp_c:g}",
         f"Vdd vdd 0 {point.vdd:g}",
-        f"Vtune vtune 0 {vtune:g}",
+        f"Vtune tune 0 {vtune:g}",
+        f"Rtune tune vtune {VTUNE_OHM:g}",
+        f"Ctune vtune 0 {VTUNE_SHUNT_F:g}",
         "Xcoil outp outn ctap kartank_spiral_model",
         f"Cloadp outp 0 {spec.load_ff:g}f",
         f"Cloadn outn 0 {spec.load_ff:g}f",
@@ -83,16 +90,25 @@ def tank_lines(kit: Kit, design: Design, point: Point, spec: Spec, code: int, vt
             fingers = max(1, round(width / SWITCH_FINGER_UM))
             lines.append(instance_line(kit, Instance(f"XS{side}{bit}", node, f"band{bit}", "0", "0", "nmos",
                                                      round(width / fingers, 4), l_um, fingers)))
-            lines.append(f"Rb{side}{bit} {node} ctap {BIAS_OHM / units:g}")
+            lines.append(f"Rb{side}{bit} {node} ctap {banks.bias_ohm / units:g}")
     return lines
 
 
 def pair_lines(kit: Kit, design: Design) -> list[str]:
+    """The pair, with its sources on vss or, where the design has one, on the common-source resistor,
+    each segment of which is an instance of its own because the kit's subcircuit ignores a multiplier."""
     pair = design.pair
     fingers = UNITS_PER_SIDE * pair.fingers
-    return ["* PAIR",
-            instance_line(kit, Instance("XMA", "outp", "outn", "0", "0", "nmos", pair.finger_w_um, pair.l_um, fingers)),
-            instance_line(kit, Instance("XMB", "outn", "outp", "0", "0", "nmos", pair.finger_w_um, pair.l_um, fingers))]
+    source = "src" if design.source else "0"
+    lines = ["* PAIR",
+             instance_line(kit, Instance("XMA", "outp", "outn", source, "0", "nmos", pair.finger_w_um, pair.l_um,
+                                         fingers)),
+             instance_line(kit, Instance("XMB", "outn", "outp", source, "0", "nmos", pair.finger_w_um, pair.l_um,
+                                         fingers))]
+    if design.source:
+        model = kit.devices["poly_resistor"]
+        lines += [f"XRS{k} src 0 0 {model} l={design.source.l_um:g}" for k in range(design.source.segments)]
+    return lines
 
 
 def ac_deck(kit: Kit, design: Design, point: Point, spec: Spec, code: int, vtune: float, *, with_pair: bool,
@@ -167,40 +183,97 @@ def resonance(series: dict[str, np.ndarray]) -> tuple[float, float]:
 
 
 def mirror_lines(kit: Kit, design: Design) -> list[str]:
-    """The sized tail mirror with an ideal reference current, so that ctap carries its drain capacitance."""
+    """The sized tail mirror with an ideal reference current, so that ctap carries its drain capacitance,
+    the enable switch and, where the design has one, the trickle into ctap; en is the caller's to drive."""
     tail = design.tail
-    return ["* TAIL MIRROR",
-            instance_line(kit, Instance("XREF", "ibias", "ibias", "vdd", "vdd", "pmos", tail.finger_w_um, tail.l_um,
-                                        tail.ref_units * tail.fingers)),
-            instance_line(kit, Instance("XOUT", "ctap", "ibias", "vdd", "vdd", "pmos", tail.finger_w_um, tail.l_um,
-                                        tail.out_units * tail.fingers)),
-            f"Iref ibias 0 dc {design.itail_ma * tail.ref_units / tail.out_units:g}m"]
+    finger_w, l_um, fingers = ENABLE[kit.name]
+    lines = ["* TAIL MIRROR",
+             instance_line(kit, Instance("XREF", "ibias", "ibias", "vdd", "vdd", "pmos", tail.finger_w_um,
+                                         tail.l_um, tail.ref_units * tail.fingers)),
+             instance_line(kit, Instance("XOUT", "ctap", "ibias", "vdd", "vdd", "pmos", tail.finger_w_um, tail.l_um,
+                                         tail.out_units * tail.fingers)),
+             instance_line(kit, Instance("XEN", "ibias", "en", "vdd", "vdd", "pmos", finger_w, l_um, fingers)),
+             f"Iref ibias 0 dc {design.itail_ma * tail.ref_units / tail.out_units:g}m"]
+    if design.trickle:
+        trickle = design.trickle
+        lines.append(instance_line(kit, Instance("XTR", "ctap", "en", "vdd", "vdd", "pmos", trickle.finger_w_um,
+                                                 trickle.l_um, trickle.fingers)))
+    return lines
 
 
 def transient_deck(kit: Kit, design: Design, point: Point, spec: Spec, code: int, vtune: float, ctap_v: float,
                    kick_v: float = 0.3, settle_ns: float = 60.0, window_ns: float = 20.0, cycles: int = 20) -> str:
-    """The running oscillator from a large initial swing, with the sized tail mirror. Prints the
-    differential peak, the lowest and highest tank node and the mean ctap over the window after
-    settle_ns, and the frequency over the given count of cycles from its start."""
+    """The running oscillator from a large initial swing, with the sized tail mirror, en high. Prints the
+    differential peak, the lowest and highest tank node, the mean ctap and source and the largest stress
+    over the window after settle_ns, and the frequency over the given count of cycles from its start."""
     start, stop = settle_ns, settle_ns + window_ns
     lines = ["* kartank sizing check, running oscillator", *tank_lines(kit, design, point, spec, code, vtune),
-             *pair_lines(kit, design), *mirror_lines(kit, design),
+             *pair_lines(kit, design), *mirror_lines(kit, design), f"Ven en 0 {point.vdd:g}",
              f".ic v(outp)={ctap_v + kick_v:g} v(outn)={ctap_v - kick_v:g} v(ctap)={ctap_v:g}"]
     control = [
         ".control",
         "set num_threads=1",
         f"tran 2p {stop:g}n 0 2p",
         "let vd = v(outp) - v(outn)",
+        *stress_lines(design),
         f"meas tran diff_max max vd from={start:g}n to={stop:g}n",
         f"meas tran diff_min min vd from={start:g}n to={stop:g}n",
-        f"meas tran node_min min v(outp) from={start:g}n to={stop:g}n",
-        f"meas tran node_max max v(outp) from={start:g}n to={stop:g}n",
+        f"meas tran node_min min node_low from={start:g}n to={stop:g}n",
+        f"meas tran node_max max node_high from={start:g}n to={stop:g}n",
         f"meas tran ctap_mean avg v(ctap) from={start:g}n to={stop:g}n",
+        f"meas tran source_mean avg v(src) from={start:g}n to={stop:g}n" if design.source else "let source_mean = 0",
+        f"meas tran stress_max max stress from={start:g}n to={stop:g}n",
         f"meas tran cross_first when vd=0 rise=1 from={start:g}n",
         f"meas tran cross_last when vd=0 rise={cycles + 1} from={start:g}n",
         "let amplitude = (diff_max - diff_min) / 2",
         f"let frequency = {cycles} / (cross_last - cross_first)",
-        "print amplitude node_min node_max ctap_mean frequency",
+        "print amplitude node_min node_max ctap_mean source_mean stress_max frequency",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + control) + "\n"
+
+
+def larger(a: str, b: str) -> str:
+    """ngspice's max() of a vector is one number, so the larger of two vectors point by point."""
+    return f"(({a}) + ({b}) + abs(({a}) - ({b}))) / 2"
+
+
+def stress_lines(design: Design) -> list[str]:
+    """The vector stress: the largest voltage across the pair (gate to drain, drain or gate to source,
+    gate to body) and the varactors (gate to vtune) at each time point; junctions to the body are not
+    counted. node_low and node_high are the lower and the higher tank node."""
+    source = "v(src)" if design.source else "0"
+    return [
+        "let node_low = (v(outp) + v(outn) - abs(v(outp) - v(outn))) / 2",
+        "let node_high = (v(outp) + v(outn) + abs(v(outp) - v(outn))) / 2",
+        f"let s_pair = {larger('abs(v(outp) - v(outn))', 'node_high - ' + source)}",
+        f"let s_tune = {larger('v(vtune) - node_low', 'node_high - v(vtune)')}",
+        f"let stress = {larger(larger('s_pair', 's_tune'), 'node_high')}",
+    ]
+
+
+def edge_deck(kit: Kit, design: Design, point: Point, spec: Spec, code: int, vtune: float, rise_ns: float = 5.0,
+              fall_ns: float = 120.0, stop_ns: float = 180.0) -> str:
+    """Both en edges from the disabled state: en rises at rise_ns and falls at fall_ns. Prints the
+    disabled tank's level before the rise, the lowest tank node and the largest stress after each edge."""
+    lines = ["* kartank sizing check, enable edges", *tank_lines(kit, design, point, spec, code, vtune),
+             *pair_lines(kit, design), *mirror_lines(kit, design),
+             f"Ven en 0 pwl(0 0 {rise_ns:g}n 0 {rise_ns + EDGE_NS:g}n {point.vdd:g} {fall_ns:g}n {point.vdd:g} "
+             f"{fall_ns + EDGE_NS:g}n 0)"]
+    control = [
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop_ns:g}n 0 5p",
+        *stress_lines(design),
+        f"meas tran level avg v(ctap) from=1n to={rise_ns:g}n",
+        f"meas tran rise_low min node_low from={rise_ns:g}n to={fall_ns:g}n",
+        f"meas tran fall_low min node_low from={fall_ns:g}n to={stop_ns:g}n",
+        f"meas tran rise_stress max stress from={rise_ns:g}n to={fall_ns:g}n",
+        f"meas tran fall_stress max stress from={fall_ns:g}n to={stop_ns:g}n",
+        f"meas tran vtune_max max v(vtune) from=0 to={stop_ns:g}n",
+        "print level rise_low fall_low rise_stress fall_stress vtune_max",
         "quit",
         ".endc",
         ".end",

@@ -40,13 +40,15 @@ def bias_table(kit_name: str, params_path: Path) -> str:
     kit = load_kit(kit_name)
     params = load_params(params_path, kit)
     lines = [
-        "| corner | temp (C) | vdd (V) | gm Rp | pair Vgs (V) | tail Vdsat (V) | headroom margin (V) | tail current (mA) | enable drop (mV) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| corner | temp (C) | vdd (V) | gm Rp | pair Vgs (V) | source (V) | tail Vdsat (V) | headroom margin (V) | "
+        "tail current (mA) | enable drop (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for process, temp, vdd in bias_points(kit):
         op = operating_point(kit, params, process, temp, vdd)
         lines.append(
-            f"| {process} | {temp:g} | {vdd:g} | {op.gm_rp:.2f} | {op.pair_vgs:.3f} | {op.tail_vdsat:.3f} | "
+            f"| {process} | {temp:g} | {vdd:g} | {op.gm_rp:.2f} | {op.pair_vgs:.3f} | {op.source_v:.3f} | "
+            f"{op.tail_vdsat:.3f} | "
             f"{op.headroom_margin:.3f} | {op.tail_current_ma:.3f} | {op.enable_drop * 1e3:.1f} |"
         )
     return "\n".join(lines)

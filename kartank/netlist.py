@@ -8,12 +8,18 @@ from kartank.params import CoreParams
 
 CELL = "kartank_core"
 PORTS = ("outp", "outn", "ctap", "en", "ibias", "vdd", "vss")
+SOURCE = "src"              # the pair's joined sources above the common-source resistor
 
 # The SKY130 models set `.option scale=1.0u`, so sizes are bare numbers in um and m counts the fingers.
 # The IHP models take the total width in metres and the finger count as ng.
 SIZES = {
     "sky130": "w={finger_w:g} l={l:g} m={fingers}",
     "ihp": "w={total_w:g}u l={l:g}u ng={fingers} m=1",
+}
+# One line per resistor segment: ngspice drops an m on a line whose model nests a second subcircuit, as
+# the SKY130 poly resistors do, so m=2 would simulate as one segment. The width is the model's own.
+RESISTOR_SIZES = {
+    "sky130": "l={l:g}",
 }
 
 
@@ -30,16 +36,45 @@ class Instance:
     m: int                  # fingers in total
 
 
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    plus: str
+    minus: str
+    body: str
+    role: str               # kit device role
+    l_um: float             # body length
+
+
+def pair_source(params: CoreParams) -> str:
+    """Net of the pair's joined sources: the common-source resistor's top where there is one, else vss."""
+    return SOURCE if params.source_resistor else "vss"
+
+
 def core_instances(params: CoreParams) -> list[Instance]:
-    pair, tail, enable = params.pair, params.tail, params.enable
-    return [
-        Instance("XMA", "outp", "outn", "vss", "vss", "nmos", pair.finger_w_um, pair.l_um, params.side_fingers),
-        Instance("XMB", "outn", "outp", "vss", "vss", "nmos", pair.finger_w_um, pair.l_um, params.side_fingers),
+    pair, tail, enable, trickle = params.pair, params.tail, params.enable, params.trickle
+    source = pair_source(params)
+    instances = [
+        Instance("XMA", "outp", "outn", source, "vss", "nmos", pair.finger_w_um, pair.l_um, params.side_fingers),
+        Instance("XMB", "outn", "outp", source, "vss", "nmos", pair.finger_w_um, pair.l_um, params.side_fingers),
         Instance("XMDUM", "vss", "vss", "vss", "vss", "nmos", pair.finger_w_um, pair.l_um, params.dummy_fingers),
         Instance("XMREF", "ibias", "ibias", "vdd", "vdd", "pmos", tail.finger_w_um, tail.l_um, tail.ref_fingers),
         Instance("XMOUT", "ctap", "ibias", "vdd", "vdd", "pmos", tail.finger_w_um, tail.l_um, tail.out_fingers),
         Instance("XMEN", "ibias", "en", "vdd", "vdd", "pmos", enable.finger_w_um, enable.l_um, enable.fingers),
     ]
+    if trickle:
+        instances.append(Instance("XMTR", "ctap", "en", "vdd", "vdd", "pmos", trickle.finger_w_um, trickle.l_um,
+                                  trickle.fingers))
+    return instances
+
+
+def core_resistors(params: CoreParams) -> list[Resistor]:
+    """The common-source resistor's segments in parallel, a line each."""
+    resistor = params.source_resistor
+    if not resistor:
+        return []
+    return [Resistor(f"XRS{k}", SOURCE, "vss", "vss", "poly_resistor", resistor.l_um)
+            for k in range(resistor.segments)]
 
 
 def instance_line(kit: Kit, instance: Instance) -> str:
@@ -54,11 +89,22 @@ def instance_line(kit: Kit, instance: Instance) -> str:
     return f"{instance.name} {nets} {model} {sizes}"
 
 
+def resistor_line(kit: Kit, resistor: Resistor) -> str:
+    try:
+        form = RESISTOR_SIZES[kit.name]
+    except KeyError:
+        raise KitError(f"no SPICE resistor size known for kit {kit.name}") from None
+    model = kit.devices[resistor.role]
+    sizes = form.format(l=resistor.l_um)
+    return f"{resistor.name} {resistor.plus} {resistor.minus} {resistor.body} {model} {sizes}"
+
+
 def core_netlist(kit: Kit, params: CoreParams) -> str:
     lines = [
         f"* {CELL} for {kit.name}",
         f".subckt {CELL} {' '.join(PORTS)}",
         *(instance_line(kit, instance) for instance in core_instances(params)),
+        *(resistor_line(kit, resistor) for resistor in core_resistors(params)),
         f".ends {CELL}",
     ]
     return "\n".join(lines) + "\n"

@@ -10,6 +10,7 @@ UNITS_PER_SIDE = 4          # ABBA in two rows
 DUMMIES = 4                 # one at each end of both rows
 MAX_FINGERS = 64
 MAX_UNITS = 200
+MAX_SEGMENTS = 16
 MIRROR_TOLERANCE = 0.01     # iref * out_units / ref_units against itail
 GM_RP_MIN = 3.0
 
@@ -28,6 +29,12 @@ class Device:
 @dataclass(frozen=True)
 class Dummy:
     fingers: int
+
+
+@dataclass(frozen=True)
+class SourceResistor:
+    l_um: float             # body length of each segment
+    segments: int           # in parallel
 
 
 @dataclass(frozen=True)
@@ -59,6 +66,8 @@ class CoreParams:
     dummy: Dummy            # one dummy, same finger width and length as the pair
     tail: Tail              # one mirror unit
     enable: Device
+    source_resistor: SourceResistor | None = None      # the trough lift, on the kits that take it
+    trickle: Device | None = None
 
     @property
     def side_fingers(self) -> int:
@@ -83,7 +92,18 @@ TABLES = {                  # table -> (kit device role, key -> kind)
     "tail": ("pmos", {**DEVICE_KEYS, "ref_units": "units", "out_units": "units"}),
     "enable": ("pmos", DEVICE_KEYS),
 }
+LIFT_TABLES = {             # the trough lift: common-source resistor and trickle into ctap
+    "source_resistor": ("poly_resistor", {"l_um": "length", "segments": "segments"}),
+    "trickle": ("pmos", DEVICE_KEYS),
+}
+LIFT_KITS = ("sky130",)
 TOP_KEYS = ("rp_ohm", "gm_rp_min", "iref_ma", "itail_ma")
+MAXIMA = {"fingers": MAX_FINGERS, "units": MAX_UNITS, "segments": MAX_SEGMENTS}
+
+
+def kit_tables(kit: Kit) -> dict[str, tuple[str, dict[str, str]]]:
+    """Device tables of a kit's parameter file: every kit's, and the trough lift's where the kit takes it."""
+    return {**TABLES, **LIFT_TABLES} if kit.name in LIFT_KITS else dict(TABLES)
 
 
 def load_params(path: str | Path, kit: Kit) -> CoreParams:
@@ -105,22 +125,27 @@ def parse_params(document: dict, kit: Kit, source: str = "parameters") -> CorePa
     for key in document:
         if key not in KITS:
             raise ParamsError(f"{source}: unknown key '{key}' (kit tables: {', '.join(KITS)})")
+    tables = kit_tables(kit)
     table = sub_table(document, kit.name, kit.name, source)
-    check_keys(table, kit.name, [*TOP_KEYS, *TABLES], source)
+    check_keys(table, kit.name, [*TOP_KEYS, *tables], source)
 
     top = {key: _number(table, key, kit.name, source) for key in TOP_KEYS}
     devices = {}
-    for name, (role, keys) in TABLES.items():
+    for name, (role, keys) in tables.items():
         prefix = f"{kit.name}.{name}"
         sub = sub_table(table, name, prefix, source)
         check_keys(sub, prefix, list(keys), source)
         values = {}
         for key, kind in keys.items():
-            if kind in ("fingers", "units"):
-                values[key] = _integer(sub, key, prefix, source, MAX_FINGERS if kind == "fingers" else MAX_UNITS)
+            if kind in MAXIMA:
+                values[key] = _integer(sub, key, prefix, source, MAXIMA[kind])
             else:
                 values[key] = _dimension(sub, key, prefix, source, kit, role, kind)
         devices[name] = values
+    lift = {}
+    if kit.name in LIFT_KITS:
+        lift = {"source_resistor": SourceResistor(**devices["source_resistor"]),
+                "trickle": Device(**devices["trickle"])}
 
     params = CoreParams(
         kit=kit.name,
@@ -129,6 +154,7 @@ def parse_params(document: dict, kit: Kit, source: str = "parameters") -> CorePa
         dummy=Dummy(**devices["dummy"]),
         tail=Tail(**devices["tail"]),
         enable=Device(**devices["enable"]),
+        **lift,
     )
     _check_currents(params, kit.name, source)
     return params

@@ -17,7 +17,7 @@ from kartank.layout.core import PAIR_NETS, TAIL_NETS, least_finger_width
 from kartank.params import UNITS_PER_SIDE, ParamsError
 from kartank.spec import Spec
 from kartank.spiral import Geometry, Spiral, SpiralError
-from kartank.tables import TEMPERATURES, Curve, Tables, TableError, mos_devices
+from kartank.tables import BODY_BIAS_V, TEMPERATURES, TRICKLE_LENGTHS_UM, Curve, Tables, TableError, mos_devices
 
 # ENGINE RULES
 GM_RP_MIN = 3.0                 # differential tank resistance with the pair's gds, at the gm point
@@ -25,7 +25,7 @@ GM_RP_MIN = 3.0                 # differential tank resistance with the pair's g
 # finger reads less gm: 4.6% less with 2.88 um fingers on SKY130 in the operating-point check of
 # `kartank bias`.
 GM_RP_SIZING = 1.06 * GM_RP_MIN
-HEADROOM_MIN_V = 0.05           # vdd - Vgs(I/2) - Vdsat(tail) at zero swing
+HEADROOM_MIN_V = 0.05           # vdd - Vgs(I/2) - I Rs - Vdsat(tail) at zero swing
 OVERLAP_MIN = 0.30              # of the step between adjacent codes
 BAND_MARGIN_PCT = 1.0           # the plain part of the band margin
 AMPLITUDE_MARGIN = 1.1          # least predicted amplitude over the specification's
@@ -61,11 +61,26 @@ GRID_UM = 0.01
 # BANKS
 BITS = 3
 BIAS_OHM = 100e3                # floating node of each coarse unit to ctap
+# On SKY130 the bias resistors also tie the disabled tank to ground through every switch that is on, and
+# the trickle must hold the tank up against them, so they are raised there.
+BIAS_OHM_RAISED = {"sky130": 400e3}
 VARACTOR_UNITS = tuple(range(4, 301, 4))
 MIM_SIDES_UM = tuple(np.round(np.arange(4.0, 30.01, 0.5), 2))
 SWITCH_Q = (15.0, 30.0, 60.0)   # on-state Q of a coarse unit at its worst point
 VTUNE_POINTS = 9
 PHASES = 32
+
+# TROUGH LIFT
+LIFT_KITS = ("sky130",)         # pair's sources on a poly resistor, and a trickle into ctap while en is low
+RS_STEP_UM = 0.01
+# The kit generator's least length, 0.5 um, draws a body that Magic's full DRC flags (poly.1a, xhrpoly under
+# 0.35 um), so the engine draws no segment shorter than this
+RS_LEAST_L_UM = 0.51
+RS_SEGMENTS_MAX = 8
+LIFT_TRIES = 4                  # resizings of Rs for one spiral and current
+LIFT_TOLERANCE_V = 0.005        # stress below its target that counts as the least lift
+TRICKLE_FINGERS_MAX = 8
+DISABLED_LEVEL_MIN_V = 0.25     # the disabled tank's rest, with every coarse unit on
 
 # SPIRAL SEARCH
 SPIRAL_GRID = {
@@ -93,9 +108,16 @@ LEFT_TO_SIGNOFF = {
     "mismatch_amplitude": "amplitude over the mismatch samples",
     "startup": "the start-up transient (the engine holds gm Rp and the headroom)",
     "tuning_sense": "vtune steps against the stated sense",
-    "oxide_stress_startup": "stress at the enable edges",
+    "oxide_stress_startup": "stress at the enable edges (the engine predicts them where the design holds the "
+                            "disabled tank up)",
     "jitter": "period jitter (stretch)",
 }
+
+
+def left_to_signoff(design: "Design") -> dict[str, str]:
+    """The rows of LEFT_TO_SIGNOFF less those the engine predicts for this design."""
+    predicted = {"oxide_stress_startup"} if design.trickle else set()
+    return {name: about for name, about in LEFT_TO_SIGNOFF.items() if name not in predicted}
 
 
 class SizingError(ParamsError):
@@ -192,6 +214,12 @@ def row(name: str, values: dict[str, float], limit: float, sense: str, unit: str
     return Row(name, value, limit, sense, point, unit, kind, about)
 
 
+def headroom_v(vdd: float, vgs, lift_v: float, tail_vdsat: float):
+    """The tail's room at zero swing, vdd - Vgs(I/2) - I Rs - Vdsat(tail), which the headroom rule holds at
+    HEADROOM_MIN_V or more."""
+    return vdd - np.asarray(vgs) - lift_v - tail_vdsat
+
+
 # SIZES
 @dataclass(frozen=True)
 class Pair:
@@ -223,6 +251,7 @@ class Banks:
     mim_side_um: float      # square MIM of one coarse unit
     switch_w_um: float      # switch of one coarse unit
     bits: int = BITS
+    bias_ohm: float = BIAS_OHM      # floating node of one unit to ctap
 
     def units_on(self, code: int) -> int:
         return sum(1 << bit for bit in range(self.bits) if code >> bit & 1)
@@ -237,12 +266,31 @@ class Banks:
 
 
 @dataclass(frozen=True)
+class SourceResistor:
+    l_um: float             # body length of one segment of the kit's fixed-width poly resistor
+    segments: int           # in parallel
+
+
+@dataclass(frozen=True)
+class Trickle:
+    finger_w_um: float
+    l_um: float
+    fingers: int
+
+    @property
+    def width_um(self) -> float:
+        return self.fingers * self.finger_w_um
+
+
+@dataclass(frozen=True)
 class Design:
     spiral: Spiral
     itail_ma: float
     pair: Pair
     tail: Mirror
     banks: Banks
+    source: SourceResistor | None = None    # the pair's sources on vss through it (SKY130)
+    trickle: Trickle | None = None          # feeds ctap while en is low (SKY130)
 
     @property
     def current_ma(self) -> float:
@@ -258,13 +306,27 @@ class Devices:
     tail: Curve
     varactor: object
     switch: object
+    trickle: Curve | None = None
+    body: "Body | None" = None
 
     @classmethod
     def at(cls, tables: Tables, kit: Kit, point: Point, design: "Design") -> "Devices":
-        return cls(tables.mos("pair", design.pair.l_um, point.process, point.temp_c),
+        trickle = design.trickle
+        pair = tables.mos("pair", design.pair.l_um, point.process, point.temp_c)
+        body = None
+        if design.source is not None:
+            biased = tables.mos("pair_body", design.pair.l_um, point.process, point.temp_c)
+            body = Body(pair, biased, BODY_BIAS_V[kit.name])
+        return cls(pair,
                    tables.mos("tail", design.tail.l_um, point.process, point.temp_c),
                    tables.varactor(point.process, point.temp_c),
-                   tables.switch(point.process, point.temp_c))
+                   tables.switch(point.process, point.temp_c),
+                   tables.mos("trickle", trickle.l_um, point.process, point.temp_c) if trickle else None,
+                   body)
+
+
+def bias_ohm(kit: Kit) -> float:
+    return BIAS_OHM_RAISED.get(kit.name, BIAS_OHM)
 
 
 def coff_f_per_um(switch, drain_v: float) -> float:
@@ -343,6 +405,134 @@ def spiral_candidates(base: Spiral, kit: Kit, spec: Spec, area_limit: bool = Tru
                     found.append((rp, candidate))
     found.sort(key=lambda item: -item[0])
     return found
+
+
+# TROUGH LIFT
+def source_ohm(kit: Kit, source: SourceResistor | None, point: Point) -> float:
+    """The common-source resistor at the point's resistor corner and temperature, as signoff loads it:
+    high at ss, low at ff, which the metal corner follows; zero where the pair sits on vss."""
+    if source is None:
+        return 0.0
+    return kit.extras["poly_resistor"].resistance(source.l_um, source.segments, point.metal, point.process,
+                                                  point.temp_c)
+
+
+def source_volts(kit: Kit, design: Design, point: Point, pair_a: float | None = None) -> float:
+    """Mean voltage of the pair's joined sources: the pair's whole current through Rs."""
+    current = design.itail_ma * 1e-3 if pair_a is None else pair_a
+    return current * source_ohm(kit, design.source, point)
+
+
+def weak_current(curve: Curve, vgs) -> np.ndarray:
+    """Diode-connected current per um, below the table's first row extended along the table's own
+    subthreshold slope, for the pair's leakage in the disabled state."""
+    vgs = np.asarray(vgs, dtype=float)
+    slope = (curve.log_id[1] - curve.log_id[0]) / (curve.vgs[1] - curve.vgs[0])
+    below = curve.log_id[0] + slope * (vgs - curve.vgs[0])
+    inside = np.interp(vgs, curve.vgs, curve.log_id)
+    return np.exp(np.where(vgs < curve.vgs[0], below, inside))
+
+
+SURFACE_POTENTIAL_V = 0.8       # 2 phi_F of the square-root law that carries the body effect between biases
+BODY_CURRENT_A_PER_UM = 1e-6    # where the body-biased table is read against the plain one
+
+
+class Body:
+    """The pair's threshold rise with its source above its body, k (sqrt(2 phi_F + Vsb) - sqrt(2 phi_F)),
+    with k from the tables' copy of the pair at the body bias they hold."""
+
+    def __init__(self, plain: Curve, biased: Curve, bias_v: float):
+        rise = (biased.at_current(BODY_CURRENT_A_PER_UM)["vgs_v"]
+                - plain.at_current(BODY_CURRENT_A_PER_UM)["vgs_v"])
+        self.k = rise / (math.sqrt(SURFACE_POTENTIAL_V + bias_v) - math.sqrt(SURFACE_POTENTIAL_V))
+
+    def __call__(self, source_v):
+        vsb = np.maximum(np.asarray(source_v, dtype=float), -0.5 * SURFACE_POTENTIAL_V)
+        return self.k * (np.sqrt(SURFACE_POTENTIAL_V + vsb) - math.sqrt(SURFACE_POTENTIAL_V))
+
+
+SOURCE_STEPS = 12               # safeguarded Newton steps of the source voltage at each phase
+SOURCE_WARM_STEPS = 2           # the same from the last bisection step's sources
+LIFTED_BISECTIONS = 18          # of ctap, to 11 uV
+LIFTED_STEP_V = 0.02            # amplitude nodes of the describing function over Rs
+
+
+class Lifted:
+    """The pair over a common-source resistor at given ctap voltages and amplitudes (one each per state).
+    The tank's common-mode capacitance holds ctap steady at twice the frequency, so at each phase the
+    joined sources sit where Rs carries the pair's whole current at that instant: the source is near its
+    highest at the trough, which a mean source voltage misses. The body, where given, raises the threshold
+    with the source."""
+
+    def __init__(self, curve: Curve, width_um: float, rs_ohm: float, amplitudes, body: Body | None = None):
+        self.curve, self.width_um, self.rs_ohm, self.body = curve, width_um, rs_ohm, body
+        self.a = np.asarray(amplitudes, dtype=float).reshape(-1)
+        self.theta = half_phases()
+        self.swing = self.a[:, None] / 2 * np.cos(self.theta)[None, :]
+
+    def sides(self, common: np.ndarray, source: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        level = common[:, None] - source
+        rise = self.body(source) if self.body else 0.0
+        first = pair_current(self.curve, self.width_um, level - self.swing - rise, level + self.swing)  # gate on outn
+        return first, pair_current(self.curve, self.width_um, level + self.swing - rise, level - self.swing)
+
+    def sources(self, common: np.ndarray, source: np.ndarray, steps: int = SOURCE_STEPS) -> np.ndarray:
+        """Newton steps on source - Rs I(source), which rises with the source, from a starting guess and
+        kept inside a bracket that each step narrows; a step that leaves the bracket falls back to its
+        middle."""
+        rs = self.rs_ohm
+        low = np.zeros(self.swing.shape)
+        high = np.broadcast_to((common + self.a)[:, None], self.swing.shape).copy()
+        source = np.minimum(source, high)
+        for _ in range(steps):
+            first, second = self.sides(common, source)
+            up_first, up_second = self.sides(common, source + 1e-4)
+            excess = source - rs * (first + second)
+            low, high = np.where(excess < 0, source, low), np.where(excess < 0, high, source)
+            slope = 1 - rs * (up_first + up_second - first - second) / 1e-4
+            step = source - excess / slope
+            source = np.where((step > low) & (step < high), step, (low + high) / 2)
+        return source
+
+    def currents(self, common: np.ndarray, source: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """The pair's mean current and its differential current at the fundamental, in phase with the swing."""
+        first, second = self.sides(common, source)
+        return np.mean(source, axis=1) / self.rs_ohm, np.mean((second - first) * np.cos(self.theta), axis=1)
+
+
+def lifted_modes(curve: Curve, width_um: float, pair_a: float, rs_ohm: float, amplitudes,
+                 body: Body | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """Running ctap and the fundamental current at each amplitude over a common-source resistor: ctap is
+    where the mean of the pair's current, with the sources following it through the cycle, is pair_a."""
+    lifted = Lifted(curve, width_um, rs_ohm, amplitudes, body)
+    count = len(lifted.a)
+    guess = np.full(lifted.swing.shape, rs_ohm * pair_a)
+    low, high = np.zeros(count), np.full(count, COMMON_MAX_V)
+    if np.any(np.mean(lifted.sources(high, guess), axis=1) / rs_ohm < pair_a):
+        raise SizingError(f"the pair can't carry {pair_a * 1e3:.3g} mA over {rs_ohm:.4g} ohm below "
+                          f"{COMMON_MAX_V:g} V ({curve.label})")
+    source = lifted.sources(np.full(count, 1.0), guess)
+    for _ in range(LIFTED_BISECTIONS):
+        middle = (low + high) / 2
+        source = lifted.sources(middle, source, SOURCE_WARM_STEPS)
+        above = np.mean(source, axis=1) / rs_ohm >= pair_a
+        low, high = np.where(above, low, middle), np.where(above, middle, high)
+    common = (low + high) / 2
+    return common, lifted.currents(common, lifted.sources(common, source))[1]
+
+
+def resistor_for(kit: Kit, ohm: float, point: Point) -> SourceResistor:
+    """The fewest parallel segments, each at least RS_LEAST_L_UM long, that give at least `ohm` at the
+    point, with the length rounded up to RS_STEP_UM. A segment is linear in its length."""
+    resistor = kit.extras["poly_resistor"]
+    least = max(kit.limits["poly_resistor"].min_length, RS_LEAST_L_UM)
+    one = resistor.resistance(1.0, 1, point.metal, point.process, point.temp_c)
+    per_um = resistor.resistance(2.0, 1, point.metal, point.process, point.temp_c) - one
+    for segments in range(1, RS_SEGMENTS_MAX + 1):
+        length = (ohm * segments - (one - per_um)) / per_um
+        if length >= least - 1e-9:
+            return SourceResistor(round(math.ceil(length / RS_STEP_UM - 1e-6) * RS_STEP_UM, 4), segments)
+    return SourceResistor(least, RS_SEGMENTS_MAX)
 
 
 # PAIR
@@ -460,18 +650,31 @@ def common_modes(curve: Curve, width_um: float, pair_a: float, amplitudes: np.nd
 
 class Describing:
     """The pair's fundamental current and running ctap against the differential amplitude, at nodes
-    SWING_STEP_V apart from SMALL_SWING_V to SWING_MAX_V, for one pair width and current on one corner's
-    curve. The supply only bounds a lookup, as it bounds the direct solve. The amplitude at a given Rp
-    lies between the first two nodes where the tank's loss overtakes the fundamental, interpolated
-    linearly. The nodes are solved SWING_CHUNK at a time, as far as the lookups reach."""
+    SWING_STEP_V apart (LIFTED_STEP_V over a common-source resistor) from SMALL_SWING_V to SWING_MAX_V,
+    for one pair width, current and Rs on one corner's curve. The supply only bounds a lookup, as it
+    bounds the direct solve. The amplitude at a given Rp lies between the first two nodes where the
+    tank's loss overtakes the fundamental, interpolated linearly. The nodes are solved SWING_CHUNK at a
+    time, as far as the lookups reach."""
 
-    def __init__(self, curve: Curve, width_um: float, pair_a: float):
+    def __init__(self, curve: Curve, width_um: float, pair_a: float, rs_ohm: float = 0.0,
+                 body: "Body | None" = None):
         self.curve, self.width_um, self.pair_a = curve, width_um, pair_a
+        self.rs_ohm, self.body = rs_ohm, body
         self.label = f"{curve.label}, {width_um:g} um, {pair_a * 1e3:.4g} mA"
-        self.nodes = np.append(np.arange(SMALL_SWING_V, SWING_MAX_V, SWING_STEP_V), SWING_MAX_V)
-        self.rest = float(common_modes(curve, width_um, pair_a, np.zeros(1))[0])
+        if rs_ohm:
+            self.label += f", Rs {rs_ohm:.4g} ohm"
+        step = LIFTED_STEP_V if rs_ohm else SWING_STEP_V
+        self.nodes = np.append(np.arange(SMALL_SWING_V, SWING_MAX_V, step), SWING_MAX_V)
+        self.rest = float(self._solve(np.zeros(1))[0][0])
         self.amplitudes = self.common = self.current = np.zeros(0)
         self._grow()
+
+    def _solve(self, nodes: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """ctap and the fundamental current at each amplitude: over vss, or over Rs by lifted_modes."""
+        if self.rs_ohm:
+            return lifted_modes(self.curve, self.width_um, self.pair_a, self.rs_ohm, nodes, self.body)
+        common = common_modes(self.curve, self.width_um, self.pair_a, nodes)
+        return common, fundamental_current(self.curve, self.width_um, common, nodes, half_phases())
 
     def reach(self, amplitude_v: float) -> None:
         """Solve the nodes up to an amplitude, or to the table's end."""
@@ -480,8 +683,7 @@ class Describing:
 
     def _grow(self) -> None:
         nodes = self.nodes[len(self.amplitudes):len(self.amplitudes) + SWING_CHUNK]
-        common = common_modes(self.curve, self.width_um, self.pair_a, nodes)
-        current = fundamental_current(self.curve, self.width_um, common, nodes, half_phases())
+        common, current = self._solve(nodes)
         self.amplitudes = np.append(self.amplitudes, nodes)
         self.common = np.append(self.common, common)
         self.current = np.append(self.current, current)
@@ -517,18 +719,21 @@ class Describing:
         return a.reshape(rp.shape), common.reshape(rp.shape)
 
 
-def describing(curve: Curve, width_um: float, pair_a: float) -> Describing:
-    """The table of one pair width and current on one corner's curve, made once and kept on the curve."""
+def describing(curve: Curve, width_um: float, pair_a: float, rs_ohm: float = 0.0,
+               body: "Body | None" = None) -> Describing:
+    """The table of one pair width, current and common-source resistor on one corner's curve, made once and
+    kept on the curve."""
     kept = curve.__dict__.setdefault("describing", {})
-    key = (float(width_um), float(pair_a))
+    key = (float(width_um), float(pair_a), float(rs_ohm))
     if key not in kept:
-        kept[key] = Describing(curve, width_um, pair_a)
+        kept[key] = Describing(curve, width_um, pair_a, rs_ohm, body)
     return kept[key]
 
 
-def amplitude(curve: Curve, width_um: float, pair_a: float, rp_ohm: float, vdd: float) -> tuple[float, float]:
+def amplitude(curve: Curve, width_um: float, pair_a: float, rp_ohm: float, vdd: float, rs_ohm: float = 0.0,
+              body: "Body | None" = None) -> tuple[float, float]:
     """Differential peak amplitude and running ctap at one Rp, from the tabulated describing function."""
-    a, common = describing(curve, width_um, pair_a)(rp_ohm, vdd)
+    a, common = describing(curve, width_um, pair_a, rs_ohm, body)(rp_ohm, vdd)
     return float(a), float(common)
 
 
@@ -539,9 +744,10 @@ class AmplitudeCurve:
     """Amplitude and running ctap against the tank's Rp at one point, taken from the describing function
     at RP_SAMPLES values spaced evenly in log Rp and interpolated between them."""
 
-    def __init__(self, curve: Curve, width_um: float, pair_a: float, vdd: float, rp_low: float, rp_high: float):
+    def __init__(self, curve: Curve, width_um: float, pair_a: float, vdd: float, rp_low: float, rp_high: float,
+                 rs_ohm: float = 0.0, body: "Body | None" = None):
         self.rp = np.geomspace(rp_low, rp_high, RP_SAMPLES)
-        self.amplitude, self.common = describing(curve, width_um, pair_a)(self.rp, vdd)
+        self.amplitude, self.common = describing(curve, width_um, pair_a, rs_ohm, body)(self.rp, vdd)
 
     def __call__(self, rp_ohm) -> tuple[np.ndarray, np.ndarray]:
         rp = np.asarray(rp_ohm, dtype=float)
@@ -619,7 +825,7 @@ def coarse_unit(kit: Kit, devices: Devices, banks: Banks, point: Point, common: 
         mim.bottom_f(banks.mim_side_um, banks.mim_side_um, point.metal)
     ron = devices.switch.ron_ohm_um(point.vdd) / banks.switch_w_um
     y_mim = 1j * omega * c_mim
-    y_off = 1j * omega * c_node + 1 / BIAS_OHM
+    y_off = 1j * omega * c_node + 1 / banks.bias_ohm
     y_on = y_off + 1 / ron
     return (1 / (1 / y_mim + 1 / y_on), 1 / (1 / y_mim + 1 / y_off), c_mim / (c_mim + c_node))
 
@@ -632,6 +838,182 @@ def pair_capacitance(curve: Curve, width_um: float, vgs: float) -> tuple[float, 
     cgd = values["cgd_f_per_um"]
     per_um = (values["cgg_f_per_um"] - cgd + values["cdb_f_per_um"]) / 2 + 2 * cgd
     return width_um * per_um, width_um * values["gds_s_per_um"] / 2
+
+
+# DISABLED TANK AND ENABLE EDGES
+EDGE_STEP_S = 20e-12
+RISE_WINDOW_S = 60e-9
+FALL_WINDOW_S = 30e-9
+EDGE_GRID_V = 0.005             # node and common-mode steps of the edge tables
+EDGE_AMPLITUDES = 80
+
+
+@dataclass(frozen=True)
+class Edges:
+    """The disabled tank and both en edges at one point, with vtune at vdd on the code with every unit on."""
+
+    level_v: float          # rest with en low
+    gap_low_v: float        # least ctap after en rises, before the tail takes over
+    run_low_v: float        # running trough of the same state
+    fall_low_v: float       # lowest tank node after en falls
+    vdd: float
+
+    @property
+    def rise_stress_v(self) -> float:
+        return self.vdd - min(self.gap_low_v, self.run_low_v)
+
+    @property
+    def fall_stress_v(self) -> float:
+        return self.vdd - self.fall_low_v
+
+
+def trickle_current(devices: Devices, trickle: Trickle, vdd: float, level) -> np.ndarray:
+    """The trickle's drain current into ctap with en low: its table row at Vsg = vdd, less its output
+    conductance over the tank's level."""
+    row = devices.trickle.at_vgs(vdd)
+    return trickle.width_um * np.maximum(row["id_a_per_um"] - row["gds_s_per_um"] * np.asarray(level), 0.0)
+
+
+def _trickle_line(devices: Devices, trickle: Trickle, vdd: float) -> tuple[float, float]:
+    """The trickle's current at a tank level of zero and its fall per volt of level."""
+    row = devices.trickle.at_vgs(vdd)
+    return trickle.width_um * row["id_a_per_um"], trickle.width_um * row["gds_s_per_um"]
+
+
+def leakage_map(kit: Kit, design: Design, devices: Devices, point: Point) -> tuple[np.ndarray, np.ndarray]:
+    """ctap against the pair's whole current with both gates and drains on ctap, the sources on Rs."""
+    rs = source_ohm(kit, design.source, point)
+    vgs = np.arange(-0.2, point.vdd + EDGE_GRID_V, EDGE_GRID_V)
+    current = 2 * design.pair.width_um * weak_current(devices.pair, vgs)
+    return vgs + rs * current, current
+
+
+def disabled_level(kit: Kit, design: Design, devices: Devices, point: Point) -> float:
+    """The tank's rest with en low and every coarse unit on: the trickle against the pair's leakage and the
+    bias resistors through the on switches."""
+    if design.trickle is None:
+        return 0.0
+    banks = design.banks
+    bias = 2 * banks.units / banks.bias_ohm
+    ctap, leak = leakage_map(kit, design, devices, point)
+
+    def excess(v: float) -> float:
+        feed = float(trickle_current(devices, design.trickle, point.vdd, v))
+        return feed - float(np.interp(v, ctap, leak)) - bias * v
+
+    if excess(point.vdd) >= 0:
+        return point.vdd
+    return brentq(excess, 0.0, point.vdd, xtol=1e-5)
+
+
+def common_capacitance(kit: Kit, design: Design, devices: Devices, coil: Coil, point: Point, spec: Spec,
+                       vtune: float) -> tuple[np.ndarray, np.ndarray]:
+    """Capacitance from ctap and both tank nodes together to ground against ctap, at zero swing with every
+    coarse unit on: each node's varactors, load, pair (less its cross-coupled cgd), bank and oxide share,
+    and the tail's drain."""
+    banks = design.banks
+    levels = np.arange(0.0, point.vdd + EDGE_GRID_V, 4 * EDGE_GRID_V)
+    mim = kit.extras["mim"]
+    c_mim = mim.capacitance(banks.mim_side_um, banks.mim_side_um, point.metal)
+    total = []
+    for level in levels:
+        unit_c, _ = varactor_unit(devices, np.array([vtune]), float(level), 0.0, point.vdd)
+        values = devices.pair.at_vgs(min(max(level, devices.pair.vgs[0]), devices.pair.vgs[-1]))
+        pair = design.pair.width_um * (values["cgg_f_per_um"] - values["cgd_f_per_um"] + values["cdb_f_per_um"])
+        node = banks.varactors * float(unit_c[0]) + spec.load_ff * 1e-15 + pair + banks.units * c_mim \
+            + 2 * coil.oxide_f
+        total.append(2 * node)
+    tail = devices.tail.at_vgs(devices.tail.vgs[-1])
+    drain = design.tail.out_width_um * tail["cdb_f_per_um"]
+    return levels, np.array(total) + drain
+
+
+def _gate(devices: Devices, vsg: float) -> dict[str, float]:
+    """The tail table's row at a source-to-gate voltage, held at the table's first row below it."""
+    return devices.tail.at_vgs(min(max(vsg, devices.tail.vgs[0]), devices.tail.vgs[-1]))
+
+
+def rising_edge(kit: Kit, design: Design, devices: Devices, point: Point, levels: np.ndarray,
+                c_common: np.ndarray, level: float) -> float:
+    """Least ctap after en rises, with no swing yet: the trickle stops, the reference current pulls the
+    mirror gate down from vdd until the tail conducts, and the falling gate couples into ctap through the
+    tail's gate-to-drain capacitance while the pair's leakage and the bias resistors drain the tank."""
+    tail, trickle = design.tail, design.trickle
+    ref_w, out_w = tail.ref_units * tail.fingers * tail.finger_w_um, tail.out_width_um
+    iref = design.itail_ma * 1e-3 * tail.ref_units / tail.out_units
+    bias = 2 * design.banks.units / design.banks.bias_ohm
+    ctap, leak = leakage_map(kit, design, devices, point)
+    off = devices.trickle.at_vgs(point.vdd)
+    v = level + trickle.width_um * off["cgd_f_per_um"] * point.vdd / float(np.interp(level, levels, c_common))
+    # the tail's table down to zero Vsg, held at its first row's capacitances below it
+    gate = np.arange(0.0, point.vdd + EDGE_GRID_V, EDGE_GRID_V)
+    held = np.clip(gate, devices.tail.vgs[0], devices.tail.vgs[-1])
+    current = weak_current(devices.tail, gate)
+    cgg = np.interp(held, devices.tail.vgs, devices.tail.columns["cgg_f_per_um"])
+    cgd = np.interp(held, devices.tail.vgs, devices.tail.columns["cgd_f_per_um"])
+    vsg, lowest = 0.0, v
+    for _ in range(int(RISE_WINDOW_S / EDGE_STEP_S)):
+        flow = float(np.interp(vsg, gate, current))
+        dvsg = (iref - ref_w * flow) / ((ref_w + out_w) * float(np.interp(vsg, gate, cgg))) * EDGE_STEP_S
+        c = float(np.interp(v, levels, c_common))
+        charge = out_w * flow - float(np.interp(v, ctap, leak)) - bias * v
+        v += charge / c * EDGE_STEP_S - out_w * float(np.interp(vsg, gate, cgd)) * dvsg / c
+        vsg += dvsg
+        lowest = min(lowest, v)
+    return lowest
+
+
+def _bilinear(table: np.ndarray, x: np.ndarray, y: np.ndarray, u: float, a: float) -> float:
+    i = min(max(int((u - x[0]) / (x[1] - x[0])), 0), len(x) - 2)
+    j = min(max(int((a - y[0]) / (y[1] - y[0])), 0), len(y) - 2)
+    s = (u - x[i]) / (x[1] - x[0])
+    t = (a - y[j]) / (y[1] - y[0])
+    return float((1 - s) * (1 - t) * table[i, j] + s * (1 - t) * table[i + 1, j]
+                 + (1 - s) * t * table[i, j + 1] + s * t * table[i + 1, j + 1])
+
+
+def falling_edge(kit: Kit, design: Design, devices: Devices, point: Point, levels: np.ndarray,
+                 c_common: np.ndarray, state: dict[str, float]) -> float:
+    """Lowest tank node after en falls from the running state: the tail stops at once and its gate's rise
+    couples into ctap, the trickle starts, and the pair drains the common mode while the swing decays by
+    the envelope equation of the describing function, da/dt = (Rp I1 - a) / (2 Rp C), with the pair's
+    mean and fundamental currents tabulated over ctap and the amplitude as Lifted gives them."""
+    width, rs = design.pair.width_um, source_ohm(kit, design.source, point)
+    bias = 2 * design.banks.units / design.banks.bias_ohm
+    amplitude_v, rp, c_diff = state["amplitude_v"], state["rp_ohm"], state["c_f"]
+    nodes = np.arange(0.0, state["common_v"] + 0.2, 2 * EDGE_GRID_V)
+    swings = np.linspace(0.0, 1.05 * amplitude_v, EDGE_AMPLITUDES)
+    common, swing = (grid.ravel() for grid in np.meshgrid(nodes, swings, indexing="ij"))
+    lifted = Lifted(devices.pair, width, rs, swing, devices.body)
+    source = lifted.sources(common, np.full(lifted.swing.shape, state["source_v"]))
+    mean, fundamental_a = (values.reshape(len(nodes), len(swings)) for values in lifted.currents(common, source))
+
+    vsg_on = devices.tail.at_current(design.itail_ma * 1e-3 / design.tail.out_width_um)["vgs_v"]
+    cgd = design.tail.out_width_um * _gate(devices, vsg_on)["cgd_f_per_um"]
+    cgd_trickle = design.trickle.width_um * devices.trickle.at_vgs(point.vdd)["cgd_f_per_um"]
+    v = state["common_v"]
+    v += (cgd * vsg_on - cgd_trickle * point.vdd) / float(np.interp(v, levels, c_common))
+    a = amplitude_v
+    lowest = state["trough_v"]
+    start, fall = _trickle_line(devices, design.trickle, point.vdd)
+    for _ in range(int(FALL_WINDOW_S / EDGE_STEP_S)):
+        lowest = min(lowest, v - a / 2)
+        feed = max(start - fall * v, 0.0) - bias * v
+        dv = (feed - _bilinear(mean, nodes, swings, v, a)) / float(np.interp(v, levels, c_common)) * EDGE_STEP_S
+        da = (rp * _bilinear(fundamental_a, nodes, swings, v, a) - a) / (2 * rp * c_diff) * EDGE_STEP_S
+        v, a = v + dv, max(a + da, 0.0)
+    return lowest
+
+
+def enable_edges(kit: Kit, design: Design, devices: Devices, coil: Coil, point: Point, spec: Spec) -> Edges:
+    code = design.banks.codes - 1
+    vtune = point.vdd
+    levels, c_common = common_capacitance(kit, design, devices, coil, point, spec, vtune)
+    level = disabled_level(kit, design, devices, point)
+    gap = rising_edge(kit, design, devices, point, levels, c_common, level)
+    state = running_state(kit, design, devices, point, spec, code, vtune)
+    fall = falling_edge(kit, design, devices, point, levels, c_common, state)
+    return Edges(level, gap, state["trough_v"], fall, point.vdd)
 
 
 # EVALUATION
@@ -660,6 +1042,11 @@ class PointFigures:
     rfmode_pct: float
     overlap: float
     codes: list[dict] = field(default_factory=list)
+    source_v: float = 0.0               # mean of the pair's joined sources at the operating point
+    trough_v: float = 0.0               # lowest tank node running, over every code and vtune
+    disabled_v: float | None = None     # the disabled tank's rest, every coarse unit on
+    rise_stress_v: float | None = None  # largest stress after each en edge, vtune at vdd
+    fall_stress_v: float | None = None
 
 
 def frequency_grid(kit: Kit, design: Design, devices: Devices, coil: Coil, point: Point, spec: Spec,
@@ -667,10 +1054,12 @@ def frequency_grid(kit: Kit, design: Design, devices: Devices, coil: Coil, point
                    vtune: np.ndarray | None = None, with_pair: bool = True) -> dict[str, np.ndarray]:
     """Frequency and Rp at every code and vtune (VTUNE_POINTS from 0 to vdd unless given) of one point,
     with the varactors averaged over the given swing about the given ctap voltage (zero swing is the
-    en-high operating point). Without the pair, the tank is the spiral, the banks and the load alone."""
+    en-high operating point); the pair sees ctap less its mean source voltage. Without the pair, the tank
+    is the spiral, the banks and the load alone."""
     banks = design.banks
     vtune = np.linspace(0.0, point.vdd, VTUNE_POINTS) if vtune is None else np.asarray(vtune, dtype=float)
-    pair_c, pair_g = pair_capacitance(devices.pair, design.pair.width_um, common) if with_pair else (0.0, 0.0)
+    vgs = common - source_volts(kit, design, point)
+    pair_c, pair_g = pair_capacitance(devices.pair, design.pair.width_um, vgs) if with_pair else (0.0, 0.0)
     unit_c, unit_g = varactor_unit(devices, vtune, common, amplitude_v, point.vdd, varactor_loss)
     fixed = coil.oxide_f + pair_c + banks.varactors * unit_c / 2
     guess = float(resonance(coil, fixed.mean() + 2e-13))
@@ -704,24 +1093,26 @@ def spans(f: np.ndarray) -> tuple[float, float, float]:
 
 
 def evaluate_point(kit: Kit, design: Design, devices: Devices, point: Point, spec: Spec,
-                   doubt_pct: float) -> PointFigures:
+                   doubt_pct: float, with_edges: bool = True) -> PointFigures:
     coil = coil_at(design.spiral, kit, point)
     pair_a = design.itail_ma * 1e-3
     width = design.pair.width_um
 
-    # OPERATING POINT
+    # OPERATING POINT, THE PAIR'S SOURCES AT I RS
+    source_v = source_volts(kit, design, point)
     op = devices.pair.at_current(pair_a / 2 / width)
-    vcm_op = op["vgs_v"]
+    vcm_op = op["vgs_v"] + source_v
     tail_density = pair_a / design.tail.out_width_um
     tail_vdsat = devices.tail.at_current(tail_density)["vdsat_v"]
-    headroom = point.vdd - vcm_op - tail_vdsat
+    headroom = float(headroom_v(point.vdd, op["vgs_v"], source_v, tail_vdsat))
     ac = frequency_grid(kit, design, devices, coil, point, spec, vcm_op, 0.0)
     gm = op["gm_s_per_um"] * width
     rp_start = 1 / (1 / ac["rp"] + ac["pair_g"])
 
     # RUNNING STATE
+    rs = source_ohm(kit, design.source, point)
     solve = AmplitudeCurve(devices.pair, width, pair_a, point.vdd, 0.5 * float(ac["rp"].min()),
-                           2.0 * float(ac["rp"].max()))
+                           2.0 * float(ac["rp"].max()), rs, devices.body)
     amplitude_v, common = (float(x) for x in solve(float(np.median(ac["rp"]))))
     for _ in range(ITERATIONS):
         run = frequency_grid(kit, design, devices, coil, point, spec, common, amplitude_v)
@@ -746,7 +1137,7 @@ def evaluate_point(kit: Kit, design: Design, devices: Devices, point: Point, spe
     # AMPLITUDE OVER THE TUNING STATES, EACH CODE'S PAIR CURRENT LESS ITS BIAS RESISTORS' SHARE, WHICH
     # SCALES THE AMPLITUDE AS IN THE CURRENT-LIMITED REGIME. The least counts only states inside the band
     # with its margin, as the amplitude row does; stress counts every state the tuning bench visits.
-    drawn = np.array([2 * banks.units_on(code) * common / BIAS_OHM for code in range(banks.codes)])
+    drawn = np.array([2 * banks.units_on(code) * common / banks.bias_ohm for code in range(banks.codes)])
     state_amplitude, state_common = solve(run["rp"])
     state_amplitude = state_amplitude * ((pair_a - drawn) / pair_a)[:, None]
     if inside.any():
@@ -759,7 +1150,7 @@ def evaluate_point(kit: Kit, design: Design, devices: Devices, point: Point, spe
     i, k = np.unravel_index(int(np.argmax(state_amplitude)), state_amplitude.shape)
     a_max, rp_max, f_max = float(state_amplitude[i, k]), float(run["rp"][i, k]), float(run["f"][i, k])
 
-    # STRESS
+    # STRESS, WITH VTUNE AT BOTH RAILS
     _, _, share = coarse_unit(kit, devices, banks, point, common, f_max)
     peak, trough = state_common + state_amplitude / 2, state_common - state_amplitude / 2
     stresses = [state_amplitude, peak, point.vdd - trough[:, -1]]     # pair; varactor gate to vtune at vdd
@@ -768,6 +1159,9 @@ def evaluate_point(kit: Kit, design: Design, devices: Devices, point: Point, spe
     stresses.append(state_common + share * state_amplitude / 2)        # off switch, drain to gate
     stress = float(max(np.max(item) for item in stresses))
     switch_trough = float(np.min(state_common - share * state_amplitude / 2))
+
+    # DISABLED TANK AND ENABLE EDGES, WITH VTUNE AT VDD ON THE CODE WITH EVERY UNIT ON
+    edges = enable_edges(kit, design, devices, coil, point, spec) if design.trickle and with_edges else None
 
     # NOISE AND START
     q = rp_min * math.sqrt(c_min / coil.inductance_h)
@@ -789,6 +1183,10 @@ def evaluate_point(kit: Kit, design: Design, devices: Devices, point: Point, spe
         rp_start_ohm=float(start_states.min()),
         rp_min_ohm=rp_min, rp_max_ohm=rp_max, q_min=q, amplitude_min_v=a_min, amplitude_max_v=a_max,
         stress_v=stress, switch_trough_v=switch_trough, phase_noise_dbc=noise, startup_ns=startup,
+        source_v=source_v, trough_v=float(trough.min()),
+        disabled_v=edges.level_v if edges else None,
+        rise_stress_v=edges.rise_stress_v if edges else None,
+        fall_stress_v=edges.fall_stress_v if edges else None,
         band_low_ghz=low / 1e9, band_high_ghz=high / 1e9,
         margin_low_pct=(band_low - low) / band_low * 100, margin_high_pct=(high - band_high) / band_high * 100,
         margin_needed_pct=needed, rfmode_pct=rfmode_pct, overlap=overlap, codes=codes)
@@ -862,6 +1260,20 @@ def judge(kit: Kit, spec: Spec, design: Design, figures: list[PointFigures], pus
             about="off switch's floating node"),
         row("pushing", {name: abs(value) for name, value in pushing.items()}, PUSHING_MAX_MHZ_V, "max", " MHz/V",
             "stretch"),
+        *edge_rows(by, rating),
+    ]
+
+
+def edge_rows(by: dict[str, PointFigures], rating: float) -> list[Row]:
+    """The disabled tank's level and the stress at both en edges, where the design holds the tank up."""
+    if any(figure.disabled_v is None for figure in by.values()):
+        return []
+    return [
+        row("disabled_level", {name: figure.disabled_v for name, figure in by.items()}, DISABLED_LEVEL_MIN_V, "min",
+            " V", "own", about="tank with en low, every coarse unit on"),
+        row("oxide_stress_startup", {name: max(figure.rise_stress_v, figure.fall_stress_v)
+                                     for name, figure in by.items()}, rating - STRESS_MARGIN_V, "max", " V", "own",
+            about="both en edges with vtune at vdd, device rating"),
     ]
 
 
@@ -871,8 +1283,10 @@ def _running(kit: Kit, tables: Tables, design: Design, spec: Spec, point: Point,
     coil = coil_at(design.spiral, kit, point)
     width, pair_a = design.pair.width_um, design.itail_ma * 1e-3
     ac = frequency_grid(kit, design, devices, coil, point, spec,
-                        devices.pair.at_current(pair_a / 2 / width)["vgs_v"], 0.0, vtune=vtune)
-    a, common = amplitude(devices.pair, width, pair_a, float(np.median(ac["rp"])), point.vdd)
+                        devices.pair.at_current(pair_a / 2 / width)["vgs_v"] + source_volts(kit, design, point), 0.0,
+                        vtune=vtune)
+    a, common = amplitude(devices.pair, width, pair_a, float(np.median(ac["rp"])), point.vdd,
+                          source_ohm(kit, design.source, point), devices.body)
     grid = frequency_grid(kit, design, devices, coil, point, spec, common, a, vtune=vtune)
     return grid | {"common": common}
 
@@ -901,11 +1315,14 @@ def pushing_at(kit: Kit, tables: Tables, design: Design, spec: Spec) -> dict[str
     return result
 
 
-def evaluate(kit: Kit, tables: Tables, spec: Spec, design: Design, doubt_pct: float | None = None) -> Evaluation:
+def evaluate(kit: Kit, tables: Tables, spec: Spec, design: Design, doubt_pct: float | None = None,
+             with_edges: bool = True) -> Evaluation:
+    """Every row at every point. The enable edges take a transient of their own at each point, so the
+    search leaves them out and the chosen design alone is judged with them."""
     if doubt_pct is None:
         doubt_pct = inductance_doubt_pct(design.spiral, kit)
-    figures = [evaluate_point(kit, design, Devices.at(tables, kit, point, design), point, spec, doubt_pct)
-               for point in points(spec)]
+    figures = [evaluate_point(kit, design, Devices.at(tables, kit, point, design), point, spec, doubt_pct,
+                              with_edges) for point in points(spec)]
     pushing = pushing_at(kit, tables, design, spec)
     return Evaluation(design, figures, judge(kit, spec, design, figures, pushing), pushing, doubt_pct)
 
@@ -934,8 +1351,9 @@ def size_tail(kit: Kit, tables: Tables, spec: Spec, itail_ma: float) -> Mirror:
 
 
 def size_pair(kit: Kit, tables: Tables, spec: Spec, itail_ma: float, rp_ohm: float, tail: Mirror,
-              pair_l: float) -> Pair:
-    """Narrowest pair of the given length with gm Rp at the gm point and the headroom rule."""
+              pair_l: float, source: SourceResistor | None = None) -> Pair:
+    """Narrowest pair of the given length with gm Rp at the gm point and the headroom rule, which counts
+    the lift I Rs of a common-source resistor at each point's resistor corner."""
     half = itail_ma * 1e-3 / 2
     hot = gm_point(spec)
     gm_curve = tables.mos("pair", pair_l, hot.process, hot.temp_c)
@@ -955,11 +1373,14 @@ def size_pair(kit: Kit, tables: Tables, spec: Spec, itail_ma: float, rp_ohm: flo
         curve = tables.mos("pair", pair_l, point.process, point.temp_c)
         tail_curve = tables.mos("tail", tail.l_um, point.process, point.temp_c)
         tail_vdsat = tail_curve.at_current(itail_ma * 1e-3 / tail.out_width_um)["vdsat_v"]
-        room = curve.vgs <= point.vdd - tail_vdsat - HEADROOM_MIN_V
+        lift = itail_ma * 1e-3 * source_ohm(kit, source, point)
+        room = headroom_v(point.vdd, curve.vgs, lift, tail_vdsat) >= HEADROOM_MIN_V
         least = half / float(curve.columns["id_a_per_um"][room].max()) if room.any() else math.inf
         width_room = max(width_room, least)
     width = max(width_gm, width_room)
     finger = PAIR_FINGER_W_UM[kit.name]
+    if math.isinf(width):                   # no pair leaves the tail its room; the headroom row reports it
+        return Pair(finger, PAIR_FINGERS_MAX, pair_l)
     fingers = max(1, math.ceil(width / (UNITS_PER_SIDE * finger) - 1e-9))
     if fingers > PAIR_FINGERS_MAX:
         return Pair(finger, PAIR_FINGERS_MAX, pair_l)
@@ -986,8 +1407,9 @@ class BankGrid:
     def take(self, keep: np.ndarray) -> "BankGrid":
         return BankGrid(self.counts[keep], self.sides[keep], self.switch_w[keep])
 
-    def banks(self, n: int) -> Banks:
-        return Banks(int(self.counts[n]), float(MIM_SIDES_UM[self.sides[n]]), snap_up(float(self.switch_w[n])))
+    def banks(self, n: int, bias: float = BIAS_OHM) -> Banks:
+        return Banks(int(self.counts[n]), float(MIM_SIDES_UM[self.sides[n]]), snap_up(float(self.switch_w[n])),
+                     bias_ohm=bias)
 
     def __len__(self) -> int:
         return len(self.counts)
@@ -1002,7 +1424,7 @@ def _bank_grid(kit: Kit, tables: Tables, spec: Spec, design: Design, point: Poin
     coil = coil_at(design.spiral, kit, point)
     vtune = np.linspace(0.0, point.vdd, VTUNE_POINTS)
     supply = point.vdd if varactor_vdd is None else varactor_vdd
-    pair_c, _ = pair_capacitance(devices.pair, design.pair.width_um, common)
+    pair_c, _ = pair_capacitance(devices.pair, design.pair.width_um, common - source_volts(kit, design, point))
     unit_c, unit_g = varactor_unit(devices, vtune, common, amplitude_v, supply)
     lossy_c, _ = varactor_unit(devices, vtune, common, amplitude_v, supply, loss_setting=True)
     mim = kit.extras["mim"]
@@ -1012,7 +1434,7 @@ def _bank_grid(kit: Kit, tables: Tables, spec: Spec, design: Design, point: Poin
     c_node = coff_f_per_um(devices.switch, common) * grid.switch_w + bottom
     ron = devices.switch.ron_ohm_um(point.vdd) / grid.switch_w
     y_mim = 1j * omega * c_mim
-    y_off = 1j * omega * c_node + 1 / BIAS_OHM
+    y_off = 1j * omega * c_node + 1 / bias_ohm(kit)
     unit_on = 1 / (1 / y_mim + 1 / (y_off + 1 / ron))
     unit_off = 1 / (1 / y_mim + 1 / y_off)
     on = np.arange(1 << BITS, dtype=float)[None, :]              # binary weights: code k turns on k units
@@ -1066,7 +1488,7 @@ def _nearest_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states:
         figures = _band_figures(spec, _bank_grid(kit, tables, spec, design, point, *states[point.name], grid),
                                 needed)
         shortfall = np.maximum(shortfall, figures["shortfall"])
-    return grid.banks(int(np.argmin(shortfall)))
+    return grid.banks(int(np.argmin(shortfall)), bias_ohm(kit))
 
 
 def search_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: dict[str, tuple[float, float]],
@@ -1109,20 +1531,21 @@ def search_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: d
     # The amplitude row takes the least Rp inside the band and the stress rows the greatest anywhere, so
     # the bank that keeps them closest together leaves the widest window for the tail current.
     score = np.where(calm if calm.any() else True, least / most, -np.inf)
-    return grid.banks(int(np.argmax(score)))
+    return grid.banks(int(np.argmax(score)), bias_ohm(kit))
 
 
 def size_design(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: float, pair_l: float,
-                doubt_pct: float, rp_guess: float) -> Design:
-    """Pair, tail and banks for one spiral, tail current and pair length, repeated until the swing the
-    banks were chosen for settles."""
+                doubt_pct: float, rp_guess: float, source: SourceResistor | None = None) -> Design:
+    """Pair, tail, banks and, with a common-source resistor, the trickle for one spiral, tail current, pair
+    length and Rs, repeated until the swing the banks were chosen for settles."""
     tail = size_tail(kit, tables, spec, itail_ma)
-    pair = size_pair(kit, tables, spec, itail_ma, rp_guess, tail, pair_l)
-    design = Design(spiral, itail_ma, pair, tail, Banks(VARACTOR_UNITS[0], MIM_SIDES_UM[0], 1.0))
+    pair = size_pair(kit, tables, spec, itail_ma, rp_guess, tail, pair_l, source)
+    design = Design(spiral, itail_ma, pair, tail, Banks(VARACTOR_UNITS[0], MIM_SIDES_UM[0], 1.0), source)
     states = {}
     for point in points(spec):
         devices = Devices.at(tables, kit, point, design)
-        states[point.name] = amplitude(devices.pair, pair.width_um, itail_ma * 1e-3, rp_guess, point.vdd)[::-1]
+        states[point.name] = amplitude(devices.pair, pair.width_um, itail_ma * 1e-3, rp_guess, point.vdd,
+                                       source_ohm(kit, source, point), devices.body)[::-1]
     margin = (PREDICTION_ERROR_PCT[kit.name] + doubt_pct + BAND_MARGIN_PCT) / 100
     for _ in range(ITERATIONS):
         design = replace(design, banks=search_banks(kit, tables, spec, design, states, doubt_pct))
@@ -1130,7 +1553,8 @@ def size_design(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: 
         devices = Devices.at(tables, kit, hot, design)
         op = devices.pair.at_current(itail_ma * 1e-3 / 2 / design.pair.width_um)
         coil = coil_at(spiral, kit, hot)
-        ac = frequency_grid(kit, design, devices, coil, hot, spec, op["vgs_v"], 0.0)
+        vcm = op["vgs_v"] + source_volts(kit, design, hot)
+        ac = frequency_grid(kit, design, devices, coil, hot, spec, vcm, 0.0)
         run = frequency_grid(kit, design, devices, coil, hot, spec, *states[hot.name])
         lossy = frequency_grid(kit, design, devices, coil, hot, spec, *states[hot.name], varactor_loss=True)
         widened = margin + float(np.max(np.abs(lossy["f"] - run["f"]) / run["f"]))
@@ -1138,22 +1562,91 @@ def size_design(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: 
             (run["f"] <= spec.band.high_ghz * 1e9 * (1 + widened))
         rp_start = 1 / (1 / ac["rp"] + ac["pair_g"])
         rp_new = float((rp_start[inside] if inside.any() else rp_start).min())
-        resized = replace(design, pair=size_pair(kit, tables, spec, itail_ma, rp_new, tail, pair_l))
+        resized = replace(design, pair=size_pair(kit, tables, spec, itail_ma, rp_new, tail, pair_l, source))
         moved = 0.0
         for point in points(spec):
             devices = Devices.at(tables, kit, point, resized)
             coil = coil_at(spiral, kit, point)
-            vcm = devices.pair.at_current(itail_ma * 1e-3 / 2 / resized.pair.width_um)["vgs_v"]
+            source_v = source_volts(kit, resized, point)
+            vcm = devices.pair.at_current(itail_ma * 1e-3 / 2 / resized.pair.width_um)["vgs_v"] + source_v
             grid = frequency_grid(kit, resized, devices, coil, point, spec, vcm, 0.0)
             a, common = amplitude(devices.pair, resized.pair.width_um, itail_ma * 1e-3,
-                                  float(np.median(grid["rp"])), point.vdd)
+                                  float(np.median(grid["rp"])), point.vdd, source_ohm(kit, source, point),
+                                  devices.body)
             moved = max(moved, abs(a - states[point.name][1]))
             states[point.name] = (common, a)
         settled = resized.pair == design.pair and moved < 0.02
         design = resized
         if settled:
             break
+    if source is not None:
+        design = replace(design, trickle=size_trickle(kit, tables, spec, design))
     return design
+
+
+def size_trickle(kit: Kit, tables: Tables, spec: Spec, design: Design) -> Trickle:
+    """The fewest fingers of the trickle PMOS, each as wide as its row's tracks ask, that hold the disabled
+    tank at DISABLED_LEVEL_MIN_V or more at every point with every coarse unit on."""
+    finger_w = max(kit.limits["pmos"].min_width, least_finger_width(kit, len(TAIL_NETS)))
+    length = TRICKLE_LENGTHS_UM[kit.name][0]
+    for fingers in range(1, TRICKLE_FINGERS_MAX + 1):
+        trickle = Trickle(finger_w, length, fingers)
+        candidate = replace(design, trickle=trickle)
+        if all(disabled_level(kit, candidate, Devices.at(tables, kit, point, candidate), point)
+               >= DISABLED_LEVEL_MIN_V for point in points(spec)):
+            return trickle
+    return Trickle(finger_w, length, TRICKLE_FINGERS_MAX)
+
+
+def lift_target(kit: Kit, design: Design, point: Point) -> float:
+    """The stress the engine sizes Rs for: the device rating less the tail current times the spread of Rs
+    between its nominal and its low corner at the point's temperature."""
+    resistor, source = kit.extras["poly_resistor"], design.source
+    spread = resistor.resistance(source.l_um, source.segments, 0, "tt", point.temp_c) - \
+        resistor.resistance(source.l_um, source.segments, -1, "ff", point.temp_c)
+    return kit.extras["oxide_rating_v"] - STRESS_MARGIN_V - design.itail_ma * 1e-3 * max(spread, 0.0)
+
+
+def next_source(kit: Kit, evaluation: "Evaluation") -> SourceResistor:
+    """Rs moved by the stress's excess over its target at the worst point, taken as a lift of the trough
+    one for one with I Rs."""
+    design = evaluation.design
+    figure = max(evaluation.figures, key=lambda item: item.stress_v)
+    point = figure.point
+    rs = source_ohm(kit, design.source, point)
+    current = design.itail_ma * 1e-3
+    wanted = max(rs + (figure.stress_v - lift_target(kit, design, point)) / current, 0.0)
+    return resistor_for(kit, wanted, point)
+
+
+def lifted(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: float, pair_l: float, doubt_pct: float,
+           rp_guess: float) -> tuple[Evaluation, Evaluation | None]:
+    """One candidate sized and judged. On a kit with the trough lift, it is first sized with the pair's
+    sources on vss, then with the least Rs whose stress lies within LIFT_TOLERANCE_V under its target,
+    resized up to LIFT_TRIES times; that design is returned beside the one without Rs."""
+    bare = evaluate(kit, tables, spec, size_design(kit, tables, spec, spiral, itail_ma, pair_l, doubt_pct, rp_guess),
+                    doubt_pct)
+    if kit.name not in LIFT_KITS:
+        return bare, None
+    figure = max(bare.figures, key=lambda item: item.stress_v)
+    excess = figure.stress_v - (kit.extras["oxide_rating_v"] - STRESS_MARGIN_V)
+    source = resistor_for(kit, max(excess, 0.0) / (itail_ma * 1e-3), figure.point)
+    chosen = None
+    for _ in range(LIFT_TRIES):
+        design = size_design(kit, tables, spec, spiral, itail_ma, pair_l, doubt_pct, rp_guess, source)
+        evaluation = evaluate(kit, tables, spec, design, doubt_pct, with_edges=False)
+        worst = max(evaluation.figures, key=lambda item: item.stress_v)
+        slack = lift_target(kit, design, worst.point) - worst.stress_v
+        if slack >= 0 and (chosen is None or source_ohm(kit, source, worst.point)
+                           < source_ohm(kit, chosen.design.source, worst.point)):
+            chosen = evaluation
+        if 0 <= slack <= LIFT_TOLERANCE_V:
+            break
+        following = next_source(kit, evaluation)
+        if following == source:
+            break
+        source = following
+    return chosen or evaluation, bare
 
 
 # SEARCH
@@ -1165,6 +1658,7 @@ class Result:
     tried: int
     seconds: float
     unsolved: list[str] = field(default_factory=list)     # candidates the engine could not solve, and why
+    bare: Evaluation | None = None      # the same spiral and current sized with the pair's sources on vss
 
 
 def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
@@ -1210,6 +1704,7 @@ def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
 
     pair_l = kit.limits["nmos"].min_length
     best: Evaluation | None = None
+    best_bare: Evaluation | None = None
     tried = 0
     spirals_after = None
     unsolved = []
@@ -1226,16 +1721,16 @@ def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
         while CURRENT_STEP_MA - 1e-9 <= current <= top_ma + 1e-9 and tried < DESIGN_TRIES:
             tried += 1
             try:
-                design = size_design(kit, tables, spec, spiral, round(current, 3), pair_l, doubt, rp_guess)
-                result = evaluate(kit, tables, spec, design, doubt)
+                result, bare = lifted(kit, tables, spec, spiral, round(current, 3), pair_l, doubt, rp_guess)
             except SizingError as error:
                 unsolved.append(f"{spiral.geometry.turns} turns, {spiral.geometry.outer_um:g} um, "
                                 f"{current:.3g} mA: {error}")
                 break
             if best is None or result.rank < best.rank:
-                best = result
+                best, best_bare = result, bare
             if result.passed:
-                return Result(kit.name, spec, result, tried, time.process_time() - started, unsolved)
+                return Result(kit.name, spec, judged(kit, tables, spec, result), tried,
+                              time.process_time() - started, unsolved, bare)
             if not result.unmet("binding") and spirals_after is None:
                 spirals_after = 0
             # only the amplitude and phase-noise rows improve with more current
@@ -1244,7 +1739,15 @@ def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
             current += CURRENT_STEP_MA
     if best is None:
         raise SizingError(f"{kit.name}: no design could be solved ({tried} tried); first: {unsolved[0]}")
-    return Result(kit.name, spec, best, tried, time.process_time() - started, unsolved)
+    return Result(kit.name, spec, judged(kit, tables, spec, best), tried, time.process_time() - started, unsolved,
+                  best_bare)
+
+
+def judged(kit: Kit, tables: Tables, spec: Spec, evaluation: Evaluation) -> Evaluation:
+    """The chosen design judged again with its enable edges, where it has a trickle."""
+    if evaluation.design.trickle is None:
+        return evaluation
+    return evaluate(kit, tables, spec, evaluation.design, evaluation.doubt_pct)
 
 
 # OUTPUT
@@ -1268,18 +1771,40 @@ def to_json(result: Result, kit: Kit) -> dict:
         "pair": asdict(design.pair) | {"width_um": design.pair.width_um},
         "tail": asdict(design.tail),
         "enable": dict(zip(("finger_w_um", "l_um", "fingers"), ENABLE[kit.name])),
+        "source_resistor": _source_json(design, kit, result.spec),
+        "trickle": asdict(design.trickle) | {"width_um": design.trickle.width_um} if design.trickle else None,
         "banks": asdict(design.banks) | {
             "varactor_unit": asdict(tables_varactor.unit(kit)),
             "mim_ff": mim.capacitance(design.banks.mim_side_um, design.banks.mim_side_um, 0) * 1e15,
-            "bias_ohm": BIAS_OHM,
         },
         "rows": [asdict(item) | {"passed": bool(item.passed)} for item in evaluation.rows],
         "unmet": [item.describe() for item in evaluation.failed],
-        "left_to_signoff": LEFT_TO_SIGNOFF,
+        "left_to_signoff": left_to_signoff(design),
         "unsolved": result.unsolved,
         "pushing_mhz_v": evaluation.pushing,
         "points": [_figures_json(figure) for figure in evaluation.figures],
+        "without_lift": _bare_json(result.bare),
     }
+
+
+def _source_json(design: Design, kit: Kit, spec: Spec) -> dict | None:
+    """The common-source resistor's drawn size and its value at each point's resistor corner."""
+    source = design.source
+    if source is None:
+        return None
+    return asdict(source) | {
+        "model": kit.devices["poly_resistor"], "w_um": kit.extras["poly_resistor"].width_um,
+        "ohm": {point.name: source_ohm(kit, source, point) for point in points(spec)},
+    }
+
+
+def _bare_json(bare: Evaluation | None) -> dict | None:
+    """The same spiral and current sized with the pair's sources on vss, for comparison."""
+    if bare is None:
+        return None
+    design = bare.design
+    return {"itail_ma": design.itail_ma, "pair": asdict(design.pair), "banks": asdict(design.banks),
+            "rows": [asdict(item) | {"passed": bool(item.passed)} for item in bare.rows]}
 
 
 def _figures_json(figure: PointFigures) -> dict:
@@ -1338,7 +1863,22 @@ def core_table(result: Result, kit: Kit) -> str:
         f"finger_w_um = {finger_w:g}",
         f"l_um = {l_um:g}",
         f"fingers = {fingers}",
+        *_lift_lines(design, kit.name),
     ]) + "\n"
+
+
+def _lift_lines(design: Design, kit_name: str) -> list[str]:
+    lines = []
+    if design.source is not None:
+        lines += ["", f"[{kit_name}.source_resistor]",
+                  f"l_um = {design.source.l_um:g}                  # body length of each segment",
+                  f"segments = {design.source.segments}                # in parallel"]
+    if design.trickle is not None:
+        lines += ["", f"[{kit_name}.trickle]",
+                  f"finger_w_um = {design.trickle.finger_w_um:g}",
+                  f"l_um = {design.trickle.l_um:g}",
+                  f"fingers = {design.trickle.fingers}"]
+    return lines
 
 
 def core_file(results: list[tuple[Result, Kit]]) -> str:
@@ -1366,7 +1906,8 @@ def describe(result: Result, kit: Kit) -> str:
         f"{unit.finger_w_um:g} um, L {unit.l_um:g} um; frequency {sense} with vtune",
         f"coarse bank: {banks.bits} bits of 1, 2 and 4 units a side, each a {banks.mim_side_um:g} um square "
         f"{kit.devices['mim']} ({mim.capacitance(banks.mim_side_um, banks.mim_side_um) * 1e15:.1f} fF) and a "
-        f"{banks.switch_w_um:g} um {kit.devices['nmos']} switch, off node to ctap through {BIAS_OHM / 1e3:g} kohm",
+        f"{banks.switch_w_um:g} um {kit.devices['nmos']} switch, off node to ctap through "
+        f"{banks.bias_ohm / 1e3:g} kohm",
         f"load {result.spec.load_ff:g} fF on each output; {result.tried} designs tried in "
         f"{result.seconds:.1f} s of CPU",
         "",
@@ -1381,6 +1922,19 @@ def describe(result: Result, kit: Kit) -> str:
             f"{figure.overlap:.2f} | {figure.gm_rp:.2f} | {figure.headroom_v:.3f} | "
             f"{figure.amplitude_min_v * 1e3:.0f} to {figure.amplitude_max_v * 1e3:.0f} | {figure.stress_v:.2f} | "
             f"{figure.phase_noise_dbc:.1f} | {design.current_ma:g} |")
+    if design.source is not None:
+        source = design.source
+        lines += ["", f"common-source resistor: {source.segments} x {kit.devices['poly_resistor']} "
+                      f"w {kit.extras['poly_resistor'].width_um:g} um l {source.l_um:g} um in parallel"
+                      + (f"; trickle {design.trickle.fingers} x {design.trickle.finger_w_um:g} um, "
+                         f"L {design.trickle.l_um:g} um" if design.trickle else ""), "",
+                  "| point | Rs (ohm) | mean source (V) | trough (V) | stress (V) | disabled tank (V) | "
+                  "stress at en rise, fall (V) |", "|---|---|---|---|---|---|---|"]
+        for figure in result.evaluation.figures:
+            edges = (f"{figure.disabled_v:.3f} | {figure.rise_stress_v:.3f}, {figure.fall_stress_v:.3f}"
+                     if figure.disabled_v is not None else "- | -")
+            lines.append(f"| {figure.point.name} | {source_ohm(kit, source, figure.point):.1f} | "
+                         f"{figure.source_v:.3f} | {figure.trough_v:.3f} | {figure.stress_v:.3f} | {edges} |")
     lines += ["", "| row | kind | worst | at | limit | |", "|---|---|---|---|---|---|"]
     for item in result.evaluation.rows:
         bound = ">=" if item.sense == "min" else "<="
@@ -1388,7 +1942,7 @@ def describe(result: Result, kit: Kit) -> str:
                      f"{bound} {item.limit:.4g}{item.unit} | {'met' if item.passed else 'UNMET'} |")
     lines += ["", "Predicted unmet:" if result.evaluation.failed else "Every predicted row is met."]
     lines += [f"- {item.describe()}" for item in result.evaluation.failed]
-    lines += ["", "Left to signoff: " + ", ".join(LEFT_TO_SIGNOFF) + "."]
+    lines += ["", "Left to signoff: " + ", ".join(left_to_signoff(design)) + "."]
     if result.unsolved:
         lines += ["", f"Candidates the engine could not solve ({len(result.unsolved)}):"]
         lines += [f"- {message}" for message in result.unsolved]
@@ -1414,23 +1968,26 @@ def _tuning_rises(result: Result) -> bool:
 # ONE STATE
 def running_state(kit: Kit, design: Design, devices: Devices, point: Point, spec: Spec, code: int,
                   vtune: float) -> dict[str, float]:
-    """The running frequency, amplitude, ctap and Rp of one code and vtune, iterated as the point's are."""
+    """The running frequency, amplitude, ctap, mean source voltage, trough, Rp and differential tank
+    capacitance of one code and vtune, iterated as the point's are."""
     coil = coil_at(design.spiral, kit, point)
     width = design.pair.width_um
-    common = devices.pair.at_current(design.itail_ma * 1e-3 / 2 / width)["vgs_v"]
-    pair_a = design.itail_ma * 1e-3 - 2 * design.banks.units_on(code) * common / BIAS_OHM
+    rs = source_ohm(kit, design.source, point)
+    common = devices.pair.at_current(design.itail_ma * 1e-3 / 2 / width)["vgs_v"] + \
+        source_volts(kit, design, point)
+    pair_a = design.itail_ma * 1e-3 - 2 * design.banks.units_on(code) * common / design.banks.bias_ohm
     a = 0.0
     for _ in range(ITERATIONS + 1):
         grid = frequency_grid(kit, design, devices, coil, point, spec, common, a, vtune=[vtune])
         rp = float(grid["rp"][code, 0])
-        new, common = amplitude(devices.pair, width, pair_a, rp, point.vdd)
+        new, common = amplitude(devices.pair, width, pair_a, rp, point.vdd, rs, devices.body)
         settled = abs(new - a) < 1e-3
         a = new
         if settled:
             break
     grid = frequency_grid(kit, design, devices, coil, point, spec, common, a, vtune=[vtune])
-    return {"f_hz": float(grid["f"][code, 0]), "amplitude_v": a, "common_v": common,
-            "rp_ohm": float(grid["rp"][code, 0])}
+    return {"f_hz": float(grid["f"][code, 0]), "amplitude_v": a, "common_v": common, "source_v": pair_a * rs,
+            "trough_v": common - a / 2, "rp_ohm": float(grid["rp"][code, 0]), "c_f": float(grid["c"][code, 0])}
 
 
 def load_design(path: Path, base: Spiral) -> Design:
@@ -1439,11 +1996,14 @@ def load_design(path: Path, base: Spiral) -> Design:
         record = json.loads(Path(path).read_text())
         coil = record["spiral"]
         spiral = spiral_from(base, Geometry(coil["turns"], coil["outer_um"], coil["width_um"], coil["space_um"]))
+        source, trickle = record["source_resistor"], record["trickle"]
         return Design(spiral, record["itail_ma"],
                       Pair(**{key: record["pair"][key] for key in ("finger_w_um", "fingers", "l_um")}),
                       Mirror(**record["tail"]),
                       Banks(**{key: record["banks"][key]
-                               for key in ("varactors", "mim_side_um", "switch_w_um", "bits")}))
+                               for key in ("varactors", "mim_side_um", "switch_w_um", "bits", "bias_ohm")}),
+                      SourceResistor(source["l_um"], source["segments"]) if source else None,
+                      Trickle(**{key: trickle[key] for key in ("finger_w_um", "l_um", "fingers")}) if trickle else None)
     except OSError as error:
         raise SizingError(f"can't read sizing record {path}: {error.strerror}") from None
     except (ValueError, KeyError, TypeError) as error:

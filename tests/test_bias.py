@@ -55,12 +55,21 @@ def test_quarter_width_pair_misses_start_margin(any_kit, any_params):
     assert gm * quarter.rp_ohm < any_params.gm_rp_min
 
 
-def test_headroom_margin_arithmetic():
+@pytest.mark.parametrize("source_v", [0.0, 0.1])
+def test_headroom_margin_arithmetic(source_v):
     point = OperatingPoint(
-        process="ss", temp=-40, vdd=1.62, pair_vgs=0.9, pair_gm=0.01, gm_rp=4.5, ref_vsg=1.3,
-        tail_vdsat=0.25, tail_vsd=0.72, tail_current_ma=2.45, enable_drop=0.03,
+        process="ss", temp=-40, vdd=1.62, pair_vgs=0.9, pair_gm=0.01, source_v=source_v, gm_rp=4.5, ref_vsg=1.3,
+        tail_vdsat=0.25, tail_vsd=0.72 - source_v, tail_current_ma=2.45, enable_drop=0.03,
     )
-    assert point.headroom_margin == pytest.approx(1.62 - 0.9 - 0.25)
+    assert point.headroom_margin == pytest.approx(1.62 - 0.9 - source_v - 0.25)
+
+
+def test_source_voltage_is_the_tail_current_through_rs(kit, params):
+    """The operating point's source voltage against I Rs from the kit's own resistor at ss, 125 C."""
+    point = operating_point(kit, params, "ss", 125, kit.supply.minimum)
+    source = params.source_resistor
+    rs = kit.extras["poly_resistor"].resistance(source.l_um, source.segments, 1, "ss", 125)
+    assert point.source_v == pytest.approx(params.itail_ma * 1e-3 * rs, rel=1e-3)
 
 
 # FAULTS
@@ -71,7 +80,7 @@ def test_missing_ngspice_fails(kit, params, monkeypatch):
 
 
 def test_failing_ngspice_fails(kit, params):
-    broken = replace(kit, model_lines={"ss": '.lib "nonexistent.lib.spice" ss'})
+    broken = replace(kit, devices={**kit.devices, "nmos": "nokit_nfet"})
     with pytest.raises(BiasError, match="exit code"):
         operating_point(broken, params, "ss", 125, kit.supply.minimum)
 

@@ -115,8 +115,10 @@ def test_patch_applies_in_a_dry_run(path):
 
 def test_tail_drain_open_leaves_ctap_unconnected(clean, tmp_path):
     kit, gds = clean
-    tail = load_params(ROOT / "params" / "core.toml", kit).tail
-    assert ctap_drain_cuts(kit, gds) == tail.out_units * ((tail.fingers + 1) // 2)
+    params = load_params(ROOT / "params" / "core.toml", kit)
+    tail, trickle = params.tail, params.trickle
+    drains = tail.out_units * ((tail.fingers + 1) // 2) + ((trickle.fingers + 1) // 2 if trickle else 0)
+    assert ctap_drain_cuts(kit, gds) == drains
     assert ctap_drain_cuts(kit, patched_build("tail_drain_open", kit.name, tmp_path)) == 0
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from kartank.kits import KitError
-from kartank.netlist import write_core
+from kartank.netlist import Resistor, resistor_line, write_core
 
 COMMITTED = Path(__file__).parent.parent / "params" / "core.toml"
 
@@ -37,24 +37,55 @@ SIZES = {                   # kit -> sizes of a device line, in the order writte
 }
 
 
+PAIR_SOURCES = {"sky130": "src", "ihp": "vss"}
+
+
 def test_device_lines(any_kit, any_params, tmp_path):
     found = devices(write_core(any_kit, any_params, tmp_path / "core.spice").read_text())
     nmos, pmos = any_kit.devices["nmos"], any_kit.devices["pmos"]
-    pair, tail, enable = any_params.pair, any_params.tail, any_params.enable
+    pair, tail, enable, trickle = any_params.pair, any_params.tail, any_params.enable, any_params.trickle
+    source = PAIR_SOURCES[any_kit.name]
     expected = {
-        "XMA": (["outp", "outn", "vss", "vss"], nmos, pair, 4 * pair.fingers),
-        "XMB": (["outn", "outp", "vss", "vss"], nmos, pair, 4 * pair.fingers),
+        "XMA": (["outp", "outn", source, "vss"], nmos, pair, 4 * pair.fingers),
+        "XMB": (["outn", "outp", source, "vss"], nmos, pair, 4 * pair.fingers),
         "XMDUM": (["vss", "vss", "vss", "vss"], nmos, pair, 4 * any_params.dummy.fingers),
         "XMREF": (["ibias", "ibias", "vdd", "vdd"], pmos, tail, tail.ref_units * tail.fingers),
         "XMOUT": (["ctap", "ibias", "vdd", "vdd"], pmos, tail, tail.out_units * tail.fingers),
         "XMEN": (["ibias", "en", "vdd", "vdd"], pmos, enable, enable.fingers),
     }
-    assert set(found) == set(expected)
+    if any_kit.name == "sky130":
+        expected["XMTR"] = (["ctap", "en", "vdd", "vdd"], pmos, trickle, trickle.fingers)
+    resistors = {name for name in found if name.startswith("XRS")}
+    assert set(found) - resistors == set(expected)
     for name, (nets, model, unit, fingers) in expected.items():
         got_nets, got_model, sizes = found[name]
         assert got_nets == nets, name
         assert got_model == model, name
         assert list(sizes.items()) == list(SIZES[any_kit.name](unit, fingers).items()), name
+
+
+def test_source_resistor_lines(kit, params, tmp_path):
+    found = devices(write_core(kit, params, tmp_path / "core.spice").read_text())
+    resistor = params.source_resistor
+    names = [f"XRS{k}" for k in range(resistor.segments)]
+    assert [name for name in found if name.startswith("XR")] == names
+    for name in names:
+        assert found[name] == (["src", "vss", "vss"], "sky130_fd_pr__res_high_po_5p73", {"l": f"{resistor.l_um:g}"})
+
+
+def test_source_resistor_segments_a_line_each(kit, params, tmp_path):
+    three = replace(params, source_resistor=replace(params.source_resistor, l_um=3.0, segments=3))
+    found = devices(write_core(kit, three, tmp_path / "core.spice").read_text())
+    assert [name for name in found if name.startswith("XR")] == ["XRS0", "XRS1", "XRS2"]
+    assert {found[name][2]["l"] for name in ("XRS0", "XRS1", "XRS2")} == {"3"}
+
+
+def test_ihp_has_no_trough_lift(ihp_kit, ihp_params, tmp_path):
+    text = write_core(ihp_kit, ihp_params, tmp_path / "core.spice").read_text()
+    found = devices(text)
+    assert "XMTR" not in found
+    assert not [name for name in found if name.startswith("XR")]
+    assert " src " not in text
 
 
 def test_ihp_pair_line(ihp_kit, ihp_params, tmp_path):
@@ -72,6 +103,10 @@ def test_ihp_pair_line(ihp_kit, ihp_params, tmp_path):
     ("sky130", lambda p: replace(p, tail=replace(p.tail, l_um=0.8)), "XMOUT", "l", "0.8"),
     ("sky130", lambda p: replace(p, tail=replace(p.tail, fingers=3, out_units=25)), "XMOUT", "m", "75"),
     ("sky130", lambda p: replace(p, enable=replace(p.enable, fingers=5)), "XMEN", "m", "5"),
+    ("sky130", lambda p: replace(p, trickle=replace(p.trickle, l_um=8.0)), "XMTR", "l", "8"),
+    ("sky130", lambda p: replace(p, trickle=replace(p.trickle, fingers=3)), "XMTR", "m", "3"),
+    ("sky130", lambda p: replace(p, trickle=replace(p.trickle, finger_w_um=4.5)), "XMTR", "w", "4.5"),
+    ("sky130", lambda p: replace(p, source_resistor=replace(p.source_resistor, l_um=2.5)), "XRS0", "l", "2.5"),
     ("ihp", lambda p: replace(p, pair=replace(p.pair, fingers=3)), "XMA", "ng", "12"),
     ("ihp", lambda p: replace(p, pair=replace(p.pair, finger_w_um=3.5, fingers=3)), "XMB", "w", "42u"),
     ("ihp", lambda p: replace(p, pair=replace(p.pair, finger_w_um=3.5), dummy=replace(p.dummy, fingers=1)),
@@ -92,3 +127,8 @@ def test_changed_parameter_shows_up(any_kit, any_params, tmp_path, change, name,
 def test_kit_without_size_unit_fails(kit, params, tmp_path):
     with pytest.raises(KitError, match="nokit"):
         write_core(replace(kit, name="nokit"), params, tmp_path / "core.spice")
+
+
+def test_kit_without_resistor_size_fails(ihp_kit):
+    with pytest.raises(KitError, match="ihp"):
+        resistor_line(ihp_kit, Resistor("XRS0", "src", "vss", "vss", "poly_resistor", 1.4))

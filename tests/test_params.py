@@ -8,8 +8,11 @@ import pytest
 from kartank.params import (
     GM_RP_MIN,
     MAX_FINGERS,
+    MAX_SEGMENTS,
     MAX_UNITS,
+    Device,
     ParamsError,
+    SourceResistor,
     load_params,
 )
 
@@ -74,6 +77,13 @@ def test_dump_round_trip(document, kit, tmp_path):
     assert load(document, kit, tmp_path) == load_params(COMMITTED, kit)
 
 
+def test_committed_file_holds_the_trough_lift_on_sky130_only(kit, ihp_kit):
+    sky130, ihp = load_params(COMMITTED, kit), load_params(COMMITTED, ihp_kit)
+    assert isinstance(sky130.source_resistor, SourceResistor)
+    assert isinstance(sky130.trickle, Device)
+    assert ihp.source_resistor is None and ihp.trickle is None
+
+
 def test_totals(kit):
     params = load_params(COMMITTED, kit)
     assert params.side_fingers == 4 * params.pair.fingers
@@ -91,6 +101,9 @@ DIMENSIONS = [
     ("sky130.tail.l_um", "pmos", "min_length"),
     ("sky130.enable.finger_w_um", "pmos", "min_width"),
     ("sky130.enable.l_um", "pmos", "min_length"),
+    ("sky130.trickle.finger_w_um", "pmos", "min_width"),
+    ("sky130.trickle.l_um", "pmos", "min_length"),
+    ("sky130.source_resistor.l_um", "poly_resistor", "min_length"),
 ]
 
 
@@ -107,7 +120,8 @@ def test_dimension_at_kit_minimum_passes(document, kit, tmp_path, dotted, role, 
     load(changed(document, dotted, minimum), kit, tmp_path)
 
 
-FINGERS = ["sky130.pair.fingers", "sky130.dummy.fingers", "sky130.tail.fingers", "sky130.enable.fingers"]
+FINGERS = ["sky130.pair.fingers", "sky130.dummy.fingers", "sky130.tail.fingers", "sky130.enable.fingers",
+           "sky130.trickle.fingers"]
 
 
 @pytest.mark.parametrize("dotted", FINGERS)
@@ -121,6 +135,18 @@ def test_fingers_out_of_range_fail(document, kit, tmp_path, dotted, count):
 @pytest.mark.parametrize("count", [1, MAX_FINGERS])
 def test_fingers_at_range_ends_pass(document, kit, tmp_path, dotted, count):
     load(changed(document, dotted, count), kit, tmp_path)
+
+
+@pytest.mark.parametrize("count", [0, MAX_SEGMENTS + 1])
+def test_segments_out_of_range_fail(document, kit, tmp_path, count):
+    with pytest.raises(ParamsError, match=r"sky130\.source_resistor\.segments"):
+        load(changed(document, "sky130.source_resistor.segments", count), kit, tmp_path)
+
+
+@pytest.mark.parametrize("count", [1, MAX_SEGMENTS])
+def test_segments_at_range_ends_pass(document, kit, tmp_path, count):
+    params = load(changed(document, "sky130.source_resistor.segments", count), kit, tmp_path)
+    assert params.source_resistor.segments == count
 
 
 def units(document, ref_units, out_units):
@@ -207,7 +233,9 @@ def test_unknown_key_fails(document, kit, tmp_path, dotted):
         load(changed(document, dotted, item), kit, tmp_path)
 
 
-@pytest.mark.parametrize("dotted", ["sky130.tail.out_units", "sky130.rp_ohm", "sky130.enable", "sky130"])
+@pytest.mark.parametrize("dotted", ["sky130.tail.out_units", "sky130.rp_ohm", "sky130.enable", "sky130",
+                                    "sky130.source_resistor", "sky130.trickle", "sky130.source_resistor.segments",
+                                    "sky130.trickle.l_um"])
 def test_missing_key_fails(document, kit, tmp_path, dotted):
     variant = copy.deepcopy(document)
     *tables, key = dotted.split(".")
@@ -225,10 +253,21 @@ def test_missing_key_fails(document, kit, tmp_path, dotted):
     ("sky130.pair.finger_w_um", "5", "number"),
     ("sky130.rp_ohm", "450", "number"),
     ("sky130.pair", 3, "table"),
+    ("sky130.source_resistor.segments", 2.0, "integer"),
+    ("sky130.source_resistor.l_um", "1.4", "number"),
+    ("sky130.trickle", 1, "table"),
 ])
 def test_wrong_type_fails(document, kit, tmp_path, dotted, item, kind):
     with pytest.raises(ParamsError, match=rf"'{dotted}' must be an? {kind}"):
         load(changed(document, dotted, item), kit, tmp_path)
+
+
+# TROUGH LIFT ON IHP
+@pytest.mark.parametrize("table", ["source_resistor", "trickle"])
+def test_trough_lift_table_on_ihp_fails(document, ihp_kit, tmp_path, table):
+    variant = changed(document, f"ihp.{table}", copy.deepcopy(document["sky130"][table]))
+    with pytest.raises(ParamsError, match=rf"unknown key 'ihp\.{table}'"):
+        load(variant, ihp_kit, tmp_path)
 
 
 def test_garbled_file_names_file_and_line(kit, tmp_path):

@@ -12,6 +12,7 @@ import gdstk
 from kartank.kits import GRID, Kit
 
 TIMEOUT_S = 300
+RESISTOR_ROLES = ("poly_resistor",)
 
 
 class LayoutError(RuntimeError):
@@ -21,10 +22,10 @@ class LayoutError(RuntimeError):
 @dataclass(frozen=True)
 class DeviceSpec:
     name: str               # cell name in the assembled layout
-    role: str               # kit device role: nmos, pmos
-    width: float            # um, per finger
+    role: str               # kit device role: nmos, pmos, poly_resistor
+    width: float            # um, per finger or segment
     length: float           # um
-    fingers: int
+    fingers: int            # or a resistor's segments
 
 
 @dataclass(frozen=True)
@@ -53,6 +54,10 @@ class Rect:
     def moved(self, dx: float, dy: float) -> "Rect":
         return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
+    def turned(self) -> "Rect":
+        """The rectangle turned a quarter counter-clockwise about the origin."""
+        return Rect(-self.y1, self.x0, -self.y0, self.x1)
+
 
 @dataclass
 class Device:
@@ -67,15 +72,27 @@ class Device:
     box: Rect               # every layer
 
 
+@dataclass
+class ResistorDevice:
+    """A generated resistor cell, its segments side by side, in the cell's own coordinates."""
+
+    spec: DeviceSpec
+    cell: gdstk.Cell
+    segments: list[Rect]    # poly of each segment, left to right
+    ends: list[tuple[Rect, Rect]]   # metal 1 end pads of each segment, bottom then top
+    box: Rect               # every layer
+
+
 def magic_script(kit: Kit, specs: list[DeviceSpec], gds_name: str) -> str:
     lines = []
     for spec in specs:
         model = kit.devices[spec.role]
+        count = f"nx {spec.fingers}" if spec.role in RESISTOR_ROLES else f"nf {spec.fingers}"
         lines += [
             f"load {spec.name}",
             "box 0 0 0 0",
             f"magic::gencell sky130::{model} {spec.name}_0 w {spec.width:g} l {spec.length:g} "
-            f"nf {spec.fingers} m 1 guard 0",
+            f"{count} m 1 guard 0",
         ]
     lines += ["load kartank_devices", "box 0 0 0 0"]
     for i, spec in enumerate(specs):
@@ -88,6 +105,9 @@ def klayout_script(kit: Kit, specs: list[DeviceSpec], gds_name: str) -> str:
     """PCells of the kit's KLayout library, each copied flat into `<name>_0` under a cell `<name>`,
     without the PCell's texts."""
     library = kit.extras["pcell_library"]
+    for spec in specs:
+        if spec.role not in kit.extras["pcells"]:
+            raise LayoutError(f"{spec.name}: kit {kit.name} names no PCell for the role {spec.role}")
     devices = [
         (spec.name, kit.extras["pcells"][spec.role],
          {"w": f"{spec.width * spec.fingers:g}u", "l": f"{spec.length:g}u", "ng": str(spec.fingers)})
@@ -226,12 +246,15 @@ def _add(cell: gdstk.Cell, kit: Kit, layer: str, r: Rect) -> None:
 
 # READ-BACK
 
-def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Device]:
+def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Device | ResistorDevice]:
     library = gdstk.read_gds(str(gds))
     cells = {c.name: c for c in library.cells}
     metal1 = kit.layer(f"{kit.metal(1)}.drawing")
     devices = {}
     for spec in specs:
+        if spec.role in RESISTOR_ROLES:
+            devices[spec.name] = _read_resistor(kit, cells, spec, gds)
+            continue
         cell, flat, d = _device_cell(kit, cells, spec, gds)
         strips, top, bottom = [], [], []
         for r in _merged(flat, metal1):
@@ -257,12 +280,33 @@ def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Devi
     return devices
 
 
-def _device_cell(kit: Kit, cells: dict[str, gdstk.Cell], spec: DeviceSpec, gds: Path) -> tuple[gdstk.Cell, gdstk.Cell, Rect]:
-    """A device's cell, a flat copy of it, and its one diffusion."""
+def _read_resistor(kit: Kit, cells: dict[str, gdstk.Cell], spec: DeviceSpec, gds: Path) -> ResistorDevice:
+    """Segments of a resistor side by side along x, each with one metal 1 pad at either end."""
+    cell, flat = _flat_cell(cells, spec, gds)
+    segments = sorted(_merged(flat, kit.layer(kit.role("poly"))), key=lambda r: r.x0)
+    if len(segments) != spec.fingers:
+        raise LayoutError(f"{spec.name}: {len(segments)} poly segments for {spec.fingers}")
+    pads = _merged(flat, kit.layer(f"{kit.metal(1)}.drawing"))
+    ends = []
+    for segment in segments:
+        mine = sorted((r for r in pads if segment.x0 <= r.cx <= segment.x1), key=lambda r: r.y0)
+        if len(mine) != 2 or not mine[0].y1 < segment.cy < mine[1].y0:
+            raise LayoutError(f"{spec.name}: a segment has {len(mine)} metal 1 pads, not one at either end")
+        ends.append((mine[0], mine[1]))
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    return ResistorDevice(spec, cell, segments, ends, Rect(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def _flat_cell(cells: dict[str, gdstk.Cell], spec: DeviceSpec, gds: Path) -> tuple[gdstk.Cell, gdstk.Cell]:
     if spec.name not in cells:
         raise LayoutError(f"{gds} has no cell {spec.name}")
     cell = cells[spec.name]
-    flat = cell.copy(spec.name + "_flat").flatten()
+    return cell, cell.copy(spec.name + "_flat").flatten()
+
+
+def _device_cell(kit: Kit, cells: dict[str, gdstk.Cell], spec: DeviceSpec, gds: Path) -> tuple[gdstk.Cell, gdstk.Cell, Rect]:
+    """A device's cell, a flat copy of it, and its one diffusion."""
+    cell, flat = _flat_cell(cells, spec, gds)
     return cell, flat, _one(_merged(flat, kit.layer(kit.role("diff"))), spec.name, "diffusion")
 
 
