@@ -642,8 +642,10 @@ Review of the oxide-stress fixes
 
 This review of the plan ran schematic trials of two fixes for the SKY130
 oxide stress and read the landed sizing engine's rules. Row 34 concerns the
-engine and is covered here. Rows 33 and 35 to 39 concern the trough lift on
-SKY130 and the benches, and come into this table with those parts.
+engine's write rule. Rows 33, 35, 37 and 39 concern the trough lift on SKY130,
+which the engine, its check decks and the core now hold. Rows 36 and 38 concern
+the tuning bench, which is not built yet; the engine's side of each is given
+here.
 
 .. list-table::
    :header-rows: 1
@@ -674,3 +676,79 @@ SKY130 and the benches, and come into this table with those parts.
        writer can't draw that pair yet, which stands as
        ``kartank:miss:quarter_width_pair_layout``. ``tests/test_sizing.py``
        holds the wording of each kind of miss and the rank of designs.
+   * - 33
+     - AC-coupled varactor gates put the gate resistor's and the offset
+       branch's noise on the gates, about -103 dBc/Hz at 1 MHz through the
+       gate gain at ss, 125 C, 1.62 V, which the tank model can't see.
+     - high
+     - The coupling is dropped. The varactor gates stay on the tank nodes on
+       both kits and the SKY130 trough is lifted by Rs instead.
+     - Nothing to test: no bias network exists on the varactor gates. The
+       engine's check decks (``kartank/check_decks.py``) place the gates on
+       ``outp`` and ``outn``.
+   * - 35
+     - At the ``en`` edge the falling mirror gate couples through the tail's
+       gate-to-drain capacitance into the floating centre tap and pulls the
+       tank below ground, so a varactor with vtune at the rail sees more than
+       1.98 V; a bare 10 kohm let vtune reach 2.48 V.
+     - high
+     - On SKY130 a long PMOS on ``en`` (``XMTR``) trickles current into
+       ``ctap`` while ``en`` is low. The engine sizes it for a disabled tank
+       of 0.25 V or more at every point with every coarse unit on, against the
+       pair's leakage and the bias resistors, which are raised to 400 kohm a
+       unit on SKY130. It predicts the disabled level and the stress after
+       both edges with vtune at vdd (own rows ``disabled_level`` and
+       ``oxide_stress_startup``). The check decks drive vtune through
+       10 kohm with 100 pF on the node.
+     - ``tests/test_sizing_second.py``: a transient of both ``en`` edges at
+       ff, -40 C, 1.98 V with vtune at vdd against the engine's level, lowest
+       node and stress after each edge, within 30 mV.
+       ``tests/test_sizing_lift.py``: the rows just past their limits and the
+       trickle's sizing. The start-up bench's run of both edges comes with
+       that bench.
+   * - 36
+     - The amplitude row read at the rail points only passes a failing design
+       or fails a clean one.
+     - high
+     - The engine takes the least amplitude over the states inside the band
+       at nine vtune values on every code. The tuning bench will take five
+       vtune values and interpolate on the codes that cover a band edge.
+     - Engine: ``tests/test_sizing.py`` (the amplitude row just past its
+       limit). Bench: not built yet, stands on ``signoff/pending`` as the
+       amplitude row of each configuration.
+   * - 37
+     - The engine's decks loaded the kit's nominal resistor at ss and ff,
+       while signoff loads the high and low resistor corners.
+     - medium
+     - Rs is taken at each point's resistor corner and temperature (high at
+       ss, low at ff) from the kit's own model files, the check decks load
+       the same passive corner as signoff, and Rs is sized for a stress
+       target below the rating by the tail current times the spread of Rs
+       between its nominal and its low corner.
+     - ``tests/test_sizing_second.py``: Rs of the sized design against the
+       kit's model at ss and ff, -40 and 125 C, and I Rs against a hand
+       calculation at tt, 27 C. ``tests/test_kits_resistor.py``: the kit
+       values, the corners in both orders and a kit file without the
+       resistor's parameters. ``tests/test_sizing_lift.py``: the stress
+       target's margin.
+   * - 38
+     - Stepping vtune inside a transient kicks the varactor nodes and needs
+       long settling before each measurement.
+     - medium
+     - Each vtune value runs its own transient from its own operating point,
+       and only codes are stepped.
+     - The engine's check decks never step vtune: each deck holds one vtune
+       value. The tuning bench comes later; its timing is measured then.
+   * - 39
+     - A stress figure that counts the junctions to the body puts the SKY130
+       varactors at exactly the limit whenever vtune is at vdd.
+     - medium
+     - The stress is the gate-to-source, gate-to-drain and gate-to-body
+       voltage of each device, and drain to source of the pair and the
+       switches. Junctions are not counted.
+     - The engine's stress and the check decks' measure
+       (``check_decks.stress_lines``, over the pair and the varactors; the
+       coarse switches come into the measure with the bank benches) follow
+       that rule. ``tests/test_sizing_second.py`` compares them on running
+       transients with vtune at 0 and at vdd at ff, -40 C, 1.98 V, within
+       30 mV.

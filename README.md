@@ -7,7 +7,8 @@ judge the layouts after extraction.
 The oscillator is a top-biased NMOS cross-coupled pair. A PMOS current mirror feeds the centre tap
 of a symmetric spiral, whose two ends are the tank nodes `outp` and `outn`. This version builds the
 first central cell, `kartank_core`, on both kits (the pair with its dummies and guard ring, and the
-tail mirror with its enable switch), the stated tank and spiral models, the typed specification,
+tail mirror with its enable switch; on SKY130 also the common-source resistor under the pair and the
+trickle that holds the disabled tank up), the stated tank and spiral models, the typed specification,
 the device tables and the sizing engine, from whose sizes the cores are drawn. The spiral layout,
 the varactor and coarse banks in the layout and the benches come later, and `signoff/pending`
 lists every part not built yet.
@@ -59,11 +60,19 @@ With `en` low the enable switch pulls the mirror gate (`ibias`) to vdd and no cu
 supply. On IHP the diode drops 0.69 V at ss, -40 C (from the same check), which leaves about 0.39 V
 across the sink at 1.08 V.
 
+On SKY130 the pair's joined sources (the internal net `src`) reach vss through a common-source
+resistor Rs, and a long PMOS with its gate on `en` (`XMTR`) feeds a small current into `ctap` while
+`en` is low. Rs lifts the tank's trough by the pair's current through it, and the trickle holds the
+disabled tank above ground, so the varactors with vtune at the rail stay inside the 1.98 V rating
+(see "Trough lift on SKY130" below). The IHP pair keeps its sources on vss.
+
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
-| pair, dummies, reference for the tail | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
-| tail current, reference | 2.5 mA, 0.1 mA | 2.0 mA, 0.1 mA |
-| Rp assumed for the start margin (125 C) | 450 ohm | 460 ohm |
+| pair, dummies, mirror and enable switch | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
+| common-source resistor | sky130_fd_pr__res_high_po_5p73, segments in parallel | none |
+| trickle into `ctap` with `en` low | sky130_fd_pr__pfet_01v8 | none |
+| tail current, reference | 0.8 mA, 0.1 mA | 0.5 mA, 0.1 mA |
+| Rp the engine wrote for the start margin (ss, 125 C, low supply) | 824.6 ohm | 1419.6 ohm |
 
 ### Sizes
 
@@ -75,33 +84,39 @@ key.
 
 | device | SKY130 finger W x L (um) | SKY130 fingers | IHP finger W x L (um) | IHP fingers |
 |---|---|---|---|---|
-| pair, each side | 3.21 x 0.15 | 4 units of 2 | 2.92 x 0.13 | 4 units of 1 |
-| dummies | 3.21 x 0.15 | 4 of 1 | 2.92 x 0.13 | 4 of 1 |
+| pair, each side | 2.6 x 0.15 | 4 units of 2 | 2.92 x 0.13 | 4 units of 1 |
+| dummies | 2.6 x 0.15 | 4 of 1 | 2.92 x 0.13 | 4 of 1 |
 | mirror reference | 5.81 x 1 | 2 units of 4 | 9.37 x 1 | 2 units of 2 |
 | mirror output | 5.81 x 1 | 16 units of 4 | 9.37 x 1 | 10 units of 2 |
 | enable switch | 4 x 0.15 | 3 | 8 x 0.13 | 2 |
+| trickle | 3.2 x 4 | 2 | - | - |
+| common-source resistor | 5.73 x 0.78, 3 segments in parallel | | - | |
 
 The tail current is 0.8 mA on SKY130 and 0.5 mA on IHP, each with a 0.1 mA reference. The SKY130
-schematic gives each device its finger width with `m` as the finger count. The IHP models take the
-total width and the finger count as `ng`, so the IHP schematic writes, for example,
-`XMA outp outn vss vss sg13_lv_nmos w=11.68u l=0.13u ng=4 m=1`.
+schematic gives each device its finger width with `m` as the finger count, and writes each segment
+of Rs as an instance of its own (`XRS0 src vss vss sky130_fd_pr__res_high_po_5p73 l=0.78`), because
+the kit's subcircuit passes no multiplier on to the resistor inside it, so ngspice would simulate one
+segment. The IHP models take the total width and the finger count as `ng`, so the IHP schematic
+writes, for example, `XMA outp outn vss vss sg13_lv_nmos w=11.68u l=0.13u ng=4 m=1`.
 
-`kartank bias --kit sky130 --kit ihp` runs ngspice on each kit's models with the core's sizes, and
-printed:
+`kartank bias --kit sky130 --kit ihp` runs ngspice on each kit's models with the core's sizes, both
+pair sides diode-connected at the tail current over Rs (SKY130 at the resistor corner that signoff
+loads with each process), and printed:
 
-| kit | corner | temp (C) | vdd (V) | gm Rp | pair Vgs (V) | tail Vdsat (V) | headroom margin (V) | tail current (mA) | enable drop (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| SKY130 | ss | 125 | 1.62 | 3.08 | 0.797 | 0.271 | 0.551 | 0.793 | 35.9 |
-| SKY130 | ss | -40 | 1.62 | 4.02 | 0.861 | 0.200 | 0.559 | 0.788 | 36.4 |
-| SKY130 | tt | 27 | 1.8 | 3.67 | 0.797 | 0.229 | 0.774 | 0.795 | 28.3 |
-| IHP | ss | 125 | 1.08 | 3.17 | 0.602 | 0.282 | 0.195 | 0.494 | 18.7 |
-| IHP | ss | -40 | 1.08 | 3.88 | 0.676 | 0.201 | 0.202 | 0.488 | 16.1 |
-| IHP | tt | 27 | 1.2 | 3.60 | 0.594 | 0.234 | 0.372 | 0.500 | 12.8 |
+| kit | corner | temp (C) | vdd (V) | gm Rp | pair Vgs (V) | source (V) | tail Vdsat (V) | headroom margin (V) | tail current (mA) | enable drop (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | ss | 125 | 1.62 | 3.09 | 0.827 | 0.036 | 0.271 | 0.486 | 0.791 | 35.9 |
+| SKY130 | ss | -40 | 1.62 | 4.05 | 0.887 | 0.035 | 0.200 | 0.499 | 0.786 | 36.4 |
+| SKY130 | tt | 27 | 1.8 | 3.70 | 0.823 | 0.031 | 0.229 | 0.717 | 0.794 | 28.3 |
+| IHP | ss | 125 | 1.08 | 3.17 | 0.602 | 0 | 0.282 | 0.195 | 0.494 | 18.7 |
+| IHP | ss | -40 | 1.08 | 3.88 | 0.676 | 0 | 0.201 | 0.202 | 0.488 | 16.1 |
+| IHP | tt | 27 | 1.2 | 3.60 | 0.594 | 0 | 0.234 | 0.372 | 0.500 | 12.8 |
 
-gm Rp takes the Rp that the engine wrote for the gm point (750.4 ohm on SKY130, 1419.6 ohm on
-IHP). On both kits the headroom margin is smallest hot, because the tail's Vdsat rises with
-temperature, so the engine holds the rule at both ss points. `tests/test_bias.py` holds gm Rp at
-the hot point, the headroom rule at both ss points and the mirror current at tt on each kit.
+gm Rp takes the Rp that the engine wrote for the gm point. On both kits the headroom margin is
+smallest hot, because the tail's Vdsat rises with temperature, so the engine holds the rule at both
+ss points. The margin counts the lift: vdd - Vgs - I Rs - Vdsat. `tests/test_bias.py` holds gm Rp
+at the hot point, the headroom rule at both ss points, the mirror current at tt on each kit and, on
+SKY130, the source voltage against the tail current times the kit's resistor.
 
 ### Layout
 
@@ -119,9 +134,18 @@ the tap diffusion and its implants), so both kits share one placement and wiring
 
 - the pair as ABBA over BABA in two rows, with a dummy (gate, source and drain on vss) at each row
   end, inside a p+ tap ring on vss (on IHP the ring carries the substrate marker, which Magic's
-  extraction needs to tie the ring to the devices' bulk)
+  extraction needs to tie the ring to the devices' bulk). Each row holds three tracks: `outp`, the
+  pair's sources and `outn`. The dummies' strips are joined to their gate strap in metal 1, which
+  runs on to the ring.
+- on SKY130, Rs between the two pair rows inside the same ring, drawn by the kit's generator
+  (`sky130_fd_pr__res_high_po_5p73`, its segments side by side, no guard ring of its own) and turned
+  a quarter. Its `src` end sits on the pair's vertical axis, where a metal 3 riser joins the middle
+  track of both rows, and its vss end joins the ring and the vss bus through a metal 2 strap along
+  the line between the rows. The whole `src` path is its own mirror image about that line, which maps
+  the `outp` units onto the `outn` units, so both halves of the pair reach Rs through the same wiring.
 - the mirror in rows with the two reference units at the array's centre (four rows of 13 on
-  SKY130, three rows of 14 on IHP), and the enable switch in a row of its own, inside an n-tap
+  SKY130, three rows of 14 on IHP), and the enable switch in a row of its own (on SKY130 with the
+  trickle beside it, on the row's four tracks), inside an n-tap
   ring on vdd with n-tap bars after every second row (the SKY130 latch-up rule on the distance
   from p-diffusion to an n-tap)
 - a metal 1 strap left of each device that joins its gate contacts, metal 2 tracks over each row,
@@ -274,7 +298,7 @@ parameters that the layout reads, once every kit is sized. `make size` does both
    of two mirror units. The tail mirror takes the longest tail length of the tables, wide enough
    for a Vdsat of 0.2 V at ss, -40 C. The pair is the narrowest that meets gm Rp >= 3 at ss, 125 C,
    the low supply and the high metal corner, and the headroom rule at zero swing at ss and the low
-   supply, hot and cold.
+   supply, hot and cold, with the lift I Rs where the pair sits on Rs.
 3. Banks. Every bank of a grid (4 to 300 varactor units a side, a square MIM of 4 to 30 um per
    coarse unit, the switch wide enough for an on-state Q of 15, 30 or 60) is checked at once at
    all twelve points with vtune from 0 to that point's vdd. The end codes must reach past each band
@@ -287,6 +311,10 @@ parameters that the layout reads, once every kit is sized. `make size` does both
    past both edges at every point, the one that falls least short is taken, and the band rows
    report it.
 4. Steps 2 and 3 repeat until the pair and the swing settle, and then every row is judged.
+5. On SKY130 each spiral and current is sized twice over: first with the pair's sources on vss, then
+   with the least Rs that keeps the running stress under its target, and steps 2 to 4 run again with
+   Rs in place, so the banks and the pair see the lifted common mode. The trickle is sized last (see
+   "Trough lift on SKY130").
 
 The band margin at each point is the sum of the engine's prediction error (0.5% on SKY130 and 1% on
 IHP, set from the second checks below, the IHP one covering how the switches will be drawn), half the disagreement between the current-sheet
@@ -297,7 +325,7 @@ IHP from `rfmode`, 0.01% on SKY130 from `acnqsmod`).
 The tank at each point holds the spiral model at that point's metal corner and temperature, the
 pair's capacitance (each cgd between the nodes) and, for gm Rp, its gds, the varactor bank, the
 coarse bank (each unit a MIM in series with a switch, its floating node tied to `ctap` through
-100 kohm), and the specification's load on both outputs. MIM values come from the kit's model files
+100 kohm on IHP and 400 kohm on SKY130), and the specification's load on both outputs. MIM values come from the kit's model files
 at the capacitance corner that signoff pairs with each process (ss high, ff low), the switch's Ron
 and off capacitance from the tables. The engine predicts two frequencies. The ac resonance takes
 the varactors at the en-high operating point. The running frequency averages each varactor over
@@ -328,11 +356,13 @@ project's own rows) or stretch:
 | `band_low`, `band_high` | binding | the frequency reached past each band edge at the point with the least reach beyond its margin | the edge less or plus the margin |
 | `code_overlap` | binding | least overlap of adjacent codes over their step | 0.3 or more |
 | `gm_rp` | binding | gm of one side times the least start Rp inside the band, with the pair's gds, at ss, 125 C and the low supply; the pair is sized for 6% more, because narrower fingers than the tables' 5 um read less gm in `kartank bias` | 3 or more |
-| `headroom` | binding | vdd - Vgs(I/2) - Vdsat(tail) at zero swing | 0.05 V or more |
+| `headroom` | binding | vdd - Vgs(I/2) - I Rs - Vdsat(tail) at zero swing | 0.05 V or more |
 | `amplitude` | binding | least differential peak inside the band | the specification's, plus 10% |
 | `phase_noise`, `core_current`, `area` | binding | as the specification states; the area is the spiral with its 20 um clearance and a 120 um strip for the core, an allowance until the whole oscillator is drawn | |
 | `oxide_stress` | own | largest voltage between two terminals of the pair, a varactor (gate to vtune at both rails, and to its well on IHP) or an off switch | 1.98 V on SKY130, 1.6 V on IHP |
 | `switch_trough` | own | lowest floating node of an off switch | -0.3 V or more |
+| `disabled_level` | own | the tank with `en` low and every coarse unit on (SKY130) | 0.25 V or more |
+| `oxide_stress_startup` | own | largest stress after either `en` edge with vtune at vdd and every coarse unit on (SKY130) | 1.98 V |
 | `pushing` | stretch | df/dvdd at 27 C and the nominal supply, middle of the band | 20 MHz/V or less |
 
 The engine always writes its best design. It tries spirals in order and tail currents upward, and
@@ -348,7 +378,7 @@ pushing: 60.59 MHz/V at tt 27 C 1.2 V, at most 20 MHz/V (stretch)
 
 and `sizing.json` lists the same lines under `unmet`, beside the rows the engine can't predict,
 which signoff judges (`left_to_signoff`: resonance agreement, noise cross-check, mismatch, the
-start-up transient, tuning sense, stress at the enable edges, jitter). `kartank size` exits with
+start-up transient, tuning sense, jitter, and on IHP the stress at the enable edges). `kartank size` exits with
 3 where a binding or own row is predicted unmet, after writing every design and, with `--core`,
 the core file, and `make size` reports that status and goes on. A stretch miss alone exits with
 0. The netlist and layout writers judge nothing, so a deliberately weakened sizing output still
@@ -356,81 +386,183 @@ builds. The one exception is a pair finger narrower than the pair row's three tr
 layout can't draw (`kartank:miss:quarter_width_pair_layout`). A specification whose current leaves
 no tail current beside the reference is refused, naming `current.max_ma`.
 
+### Trough lift on SKY130
+
+Without Rs the cold fast SKY130 tank is voltage-limited when the weak corner reaches its amplitude,
+and its trough sits at the pair's sources. For the committed spiral and current, sized with the
+sources on vss, the engine predicts 1.997 V across the varactors at ff, -40 C, 1.98 V with vtune at
+the rail, over the 1.98 V rating (`without_lift` in `sizing.json`). The engine therefore models the
+pair over Rs and sizes it:
+
+- Rs is `segments` parallel pieces of sky130_fd_pr__res_high_po_5p73, the widest fixed width of the
+  kit's high-resistance poly, at lengths of 0.51 um or more. The kit's generator allows 0.5 um, but
+  draws a body there that Magic's full DRC flags (poly.1a); 0.51 um is clean. The kit files on this
+  machine hold no current-density rule for its poly resistors, so no width is derived from one; at
+  0.8 mA the three 5.73 um segments carry 0.047 mA per um of width.
+- Its value at each point comes from the kit's own subcircuit and parameter files
+  (`kartank/kits/sky130.py`): a head term over the effective width and a body term over the
+  effective length with the body's temperature coefficients, at the resistor corner that signoff
+  loads with the process (high at ss, low at ff) and the process's poly shift.
+- The describing function over Rs takes the source at each phase of the cycle where Rs carries the
+  pair's whole current at that instant, with `ctap` held steady by the tank's common-mode
+  capacitance, and `ctap` where that current's mean is the tail current. The source is near its
+  highest at the trough, which a mean source voltage misses, and the body effect raises the pair's
+  threshold with the source (from a copy of the pair in the tables with its body 0.2 V below its
+  source, carried to other biases by the square-root law). This table is solved at amplitudes 20 mV
+  apart.
+- Rs is sized for the least lift whose greatest running stress stays under 1.98 V less the tail
+  current times the spread of Rs between its nominal and its low corner. Each resizing moves Rs by
+  the excess over that target at the worst point, one for one with I Rs, up to four times, and the
+  least Rs that meets the target is kept; because the banks are chosen again each time, the stress
+  moves by a few millivolts between resizings.
+- The trickle PMOS is L 4 um, with fingers 3.2 um wide (the enable row's four tracks). The engine
+  takes the fewest fingers that hold the disabled tank at 0.25 V or more at every point with every
+  coarse unit on, against the pair's leakage (from the table, extended below its first row along its
+  subthreshold slope, with the sources on Rs) and the bias resistors through the on switches. Those
+  are raised to 400 kohm a unit on SKY130 for it, so all seven units on both sides draw 3.5 uA per
+  0.1 V of tank.
+- The rising `en` edge is a transient of the common mode in the engine: the trickle stops, the
+  reference current pulls the mirror gate down from vdd until the tail conducts, the falling gate
+  couples into `ctap` through the tail's gate-to-drain capacitance, and the pair's leakage and the
+  bias resistors drain the tank meanwhile. The falling edge starts from the running state of the
+  same code and vtune: the tail stops at once, its gate's rise and the trickle's gate couple into
+  `ctap`, and the pair drains the common mode while the swing decays by the envelope equation of the
+  describing function. Both run with vtune at vdd on the code with every unit on, in steps of 20 ps.
+
+The committed design, from `make size` (`build/sky130/sizing.json`):
+
+| point | Rs (ohm) | mean source (V) | trough (V) | stress (V) | disabled tank (V) | stress after en rises, falls (V) |
+|---|---|---|---|---|---|---|
+| tt -40 C 1.62 V | 38.4 | 0.031 | 0.042 | 1.578 | 0.463 | 1.265, 1.326 |
+| tt -40 C 1.98 V | 38.4 | 0.031 | 0.042 | 1.938 | 0.658 | 1.633, 1.692 |
+| tt 125 C 1.62 V | 40.2 | 0.032 | 0.286 | 1.334 | 0.459 | 1.236, 1.151 |
+| tt 125 C 1.98 V | 40.2 | 0.032 | 0.285 | 1.695 | 0.545 | 1.548, 1.435 |
+| ss -40 C 1.62 V | 43.4 | 0.035 | 0.122 | 1.498 | 0.440 | 1.259, 1.131 |
+| ss -40 C 1.98 V | 43.4 | 0.035 | 0.121 | 1.859 | 0.692 | 1.435, 1.498 |
+| ss 125 C 1.62 V | 45.4 | 0.036 | 0.443 | 1.177 | 0.476 | 1.214, 1.125 |
+| ss 125 C 1.98 V | 45.4 | 0.036 | 0.443 | 1.537 | 0.573 | 1.515, 1.406 |
+| ff -40 C 1.62 V | 33.3 | 0.027 | 0.018 | 1.602 | 0.478 | 1.469, 1.528 |
+| ff -40 C 1.98 V | 33.3 | 0.027 | 0.018 | 1.962 | 0.611 | 1.838, 1.894 |
+| ff 125 C 1.62 V | 34.7 | 0.028 | 0.180 | 1.440 | 0.438 | 1.261, 1.187 |
+| ff 125 C 1.98 V | 34.7 | 0.028 | 0.179 | 1.801 | 0.512 | 1.583, 1.551 |
+
+The trickle draws 2 x 3.2 um of PMOS current while `en` is low (about 31 uA at tt, 27 C, 1.8 V
+from its table row), which is the disabled core's current besides the reference. The lift costs
+headroom (0.492 V least, against 0.539 V for the same spiral and current without Rs) and amplitude
+(471 mV least inside the band, against 502 mV), and the banks chosen with the lifted common mode
+reach past both band edges, where the same spiral and current without Rs fell 0.5% short of the top
+one.
+
 ### Second checks
 
 Each kind of figure the engine reports was compared at one point with a second simulation, by
-`tests/test_sizing_second.py` on the designs sized in the same session. The ac checks run the
-sized tank at tt, 125 C and the low supply, code 3 and vtune at half the supply, with the kit's
-devices, the spiral model and the load (`kartank/check_decks.py`): without the pair and `ctap` held
-at the operating point's voltage, the same with the varactors' loss settings for the bandwidth,
-and with the pair fed by an ideal tail source. The transient runs the sized oscillator with its
-tail mirror at tt, 27 C and the nominal supply, code 3 and vtune at half the supply. The figures
-below come from a run of the same comparisons on the committed design (`build/<kit>/sizing.json`):
+`tests/test_sizing_second.py` on the designs sized in the same session. The check decks
+(`kartank/check_decks.py`) load the process corner with the passive corner that signoff loads beside
+it (on SKY130 the high resistor and capacitor parameters at ss and the low ones at ff), place Rs and
+the trickle where the design has them, the enable switch with `en` driven, and drive vtune through
+10 kohm with 100 pF on the node, a time constant of 1 us that holds the node at its operating-point
+value within a millivolt or so over every run. The ac checks run the sized tank at tt, 125 C and the
+low supply, code 3 and vtune at half the supply, with the kit's devices, the spiral model and the
+load: without the pair and `ctap` held at the operating point's voltage, the same with the
+varactors' loss settings for the bandwidth, and with the pair fed by an ideal tail source. The
+transient runs the sized oscillator with its tail mirror at tt, 27 C and the nominal supply, code 3
+and vtune at half the supply. The figures below come from a run of the same comparisons on the
+committed design (`build/<kit>/sizing.json`):
 
 | figure | SKY130 engine | SKY130 second | IHP engine | IHP second | tolerance |
 |---|---|---|---|---|---|
-| tank f0 without the pair, ngspice ac (GHz) | 2.5472 | 2.5483 | 2.5765 | 2.5840 | 1% and the prediction error |
-| tank f0 with the pair (GHz) | 2.4773 | 2.4715 | 2.4981 | 2.5080 | 1% and the prediction error |
-| tank Q, loss settings, from the -3 dB bandwidth | 8.28 | 8.23 | 11.10 | 10.94 | 10% |
-| gm Rp at ss, 125 C, low supply, `kartank bias` | 3.185 | 3.079 | 3.212 | 3.173 | 5% |
-| headroom (V), least of the two ss points, `kartank bias` | 0.549 | 0.551 | 0.209 | 0.195 | 10% |
-| running frequency, transient (GHz) | 2.4737 | 2.4751 | 2.4745 | 2.4810 | 2% |
-| differential amplitude, transient (mV) | 859 | 849 | 912 | 962 | 20% |
-| mean ctap, transient (V) | 0.572 | 0.599 | 0.471 | 0.488 | 50 mV |
-| pushing at tt, 27 C, two transients 50 mV either side of the nominal supply (MHz/V) | -0.20 | -0.49 | 13.39 | 10.88 | 50% on IHP, 0.5 MHz/V on SKY130 |
+| tank f0 without the pair, ngspice ac (GHz) | 2.3912 | 2.3934 | 2.5765 | 2.5840 | 1% and the prediction error |
+| tank f0 with the pair (GHz) | 2.3255 | 2.3213 | 2.4981 | 2.5080 | 1% and the prediction error |
+| tank Q, loss settings, from the -3 dB bandwidth | 5.66 | 5.59 | 11.10 | 10.94 | 10% |
+| gm Rp at ss, 125 C, low supply, `kartank bias` | 3.262 | 3.093, unmet | 3.212 | 3.173 | 5% |
+| headroom (V), least of the two ss points, `kartank bias` | 0.492 | 0.486 | 0.209 | 0.195 | 10% |
+| running frequency, transient (GHz) | 2.3357 | 2.3398 | 2.4745 | 2.4811 | 2% |
+| differential amplitude, transient (mV) | 749 | 732 | 912 | 961 | 20% |
+| mean ctap, transient (V) | 0.686 | 0.710 | 0.471 | 0.488 | 50 mV |
+| pushing at tt, 27 C, two transients 50 mV either side of the nominal supply (MHz/V) | 1.80 | -1.74, unmet | 13.39 | 10.86 | 50% on IHP, 0.5 MHz/V on SKY130 |
 
-For pushing, the engine keeps the tail current at the mirror's ratio at both supplies, while the
-transients include the mirror's output conductance. The IHP f0 error
-depends on how the coarse switches are drawn: with each switch in one finger
-instead of 5 um fingers, the same check read 0.9% low. The phase noise figure comes from the stated
-tank model, whose own checks are in "Tank and spiral models".
+Two SKY130 comparisons fail and stand on `signoff/pending` as misses; their tests are strict
+expected failures. The tables' reference device has 5 um fingers, and the sized pair's 2.6 um
+fingers read 5.2% less gm in `kartank bias` (`kartank:miss:sky130_gm_rp_narrow_fingers`). The pair
+is sized 6% above the rule for this, so the operating-point check still reads gm Rp 3.09. For
+pushing, the engine keeps the tail current at the mirror's ratio at both supplies, and at the code
+and vtune of the middle of the band (code 0, vtune 0.225 V) its only supply dependence is the median
+Rp over the codes, from which it reads the swing; the transients include the mirror's output
+conductance and measure the opposite sign (`kartank:miss:sky130_pushing_second_check`). Both are
+well inside the 20 MHz/V stretch row. The IHP f0 error depends on how the coarse switches are drawn:
+with each switch in one finger instead of 5 um fingers, the same check read 0.9% low. The phase
+noise figure comes from the stated tank model, whose own checks are in "Tank and spiral models".
+
+The trough lift has its own checks at ff, -40 C, 1.98 V, where the stress is greatest. Two running
+transients take vtune at the rail on the code whose predicted trough is lowest (code 1) and vtune at
+0 on the code of the largest predicted amplitude (code 0); a transient of both `en` edges (en rises
+at 5 ns and falls at 120 ns, 180 ns in all) takes vtune at vdd with every coarse unit on; an
+operating point of the sized Rs runs on the kit's models. From a run of those comparisons on the
+committed design:
+
+| figure | engine | second | tolerance |
+|---|---|---|---|
+| running, vtune 1.98 V: trough (V) | 0.0177 | 0.0368 | 30 mV |
+| running, vtune 1.98 V: mean source (V) | 0.0265 | 0.0265 | 30 mV |
+| running, vtune 1.98 V: stress (V) | 1.9623 | 1.9433 | 30 mV |
+| running, vtune 1.98 V: amplitude (mV), frequency (GHz) | 1228, 2.5588 | 1237, 2.5516 | 20%, 2% |
+| running, vtune 0: trough (V) | 0.0470 | 0.0559 | 30 mV |
+| running, vtune 0: mean source (V) | 0.0266 | 0.0266 | 30 mV |
+| running, vtune 0: stress (V) | 1.1831 | 1.1775 | 30 mV |
+| running, vtune 0: amplitude (mV), frequency (GHz) | 1136, 2.3663 | 1122, 2.3551 | 20%, 2% |
+| disabled tank, en low (V) | 0.6111 | 0.6395 | 30 mV |
+| lowest node after en rises (V), the running trough of that state | 0.1416 | 0.1517 | 30 mV |
+| lowest node after en falls (V) | 0.0863 | 0.1147 | 30 mV |
+| stress after en rises, falls (V) | 1.838, 1.894 | 1.828, 1.865 | 30 mV |
+| Rs at ss, -40 C and 125 C (ohm) | 43.401, 45.384 | 43.401, 45.384 | 0.1% |
+| Rs at ff, -40 C and 125 C (ohm) | 33.259, 34.749 | 33.259, 34.749 | 0.1% |
+
+I Rs at tt, 27 C is also held against a hand calculation from the kit's values: 0.8 mA through
+three segments of l 0.78 um, each 345.8312 ohm um over 5.8848 um of head and 325 ohm/sq over
+1.027 / 5.729 squares of body with the temperature coefficients from 30 C, is 31.18 mV. The
+engine's troughs and falling edge are lower than the transients', so its stress errs high. Its
+level of the disabled tank sits 28 mV under the transient's and its falling edge 28 mV under, close
+to the 30 mV of the checks.
 
 ### Sized designs
 
 `make bench-size` sizes the default specification on one core from cached tables and prints, for
 each kit, the CPU seconds of the search beside the designs tried. Two runs of it on core 0 of an
-idle 8-core machine took 6.0 and 5.6 s for SKY130 (6 designs tried) and 1.5 and 1.3 s for IHP
-(1 design). The engine before the tabulated describing function had no such target. Its
-`kartank size specs/ism_2g4.toml` on the same core with the same cached tables, run twice just
-before, took 61.9 and 48.8 s for SKY130 and 6.9 and 5.1 s for IHP, and wrote the same designs and
-the same `params/core.toml`.
+idle 8-core machine took 58.3 and 52.9 s for SKY130 (2 designs tried) and 1.2 and 1.2 s for IHP
+(1 design). Before the trough lift the same target took 6.0 and 5.6 s for SKY130. Most of the new
+time goes into the describing function over Rs, whose source is solved at every phase (about
+0.15 s for each pair width, current and Rs at each corner), and each SKY130 candidate is sized once
+without Rs and up to four times with it; the enable edges add about 10 s for the chosen design.
 
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
-| spiral | 4 turns, 370 um outer, 14 um wide, 2 um space, 8.08 nH | 6 turns, 360 um outer, 10 um wide, 5 um space, 13.45 nH |
+| spiral | 6 turns, 270 um outer, 8 um wide, 2 um space, 10.97 nH | 6 turns, 360 um outer, 10 um wide, 5 um space, 13.45 nH |
 | tail current | 0.8 mA, 0.9 mA from vdd | 0.5 mA, 0.6 mA from vdd |
-| pair, each side | 4 x 2 x 3.21 um, L 0.15 um | 4 x 2.92 um, L 0.13 um |
-| varactors, each side | 232 units of 3 um, L 0.15 um | 28 units of 4 x 2.5 um, L 0.13 um |
-| coarse unit, 1, 2 and 4 a side | 4.5 um MIM (43.2 fF), 26.83 um switch | 4.5 um MIM (31.1 fF), 14.56 um switch |
+| pair, each side | 4 x 2 x 2.6 um, L 0.15 um | 4 x 2.92 um, L 0.13 um |
+| common-source resistor | 3 x 5.73 x 0.78 um, 33.3 to 45.4 ohm | none |
+| trickle with `en` low | 2 x 3.2 um, L 4 um | none |
+| varactors, each side | 156 units of 3 um, L 0.15 um | 28 units of 4 x 2.5 um, L 0.13 um |
+| coarse unit, 1, 2 and 4 a side | 5.5 um MIM (63.8 fF), 19.66 um switch, 400 kohm bias | 4.5 um MIM (31.1 fF), 14.56 um switch, 100 kohm bias |
 | tuning sense | rises with vtune | falls with vtune |
-| least slack past the band margin, below and above | 6.9% (ff, -40 C, 1.62 V), 0.50% (ss, -40 C, 1.98 V) | 1.12% (ff, -40 C, 1.08 V), 0.71% (ss, 125 C, 1.08 V) |
-| gm Rp at ss, 125 C, low supply | 3.19 | 3.21 |
-| least amplitude inside the band | 444 mV (ss, 125 C, 1.62 V) | 501 mV (ss, 125 C, 1.08 V) |
-| phase noise at 1 MHz, worst | -112.6 dBc/Hz | -113.0 dBc/Hz |
-| oxide stress, worst | 1.994 V (ff, -40 C, 1.98 V), unmet | 1.363 V (ff, -40 C, 1.32 V) |
-| pushing, worst | 0.2 MHz/V | 14.0 MHz/V |
+| least slack past the band margin, below and above | 14.5% (ff, -40 C, 1.62 V), 0.68% (ss, 125 C, 1.98 V) | 1.12% (ff, -40 C, 1.08 V), 0.71% (ss, 125 C, 1.08 V) |
+| gm Rp at ss, 125 C, low supply | 3.26 | 3.21 |
+| headroom, least | 0.492 V (ss, 125 C, 1.62 V) | 0.209 V (ss, 125 C, 1.08 V) |
+| least amplitude inside the band | 471 mV (ss, 125 C, 1.98 V) | 501 mV (ss, 125 C, 1.08 V) |
+| phase noise at 1 MHz, worst | -110.4 dBc/Hz | -113.0 dBc/Hz |
+| oxide stress running, worst | 1.962 V (ff, -40 C, 1.98 V) | 1.363 V (ff, -40 C, 1.32 V) |
+| oxide stress after the `en` edges, worst | 1.894 V (ff, -40 C, 1.98 V) | left to signoff |
+| pushing, worst | 1.8 MHz/V | 14.0 MHz/V |
 
-Every point of both kits reaches past 2.40 and 2.48 GHz with its margin. The spirals differ from
-the geometry in `params/spiral.toml`, which is the plan's hand spiral that the model section above
-describes; the engine takes only its drawing settings (leads, via landings, link), and its own
-spiral is recorded in `sizing.json` for the spiral layout to come. The SKY130 oxide-stress
-row is out of reach within this circuit. At ff, -40 C and 1.98 V the tank's Rp is 2.7 times its
-least value inside the band at ss, 125 C, so a current that meets the amplitude row there swings
-the cold tank until its trough reaches ground, where the pair's reverse conduction holds it. A
-varactor whose source and drain sit on vtune at 1.98 V then sees 1.98 V plus the trough's depth.
-Four attempts were run while the engine was written, each a search over the first 40 spirals
-unless stated:
+Every point of both kits reaches past 2.40 and 2.48 GHz with its margin, and the engine predicts
+every row met on both kits. The IHP design is the one sized before the trough lift, figure for
+figure. The spirals differ from the geometry in `params/spiral.toml`, which is the plan's hand
+spiral that the model section above describes; the engine takes only its drawing settings (leads,
+via landings, link), and its own spiral is recorded in `sizing.json` for the spiral layout to come.
 
-- banks chosen for the largest least Rp, with margins of 20% on the amplitude and 0.1 V on the
-  stress: best stress 2.044 V, and no design met both rows
-- banks chosen to keep the least Rp inside the band closest to the greatest Rp anywhere, with the
-  amplitude judged inside the band only: best stress 1.992 V; with the margins of this version,
-  the committed design at 0.8 mA predicts 1.994 V
-- a longer pair (L 0.25 and 0.35 um instead of 0.15 um), to lift the running `ctap`, on the first
-  spiral at 0.8 mA: 2.000 and 2.004 V, so the tables keep the one length
-- a transient of a 0.8 mA design of that version (kit models, ideal tail source, the check deck of
-  `kartank/check_decks.py`) at ff, -40 C, 1.98 V with code 0 and vtune at 1.98 V: the trough
-  reached -2.9 mV, so the varactors saw 1.983 V
+Before the trough lift the SKY130 design (a 4-turn, 370 um spiral at 0.8 mA with 232 varactor units
+a side) predicted 1.994 V at ff, -40 C, 1.98 V. Four attempts within that circuit (bank choice,
+margins, a longer pair, and a transient of the design) stayed between 1.98 and 2.04 V, which is why
+the plan added Rs and the trickle.
 
 The plan does not yet count the wiring capacitance of the layout's tank nets (its step 5), and the
 running frequency's prediction error is not measured until the tuning bench exists;
@@ -450,7 +582,7 @@ kits, and each configuration rebuilds only its own kit:
 
 | fault | patch | must fail |
 |---|---|---|
-| tail_drain_open | the tail output drains are left off the ctap track | lvs, on each kit |
+| tail_drain_open | every drain on a ctap track is left off it: the tail output drains, and on SKY130 the trickle's | lvs, on each kit |
 | guard_ring_spacing_cut | the pair ring's inner edge 0.2 um from the pair diffusion | drc, on each kit |
 
 The specification rows stay open until the spiral, the banks and the benches exist.
