@@ -867,15 +867,9 @@ class Edges:
         return self.vdd - self.fall_low_v
 
 
-def trickle_current(devices: Devices, trickle: Trickle, vdd: float, level) -> np.ndarray:
-    """The trickle's drain current into ctap with en low: its table row at Vsg = vdd, less its output
-    conductance over the tank's level."""
-    row = devices.trickle.at_vgs(vdd)
-    return trickle.width_um * np.maximum(row["id_a_per_um"] - row["gds_s_per_um"] * np.asarray(level), 0.0)
-
-
-def _trickle_line(devices: Devices, trickle: Trickle, vdd: float) -> tuple[float, float]:
-    """The trickle's current at a tank level of zero and its fall per volt of level."""
+def trickle_line(devices: Devices, trickle: Trickle, vdd: float) -> tuple[float, float]:
+    """The trickle's drain current into ctap with en low at a tank level of zero, and its fall per volt of
+    level: its table row at Vsg = vdd and that row's output conductance."""
     row = devices.trickle.at_vgs(vdd)
     return trickle.width_um * row["id_a_per_um"], trickle.width_um * row["gds_s_per_um"]
 
@@ -896,10 +890,10 @@ def disabled_level(kit: Kit, design: Design, devices: Devices, point: Point) -> 
     banks = design.banks
     bias = 2 * banks.units / banks.bias_ohm
     ctap, leak = leakage_map(kit, design, devices, point)
+    start, fall = trickle_line(devices, design.trickle, point.vdd)
 
     def excess(v: float) -> float:
-        feed = float(trickle_current(devices, design.trickle, point.vdd, v))
-        return feed - float(np.interp(v, ctap, leak)) - bias * v
+        return max(start - fall * v, 0.0) - float(np.interp(v, ctap, leak)) - bias * v
 
     if excess(point.vdd) >= 0:
         return point.vdd
@@ -995,7 +989,7 @@ def falling_edge(kit: Kit, design: Design, devices: Devices, point: Point, level
     v += (cgd * vsg_on - cgd_trickle * point.vdd) / float(np.interp(v, levels, c_common))
     a = amplitude_v
     lowest = state["trough_v"]
-    start, fall = _trickle_line(devices, design.trickle, point.vdd)
+    start, fall = trickle_line(devices, design.trickle, point.vdd)
     for _ in range(int(FALL_WINDOW_S / EDGE_STEP_S)):
         lowest = min(lowest, v - a / 2)
         feed = max(start - fall * v, 0.0) - bias * v
