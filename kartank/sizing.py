@@ -73,9 +73,6 @@ PHASES = 32
 # TROUGH LIFT
 LIFT_KITS = ("sky130",)         # pair's sources on a poly resistor, and a trickle into ctap while en is low
 RS_STEP_UM = 0.01
-# The kit generator's least length, 0.5 um, draws a body that Magic's full DRC flags (poly.1a, xhrpoly under
-# 0.35 um), so the engine draws no segment shorter than this
-RS_LEAST_L_UM = 0.51
 RS_SEGMENTS_MAX = 8
 LIFT_TRIES = 4                  # resizings of Rs for one spiral and current
 LIFT_TOLERANCE_V = 0.005        # stress below its target that counts as the least lift
@@ -522,10 +519,10 @@ def lifted_modes(curve: Curve, width_um: float, pair_a: float, rs_ohm: float, am
 
 
 def resistor_for(kit: Kit, ohm: float, point: Point) -> SourceResistor:
-    """The fewest parallel segments, each at least RS_LEAST_L_UM long, that give at least `ohm` at the
+    """The fewest parallel segments, each at least the kit's least length, that give at least `ohm` at the
     point, with the length rounded up to RS_STEP_UM. A segment is linear in its length."""
     resistor = kit.extras["poly_resistor"]
-    least = max(kit.limits["poly_resistor"].min_length, RS_LEAST_L_UM)
+    least = kit.limits["poly_resistor"].min_length
     one = resistor.resistance(1.0, 1, point.metal, point.process, point.temp_c)
     per_um = resistor.resistance(2.0, 1, point.metal, point.process, point.temp_c) - one
     for segments in range(1, RS_SEGMENTS_MAX + 1):

@@ -13,6 +13,11 @@ def test_poly_resistor_is_the_widest_fixed_variant(kit):
     assert resistor.width_um == kit.limits["poly_resistor"].min_width == 5.73
 
 
+def test_poly_resistor_least_length_is_the_one_magic_draws_clean(kit):
+    """The generator's own least length, 0.5 um, fails Magic's DRC; the kit module raises it."""
+    assert kit.limits["poly_resistor"].min_length == sky130.POLY_LEAST_L_UM == 0.51
+
+
 def test_poly_resistor_values_from_the_kit(kit):
     resistor = kit.extras["poly_resistor"]
     assert resistor.body_ohm_sq == {-1: 277.0, 0: 325.0, 1: 370.0}

@@ -142,11 +142,11 @@ def test_resistor_for_meets_its_value_with_the_fewest_segments(kit, ohm):
     source = sizing.resistor_for(kit, ohm, point)
     value = sizing.source_ohm(kit, source, point)
     assert value >= ohm - 1e-9
-    assert source.l_um >= max(kit.limits["poly_resistor"].min_length, sizing.RS_LEAST_L_UM)
+    assert source.l_um >= kit.limits["poly_resistor"].min_length
     shorter = SourceResistor(source.l_um - sizing.RS_STEP_UM, source.segments)
     assert sizing.source_ohm(kit, shorter, point) < ohm
     if source.segments > 1:
-        fewer = SourceResistor(sizing.RS_LEAST_L_UM, source.segments - 1)
+        fewer = SourceResistor(kit.limits["poly_resistor"].min_length, source.segments - 1)
         assert sizing.source_ohm(kit, fewer, point) > ohm
 
 
@@ -178,6 +178,19 @@ def test_lift_target_keeps_i_times_the_spread_of_rs(kit, lifted_design):
     spread = (resistor.resistance(1.07, 4, 0, "tt", -40.0) - resistor.resistance(1.07, 4, -1, "ff", -40.0))
     assert spread > 0
     assert sizing.lift_target(kit, design, point) == approx(RATING_V - 0.8e-3 * spread, abs=1e-12)
+
+
+def test_weak_current_follows_the_table_and_its_subthreshold_slope(ff_cold):
+    """Inside the table the current is the table's; below its first row it falls by the same factor per
+    volt as between the first two rows."""
+    curve, _ = ff_cold
+    inside = curve.vgs[5]
+    assert sizing.weak_current(curve, inside) == approx(curve.columns["id_a_per_um"][5], rel=1e-9)
+    step = curve.vgs[1] - curve.vgs[0]
+    ratio = curve.columns["id_a_per_um"][1] / curve.columns["id_a_per_um"][0]
+    below = [sizing.weak_current(curve, curve.vgs[0] - k * step) for k in (1, 2)]
+    assert below[0] == approx(curve.columns["id_a_per_um"][0] / ratio, rel=1e-9)
+    assert below[1] == approx(below[0] / ratio, rel=1e-9)
 
 
 # THE PAIR OVER RS

@@ -110,7 +110,7 @@ def load(root: Path) -> Kit:
     limits = {
         "nmos": generator_limits(generators, DEVICES["nmos"], paths["generators"]),
         "pmos": generator_limits(generators, DEVICES["pmos"], paths["generators"]),
-        "poly_resistor": generator_limits(generators, DEVICES["poly_resistor"], paths["generators"]),
+        "poly_resistor": poly_limits(generator_limits(generators, DEVICES["poly_resistor"], paths["generators"])),
     }
 
     model_lib = paths["model_lib"]
@@ -179,6 +179,15 @@ def generator_limits(text: str, device: str, path: Path) -> DeviceLimits:
             raise KitError(f"{path}: generator defaults for {device} have no {key}")
         values[key] = float(match.group(1))
     return DeviceLimits(min_width=values["wmin"], min_length=values["lmin"])
+
+
+# The generator's least length of the poly resistor, 0.5 um, draws a body that Magic's full DRC flags
+# (poly.1a, xhrpoly under 0.35 um), while 0.51 um is clean, so the least length is raised to that.
+POLY_LEAST_L_UM = 0.51
+
+
+def poly_limits(limits: DeviceLimits) -> DeviceLimits:
+    return DeviceLimits(min_width=limits.min_width, min_length=max(limits.min_length, POLY_LEAST_L_UM))
 
 
 # MODELS
