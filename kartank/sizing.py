@@ -1613,8 +1613,9 @@ def next_source(kit: Kit, evaluation: "Evaluation") -> SourceResistor:
 def lifted(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: float, pair_l: float, doubt_pct: float,
            rp_guess: float) -> tuple[Evaluation, Evaluation | None]:
     """One candidate sized and judged. On a kit with the trough lift, it is first sized with the pair's
-    sources on vss, then with the least Rs whose stress lies within LIFT_TOLERANCE_V under its target,
-    resized up to LIFT_TRIES times; that design is returned beside the one without Rs."""
+    sources on vss, then with Rs, resized up to LIFT_TRIES times until its stress lies within
+    LIFT_TOLERANCE_V under its target. The design with the least Rs that meets the target is returned, or
+    the last one tried where none does, beside the design without Rs."""
     bare = evaluate(kit, tables, spec, size_design(kit, tables, spec, spiral, itail_ma, pair_l, doubt_pct, rp_guess),
                     doubt_pct)
     if kit.name not in LIFT_KITS:
