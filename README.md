@@ -529,10 +529,11 @@ to the 30 mV of the checks.
 `make bench-size` sizes the default specification on one core from cached tables and prints, for
 each kit, the CPU seconds of the search beside the designs tried. Two runs of it on core 0 of an
 idle 8-core machine took 58.3 and 52.9 s for SKY130 (2 designs tried) and 1.2 and 1.2 s for IHP
-(1 design). Before the trough lift the same target took 6.0 and 5.6 s for SKY130. Most of the new
-time goes into the describing function over Rs, whose source is solved at every phase (about
-0.15 s for each pair width, current and Rs at each corner), and each SKY130 candidate is sized once
-without Rs and up to four times with it; the enable edges add about 10 s for the chosen design.
+(1 design). Before the trough lift the same target took 6.0 and 5.6 s for SKY130. Each SKY130
+candidate is now sized once without Rs and up to four times with it, and the describing function
+over Rs solves its source at every phase. In a run of the same sizing under the Python profiler
+(64 s in all), 265 such tables, one for each pair width, current and Rs at each corner, took 39 s,
+and the enable edges of the chosen design 11 s.
 
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
