@@ -7,8 +7,11 @@ from kartank.kits import Kit, KitError
 from kartank.params import CoreParams
 
 CELL = "kartank_core"
-PORTS = ("outp", "outn", "ctap", "en", "ibias", "vdd", "vss")
+PORTS = ("outp", "outn", "ctap", "en", "ibias", "vdd", "vss")     # every kit's
+TANK_PORTS = ("outp", "outn", "ctap")
 SOURCE = "src"              # the pair's joined sources above the common-source resistor
+VTUNE = "vtune"
+SIDES = {"p": "outp", "n": "outn"}      # bank side -> its tank node
 
 # The SKY130 models set `.option scale=1.0u`, so sizes are bare numbers in um and m counts the fingers.
 # The IHP models take the total width in metres and the finger count as ng.
@@ -20,6 +23,9 @@ SIZES = {
 # the SKY130 poly resistors do, so m=2 would simulate as one segment. The width is the model's own.
 RESISTOR_SIZES = {
     "sky130": "l={l:g}",
+}
+CAPACITOR_SIZES = {
+    "sky130": "w={w:g} l={l:g}",
 }
 
 
@@ -37,6 +43,16 @@ class Instance:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str                # met4 plate
+    bottom: str             # met3 plate
+    role: str               # kit device role
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
 class Resistor:
     name: str
     plus: str
@@ -44,6 +60,18 @@ class Resistor:
     body: str
     role: str               # kit device role
     l_um: float             # body length
+
+
+def core_ports(params: CoreParams) -> tuple[str, ...]:
+    """Subcircuit ports: the tank nodes and centre tap, the bank controls where the kit has banks, then
+    enable, reference and supplies."""
+    controls = ((VTUNE,) if params.varactor else ()) + (tuple(params.coarse.bands) if params.coarse else ())
+    return (*TANK_PORTS, *controls, *PORTS[len(TANK_PORTS):])
+
+
+def floating_node(side: str, bit: int) -> str:
+    """The node between a coarse unit's MIM bottom plates, its switch drain and its bias resistors."""
+    return f"x{side}{bit}"
 
 
 def pair_source(params: CoreParams) -> str:
@@ -65,16 +93,48 @@ def core_instances(params: CoreParams) -> list[Instance]:
     if trickle:
         instances.append(Instance("XMTR", "ctap", "en", "vdd", "vdd", "pmos", trickle.finger_w_um, trickle.l_um,
                                   trickle.fingers))
+    return instances + bank_instances(params)
+
+
+def bank_instances(params: CoreParams) -> list[Instance]:
+    """Inversion-mode varactors, gate on each tank node and channel on vtune, and each coarse bit's switch
+    from its floating node to vss."""
+    varactor, coarse = params.varactor, params.coarse
+    instances = []
+    if varactor:
+        instances += [Instance(f"XV{side}", VTUNE, tank, VTUNE, "vss", "varactor", varactor.finger_w_um,
+                               varactor.l_um, varactor.fingers) for side, tank in SIDES.items()]
+    if coarse:
+        instances += [Instance(f"XS{side}{bit}", floating_node(side, bit), f"band{bit}", "vss", "vss", "nmos",
+                               coarse.switch_finger_w_um, coarse.switch_l_um, coarse.switch_fingers * coarse.units(bit))
+                      for bit in range(coarse.bits) for side in SIDES]
     return instances
 
 
-def core_resistors(params: CoreParams) -> list[Resistor]:
-    """The common-source resistor's segments in parallel, a line each."""
-    resistor = params.source_resistor
-    if not resistor:
+def core_capacitors(params: CoreParams) -> list[Capacitor]:
+    """Each coarse unit's MIM, top plate on its tank node. One line a unit, so that every unit draws its own
+    mismatch as the extracted layout's units do, although the kit's subcircuit would honour an m."""
+    coarse = params.coarse
+    if not coarse:
         return []
-    return [Resistor(f"XRS{k}", SOURCE, "vss", "vss", "poly_resistor", resistor.l_um)
-            for k in range(resistor.segments)]
+    return [Capacitor(f"XC{side}{bit}u{unit}", tank, floating_node(side, bit), "mim", coarse.mim_side_um,
+                      coarse.mim_side_um)
+            for bit in range(coarse.bits) for side, tank in SIDES.items() for unit in range(coarse.units(bit))]
+
+
+def core_resistors(params: CoreParams) -> list[Resistor]:
+    """The common-source resistor's segments in parallel, and each coarse unit's bias resistor from its
+    floating node to ctap, a line each."""
+    resistor, coarse = params.source_resistor, params.coarse
+    resistors = []
+    if resistor:
+        resistors += [Resistor(f"XRS{k}", SOURCE, "vss", "vss", "poly_resistor", resistor.l_um)
+                      for k in range(resistor.segments)]
+    if coarse:
+        resistors += [Resistor(f"XRB{side}{bit}u{unit}", floating_node(side, bit), "ctap", "vss", "bias_resistor",
+                               coarse.bias_l_um)
+                      for bit in range(coarse.bits) for side in SIDES for unit in range(coarse.units(bit))]
+    return resistors
 
 
 def instance_line(kit: Kit, instance: Instance) -> str:
@@ -99,12 +159,22 @@ def resistor_line(kit: Kit, resistor: Resistor) -> str:
     return f"{resistor.name} {resistor.plus} {resistor.minus} {resistor.body} {model} {sizes}"
 
 
+def capacitor_line(kit: Kit, capacitor: Capacitor) -> str:
+    try:
+        form = CAPACITOR_SIZES[kit.name]
+    except KeyError:
+        raise KitError(f"no SPICE capacitor size known for kit {kit.name}") from None
+    model = kit.devices[capacitor.role]
+    return f"{capacitor.name} {capacitor.top} {capacitor.bottom} {model} {form.format(w=capacitor.w_um, l=capacitor.l_um)}"
+
+
 def core_netlist(kit: Kit, params: CoreParams) -> str:
     lines = [
         f"* {CELL} for {kit.name}",
-        f".subckt {CELL} {' '.join(PORTS)}",
+        f".subckt {CELL} {' '.join(core_ports(params))}",
         *(instance_line(kit, instance) for instance in core_instances(params)),
         *(resistor_line(kit, resistor) for resistor in core_resistors(params)),
+        *(capacitor_line(kit, capacitor) for capacitor in core_capacitors(params)),
         f".ends {CELL}",
     ]
     return "\n".join(lines) + "\n"

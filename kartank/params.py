@@ -11,6 +11,8 @@ DUMMIES = 4                 # one at each end of both rows
 MAX_FINGERS = 64
 MAX_UNITS = 200
 MAX_SEGMENTS = 16
+MAX_VARACTOR_FINGERS = 1024     # a side, one finger a unit
+MAX_BITS = 4
 MIRROR_TOLERANCE = 0.01     # iref * out_units / ref_units against itail
 GM_RP_MIN = 3.0
 
@@ -35,6 +37,24 @@ class Dummy:
 class SourceResistor:
     l_um: float             # body length of each segment
     segments: int           # in parallel
+
+
+@dataclass(frozen=True)
+class Coarse:
+    bits: int
+    mim_side_um: float      # each unit
+    switch_finger_w_um: float
+    switch_l_um: float
+    switch_fingers: int     # a unit
+    bias_l_um: float        # body of each unit's bias resistor
+
+    def units(self, bit: int) -> int:
+        """MIM units, switch units and bias resistors of one bit, a side."""
+        return 1 << bit
+
+    @property
+    def bands(self) -> list[str]:
+        return [f"band{bit}" for bit in range(self.bits)]
 
 
 @dataclass(frozen=True)
@@ -68,6 +88,8 @@ class CoreParams:
     enable: Device
     source_resistor: SourceResistor | None = None      # the trough lift, on the kits that take it
     trickle: Device | None = None
+    varactor: Device | None = None                     # the banks, on the kits that take them
+    coarse: Coarse | None = None
 
     @property
     def side_fingers(self) -> int:
@@ -97,13 +119,26 @@ LIFT_TABLES = {             # the trough lift: common-source resistor and trickl
     "trickle": ("pmos", DEVICE_KEYS),
 }
 LIFT_KITS = ("sky130",)
+BANK_TABLES = {             # the fine varactor bank and the binary coarse bank
+    "varactor": ("nmos", {"finger_w_um": "width", "l_um": "length", "fingers": "varactor_fingers"}),
+    "coarse": ("nmos", {"bits": "bits", "mim_side_um": "mim:width", "switch_finger_w_um": "width",
+                        "switch_l_um": "length", "switch_fingers": "fingers", "bias_l_um": "bias_resistor:length"}),
+}
+BANK_KITS = ("sky130",)
 TOP_KEYS = ("rp_ohm", "gm_rp_min", "iref_ma", "itail_ma")
-MAXIMA = {"fingers": MAX_FINGERS, "units": MAX_UNITS, "segments": MAX_SEGMENTS}
+MAXIMA = {"fingers": MAX_FINGERS, "units": MAX_UNITS, "segments": MAX_SEGMENTS,
+          "varactor_fingers": MAX_VARACTOR_FINGERS, "bits": MAX_BITS}
 
 
 def kit_tables(kit: Kit) -> dict[str, tuple[str, dict[str, str]]]:
-    """Device tables of a kit's parameter file: every kit's, and the trough lift's where the kit takes it."""
-    return {**TABLES, **LIFT_TABLES} if kit.name in LIFT_KITS else dict(TABLES)
+    """Device tables of a kit's parameter file: every kit's, the trough lift's and the banks' where the kit
+    takes them."""
+    tables = dict(TABLES)
+    if kit.name in LIFT_KITS:
+        tables.update(LIFT_TABLES)
+    if kit.name in BANK_KITS:
+        tables.update(BANK_TABLES)
+    return tables
 
 
 def load_params(path: str | Path, kit: Kit) -> CoreParams:
@@ -140,12 +175,14 @@ def parse_params(document: dict, kit: Kit, source: str = "parameters") -> CorePa
             if kind in MAXIMA:
                 values[key] = _integer(sub, key, prefix, source, MAXIMA[kind])
             else:
-                values[key] = _dimension(sub, key, prefix, source, kit, role, kind)
+                own_role, _, dimension = kind.rpartition(":")   # a key may name a role of its own
+                values[key] = _dimension(sub, key, prefix, source, kit, own_role or role, dimension)
         devices[name] = values
-    lift = {}
+    extras = {}
     if kit.name in LIFT_KITS:
-        lift = {"source_resistor": SourceResistor(**devices["source_resistor"]),
-                "trickle": Device(**devices["trickle"])}
+        extras.update(source_resistor=SourceResistor(**devices["source_resistor"]), trickle=Device(**devices["trickle"]))
+    if kit.name in BANK_KITS:
+        extras.update(varactor=Device(**devices["varactor"]), coarse=Coarse(**devices["coarse"]))
 
     params = CoreParams(
         kit=kit.name,
@@ -154,7 +191,7 @@ def parse_params(document: dict, kit: Kit, source: str = "parameters") -> CorePa
         dummy=Dummy(**devices["dummy"]),
         tail=Tail(**devices["tail"]),
         enable=Device(**devices["enable"]),
-        **lift,
+        **extras,
     )
     _check_currents(params, kit.name, source)
     return params
@@ -208,7 +245,11 @@ def _dimension(table: dict, key: str, prefix: str, source: str, kit: Kit, role: 
     name = f"{prefix}.{key}"
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParamsError(f"{source}: '{name}' must be a number, got {value!r}")
-    limits = kit.limits[role]
+    if value <= 0:
+        raise ParamsError(f"{source}: '{name}' = {value:g} um must be above zero")
+    limits = kit.limits.get(role)
+    if limits is None:
+        raise ParamsError(f"{source}: '{name}' needs the {kit.name} limits of a {role}, which the kit module lacks")
     minimum = limits.min_width if kind == "width" else limits.min_length
     if value < minimum:
         raise ParamsError(f"{source}: '{name}' = {value:g} um is below the {kit.name} {role} minimum of {minimum:g} um")

@@ -11,13 +11,14 @@ import pytest
 
 from kartank.cli import build
 from kartank.kits import load_kit
-from kartank.layout.core import CELL
+from kartank.layout.core import BANK_CELL, CELL, VARACTOR_COLUMNS, varactor_split
 from kartank.params import load_params
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 PATCHES = sorted(FAULTS.glob("*.patch"))
 KITS = ("sky130", "ihp")
+BANK_FAULTS = {"varactor_control_grounded"}      # only the SKY130 core has banks
 BUILD = """
 import sys
 from pathlib import Path
@@ -93,8 +94,9 @@ def test_every_patch_has_a_fault_entry(kit_name):
     with (ROOT / "signoff" / f"vco_{kit_name}.toml").open("rb") as handle:
         entries = tomllib.load(handle)["fault"]
     named = {entry["patch"] for entry in entries}
-    assert PATCHES
-    assert named == {str(p.relative_to(ROOT)) for p in PATCHES}
+    kit_faults = {p for p in PATCHES if kit_name == "sky130" or p.stem not in BANK_FAULTS}
+    assert PATCHES and BANK_FAULTS <= {p.stem for p in PATCHES}
+    assert named == {str(p.relative_to(ROOT)) for p in kit_faults}
     assert all((ROOT / entry).is_file() for entry in named)
     assert {entry["build"] for entry in entries} == {f"make build-{kit_name}"}
 
@@ -126,3 +128,22 @@ def test_guard_ring_spacing_cut_moves_ring_in(clean, tmp_path):
     kit, gds = clean
     assert pair_ring_gap_right(kit, gds) == 2.0
     assert pair_ring_gap_right(kit, patched_build("guard_ring_spacing_cut", kit.name, tmp_path)) == 0.2
+
+
+def ring_side_cuts(kit, gds: Path) -> int:
+    """Via1 cuts in the bank cell on the left side of its p-tap ring."""
+    bank = {c.name: c for c in gdstk.read_gds(str(gds)).cells}[BANK_CELL]
+    taps = [b for b in boxes(bank, kit.layer(kit.tap.diffusion)) if b[3] - b[1] > b[2] - b[0]]
+    side = min(taps, key=lambda b: b[0])
+    return sum(1 for b in boxes(bank, kit.layer(kit.cut(kit.metal(1)).layer))
+               if side[0] <= b[0] and b[2] <= side[2] and side[1] <= b[1] and b[3] <= side[3])
+
+
+def test_varactor_control_grounded_ties_vtune_to_the_ring(kit, params, tmp_path):
+    """The bank's ring side carries a via1 for each switch row's vss track; the patch adds one for each
+    varactor row's vtune track."""
+    _, gds, _ = build("sky130", ROOT / "params" / "core.toml", tmp_path / "clean")
+    rows = -(-len(varactor_split(params.varactor.fingers)) // VARACTOR_COLUMNS)
+    assert ring_side_cuts(kit, gds) == params.coarse.bits
+    patched = patched_build("varactor_control_grounded", "sky130", tmp_path)
+    assert ring_side_cuts(kit, patched) == params.coarse.bits + rows

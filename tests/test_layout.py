@@ -8,29 +8,37 @@ import klayout.db as db
 import pytest
 
 from kartank.layout.core import (
+    BANK_CELL,
     CELL,
+    VARACTOR_FINGERS,
     PAIR_NETS,
     PAIR_ROWS,
     PORTS,
     STRAP_GAP,
     CoreLayout,
+    MirroredColumn,
     bars_after,
     build_core,
     device_specs,
     least_finger_width,
     reference_places,
     tail_grid,
+    varactor_split,
 )
 from kartank.layout.devices import (
+    CapacitorDevice,
     Device,
     DeviceSpec,
     LayoutError,
+    Rect,
     generate,
     klayout_script,
     magic_script,
     read_devices,
+    snap_up,
 )
-from kartank.netlist import pair_source
+from kartank.layout.draw import Drawing
+from kartank.netlist import core_ports, pair_source
 from kartank.params import DUMMIES, UNITS_PER_SIDE
 
 
@@ -43,6 +51,7 @@ SCHEMATIC = {               # device cell -> schematic instances it makes up
     "kt_source_resistor": ("XRS",),     # one instance per segment, XRS0 up
 }
 LIFT_CELLS = {"kt_trickle", "kt_source_resistor"}      # the trough lift, SKY130 only
+BANK_INSTANCES = ("XV", "XS", "XC", "XRB")              # the banks, SKY130 only, drawn in the bank cell
 LABELS = {"sky130": ("met3.label", (70, 5)), "ihp": ("Metal3.text", (30, 25))}     # port text layer
 
 
@@ -53,7 +62,8 @@ def pair_letters(params) -> dict[tuple[str, str, str], str]:
 
 
 def kit_cells(kit) -> set[str]:
-    return set(SCHEMATIC) if kit.name == "sky130" else set(SCHEMATIC) - LIFT_CELLS
+    """Cells placed in kartank_core itself."""
+    return set(SCHEMATIC) | {BANK_CELL} if kit.name == "sky130" else set(SCHEMATIC) - LIFT_CELLS
 
 
 def read_core(kit, params, paths: list[Path]) -> dict:
@@ -164,12 +174,13 @@ def mos_devices(devices: dict) -> dict[str, Device]:
 
 # PORTS AND ORIGIN
 
-def test_port_labels_on_metal3(any_kit, built):
+def test_port_labels_on_metal3(any_kit, any_params, built):
     kit, top = any_kit, built["top"]
     label_layer, numbers = LABELS[kit.name]
     assert label_layer == f"{kit.metal(3)}.{kit.label_purpose}"
     assert kit.layer(label_layer) == numbers
-    assert Counter(label.text for label in top.labels) == Counter(PORTS)
+    expected = Counter(core_ports(any_params)) + (Counter({"vss": 1}) if any_params.coarse else Counter())
+    assert Counter(label.text for label in top.labels) == expected      # with banks, a vss bus either side
     metal3 = [p for p in top.polygons if (p.layer, p.datatype) == kit.layer(f"{kit.metal(3)}.drawing")]
     for label in top.labels:
         assert (label.layer, label.texttype) == numbers, label.text
@@ -394,6 +405,8 @@ def test_fingers_match_schematic(any_kit, any_params, built):
     counts = Counter(r.cell.name for r in built["top"].references)
     assert set(counts) == kit_cells(any_kit)
     for name, device in mos_devices(built["devices"]).items():
+        if name not in SCHEMATIC:
+            continue
         instances = SCHEMATIC[name]
         assert len(device.strips) - 1 == device.spec.fingers, name
         assert device.diff.height == pytest.approx(device.spec.width), name
@@ -401,7 +414,7 @@ def test_fingers_match_schematic(any_kit, any_params, built):
 
     layout = CoreLayout(any_kit, any_params, built["devices"])
     placed = [p for block in (layout.pair_block(0.0), layout.tail_block(0.0)) for row in block.rows for p in row]
-    assert Counter(p.device.spec.name for p in placed) == counts - Counter({"kt_source_resistor": 1})
+    assert Counter(p.device.spec.name for p in placed) == counts - Counter({"kt_source_resistor": 1, BANK_CELL: 2})
     for instance, (nets, fingers, width) in schematic.items():
         mine = [p.device for p in placed if (p.drain, p.gate, p.source) == nets]
         assert sum(d.spec.fingers for d in mine) == fingers, instance
@@ -409,7 +422,7 @@ def test_fingers_match_schematic(any_kit, any_params, built):
 
 
 def test_resistor_segments_match_schematic(kit, params, built_sky130):
-    resistors = schematic_resistors(built_sky130["spice"])
+    resistors = {name: r for name, r in schematic_resistors(built_sky130["spice"]).items() if name.startswith("XRS")}
     device = built_sky130["devices"]["kt_source_resistor"]
     assert [r.cell.name for r in built_sky130["top"].references].count("kt_source_resistor") == 1
     assert len(device.segments) == len(device.ends) == params.source_resistor.segments == len(resistors)
@@ -455,7 +468,8 @@ def test_both_kits_hold_the_same_core(kit, params, ihp_kit, ihp_params, builds):
     cores = {}
     for k, p in ((kit, params), (ihp_kit, ihp_params)):
         core = read_core(k, p, builds(k.name))
-        roles = {k.devices[role]: role for role in ("nmos", "pmos", "poly_resistor") if role in k.devices}
+        roles = {k.devices[role]: role for role in ("mim", "bias_resistor", "poly_resistor", "pmos", "nmos")
+                 if role in k.devices}
         lines = core["spice"].read_text().splitlines()
         instances = {}
         for line in lines:
@@ -472,14 +486,242 @@ def test_both_kits_hold_the_same_core(kit, params, ihp_kit, ihp_params, builds):
     lift = [name for name in sky130["instances"] if name == "XMTR" or name.startswith("XRS")]
     assert lift == ["XMTR", *(f"XRS{k}" for k in range(params.source_resistor.segments))]
     assert {sky130["instances"][name][1] for name in lift} == {"pmos", "poly_resistor"}
+    banks = [name for name in sky130["instances"] if name.startswith(BANK_INSTANCES)]
+    assert {sky130["instances"][name][1] for name in banks} == {"nmos", "mim", "bias_resistor"}
     common = {name: (["vss" if net == "src" else net for net in nets], role)
-              for name, (nets, role) in sky130["instances"].items() if name not in lift}
-    assert ihp["subcircuit"] == sky130["subcircuit"]
+              for name, (nets, role) in sky130["instances"].items() if name not in lift + banks}
+    controls = ["vtune", *params.coarse.bands]
+    assert ihp["subcircuit"] == [word for word in sky130["subcircuit"] if word not in controls]
     assert list(ihp["instances"]) == list(common)
     assert ihp["instances"] == common
-    assert ihp["labels"] == sky130["labels"] == set(PORTS)
-    assert sky130["cells"] == set(SCHEMATIC)
+    assert ihp["labels"] == set(PORTS)
+    assert sky130["labels"] == set(PORTS) | set(controls)
+    assert sky130["cells"] == set(SCHEMATIC) | {BANK_CELL}
     assert ihp["cells"] == set(SCHEMATIC) - LIFT_CELLS
+
+
+# BANKS
+
+def bank_devices(built) -> dict[str, list]:
+    """Devices referenced in the bank cell, by cell name."""
+    cells = {c.name: c for c in gdstk.read_gds(str(built["gds"])).cells}
+    found = {}
+    for ref in cells[BANK_CELL].references:
+        found.setdefault(ref.cell.name, []).append(ref)
+    return found
+
+
+def check_bank_sizes(kit, params, built) -> None:
+    """Each bank holds the side's varactor fingers in a few devices, each bit's switch with 2^k units of
+    fingers as wide as the schematic's, each bit's MIM column of 2^k units, and one resistor segment a unit;
+    both banks are the same cell."""
+    varactor, coarse = params.varactor, params.coarse
+    devices = built["devices"]
+    refs = bank_devices(built)
+    assert [r.cell.name for r in built["top"].references].count(BANK_CELL) == 2
+
+    varactors = [devices[r.cell.name] for name in refs if name.startswith("kt_varactor") for r in refs[name]]
+    assert sum(d.spec.fingers for d in varactors) == varactor.fingers
+    assert len(varactors) == len(varactor_split(varactor.fingers)) < varactor.fingers
+    for device in varactors:
+        assert device.spec.role == "varactor" and device.spec.length == varactor.l_um
+        assert device.diff.height == pytest.approx(varactor.finger_w_um)
+        assert len(device.strips) == device.spec.fingers + 1
+
+    for bit in range(coarse.bits):
+        (switch,) = refs[f"kt_switch{bit}"]
+        device = devices[switch.cell.name]
+        assert device.spec.fingers == coarse.switch_fingers * 2 ** bit
+        assert device.spec.length == coarse.switch_l_um
+        assert device.diff.height == pytest.approx(coarse.switch_finger_w_um)
+        assert len(device.strips) == device.spec.fingers + 1
+        (column,) = refs[f"kt_mim{bit}"]
+        mim = devices[column.cell.name]
+        assert len(mim.plates) == len(mim.top) == 2 ** bit
+        assert (mim.spec.width, mim.spec.length) == (coarse.mim_side_um, coarse.mim_side_um)
+
+    (resistor,) = refs["kt_bias_resistor"]
+    device = devices["kt_bias_resistor"]
+    assert len(device.segments) == 2 ** coarse.bits - 1
+    assert device.spec.length == coarse.bias_l_um
+    assert all(segment.width == pytest.approx(kit.limits["bias_resistor"].min_width) for segment in device.segments)
+
+
+def test_banks_take_their_sizes_from_the_parameters(kit, params, built_sky130):
+    check_bank_sizes(kit, params, built_sky130)
+
+
+@pytest.mark.parametrize("fingers, split", [
+    (156, [39, 39, 39, 39]),
+    (VARACTOR_FINGERS, [VARACTOR_FINGERS]),
+    (VARACTOR_FINGERS + 1, [21, 20]),
+    (157, [40, 39, 39, 39]),
+    (1, [1]),
+])
+def test_varactor_split(fingers, split):
+    assert varactor_split(fingers) == split
+    assert sum(split) == fingers and max(split) <= VARACTOR_FINGERS and max(split) - min(split) <= 1
+
+
+def pair_axis(built) -> int:
+    """x of the pair's axis in database units: the middle of the pair units' diffusion."""
+    refs = placed_refs(built["top"], ("kt_pair_unit",))
+    diff = built["devices"]["kt_pair_unit"].diff
+    return um((min(r.origin[0] for r in refs) + max(r.origin[0] for r in refs) + diff.x0 + diff.x1) / 2)
+
+
+def label_shape(kit, built, name: str) -> db.Box:
+    """The top cell's own metal3 rectangle under a port's label."""
+    (x, y) = next(label.origin for label in built["top"].labels if label.text == name)
+    layer = kit.layer(f"{kit.metal(3)}.drawing")
+    (shape,) = [p for p in built["top"].polygons if (p.layer, p.datatype) == layer and p.contain((x, y))]
+    (x0, y0), (x1, y1) = shape.bounding_box()
+    return db.Box(um(x0), um(y0), um(x1), um(y1))
+
+
+def check_bank_mirror(kit, built) -> None:
+    """Every shape on the outp bank's side of the outp bus, read flat from the built GDS, has its mirror image
+    about the pair's axis beyond the outn bus, and the two tank buses are mirror images too."""
+    layout = db.Layout()
+    layout.read(str(built["gds"]))
+    top = layout.top_cell()
+    axis = pair_axis(built)
+    mirror = db.Trans(db.Trans.M90, db.Vector(2 * axis, 0))
+    left, right = sorted((inst.bbox() for inst in top.each_inst() if inst.cell.name == BANK_CELL),
+                         key=lambda box: box.left)
+    assert left.right < axis < right.left
+    assert left.transformed(mirror) == right
+
+    buses = {name: label_shape(kit, built, name) for name in ("outp", "outn")}
+    assert buses["outp"].transformed(mirror) == buses["outn"]
+    assert left.left < buses["outp"].left < left.right
+    outp_side = db.Region(db.Box(left.left, left.bottom, buses["outp"].left, left.top))
+    outn_side = db.Region(db.Box(buses["outn"].right, right.bottom, right.right, right.top))
+
+    compared = 0
+    for index in layout.layer_indexes():
+        shapes = db.Region(top.begin_shapes_rec(index)).merged()
+        mine, theirs = shapes & outp_side, shapes & outn_side
+        assert (mine.transformed(mirror) ^ theirs).is_empty(), layout.get_info(index)
+        compared += not mine.is_empty()
+    assert compared >= 10
+
+
+def test_banks_mirror_about_the_pair_axis(kit, built_sky130):
+    check_bank_mirror(kit, built_sky130)
+
+
+def check_control_lines(kit, params, built) -> None:
+    """vtune and each band are labelled on one metal3 line above both banks, centred on the pair's axis."""
+    axis = pair_axis(built)
+    layout = db.Layout()
+    layout.read(str(built["gds"]))
+    left, right = sorted((inst.bbox() for inst in layout.top_cell().each_inst() if inst.cell.name == BANK_CELL),
+                         key=lambda box: box.left)
+    for name in ["vtune", *params.coarse.bands]:
+        box = label_shape(kit, built, name)
+        assert left.left <= box.left < left.right and right.left < box.right <= right.right, name
+        assert box.left + box.right == 2 * axis and box.bottom > max(left.top, right.top), name
+
+
+def test_control_lines_span_both_banks(kit, params, built_sky130):
+    check_control_lines(kit, params, built_sky130)
+
+
+# BANKS AWAY FROM THE COMMITTED SIZES
+
+# Varactor units a side, MIM side, switch finger width and fingers a unit, pair finger width and source
+# resistor length. The first two are banks the sizing engine wrote.
+OTHER_BANKS = {
+    "engine_latest": (76, 6.0, 5.17, 9, 3.21, 0.66),
+    "engine_earlier": (84, 5.0, 4.69, 7, 3.21, 0.56),
+    "small": (41, 4.0, 4.0, 3, 2.6, 0.78),
+    "large": (200, 8.0, 5.2, 12, 3.6, 0.66),
+    "tall_units_narrow_switches": (40, 8.0, 4.0, 12, 3.6, 0.56),
+}
+
+
+def bank_params(params, case: str):
+    varactors, side, switch_width, switch_fingers, pair_width, source_length = OTHER_BANKS[case]
+    return replace(
+        params,
+        pair=replace(params.pair, finger_w_um=pair_width),
+        source_resistor=replace(params.source_resistor, l_um=source_length),
+        varactor=replace(params.varactor, fingers=varactors),
+        coarse=replace(params.coarse, mim_side_um=side, switch_finger_w_um=switch_width,
+                       switch_fingers=switch_fingers),
+    )
+
+
+@pytest.fixture(scope="module", params=list(OTHER_BANKS))
+def other_bank(request, kit, params, tmp_path_factory):
+    """The SKY130 core built with one bank of OTHER_BANKS, its parameters and the read-back devices."""
+    changed = bank_params(params, request.param)
+    folder = tmp_path_factory.mktemp(f"bank_{request.param}")
+    gds = build_core(kit, changed, folder)
+    top = {c.name: c for c in gdstk.read_gds(str(gds)).cells}[CELL]
+    devices = read_devices(kit, folder / "devices" / "devices.gds", device_specs(kit, changed))
+    return changed, {"gds": gds, "top": top, "devices": devices}
+
+
+def test_other_banks_take_their_sizes(kit, other_bank):
+    changed, built = other_bank
+    check_bank_sizes(kit, changed, built)
+
+
+def test_other_banks_mirror_about_the_pair_axis(kit, other_bank):
+    check_bank_mirror(kit, other_bank[1])
+
+
+def test_other_banks_span_the_control_lines(kit, other_bank):
+    check_control_lines(kit, *other_bank)
+
+
+def column_of_plates(plates: list[tuple[float, float]]) -> MirroredColumn:
+    """A MIM column of bottom plates 4 um wide at the given heights, placed unmoved."""
+    rects = [Rect(0.0, y0, 4.0, y1) for y0, y1 in plates]
+    box = Rect(0.0, plates[0][0], 5.0, plates[-1][1])
+    device = CapacitorDevice(DeviceSpec("kt_mim_test", "mim", 4.0, 4.0, len(plates)), gdstk.Cell("kt_mim_test"),
+                             rects, rects, Rect(4.5, box.y0, 5.0, box.y1), box)
+    return MirroredColumn(device, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("least, height", [
+    (2.0, 2.0),             # on the first plate
+    (-1.0, 0.2),            # below the column: the first plate's lowest place
+    (4.8, 4.8),             # the first plate's highest place
+    (4.805, 6.4),           # just past it: the second plate
+    (5.5, 6.4),             # in the gap between two units
+    (11.0, 11.0),           # the second plate's highest place
+    (11.1, 12.6),           # on the second plate's top edge: the third plate
+    (17.2, 17.2),           # the last plate's highest place
+    (17.3, 17.6),           # just past it: wholly above the column
+    (25.0, 25.0),
+])
+def test_landing_height_keeps_vias_off_the_gaps(least, height):
+    column = column_of_plates([(0.0, 5.0), (6.2, 11.2), (12.4, 17.4)])
+    assert column.landing_height(least, 0.2) == pytest.approx(height)
+
+
+@pytest.mark.parametrize("width", [round(10 + 0.005 * k, 3) for k in range(12)])
+def test_tap_ring_cuts_keep_their_pitch(kit, width):
+    """Cuts along a ring piece keep one pitch whatever the ring's size on the grid, so that a first cut on
+    the half grid does not round the spacing below the rule."""
+    cell = gdstk.Cell("ring")
+    Drawing(kit, cell).tap_ring(Rect(0.0, 0.0, width, width + 0.005), 0.5, "p")
+    for cut, _ in kit.tap.contacts:
+        layer = kit.layer(cut.layer)
+        pitch = um(snap_up(cut.size + cut.space))
+        rows: dict[tuple[str, int], list[int]] = {}
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) == layer:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                rows.setdefault(("y", um(y0)), []).append(um(x0))
+                rows.setdefault(("x", um(x0)), []).append(um(y0))
+        runs = [sorted(starts) for starts in rows.values() if len(starts) > 2]
+        assert runs, cut.layer
+        for starts in runs:
+            assert {b - a for a, b in zip(starts, starts[1:])} == {pitch}, cut.layer
 
 
 # DEVICE GENERATION AND READ-BACK
@@ -494,9 +736,12 @@ def test_magic_script_gencell_lines(kit, params):
         values = dict(zip(words[3::2], words[4::2]))
         assert float(values["w"]) == spec.width
         assert float(values["l"]) == spec.length
-        assert int(values["nx" if spec.role == "poly_resistor" else "nf"]) == spec.fingers
+        if spec.role == "mim":          # a column of units, plates joined along it
+            assert (values["nx"], int(values["ny"])) == ("1", spec.fingers)
+            continue
+        assert int(values["nx" if spec.role.endswith("resistor") else "nf"]) == spec.fingers
         assert values["guard"] == "0"
-    assert {spec.role for spec in specs} == {"nmos", "pmos", "poly_resistor"}
+    assert {spec.role for spec in specs} == {"nmos", "pmos", "poly_resistor", "varactor", "mim", "bias_resistor"}
 
 
 def fake_device(kit, path: Path) -> Path:
@@ -511,6 +756,30 @@ def fake_device(kit, path: Path) -> Path:
     library.add(cell)
     library.write_gds(str(path))
     return path
+
+
+def fake_column(kit, path: Path, units: int) -> Path:
+    """A MIM column: a metal3 bottom plate and a metal4 top plate a unit, and the bottom plates' strip."""
+    cell = gdstk.Cell("kt_fake_mim")
+    met3, met4 = kit.layer("met3.drawing"), kit.layer("met4.drawing")
+    for k in range(units):
+        y = 7.1 * k
+        cell.add(gdstk.rectangle((0, y), (7.36, y + 5.9), layer=met3[0], datatype=met3[1]))
+        cell.add(gdstk.rectangle((0.4, y + 0.4), (5.5, y + 5.5), layer=met4[0], datatype=met4[1]))
+    cell.add(gdstk.rectangle((6.84, 0), (7.36, 7.1 * units - 1.2), layer=met4[0], datatype=met4[1]))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(path))
+    return path
+
+
+def test_read_capacitor_column(kit, tmp_path):
+    gds = fake_column(kit, tmp_path / "fake.gds", 2)
+    column = read_devices(kit, gds, [DeviceSpec("kt_fake_mim", "mim", 5.5, 5.5, 2)])["kt_fake_mim"]
+    assert len(column.plates) == len(column.top) == 2
+    assert column.strip.x0 == pytest.approx(6.84)
+    with pytest.raises(LayoutError, match="kt_fake_mim: 2 bottom plates for 4 units"):
+        read_devices(kit, gds, [DeviceSpec("kt_fake_mim", "mim", 5.5, 5.5, 4)])
 
 
 def test_read_devices_strip_count(kit, tmp_path):

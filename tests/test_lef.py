@@ -148,3 +148,13 @@ def test_missing_gds_fails(kit, tmp_path):
 def test_committed_lef_matches_build(any_kit, builds):
     _, _, lef = builds(any_kit.name)
     assert lef.read_text() == (ROOT / "lef" / any_kit.name / "kartank_core.lef").read_text()
+
+
+def test_sky130_abstract_has_the_bank_pins(kit, params, builds):
+    _, _, lef = builds("sky130")
+    _, pins, _ = parse_lef(lef.read_text())
+    for name in ["vtune", *params.coarse.bands]:
+        assert pins[name]["DIRECTION"] == "INPUT" and pins[name]["USE"] == "SIGNAL", name
+        assert {layer for layer, _ in pins[name]["rects"]} == {kit.metal(3)}, name
+    assert len(pins["vss"]["rects"]) == 2                # a bus either side of the pair
+    assert list(pins) == ["outp", "outn", "ctap", "vtune", *params.coarse.bands, "en", "ibias", "vdd", "vss"]

@@ -7,9 +7,12 @@ import pytest
 
 from kartank.params import (
     GM_RP_MIN,
+    MAX_BITS,
     MAX_FINGERS,
     MAX_SEGMENTS,
     MAX_UNITS,
+    MAX_VARACTOR_FINGERS,
+    Coarse,
     Device,
     ParamsError,
     SourceResistor,
@@ -84,6 +87,16 @@ def test_committed_file_holds_the_trough_lift_on_sky130_only(kit, ihp_kit):
     assert ihp.source_resistor is None and ihp.trickle is None
 
 
+def test_committed_file_holds_the_banks_on_sky130_only(document, kit, ihp_kit):
+    sky130, ihp = load_params(COMMITTED, kit), load_params(COMMITTED, ihp_kit)
+    assert sky130.varactor == Device(**document["sky130"]["varactor"])
+    assert sky130.coarse == Coarse(**document["sky130"]["coarse"])
+    bits = sky130.coarse.bits
+    assert [sky130.coarse.units(bit) for bit in range(bits)] == [2 ** bit for bit in range(bits)]
+    assert sky130.coarse.bands == [f"band{bit}" for bit in range(bits)]
+    assert ihp.varactor is None and ihp.coarse is None
+
+
 def test_totals(kit):
     params = load_params(COMMITTED, kit)
     assert params.side_fingers == 4 * params.pair.fingers
@@ -104,6 +117,11 @@ DIMENSIONS = [
     ("sky130.trickle.finger_w_um", "pmos", "min_width"),
     ("sky130.trickle.l_um", "pmos", "min_length"),
     ("sky130.source_resistor.l_um", "poly_resistor", "min_length"),
+    ("sky130.varactor.finger_w_um", "nmos", "min_width"),
+    ("sky130.varactor.l_um", "nmos", "min_length"),
+    ("sky130.coarse.switch_finger_w_um", "nmos", "min_width"),
+    ("sky130.coarse.switch_l_um", "nmos", "min_length"),
+    ("sky130.coarse.bias_l_um", "bias_resistor", "min_length"),
 ]
 
 
@@ -121,7 +139,7 @@ def test_dimension_at_kit_minimum_passes(document, kit, tmp_path, dotted, role, 
 
 
 FINGERS = ["sky130.pair.fingers", "sky130.dummy.fingers", "sky130.tail.fingers", "sky130.enable.fingers",
-           "sky130.trickle.fingers"]
+           "sky130.trickle.fingers", "sky130.coarse.switch_fingers"]
 
 
 @pytest.mark.parametrize("dotted", FINGERS)
@@ -147,6 +165,47 @@ def test_segments_out_of_range_fail(document, kit, tmp_path, count):
 def test_segments_at_range_ends_pass(document, kit, tmp_path, count):
     params = load(changed(document, "sky130.source_resistor.segments", count), kit, tmp_path)
     assert params.source_resistor.segments == count
+
+
+@pytest.mark.parametrize("dotted, count", [
+    ("sky130.varactor.fingers", 0),
+    ("sky130.varactor.fingers", MAX_VARACTOR_FINGERS + 1),
+    ("sky130.coarse.bits", 0),
+    ("sky130.coarse.bits", MAX_BITS + 1),
+])
+def test_bank_counts_out_of_range_fail(document, kit, tmp_path, dotted, count):
+    with pytest.raises(ParamsError, match=dotted.replace(".", r"\.")):
+        load(changed(document, dotted, count), kit, tmp_path)
+
+
+@pytest.mark.parametrize("dotted, count", [
+    ("sky130.varactor.fingers", 1),
+    ("sky130.varactor.fingers", MAX_VARACTOR_FINGERS),
+    ("sky130.coarse.bits", 1),
+    ("sky130.coarse.bits", MAX_BITS),
+])
+def test_bank_counts_at_range_ends_pass(document, kit, tmp_path, dotted, count):
+    params = load(changed(document, dotted, count), kit, tmp_path)
+    table, key = dotted.split(".")[1:]
+    assert getattr(getattr(params, table), key) == count
+
+
+def test_varactor_count_past_the_finger_maximum_passes(document, kit, tmp_path):
+    assert MAX_VARACTOR_FINGERS > MAX_FINGERS
+    params = load(changed(document, "sky130.varactor.fingers", MAX_FINGERS + 1), kit, tmp_path)
+    assert params.varactor.fingers == MAX_FINGERS + 1
+
+
+@pytest.mark.parametrize("side", [0.0, -5.5, 1.99])
+def test_mim_side_below_the_generators_least_fails(document, kit, tmp_path, side):
+    """The kit module reads the MIM's least side, 2 um, from the kit's Magic generator."""
+    assert kit.limits["mim"].min_width == 2.0
+    with pytest.raises(ParamsError, match=r"sky130\.coarse\.mim_side_um"):
+        load(changed(document, "sky130.coarse.mim_side_um", side), kit, tmp_path)
+
+
+def test_mim_side_at_the_generators_least_passes(document, kit, tmp_path):
+    assert load(changed(document, "sky130.coarse.mim_side_um", 2.0), kit, tmp_path).coarse.mim_side_um == 2.0
 
 
 def units(document, ref_units, out_units):
@@ -226,7 +285,8 @@ def test_rp_just_above_zero_passes(document, kit, tmp_path):
 
 
 # FILE FAULTS
-@pytest.mark.parametrize("dotted", ["sky130.pair.finger_width_um", "sky130.extra", "nokit"])
+@pytest.mark.parametrize("dotted", ["sky130.pair.finger_width_um", "sky130.extra", "nokit", "sky130.coarse.units",
+                                    "sky130.varactor.finger_width_um"])
 def test_unknown_key_fails(document, kit, tmp_path, dotted):
     item = {"rp_ohm": 450.0} if dotted == "nokit" else 1
     with pytest.raises(ParamsError, match=rf"unknown key '{dotted}'"):
@@ -235,7 +295,8 @@ def test_unknown_key_fails(document, kit, tmp_path, dotted):
 
 @pytest.mark.parametrize("dotted", ["sky130.tail.out_units", "sky130.rp_ohm", "sky130.enable", "sky130",
                                     "sky130.source_resistor", "sky130.trickle", "sky130.source_resistor.segments",
-                                    "sky130.trickle.l_um"])
+                                    "sky130.trickle.l_um", "sky130.varactor", "sky130.coarse", "sky130.varactor.fingers",
+                                    "sky130.coarse.bias_l_um", "sky130.coarse.mim_side_um"])
 def test_missing_key_fails(document, kit, tmp_path, dotted):
     variant = copy.deepcopy(document)
     *tables, key = dotted.split(".")
@@ -256,14 +317,19 @@ def test_missing_key_fails(document, kit, tmp_path, dotted):
     ("sky130.source_resistor.segments", 2.0, "integer"),
     ("sky130.source_resistor.l_um", "1.4", "number"),
     ("sky130.trickle", 1, "table"),
+    ("sky130.varactor", 1, "table"),
+    ("sky130.varactor.fingers", 156.0, "integer"),
+    ("sky130.coarse.bits", True, "integer"),
+    ("sky130.coarse.mim_side_um", "5.5", "number"),
+    ("sky130.coarse.bias_l_um", [54.26], "number"),
 ])
 def test_wrong_type_fails(document, kit, tmp_path, dotted, item, kind):
     with pytest.raises(ParamsError, match=rf"'{dotted}' must be an? {kind}"):
         load(changed(document, dotted, item), kit, tmp_path)
 
 
-# TROUGH LIFT ON IHP
-@pytest.mark.parametrize("table", ["source_resistor", "trickle"])
+# TROUGH LIFT AND BANKS ON IHP
+@pytest.mark.parametrize("table", ["source_resistor", "trickle", "varactor", "coarse"])
 def test_trough_lift_table_on_ihp_fails(document, ihp_kit, tmp_path, table):
     variant = changed(document, f"ihp.{table}", copy.deepcopy(document["sky130"][table]))
     with pytest.raises(ParamsError, match=rf"unknown key 'ihp\.{table}'"):

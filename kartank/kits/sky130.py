@@ -39,6 +39,7 @@ DEVICES = {
     "varactor": "sky130_fd_pr__nfet_01v8",       # inversion mode, body on vss
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "poly_resistor": "sky130_fd_pr__res_high_po_5p73",     # the common-source resistor, widest fixed width
+    "bias_resistor": "sky130_fd_pr__res_xhigh_po_0p35",    # each coarse unit's floating node to ctap
 }
 
 SUPPLY = Supply(1.8, 1.62, 1.98)
@@ -111,6 +112,8 @@ def load(root: Path) -> Kit:
         "nmos": generator_limits(generators, DEVICES["nmos"], paths["generators"]),
         "pmos": generator_limits(generators, DEVICES["pmos"], paths["generators"]),
         "poly_resistor": poly_limits(generator_limits(generators, DEVICES["poly_resistor"], paths["generators"])),
+        "bias_resistor": poly_limits(generator_limits(generators, DEVICES["bias_resistor"], paths["generators"])),
+        "mim": generator_limits(generators, DEVICES["mim"], paths["generators"]),
     }
 
     model_lib = paths["model_lib"]

@@ -12,7 +12,8 @@ import gdstk
 from kartank.kits import GRID, Kit
 
 TIMEOUT_S = 300
-RESISTOR_ROLES = ("poly_resistor",)
+RESISTOR_ROLES = ("poly_resistor", "bias_resistor")
+CAPACITOR_ROLES = ("mim",)
 
 
 class LayoutError(RuntimeError):
@@ -22,10 +23,10 @@ class LayoutError(RuntimeError):
 @dataclass(frozen=True)
 class DeviceSpec:
     name: str               # cell name in the assembled layout
-    role: str               # kit device role: nmos, pmos, poly_resistor
+    role: str               # kit device role: nmos, pmos, poly_resistor, bias_resistor, mim
     width: float            # um, per finger or segment
     length: float           # um
-    fingers: int            # or a resistor's segments
+    fingers: int            # or a resistor's segments, or a capacitor's units in a column
 
 
 @dataclass(frozen=True)
@@ -83,16 +84,33 @@ class ResistorDevice:
     box: Rect               # every layer
 
 
+@dataclass
+class CapacitorDevice:
+    """A generated column of MIM units, their top plates joined and their bottom plates joined, in the cell's
+    own coordinates."""
+
+    spec: DeviceSpec
+    cell: gdstk.Cell
+    plates: list[Rect]      # bottom plate of each unit on metal 3, bottom to top
+    top: list[Rect]         # top plate of each unit on metal 4, bottom to top
+    strip: Rect             # the bottom plates' contact strip on metal 4, right of the top plates
+    box: Rect               # every layer
+
+
 def magic_script(kit: Kit, specs: list[DeviceSpec], gds_name: str) -> str:
     lines = []
     for spec in specs:
         model = kit.devices[spec.role]
-        count = f"nx {spec.fingers}" if spec.role in RESISTOR_ROLES else f"nf {spec.fingers}"
+        if spec.role in CAPACITOR_ROLES:
+            sizes = f"nx 1 ny {spec.fingers}"     # a column, top and bottom plates joined along it
+        elif spec.role in RESISTOR_ROLES:
+            sizes = f"nx {spec.fingers} m 1 guard 0"
+        else:
+            sizes = f"nf {spec.fingers} m 1 guard 0"
         lines += [
             f"load {spec.name}",
             "box 0 0 0 0",
-            f"magic::gencell sky130::{model} {spec.name}_0 w {spec.width:g} l {spec.length:g} "
-            f"{count} m 1 guard 0",
+            f"magic::gencell sky130::{model} {spec.name}_0 w {spec.width:g} l {spec.length:g} {sizes}",
         ]
     lines += ["load kartank_devices", "box 0 0 0 0"]
     for i, spec in enumerate(specs):
@@ -246,7 +264,7 @@ def _add(cell: gdstk.Cell, kit: Kit, layer: str, r: Rect) -> None:
 
 # READ-BACK
 
-def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Device | ResistorDevice]:
+def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Device | ResistorDevice | CapacitorDevice]:
     library = gdstk.read_gds(str(gds))
     cells = {c.name: c for c in library.cells}
     metal1 = kit.layer(f"{kit.metal(1)}.drawing")
@@ -254,6 +272,9 @@ def read_devices(kit: Kit, gds: Path, specs: list[DeviceSpec]) -> dict[str, Devi
     for spec in specs:
         if spec.role in RESISTOR_ROLES:
             devices[spec.name] = _read_resistor(kit, cells, spec, gds)
+            continue
+        if spec.role in CAPACITOR_ROLES:
+            devices[spec.name] = _read_capacitor(kit, cells, spec, gds)
             continue
         cell, flat, d = _device_cell(kit, cells, spec, gds)
         strips, top, bottom = [], [], []
@@ -295,6 +316,32 @@ def _read_resistor(kit: Kit, cells: dict[str, gdstk.Cell], spec: DeviceSpec, gds
         ends.append((mine[0], mine[1]))
     (x0, y0), (x1, y1) = flat.bounding_box()
     return ResistorDevice(spec, cell, segments, ends, Rect(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def _read_capacitor(kit: Kit, cells: dict[str, gdstk.Cell], spec: DeviceSpec, gds: Path) -> CapacitorDevice:
+    """A column of units: one bottom plate each on metal 3, and on metal 4 a top plate each, the spine that
+    joins them, and beside them the strip that contacts and joins the bottom plates."""
+    cell, flat = _flat_cell(cells, spec, gds)
+    plates = sorted(_merged(flat, kit.layer(f"{kit.metal(3)}.drawing")), key=lambda r: r.y0)
+    if len(plates) != spec.fingers:
+        raise LayoutError(f"{spec.name}: {len(plates)} bottom plates for {spec.fingers} units")
+    if len({(round(r.width, 3), round(r.height, 3)) for r in plates}) != 1:
+        raise LayoutError(f"{spec.name}: the units' bottom plates differ in size")
+    upper = []
+    for polygon in flat.polygons:
+        if (polygon.layer, polygon.datatype) == kit.layer(f"{kit.metal(4)}.drawing"):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            upper.append(Rect(snap(x0), snap(y0), snap(x1), snap(y1)))
+    top = sorted((r for r in upper if r.width > spec.width / 2), key=lambda r: r.y0)
+    if len(top) != spec.fingers:
+        raise LayoutError(f"{spec.name}: {len(top)} top plates for {spec.fingers} units")
+    beside = [r for r in upper if r.x0 >= max(t.x1 for t in top)]
+    if not beside:
+        raise LayoutError(f"{spec.name}: no bottom plate contact beside the top plates")
+    strip = Rect(min(r.x0 for r in beside), min(r.y0 for r in beside), max(r.x1 for r in beside),
+                 max(r.y1 for r in beside))
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    return CapacitorDevice(spec, cell, plates, top, strip, Rect(snap(x0), snap(y0), snap(x1), snap(y1)))
 
 
 def _flat_cell(cells: dict[str, gdstk.Cell], spec: DeviceSpec, gds: Path) -> tuple[gdstk.Cell, gdstk.Cell]:

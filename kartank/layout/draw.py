@@ -77,7 +77,9 @@ class Drawing:
         usable = length - 2 * (end + c.space)
         n = max(1, int((usable - c.size) // pitch) + 1)
         span = (n - 1) * pitch + c.size
-        start = (piece.x0 if along_x else piece.y0) + (length - span) / 2
+        # Snap the first cut alone: a start on the half grid rounds each cut its own way otherwise, and the
+        # pitch then alternates a grid step below and above the cut spacing.
+        start = snap((piece.x0 if along_x else piece.y0) + (length - span) / 2)
         for i in range(n):
             a = snap(start + i * pitch)
             if along_x:
