@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import time
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
@@ -16,14 +17,16 @@ from kartank.kits import Kit
 from kartank.layout.core import PAIR_NETS, TAIL_NETS, least_finger_width
 from kartank.params import UNITS_PER_SIDE, ParamsError
 from kartank.spec import Spec
+from kartank.spice import SpiceError, run
 from kartank.spiral import Geometry, Spiral, SpiralError
 from kartank.tables import BODY_BIAS_V, TEMPERATURES, TRICKLE_LENGTHS_UM, Curve, Tables, TableError, mos_devices
+from kartank.wiring import Wiring
 
 # ENGINE RULES
 GM_RP_MIN = 3.0                 # differential tank resistance with the pair's gds, at the gm point
-# The pair is sized for 6% more, because the tables' reference device has 5 um fingers and a narrower
-# finger reads less gm: 4.6% less with 2.88 um fingers on SKY130 in the operating-point check of
-# `kartank bias`.
+# The pair is sized for 6% more, a margin for the tables' gm against the operating-point check of
+# `kartank bias`, which once read 4.6% less for narrow SKY130 fingers before the tables took the
+# pair's own finger width.
 GM_RP_SIZING = 1.06 * GM_RP_MIN
 HEADROOM_MIN_V = 0.05           # vdd - Vgs(I/2) - I Rs - Vdsat(tail) at zero swing
 OVERLAP_MIN = 0.30              # of the step between adjacent codes
@@ -64,6 +67,9 @@ BIAS_OHM = 100e3                # floating node of each coarse unit to ctap
 # On SKY130 the bias resistors also tie the disabled tank to ground through every switch that is on, and
 # the trickle must hold the tank up against them, so they are raised there.
 BIAS_OHM_RAISED = {"sky130": 400e3}
+BANK_KITS = ("sky130",)         # kits whose core draws the banks, so that the core file carries them
+SWITCH_FINGER_UM = 5.0          # coarse switch fingers as wide as the switch table's reference device
+BIAS_FIT_UM = (20.0, 80.0)      # body lengths at which the bias resistor's model is read for its straight line
 VARACTOR_UNITS = tuple(range(4, 301, 4))
 MIM_SIDES_UM = tuple(np.round(np.arange(4.0, 30.01, 0.5), 2))
 SWITCH_Q = (15.0, 30.0, 60.0)   # on-state Q of a coarse unit at its worst point
@@ -288,6 +294,7 @@ class Design:
     banks: Banks
     source: SourceResistor | None = None    # the pair's sources on vss through it (SKY130)
     trickle: Trickle | None = None          # feeds ctap while en is low (SKY130)
+    wiring: Wiring | None = None            # the tank nets' wiring, from the last layout's extraction
 
     @property
     def current_ma(self) -> float:
@@ -309,11 +316,12 @@ class Devices:
     @classmethod
     def at(cls, tables: Tables, kit: Kit, point: Point, design: "Design") -> "Devices":
         trickle = design.trickle
-        pair = tables.mos("pair", design.pair.l_um, point.process, point.temp_c)
+        pair = tables.pair(design.pair.l_um, point.process, point.temp_c, design.pair.finger_w_um)
         body = None
         if design.source is not None:
+            plain = tables.mos("pair", design.pair.l_um, point.process, point.temp_c)
             biased = tables.mos("pair_body", design.pair.l_um, point.process, point.temp_c)
-            body = Body(pair, biased, BODY_BIAS_V[kit.name])
+            body = Body(plain, biased, BODY_BIAS_V[kit.name])
         return cls(pair,
                    tables.mos("tail", design.tail.l_um, point.process, point.temp_c),
                    tables.varactor(point.process, point.temp_c),
@@ -418,6 +426,15 @@ def source_volts(kit: Kit, design: Design, point: Point, pair_a: float | None = 
     """Mean voltage of the pair's joined sources: the pair's whole current through Rs."""
     current = design.itail_ma * 1e-3 if pair_a is None else pair_a
     return current * source_ohm(kit, design.source, point)
+
+
+def operating_common(kit: Kit, design: Design, devices: "Devices", point: Point, pair_a: float | None = None) -> float:
+    """ctap at the en-high operating point, at zero swing: the pair's Vgs at half its current, raised by the
+    body effect of its sources on Rs, and I Rs."""
+    current = design.itail_ma * 1e-3 if pair_a is None else pair_a
+    source_v = source_volts(kit, design, point, current)
+    vgs = devices.pair.at_current(current / 2 / design.pair.width_um)["vgs_v"]
+    return vgs + (float(devices.body(source_v)) if devices.body is not None else 0.0) + source_v
 
 
 def weak_current(curve: Curve, vgs) -> np.ndarray:
@@ -811,15 +828,27 @@ def _varactor_unit(table, vtune: np.ndarray, common: float, amplitude_v: float, 
     return averaged
 
 
+def wiring_unit(wiring: Wiring | None, mim_side_um, switch_w_um, bits: int = BITS):
+    """Wiring beside one coarse unit's MIM and on its floating node, nothing before a layout exists."""
+    if wiring is None:
+        return 0.0, 0.0
+    return wiring.plate_f(mim_side_um), wiring.node_f(switch_w_um, bits)
+
+
+def wiring_tank(wiring: Wiring | None, varactors) -> float:
+    return wiring.differential_f(varactors) if wiring is not None else 0.0
+
+
 def coarse_unit(kit: Kit, devices: Devices, banks: Banks, point: Point, common: float,
-                f_hz: float) -> tuple[complex, complex, float]:
-    """Admittance of one coarse unit on and off, and the share of the tank swing on its floating node
-    when off."""
+                f_hz: float, wiring: Wiring | None = None) -> tuple[complex, complex, float]:
+    """Admittance of one coarse unit on and off, with its share of the extracted wiring, and the share of
+    the tank swing on its floating node when off."""
     mim = kit.extras["mim"]
     omega = 2 * math.pi * f_hz
-    c_mim = mim.capacitance(banks.mim_side_um, banks.mim_side_um, point.metal)
+    plate, node = wiring_unit(wiring, banks.mim_side_um, banks.switch_w_um, banks.bits)
+    c_mim = mim.capacitance(banks.mim_side_um, banks.mim_side_um, point.metal) + plate
     c_node = coff_f_per_um(devices.switch, common) * banks.switch_w_um + \
-        mim.bottom_f(banks.mim_side_um, banks.mim_side_um, point.metal)
+        mim.bottom_f(banks.mim_side_um, banks.mim_side_um, point.metal) + node
     ron = devices.switch.ron_ohm_um(point.vdd) / banks.switch_w_um
     y_mim = 1j * omega * c_mim
     y_off = 1j * omega * c_node + 1 / banks.bias_ohm
@@ -906,13 +935,16 @@ def common_capacitance(kit: Kit, design: Design, devices: Devices, coil: Coil, p
     levels = np.arange(0.0, point.vdd + EDGE_GRID_V, 4 * EDGE_GRID_V)
     mim = kit.extras["mim"]
     c_mim = mim.capacitance(banks.mim_side_um, banks.mim_side_um, point.metal)
+    wiring = design.wiring
+    wired = (wiring.tank_ff + wiring.varactor_ff * banks.varactors) * 1e-15 \
+        + banks.units * wiring.plate_f(banks.mim_side_um) if wiring is not None else 0.0
     total = []
     for level in levels:
         unit_c, _ = varactor_unit(devices, np.array([vtune]), float(level), 0.0, point.vdd)
         values = devices.pair.at_vgs(min(max(level, devices.pair.vgs[0]), devices.pair.vgs[-1]))
         pair = design.pair.width_um * (values["cgg_f_per_um"] - values["cgd_f_per_um"] + values["cdb_f_per_um"])
         node = banks.varactors * float(unit_c[0]) + spec.load_ff * 1e-15 + pair + banks.units * c_mim \
-            + 2 * coil.oxide_f
+            + 2 * coil.oxide_f + wired
         total.append(2 * node)
     tail = devices.tail.at_vgs(devices.tail.vgs[-1])
     drain = design.tail.out_width_um * tail["cdb_f_per_um"]
@@ -973,7 +1005,7 @@ def falling_edge(kit: Kit, design: Design, devices: Devices, point: Point, level
     bias = 2 * design.banks.units / design.banks.bias_ohm
     amplitude_v, rp, c_diff = state["amplitude_v"], state["rp_ohm"], state["c_f"]
     nodes = np.arange(0.0, state["common_v"] + 0.2, 2 * EDGE_GRID_V)
-    swings = np.linspace(0.0, 1.05 * amplitude_v, EDGE_AMPLITUDES)
+    swings = np.linspace(0.0, max(1.05 * amplitude_v, 2 * EDGE_GRID_V), EDGE_AMPLITUDES)     # also a state at rest
     common, swing = (grid.ravel() for grid in np.meshgrid(nodes, swings, indexing="ij"))
     lifted = Lifted(devices.pair, width, rs, swing, devices.body)
     source = lifted.sources(common, np.full(lifted.swing.shape, state["source_v"]))
@@ -1054,12 +1086,12 @@ def frequency_grid(kit: Kit, design: Design, devices: Devices, coil: Coil, point
     unit_c, unit_g = varactor_unit(devices, vtune, common, amplitude_v, point.vdd, varactor_loss)
     fixed = coil.oxide_f + pair_c + banks.varactors * unit_c / 2
     guess = float(resonance(coil, fixed.mean() + 2e-13))
-    y_on, y_off, _ = coarse_unit(kit, devices, banks, point, common, guess)
+    y_on, y_off, _ = coarse_unit(kit, devices, banks, point, common, guess, design.wiring)
     omega = 2 * math.pi * guess
     codes = np.arange(banks.codes)
     on = np.array([banks.units_on(code) for code in codes], dtype=float)
     bank = (on * y_on + (banks.units - on) * y_off) / 2
-    load = kit_load(spec)
+    load = kit_load(spec) + wiring_tank(design.wiring, banks.varactors)
     capacitance = fixed[None, :] + load + (bank.imag / omega)[:, None]
     f = resonance(coil, capacitance)
     g = coil_conductance(coil, f) + banks.varactors * unit_g[None, :] / 2 + bank.real[:, None]
@@ -1092,7 +1124,7 @@ def evaluate_point(kit: Kit, design: Design, devices: Devices, point: Point, spe
     # OPERATING POINT, THE PAIR'S SOURCES AT I RS
     source_v = source_volts(kit, design, point)
     op = devices.pair.at_current(pair_a / 2 / width)
-    vcm_op = op["vgs_v"] + source_v
+    vcm_op = operating_common(kit, design, devices, point)
     tail_density = pair_a / design.tail.out_width_um
     tail_vdsat = devices.tail.at_current(tail_density)["vdsat_v"]
     headroom = float(headroom_v(point.vdd, op["vgs_v"], source_v, tail_vdsat))
@@ -1142,7 +1174,7 @@ def evaluate_point(kit: Kit, design: Design, devices: Devices, point: Point, spe
     a_max, rp_max, f_max = float(state_amplitude[i, k]), float(run["rp"][i, k]), float(run["f"][i, k])
 
     # STRESS, WITH VTUNE AT BOTH RAILS
-    _, _, share = coarse_unit(kit, devices, banks, point, common, f_max)
+    _, _, share = coarse_unit(kit, devices, banks, point, common, f_max, design.wiring)
     peak, trough = state_common + state_amplitude / 2, state_common - state_amplitude / 2
     stresses = [state_amplitude, peak, point.vdd - trough[:, -1]]     # pair; varactor gate to vtune at vdd
     if devices.varactor.has_vdd:
@@ -1273,8 +1305,7 @@ def _running(kit: Kit, tables: Tables, design: Design, spec: Spec, point: Point,
     devices = Devices.at(tables, kit, point, design)
     coil = coil_at(design.spiral, kit, point)
     width, pair_a = design.pair.width_um, design.itail_ma * 1e-3
-    ac = frequency_grid(kit, design, devices, coil, point, spec,
-                        devices.pair.at_current(pair_a / 2 / width)["vgs_v"] + source_volts(kit, design, point), 0.0,
+    ac = frequency_grid(kit, design, devices, coil, point, spec, operating_common(kit, design, devices, point), 0.0,
                         vtune=vtune)
     a, common = amplitude(devices.pair, width, pair_a, float(np.median(ac["rp"])), point.vdd,
                           source_ohm(kit, design.source, point), devices.body)
@@ -1341,13 +1372,28 @@ def size_tail(kit: Kit, tables: Tables, spec: Spec, itail_ma: float) -> Mirror:
     return Mirror(max(finger, least), fingers, l_um, REF_UNITS, out_units)
 
 
+PAIR_PASSES = 3                 # sizings of the pair at the finger width the last one gave
+
+
 def size_pair(kit: Kit, tables: Tables, spec: Spec, itail_ma: float, rp_ohm: float, tail: Mirror,
               pair_l: float, source: SourceResistor | None = None) -> Pair:
     """Narrowest pair of the given length with gm Rp at the gm point and the headroom rule, which counts
-    the lift I Rs of a common-source resistor at each point's resistor corner."""
+    the lift I Rs of a common-source resistor at each point's resistor corner. The device is read at its
+    own finger width, so the pair is sized again at the width each pass gives, until it holds."""
+    pair = _size_pair(kit, tables, spec, itail_ma, rp_ohm, tail, pair_l, source, PAIR_FINGER_W_UM[kit.name])
+    for _ in range(PAIR_PASSES - 1):
+        again = _size_pair(kit, tables, spec, itail_ma, rp_ohm, tail, pair_l, source, pair.finger_w_um)
+        if again == pair:
+            break
+        pair = again
+    return pair
+
+
+def _size_pair(kit: Kit, tables: Tables, spec: Spec, itail_ma: float, rp_ohm: float, tail: Mirror,
+               pair_l: float, source: SourceResistor | None, finger_w_um: float) -> Pair:
     half = itail_ma * 1e-3 / 2
     hot = gm_point(spec)
-    gm_curve = tables.mos("pair", pair_l, hot.process, hot.temp_c)
+    gm_curve = tables.pair(pair_l, hot.process, hot.temp_c, finger_w_um)
 
     density = gm_curve.columns["id_a_per_um"]
     # gm/Id falls as the density rises, so the widest density that still meets the gm rule sets the width
@@ -1361,7 +1407,7 @@ def size_pair(kit: Kit, tables: Tables, spec: Spec, itail_ma: float, rp_ohm: flo
     # tail Vdsat)
     width_room = 0.0
     for point in (headroom_point(spec), hot):
-        curve = tables.mos("pair", pair_l, point.process, point.temp_c)
+        curve = tables.pair(pair_l, point.process, point.temp_c, finger_w_um)
         tail_curve = tables.mos("tail", tail.l_um, point.process, point.temp_c)
         tail_vdsat = tail_curve.at_current(itail_ma * 1e-3 / tail.out_width_um)["vdsat_v"]
         lift = itail_ma * 1e-3 * source_ohm(kit, source, point)
@@ -1420,9 +1466,10 @@ def _bank_grid(kit: Kit, tables: Tables, spec: Spec, design: Design, point: Poin
     lossy_c, _ = varactor_unit(devices, vtune, common, amplitude_v, supply, loss_setting=True)
     mim = kit.extras["mim"]
     omega = 2 * math.pi * spec.band.centre_ghz * 1e9
-    c_mim = np.array([mim.capacitance(side, side, point.metal) for side in MIM_SIDES_UM])[grid.sides]
+    plate, node = wiring_unit(design.wiring, np.asarray(MIM_SIDES_UM)[grid.sides], grid.switch_w)
+    c_mim = np.array([mim.capacitance(side, side, point.metal) for side in MIM_SIDES_UM])[grid.sides] + plate
     bottom = np.array([mim.bottom_f(side, side, point.metal) for side in MIM_SIDES_UM])[grid.sides]
-    c_node = coff_f_per_um(devices.switch, common) * grid.switch_w + bottom
+    c_node = coff_f_per_um(devices.switch, common) * grid.switch_w + bottom + node
     ron = devices.switch.ron_ohm_um(point.vdd) / grid.switch_w
     y_mim = 1j * omega * c_mim
     y_off = 1j * omega * c_node + 1 / bias_ohm(kit)
@@ -1432,7 +1479,7 @@ def _bank_grid(kit: Kit, tables: Tables, spec: Spec, design: Design, point: Poin
     bank = ((on * unit_on[:, None] + ((1 << BITS) - 1 - on) * unit_off[:, None]) / 2)[..., None]
     counts = grid.counts[:, None, None]
     base = coil.oxide_f + pair_c + kit_load(spec)
-    cap = base + counts * unit_c / 2 + bank.imag / omega
+    cap = base + wiring_tank(design.wiring, counts) + counts * unit_c / 2 + bank.imag / omega
     f = resonance(coil, cap)
     lossy = resonance(coil, cap + counts * (lossy_c - unit_c) / 2)
     g = coil_conductance(coil, f) + counts * unit_g / 2 + bank.real
@@ -1526,12 +1573,14 @@ def search_banks(kit: Kit, tables: Tables, spec: Spec, design: Design, states: d
 
 
 def size_design(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: float, pair_l: float,
-                doubt_pct: float, rp_guess: float, source: SourceResistor | None = None) -> Design:
+                doubt_pct: float, rp_guess: float, source: SourceResistor | None = None,
+                wiring: Wiring | None = None) -> Design:
     """Pair, tail, banks and, with a common-source resistor, the trickle for one spiral, tail current, pair
     length and Rs, repeated until the swing the banks were chosen for settles."""
     tail = size_tail(kit, tables, spec, itail_ma)
     pair = size_pair(kit, tables, spec, itail_ma, rp_guess, tail, pair_l, source)
-    design = Design(spiral, itail_ma, pair, tail, Banks(VARACTOR_UNITS[0], MIM_SIDES_UM[0], 1.0), source)
+    design = Design(spiral, itail_ma, pair, tail, Banks(VARACTOR_UNITS[0], MIM_SIDES_UM[0], 1.0), source,
+                    wiring=wiring)
     states = {}
     for point in points(spec):
         devices = Devices.at(tables, kit, point, design)
@@ -1542,9 +1591,8 @@ def size_design(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: 
         design = replace(design, banks=search_banks(kit, tables, spec, design, states, doubt_pct))
         hot = gm_point(spec)
         devices = Devices.at(tables, kit, hot, design)
-        op = devices.pair.at_current(itail_ma * 1e-3 / 2 / design.pair.width_um)
         coil = coil_at(spiral, kit, hot)
-        vcm = op["vgs_v"] + source_volts(kit, design, hot)
+        vcm = operating_common(kit, design, devices, hot)
         ac = frequency_grid(kit, design, devices, coil, hot, spec, vcm, 0.0)
         run = frequency_grid(kit, design, devices, coil, hot, spec, *states[hot.name])
         lossy = frequency_grid(kit, design, devices, coil, hot, spec, *states[hot.name], varactor_loss=True)
@@ -1558,8 +1606,7 @@ def size_design(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: 
         for point in points(spec):
             devices = Devices.at(tables, kit, point, resized)
             coil = coil_at(spiral, kit, point)
-            source_v = source_volts(kit, resized, point)
-            vcm = devices.pair.at_current(itail_ma * 1e-3 / 2 / resized.pair.width_um)["vgs_v"] + source_v
+            vcm = operating_common(kit, resized, devices, point)
             grid = frequency_grid(kit, resized, devices, coil, point, spec, vcm, 0.0)
             a, common = amplitude(devices.pair, resized.pair.width_um, itail_ma * 1e-3,
                                   float(np.median(grid["rp"])), point.vdd, source_ohm(kit, source, point),
@@ -1611,13 +1658,13 @@ def next_source(kit: Kit, evaluation: "Evaluation") -> SourceResistor:
 
 
 def lifted(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: float, pair_l: float, doubt_pct: float,
-           rp_guess: float) -> tuple[Evaluation, Evaluation | None]:
+           rp_guess: float, wiring: Wiring | None = None) -> tuple[Evaluation, Evaluation | None]:
     """One candidate sized and judged. On a kit with the trough lift, it is first sized with the pair's
     sources on vss, then with Rs, resized up to LIFT_TRIES times until its stress lies within
     LIFT_TOLERANCE_V under its target. The design with the least Rs that meets the target is returned, or
     the last one tried where none does, beside the design without Rs."""
-    bare = evaluate(kit, tables, spec, size_design(kit, tables, spec, spiral, itail_ma, pair_l, doubt_pct, rp_guess),
-                    doubt_pct)
+    bare = evaluate(kit, tables, spec, size_design(kit, tables, spec, spiral, itail_ma, pair_l, doubt_pct, rp_guess,
+                                                   wiring=wiring), doubt_pct)
     if kit.name not in LIFT_KITS:
         return bare, None
     figure = max(bare.figures, key=lambda item: item.stress_v)
@@ -1625,7 +1672,7 @@ def lifted(kit: Kit, tables: Tables, spec: Spec, spiral: Spiral, itail_ma: float
     source = resistor_for(kit, max(excess, 0.0) / (itail_ma * 1e-3), figure.point)
     chosen = None
     for _ in range(LIFT_TRIES):
-        design = size_design(kit, tables, spec, spiral, itail_ma, pair_l, doubt_pct, rp_guess, source)
+        design = size_design(kit, tables, spec, spiral, itail_ma, pair_l, doubt_pct, rp_guess, source, wiring)
         evaluation = evaluate(kit, tables, spec, design, doubt_pct, with_edges=False)
         worst = max(evaluation.figures, key=lambda item: item.stress_v)
         slack = lift_target(kit, design, worst.point) - worst.stress_v
@@ -1651,9 +1698,10 @@ class Result:
     seconds: float
     unsolved: list[str] = field(default_factory=list)     # candidates the engine could not solve, and why
     bare: Evaluation | None = None      # the same spiral and current sized with the pair's sources on vss
+    tank_bench: dict | None = None      # the state and predictions that the tank bench compares with
 
 
-def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
+def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral, wiring: Wiring | None = None) -> Result:
     """Spirals in order of their Rp; for each, tail currents from the least that the amplitude row asks
     for, upward. The first design that meets every row, stretch rows included, is taken. Otherwise the
     search goes on for TRIES_AFTER_FALLBACK more spirals once a design meets every binding row, and ends
@@ -1713,7 +1761,7 @@ def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
         while CURRENT_STEP_MA - 1e-9 <= current <= top_ma + 1e-9 and tried < DESIGN_TRIES:
             tried += 1
             try:
-                result, bare = lifted(kit, tables, spec, spiral, round(current, 3), pair_l, doubt, rp_guess)
+                result, bare = lifted(kit, tables, spec, spiral, round(current, 3), pair_l, doubt, rp_guess, wiring)
             except SizingError as error:
                 unsolved.append(f"{spiral.geometry.turns} turns, {spiral.geometry.outer_um:g} um, "
                                 f"{current:.3g} mA: {error}")
@@ -1722,7 +1770,8 @@ def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
                 best, best_bare = result, bare
             if result.passed:
                 return Result(kit.name, spec, judged(kit, tables, spec, result), tried,
-                              time.process_time() - started, unsolved, bare)
+                              time.process_time() - started, unsolved, bare, tank_bench(kit, tables, spec,
+                                                                                        result.design))
             if not result.unmet("binding") and spirals_after is None:
                 spirals_after = 0
             # only the amplitude and phase-noise rows improve with more current
@@ -1732,7 +1781,28 @@ def size(kit: Kit, tables: Tables, spec: Spec, base: Spiral) -> Result:
     if best is None:
         raise SizingError(f"{kit.name}: no design could be solved ({tried} tried); first: {unsolved[0]}")
     return Result(kit.name, spec, judged(kit, tables, spec, best), tried, time.process_time() - started, unsolved,
-                  best_bare)
+                  best_bare, tank_bench(kit, tables, spec, best.design))
+
+
+def tank_bench(kit: Kit, tables: Tables, spec: Spec, design: Design) -> dict:
+    """The tank bench's state, the code and vtune nearest the middle of the band at tt, with the engine's ac
+    resonance there and the spiral model's series resistance and oxide capacitance to substrate at each
+    process's corner, 27 C and the nominal supply, where signoff runs the bench."""
+    code, vtune, _ = middle_of_band(kit, tables, design, spec, "tt")
+    corners = []
+    for process, metal in PROCESS_METAL.items():
+        point = Point(process, metal, 27.0, spec.supply.nominal_v)
+        devices = Devices.at(tables, kit, point, design)
+        coil = coil_at(design.spiral, kit, point)
+        common = operating_common(kit, design, devices, point)
+        grid = frequency_grid(kit, design, devices, coil, point, spec, common, 0.0, vtune=[vtune])
+        corners.append({
+            "process": process, "metal_res": metal, "metal_cap": metal, "temp_c": point.temp_c, "vdd": point.vdd,
+            "f_ac_ghz": float(grid["f"][code, 0]) / 1e9, "ctap_v": common,
+            "spiral_series_ohm": coil.series_ohm,
+            "spiral_oxide_ff": coil_model.capacitance(design.spiral, kit, metal).total_f * 1e15,
+        })
+    return {"code": code, "vtune_v": vtune, "corners": corners}
 
 
 def judged(kit: Kit, tables: Tables, spec: Spec, evaluation: Evaluation) -> Evaluation:
@@ -1776,6 +1846,8 @@ def to_json(result: Result, kit: Kit) -> dict:
         "pushing_mhz_v": evaluation.pushing,
         "points": [_figures_json(figure) for figure in evaluation.figures],
         "without_lift": _bare_json(result.bare),
+        "tank_bench": result.tank_bench,
+        "wiring": asdict(design.wiring) if design.wiring is not None else None,
     }
 
 
@@ -1856,6 +1928,7 @@ def core_table(result: Result, kit: Kit) -> str:
         f"l_um = {l_um:g}",
         f"fingers = {fingers}",
         *_lift_lines(design, kit.name),
+        *_bank_lines(kit, design),
     ]) + "\n"
 
 
@@ -1871,6 +1944,59 @@ def _lift_lines(design: Design, kit_name: str) -> list[str]:
                   f"l_um = {design.trickle.l_um:g}",
                   f"fingers = {design.trickle.fingers}"]
     return lines
+
+
+def _bank_lines(kit: Kit, design: Design) -> list[str]:
+    if kit.name not in BANK_KITS:
+        return []
+    banks, unit = design.banks, tables_varactor.unit(kit)
+    fingers = switch_fingers(banks.switch_w_um)
+    return ["", f"[{kit.name}.varactor]",
+            f"finger_w_um = {unit.finger_w_um:g}",
+            f"l_um = {unit.l_um:g}",
+            f"fingers = {banks.varactors * unit.fingers}               # a side, one unit each",
+            "", f"[{kit.name}.coarse]",
+            f"bits = {banks.bits}",
+            f"mim_side_um = {banks.mim_side_um:g}           # each unit; bit k holds 2^k units a side",
+            f"switch_finger_w_um = {snap_up(banks.switch_w_um / fingers):g}",
+            f"switch_l_um = {kit.limits['nmos'].min_length:g}",
+            f"switch_fingers = {fingers}          # a unit",
+            f"bias_l_um = {bias_length_um(kit, banks.bias_ohm):g}           # body of each unit's bias resistor, "
+            f"{banks.bias_ohm / 1e3:g} kohm at tt 27 C"]
+
+
+def switch_fingers(width_um: float) -> int:
+    """Fingers of one coarse unit's switch, each about as wide as the switch table's reference device."""
+    return max(1, round(width_um / SWITCH_FINGER_UM))
+
+
+def bias_length_um(kit: Kit, ohm: float) -> float:
+    """Body length of the kit's bias resistor that reads `ohm` at tt and 27 C: its model is read at two
+    lengths by an operating point, and the straight line through them is solved."""
+    model = kit.devices["bias_resistor"]
+    lines = ["* kartank bias resistor length", kit.spice_models("tt"), ".temp 27"]
+    for k, length in enumerate(BIAS_FIT_UM):
+        lines += [f"V{k} a{k} 0 0.1", f"X{k} a{k} 0 0 {model} l={length:g}"]
+    lines += [".control", "set num_threads=1", "op",
+              *(f"let ohm{k} = 0.1 / (-i(v{k}))" for k in range(len(BIAS_FIT_UM))),
+              f"print {' '.join(f'ohm{k}' for k in range(len(BIAS_FIT_UM)))}",
+              "quit", ".endc", ".end"]
+    output = run("\n".join(lines) + "\n", kit, "bias_resistor")
+    found = {}
+    for k in range(len(BIAS_FIT_UM)):
+        match = re.search(rf"^ohm{k}\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)
+        if not match:
+            raise SpiceError(f"ngspice printed no resistance of {model} at l = {BIAS_FIT_UM[k]:g} um")
+        found[k] = float(match.group(1))
+    slope = (found[1] - found[0]) / (BIAS_FIT_UM[1] - BIAS_FIT_UM[0])
+    if slope <= 0:
+        raise SizingError(f"{model} does not grow with its length ({found[0]:.4g} and {found[1]:.4g} ohm)")
+    length = BIAS_FIT_UM[0] + (ohm - found[0]) / slope
+    least = kit.limits["bias_resistor"].min_length
+    if length < least:
+        raise SizingError(f"a {ohm / 1e3:g} kohm bias resistor would be {length:.3g} um long, below the {model} "
+                          f"least length of {least:g} um")
+    return round(length, 2)
 
 
 def core_file(results: list[tuple[Result, Kit]]) -> str:
@@ -1900,8 +2026,8 @@ def describe(result: Result, kit: Kit) -> str:
         f"{kit.devices['mim']} ({mim.capacitance(banks.mim_side_um, banks.mim_side_um) * 1e15:.1f} fF) and a "
         f"{banks.switch_w_um:g} um {kit.devices['nmos']} switch, off node to ctap through "
         f"{banks.bias_ohm / 1e3:g} kohm",
-        f"load {result.spec.load_ff:g} fF on each output; {result.tried} designs tried in "
-        f"{result.seconds:.1f} s of CPU",
+        f"load {result.spec.load_ff:g} fF on each output; {wiring_line(design.wiring)}",
+        f"{result.tried} designs tried in {result.seconds:.1f} s of CPU",
         "",
         "| point | reached (GHz) | margin below, above (%) | needed (%) | overlap | gm Rp | headroom (V) | "
         "amplitude (mV) | stress (V) | phase noise (dBc/Hz) | current (mA) |",
@@ -1965,8 +2091,7 @@ def running_state(kit: Kit, design: Design, devices: Devices, point: Point, spec
     coil = coil_at(design.spiral, kit, point)
     width = design.pair.width_um
     rs = source_ohm(kit, design.source, point)
-    common = devices.pair.at_current(design.itail_ma * 1e-3 / 2 / width)["vgs_v"] + \
-        source_volts(kit, design, point)
+    common = operating_common(kit, design, devices, point)
     pair_a = design.itail_ma * 1e-3 - 2 * design.banks.units_on(code) * common / design.banks.bias_ohm
     a = 0.0
     for _ in range(ITERATIONS + 1):
@@ -1982,6 +2107,15 @@ def running_state(kit: Kit, design: Design, devices: Devices, point: Point, spec
             "trough_v": common - a / 2, "rp_ohm": float(grid["rp"][code, 0]), "c_f": float(grid["c"][code, 0])}
 
 
+def wiring_line(wiring: Wiring | None) -> str:
+    if wiring is None:
+        return "no wiring of the tank nets counted (no extracted layout of this kit's banks yet)"
+    return (f"wiring from the last extraction: {wiring.tank_ff:g} fF on each tank node and {wiring.varactor_ff:g} fF "
+            f"to vtune for each varactor unit, {wiring.between_ff:g} fF between them; beside each MIM unit "
+            f"{wiring.plate_ff:g} fF per um of its side; on each floating node {wiring.node_ff:g} fF a bit and "
+            f"{wiring.switch_ff:g} fF per um of switch a unit")
+
+
 def load_design(path: Path, base: Spiral) -> Design:
     """The design a sizing record holds, its spiral drawn with the base spiral's settings."""
     try:
@@ -1995,8 +2129,16 @@ def load_design(path: Path, base: Spiral) -> Design:
                       Banks(**{key: record["banks"][key]
                                for key in ("varactors", "mim_side_um", "switch_w_um", "bits", "bias_ohm")}),
                       SourceResistor(source["l_um"], source["segments"]) if source else None,
-                      Trickle(**{key: trickle[key] for key in ("finger_w_um", "l_um", "fingers")}) if trickle else None)
+                      Trickle(**{key: trickle[key] for key in ("finger_w_um", "l_um", "fingers")}) if trickle else None,
+                      _wiring_record(record["wiring"]))
     except OSError as error:
         raise SizingError(f"can't read sizing record {path}: {error.strerror}") from None
     except (ValueError, KeyError, TypeError) as error:
         raise SizingError(f"sizing record {path} is garbled: {error!r}") from None
+
+
+def _wiring_record(entry: dict | None) -> Wiring | None:
+    if entry is None:
+        return None
+    return Wiring(**{key: float(entry[key]) for key in ("tank_ff", "varactor_ff", "between_ff", "plate_ff",
+                                                        "node_ff", "switch_ff")})

@@ -42,6 +42,9 @@ W_UM = FINGER_W_UM * FINGERS
 
 TAIL_LENGTHS_UM = {"sky130": (0.5, 0.8, 1.0), "ihp": (0.5, 1.0)}
 TRICKLE_LENGTHS_UM = {"sky130": (4.0,)}     # the long PMOS that holds the disabled tank up
+# A copy of the pair with narrow fingers, because the threshold rises as a finger narrows and the sized
+# pair's fingers lie between this width and the reference's; the engine interpolates in 1/W between them.
+NARROW_FINGER_UM = 2.5
 # A copy of the pair with its body below its source, for the threshold's rise where the pair's sources sit
 # on a resistor
 BODY_BIAS_V = {"sky130": 0.2}
@@ -106,10 +109,15 @@ TABLE_LINE = re.compile(r"^table (\S+) (\S+)((?: \S+)*)\s*$", re.M)
 @dataclass(frozen=True)
 class MosDevice:
     name: str               # "pair_0.15", "tail_0.8"
-    role: str               # "pair", "pair_body", "tail" or "trickle"
+    role: str               # "pair", "pair_body", "pair_narrow", "tail" or "trickle"
     kit_role: str           # "nmos" or "pmos"
     l_um: float
     body_v: float = 0.0     # source above the body
+    finger_w_um: float = FINGER_W_UM
+
+    @property
+    def w_um(self) -> float:
+        return self.finger_w_um * FINGERS
 
 
 def mos_devices(kit: Kit) -> list[MosDevice]:
@@ -119,6 +127,8 @@ def mos_devices(kit: Kit) -> list[MosDevice]:
     devices = [MosDevice(f"pair_{pair_l:g}", "pair", "nmos", pair_l)]
     if kit.name in BODY_BIAS_V:
         devices.append(MosDevice(f"pair_{pair_l:g}_body", "pair_body", "nmos", pair_l, BODY_BIAS_V[kit.name]))
+    devices.append(MosDevice(f"pair_{pair_l:g}_narrow", "pair_narrow", "nmos", pair_l,
+                             finger_w_um=NARROW_FINGER_UM))
     devices += [MosDevice(f"tail_{l:g}", "tail", "pmos", l) for l in TAIL_LENGTHS_UM[kit.name]]
     devices += [MosDevice(f"trickle_{l:g}", "trickle", "pmos", l) for l in TRICKLE_LENGTHS_UM.get(kit.name, ())]
     return devices
@@ -134,8 +144,8 @@ def _probe(kit: Kit, instance: str, kit_role: str, parameter: str) -> str:
 
 
 def _instance(kit: Kit, name: str, drain: str, gate: str, source: str, kit_role: str, l_um: float,
-              bulk: str | None = None) -> str:
-    return instance_line(kit, Instance(name, drain, gate, source, bulk or source, kit_role, FINGER_W_UM, l_um,
+              bulk: str | None = None, finger_w_um: float = FINGER_W_UM) -> str:
+    return instance_line(kit, Instance(name, drain, gate, source, bulk or source, kit_role, finger_w_um, l_um,
                                        FINGERS))
 
 
@@ -176,7 +186,8 @@ def mos_deck(kit: Kit, process: str, temp_c: float) -> str:
             ends = (source, node) if device.kit_role == "nmos" else (node, source)
             lines.append(f"{ammeter} {ends[0]} {ends[1]} 0")
             lines.append(_instance(kit, instance, node, node if copy == "diode" else base + gate, "0",
-                                   device.kit_role, device.l_um, f"b{index}" if device.body_v else None))
+                                   device.kit_role, device.l_um, f"b{index}" if device.body_v else None,
+                                   device.finger_w_um))
             saved.append(f"i({ammeter.lower()})")
         saved += [_probe(kit, f"X{index}diode", device.kit_role, parameter)
                   for terms in INTERNALS[kit.name].values() for parameter, _ in terms]
@@ -221,7 +232,7 @@ def mos_parse(output: str, kit: Kit, process: str, temp_c: float) -> dict:
         columns = {}
         for quantity, (column, per_width) in COLUMNS.items():
             values = _column(printed, device.name, quantity, len(points), where)
-            columns[column] = values / W_UM if per_width else values
+            columns[column] = values / device.w_um if per_width else values
         start = usable_from(columns["id_a_per_um"], columns["gm_s_per_um"], columns["gds_s_per_um"])
         if len(points) - start < MIN_ROWS:
             raise TableError(f"{where}: {device.name} holds {len(points) - start} rows above "
@@ -232,6 +243,7 @@ def mos_parse(output: str, kit: Kit, process: str, temp_c: float) -> dict:
             "role": device.role,
             "model": kit.devices[device.kit_role],
             "l_um": device.l_um,
+            "finger_w_um": device.finger_w_um,
             "vgs_v": points[start:].tolist(),
             **{name: values.tolist() for name, values in columns.items()},
         }
@@ -559,6 +571,13 @@ class Tables:
         return self._lookup(("mos", role, float(l_um), process, float(temp_c)), entry,
                             lambda: curve(entry.data, role, l_um, f"{self.kit} {process} {temp_c:g} C"))
 
+    def pair(self, l_um: float, process: str, temp_c: float, finger_w_um: float) -> Curve:
+        """The pair at its own finger width, between the reference and the narrow copy in 1/W."""
+        entry = self.entry("mos", process, temp_c)
+        return self._lookup(("pair", float(l_um), process, float(temp_c), round(float(finger_w_um), 6)), entry,
+                            lambda: finger_curve(self.mos("pair", l_um, process, temp_c),
+                                                 self.mos("pair_narrow", l_um, process, temp_c), finger_w_um))
+
     def switch(self, process: str, temp_c: float) -> Switch:
         entry = self.entry("switch", process, temp_c)
         return self._lookup(("switch", process, float(temp_c)), entry,
@@ -744,6 +763,32 @@ def curve(data: dict, role: str, l_um: float, label: str) -> Curve:
             return Curve(device, device["vgs_v"], f"{role} L {l_um:g} um {label}")
     lengths = ", ".join(f"{device['l_um']:g}" for device in devices.values() if device["role"] == role)
     raise TableError(f"the {label} tables hold no {role} device at L {l_um:g} um (they hold L {lengths or 'none'})")
+
+
+FINGER_SPAN = (NARROW_FINGER_UM, 6.0)    # finger widths the interpolation serves
+
+
+def finger_curve(wide: Curve, narrow: Curve, finger_w_um: float) -> Curve:
+    """A curve at a finger width from the reference fingers and the narrow copy, each column linear in
+    1/W at each Vgs the two share, the current in its logarithm."""
+    if not FINGER_SPAN[0] - 1e-9 <= finger_w_um <= FINGER_SPAN[1] + 1e-9:
+        raise TableError(f"a pair finger of {finger_w_um:g} um lies outside the {FINGER_SPAN[0]:g} to "
+                         f"{FINGER_SPAN[1]:g} um that the tables serve")
+    share = (1 / finger_w_um - 1 / FINGER_W_UM) / (1 / NARROW_FINGER_UM - 1 / FINGER_W_UM)
+    start = max(wide.vgs[0], narrow.vgs[0])
+    keep_wide, keep_narrow = wide.vgs >= start - 1e-9, narrow.vgs >= start - 1e-9
+    if not np.allclose(wide.vgs[keep_wide], narrow.vgs[keep_narrow]):
+        raise TableError(f"{wide.label} and {narrow.label} were swept over different grids")
+    device = {}
+    for name in wide.columns:
+        a, b = wide.columns[name][keep_wide], narrow.columns[name][keep_narrow]
+        if name == "id_a_per_um":
+            device[name] = np.exp(np.log(a) + share * (np.log(b) - np.log(a)))
+        else:
+            device[name] = a + share * (b - a)
+    device["gm_id_per_v"] = device["gm_s_per_um"] / device["id_a_per_um"]
+    label = wide.label.replace("pair ", f"pair of {finger_w_um:g} um fingers ", 1)
+    return Curve(device, wide.vgs[keep_wide], label)
 
 
 class Switch:

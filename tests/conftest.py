@@ -116,7 +116,7 @@ def all_tables():
 @pytest.fixture(scope="session")
 def sized(all_tables):
     """The engine's design of the default specification for a kit, sized once per session."""
-    from kartank import sizing, spiral
+    from kartank import sizing, spiral, wiring
     from kartank.spec import load_spec
 
     done = {}
@@ -125,6 +125,7 @@ def sized(all_tables):
         if kit.name not in done:
             spec = load_spec(ROOT / "specs" / "ism_2g4.toml", kit.name)
             base = spiral.load_spiral(ROOT / "params" / "spiral.toml", kit.name)
-            done[kit.name] = sizing.size(kit, all_tables(kit), spec, base)
+            done[kit.name] = sizing.size(kit, all_tables(kit), spec, base,
+                                         wiring.load(ROOT / "params" / "wiring.toml", kit.name))
         return done[kit.name]
     return get

@@ -32,8 +32,7 @@ def engine_state(kit, tables, result, point, vtune, **options):
     design = result.evaluation.design
     devices = sizing.Devices.at(tables, kit, point, design)
     coil = sizing.coil_at(design.spiral, kit, point)
-    vcm = devices.pair.at_current(design.itail_ma * 1e-3 / 2 / design.pair.width_um)["vgs_v"] + \
-        sizing.source_volts(kit, design, point)
+    vcm = sizing.operating_common(kit, design, devices, point)
     grid = sizing.frequency_grid(kit, design, devices, coil, point, result.spec, vcm, 0.0, vtune=[vtune], **options)
     f = float(grid["f"][CODE, 0])
     q = float(grid["rp"][CODE, 0] * 2 * np.pi * f * grid["c"][CODE, 0])
@@ -84,12 +83,8 @@ def operating(any_kit, sized):
                                        ("cold", result.spec.temperature.low_c))}
 
 
-def test_gm_rp_against_the_operating_point(operating, request):
+def test_gm_rp_against_the_operating_point(operating):
     result, points = operating
-    if result.kit == "sky130":
-        request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            "kartank:miss:sky130_gm_rp_narrow_fingers: the tables' 5 um reference fingers read 5.2% more gm than "
-            "the sized pair's 2.6 um fingers")))
     row = next(item for item in result.evaluation.rows if item.name == "gm_rp")
     assert points["hot"].gm_rp == approx(row.value, rel=BIAS_TOLERANCE, abs=0)
 
@@ -125,12 +120,7 @@ PUSHING_TOLERANCE = {"ihp": {"rel": 0.5, "abs": 0}, "sky130": {"rel": 0, "abs": 
 PUSHING_CYCLES = 60
 
 
-def test_pushing_against_two_transients(any_kit, all_tables, sized, request):
-    if any_kit.name == "sky130":
-        request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            "kartank:miss:sky130_pushing_second_check: at the middle of the band (code 0, vtune 0.225 V) the "
-            "engine's only supply dependence is the median Rp over the codes, and the transients' comes from "
-            "what the engine leaves out")))
+def test_pushing_against_two_transients(any_kit, all_tables, sized):
     result = sized(any_kit)
     design, spec = result.evaluation.design, result.spec
     tables = all_tables(any_kit)
