@@ -2,12 +2,16 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 KITS := sky130 ihp
+BENCH_KITS := sky130
 BUILDS := $(addprefix build-,$(KITS))
 CONFIGS := $(foreach kit,$(KITS),signoff/vco_$(kit).toml)
+EXTRACTED := sky130
+MISMATCH := 4
 
 SPEC := specs/ism_2g4.toml
 OUT := build
 CORE := params/core.toml
+BENCH_CORE ?= 0
 
 .PHONY: all build $(BUILDS) tables size bench-size test pytest signoff clean
 
@@ -21,8 +25,20 @@ $(BIN)/kartank: pyproject.toml
 
 build: $(BUILDS)
 
-$(BUILDS): build-%: $(BIN)/kartank
+# The SKY130 build also writes the merged extraction that signoff simulates. kartank extract exits with 4
+# where signoff extract finds that the layout does not match its schematic. No merged netlist is left then,
+# and the build goes on, so that signoff's lvs reports a broken layout (a fault build's) instead of the build
+# stopping. Any other failure of the extraction stops the build.
+$(BUILDS): build-%: $(BIN)/kartank | $(OUT)/%/sizing.json
 	$(BIN)/kartank build --out build --kit $*
+	@if [ -n "$(filter $*,$(EXTRACTED))" ]; then $(BIN)/kartank extract --out build --kit $*; status=$$?; \
+	if [ $$status -eq $(MISMATCH) ]; then echo "make build-$*: the layout does not match its schematic, so no merged netlist is written"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi; fi
+	$(if $(filter $*,$(BENCH_KITS)),$(BIN)/kartank benches --out build --kit $*)
+
+# The benches compare their figures with the engine's sizing record, so a build without one sizes first.
+$(OUT)/%/sizing.json: | $(BIN)/kartank
+	$(MAKE) size
 
 tables: $(BIN)/kartank
 	$(BIN)/kartank tables --out build
@@ -34,10 +50,10 @@ size: $(BIN)/kartank
 	if [ $$status -eq 3 ]; then echo "make size: rows predicted unmet (listed above); the build goes on"; \
 	elif [ $$status -ne 0 ]; then exit $$status; fi
 
-# A benchmark, not a test: one sizing of the default specification on one core, with the tables built or
-# reused first; it prints the CPU seconds of each kit's search beside the designs tried
+# A benchmark, not a test: one sizing of the default specification on one core (BENCH_CORE), with the
+# tables built or reused first; it prints the CPU seconds of each kit's search beside the designs tried
 bench-size: tables
-	@taskset -c 0 $(BIN)/kartank size $(SPEC) --out build --brief; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 3 ]
+	@taskset -c $(BENCH_CORE) $(BIN)/kartank size $(SPEC) --out build --brief; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 3 ]
 
 pytest: $(BIN)/kartank
 	$(BIN)/python -m pytest -q

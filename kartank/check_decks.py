@@ -6,21 +6,19 @@ import numpy as np
 
 from kartank import spiral as coil_model
 from kartank import tables_varactor
+from kartank.benches import VTUNE_OHM, VTUNE_SHUNT_F
 from kartank.kits import Kit, KitError, ihp, sky130
+from kartank.measure import MeasureError
+from kartank.measure import resonance as impedance_resonance
 from kartank.netlist import Instance, instance_line
 from kartank.params import UNITS_PER_SIDE
-from kartank.sizing import ENABLE, Design, Point, SizingError
+from kartank.sizing import ENABLE, SWITCH_FINGER_UM, Design, Point, SizingError
 from kartank.spec import Spec
 from kartank.spice import SpiceError, corner_header
 
 # The engine's own check decks: the sized tank and core with the kit's devices, the spiral model and an
-# ideal tail or reference current, for ac and transient runs. They stand in for the benches until the
-# bench generator exists.
-SWITCH_FINGER_UM = 5.0      # switch fingers as wide as the switch table's reference device
-# vtune is driven through a resistor with a shunt capacitor on the node, as a loop filter would; 1 us
-# is long beside every run, so the node holds its operating-point value within a few mV
-VTUNE_OHM = 10e3
-VTUNE_SHUNT_F = 100e-12
+# ideal tail or reference current, for ac and transient runs. They check the engine against the schematic
+# of its own design; the benches run the extracted core under signoff.
 EDGE_NS = 0.1               # rise and fall time of en
 SERIES = re.compile(r"^series (\w+)((?: \S+)+)\s*$", re.M)
 
@@ -91,6 +89,21 @@ def tank_lines(kit: Kit, design: Design, point: Point, spec: Spec, code: int, vt
             lines.append(instance_line(kit, Instance(f"XS{side}{bit}", node, f"band{bit}", "0", "0", "nmos",
                                                      round(width / fingers, 4), l_um, fingers)))
             lines.append(f"Rb{side}{bit} {node} ctap {banks.bias_ohm / units:g}")
+    return lines + wiring_lines(design)
+
+
+def wiring_lines(design: Design) -> list[str]:
+    """The extraction's wiring of the tank nets as the engine counts it, so that the decks see the same tank."""
+    wiring = design.wiring
+    if wiring is None:
+        return []
+    lines = ["* WIRING", f"Cwire outp outn {wiring.between_ff:g}f"]
+    for side in ("p", "n"):
+        lines += [f"Cwire{side} out{side} 0 {wiring.tank_ff:g}f",
+                  f"Ctune{side} out{side} vtune {wiring.varactor_ff * design.banks.varactors:g}f"]
+        for bit in range(design.banks.bits):
+            plate, node = wiring.bit_f(bit, design.banks.mim_side_um, design.banks.switch_w_um)
+            lines += [f"Cplate{side}{bit} out{side} x{side}{bit} {plate:g}", f"Cnode{side}{bit} x{side}{bit} 0 {node:g}"]
     return lines
 
 
@@ -160,26 +173,12 @@ def read_series(output: str, names=("f", "zr", "zi")) -> dict[str, np.ndarray]:
 
 
 def resonance(series: dict[str, np.ndarray]) -> tuple[float, float]:
-    """Zero-phase frequency nearest the impedance peak, and Q from the -3 dB bandwidth of |Z|."""
-    f, z = series["f"], series["zr"] + 1j * series["zi"]
-    magnitude = np.abs(z)
-    peak = int(np.argmax(magnitude))
-    if peak in (0, len(f) - 1):
-        raise SpiceError(f"the impedance peaks at the sweep's end ({f[peak] / 1e9:.3f} GHz)")
-    crossings = np.nonzero(np.diff(np.sign(z.imag)))[0]
-    if not len(crossings):
-        raise SpiceError("the impedance's phase never crosses zero in the sweep")
-    k = crossings[np.argmin(np.abs(crossings - peak))]
-    f0 = f[k] - z.imag[k] * (f[k + 1] - f[k]) / (z.imag[k + 1] - z.imag[k])
-    level = magnitude[peak] / np.sqrt(2)
-    below = np.nonzero(magnitude[:peak] < level)[0]
-    above = np.nonzero(magnitude[peak:] < level)[0]
-    if not len(below) or not len(above):
-        raise SpiceError("the sweep does not hold both -3 dB points of the impedance")
-    i, j = below[-1], peak + above[0]
-    low = np.interp(level, magnitude[i:i + 2], f[i:i + 2])
-    high = np.interp(level, magnitude[j - 1:j + 1][::-1], f[j - 1:j + 1][::-1])
-    return float(f0), float(f0 / (high - low))
+    """Zero-phase frequency nearest the impedance peak, and Q from the -3 dB bandwidth of |Z|, as the tank
+    bench measures them."""
+    try:
+        return impedance_resonance(series["f"], series["zr"] + 1j * series["zi"])
+    except MeasureError as error:
+        raise SpiceError(str(error)) from None
 
 
 def mirror_lines(kit: Kit, design: Design) -> list[str]:

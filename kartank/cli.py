@@ -6,7 +6,7 @@ from pathlib import Path
 
 from kartank.bias import operating_point
 from kartank.kits import KITS, KitError, load_kit
-from kartank.layout.core import CELL, PORT_SPECS, build_core
+from kartank.layout.core import CELL, build_core, port_specs
 from kartank.layout.devices import LayoutError
 from kartank.layout.lef import LefError, write_lef
 from kartank.netlist import write_core
@@ -16,6 +16,8 @@ from kartank.spice import SpiceError
 
 DEFAULT_PARAMS = Path("params/core.toml")
 DEFAULT_SPIRALS = Path("params/spiral.toml")
+DEFAULT_SPEC = Path("specs/ism_2g4.toml")
+DEFAULT_WIRING = Path("params/wiring.toml")
 SPIRAL_TEMPERATURES_C = (27.0, 125.0)
 UNMET_STATUS = 3            # kartank size: designs written, some binding or own row predicted unmet
 
@@ -27,7 +29,7 @@ def build(kit_name: str, params_path: Path, out: Path) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     schematic = write_core(kit, params, folder / f"{CELL}.spice")
     gds = build_core(kit, params, folder)
-    lef = write_lef(kit, gds, CELL, PORT_SPECS, folder / f"{CELL}.lef", list(kit.stack_metals))
+    lef = write_lef(kit, gds, CELL, port_specs(params), folder / f"{CELL}.lef", list(kit.stack_metals))
     return [schematic, gds, lef]
 
 
@@ -118,11 +120,11 @@ def spec_table(path: Path, kit_name: str | None = None) -> str:
 
 
 def size_specification(path: Path, kit_names: list[str] | None, out: Path, jobs: int | None, spirals: Path,
-                       core: Path | None, brief: bool = False) -> int:
+                       core: Path | None, brief: bool = False, wirings: Path = DEFAULT_WIRING) -> int:
     """Size each kit of the specification, print its sizes, points and predicted misses, and write
     build/<kit>/sizing.json and, where asked, the core parameter file. Returns UNMET_STATUS where a
     binding or own row is predicted unmet; the design is written all the same."""
-    from kartank import sizing, spiral, tables
+    from kartank import sizing, spiral, tables, wiring
 
     specs = [load_spec(path, name) for name in kit_names] if kit_names else load_specs(path)
     done, unmet = [], []
@@ -132,7 +134,7 @@ def size_specification(path: Path, kit_names: list[str] | None, out: Path, jobs:
         base = spiral.load_spiral(spirals, spec.kit)
         if not brief:
             print(f"{spec.kit}, {path}\n")
-        result = sizing.size(kit, built, spec, base)
+        result = sizing.size(kit, built, spec, base, wiring.load(wirings, spec.kit))
         written = sizing.write(result, kit, out)
         print(sizing.summary(result) if brief else f"{sizing.describe(result, kit)}\n\nwrote {written}\n")
         done.append((result, kit))
@@ -145,6 +147,28 @@ def size_specification(path: Path, kit_names: list[str] | None, out: Path, jobs:
         for line in unmet:
             print(f"  {line}", file=sys.stderr)
         return UNMET_STATUS
+    return 0
+
+
+def write_wiring(kit_names: list[str] | None, out: Path, path: Path, params_path: Path) -> int:
+    """Each kit's wiring from its merged extraction, written into one file for the sizing engine."""
+    from kartank import wiring
+    from kartank.extract import MERGED_KITS, ExtractError, outputs
+
+    try:
+        tables = {}
+        for kit_name in kit_names or MERGED_KITS:
+            kit = load_kit(kit_name)
+            params = load_params(params_path, kit)
+            if params.coarse is None:
+                raise ParamsError(f"{params_path} holds no coarse bank for {kit_name}")
+            coarse = params.coarse
+            tables[kit_name] = wiring.from_netlist(outputs(out, kit_name)[1], kit, coarse.bits, params.varactor.fingers,
+                                                   coarse.mim_side_um, coarse.switch_finger_w_um * coarse.switch_fingers)
+        print(f"wrote {wiring.write(path, tables)}")
+    except (KitError, ParamsError, ExtractError) as err:
+        print(f"kartank: {err}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -164,6 +188,16 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("--kit", action="append", choices=KITS, help="kit to build (default: every kit)")
     b.add_argument("--params", type=Path, default=DEFAULT_PARAMS)
     b.add_argument("--out", type=Path, default=Path("build"))
+    n = sub.add_parser("benches", help="write the spiral model and the bench decks from build/<kit>/sizing.json")
+    n.add_argument("--kit", action="append", choices=KITS, help="kit (default: every kit that has benches)")
+    n.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
+    n.add_argument("--spirals", type=Path, default=DEFAULT_SPIRALS)
+    n.add_argument("--out", type=Path, default=Path("build"))
+    w = sub.add_parser("wiring", help="write the tank nets' wiring from the merged extraction for the engine")
+    w.add_argument("--kit", action="append", choices=KITS, help="kit (default: every kit with a merged extraction)")
+    w.add_argument("--out", type=Path, default=Path("build"), help="folder holding <kit>/kartank_core_merged.spice")
+    w.add_argument("--wiring", type=Path, default=DEFAULT_WIRING, help="the file to write")
+    w.add_argument("--params", type=Path, default=DEFAULT_PARAMS)
     o = sub.add_parser("bias", help="print the operating point of the pair and the tail mirror at the sizing points")
     o.add_argument("--kit", action="append", choices=KITS, help="kit (default: every kit)")
     o.add_argument("--params", type=Path, default=DEFAULT_PARAMS)
@@ -183,15 +217,36 @@ def main(argv: list[str] | None = None) -> int:
     z.add_argument("--spirals", type=Path, default=DEFAULT_SPIRALS, help="spiral drawing settings")
     z.add_argument("--core", type=Path, default=None, help="also write the core parameter file the layout reads")
     z.add_argument("--brief", action="store_true", help="one line a kit: designs tried, CPU seconds, design, misses")
+    z.add_argument("--wiring", type=Path, default=DEFAULT_WIRING, help="the tank nets' wiring from the last extraction")
     p = sub.add_parser("spec", help="print the parsed specification, one column per kit")
     p.add_argument("spec", type=Path)
     p.add_argument("--kit", help="kit (default: every kit the file lists)")
+    x = sub.add_parser("extract", help="extract kartank_core with signoff and merge its parallel fingers")
+    x.add_argument("--kit", action="append", choices=KITS, help="kit (default: every kit with a merged extraction)")
+    x.add_argument("--out", type=Path, default=Path("build"), help="build folder that holds <kit>/kartank_core.spice")
     args = parser.parse_args(argv)
+    if args.command == "extract":
+        from kartank import extract
+
+        return extract.command(args.kit or list(extract.MERGED_KITS), args.out)
     if args.command == "spec":
         return show_spec(args.spec, args.kit)
+    if args.command == "benches":
+        from kartank.benches import BENCH_KITS, build_benches
+        try:
+            for kit_name in args.kit or BENCH_KITS:
+                for path in build_benches(kit_name, args.spec, args.spirals, args.out):
+                    print(f"wrote {path}")
+        except (KitError, ParamsError, SpecError) as err:
+            print(f"kartank: {err}", file=sys.stderr)
+            return 1
+        return 0
+    if args.command == "wiring":
+        return write_wiring(args.kit, args.out, args.wiring, args.params)
     if args.command == "size":
         try:
-            return size_specification(args.spec, args.kit, args.out, args.jobs, args.spirals, args.core, args.brief)
+            return size_specification(args.spec, args.kit, args.out, args.jobs, args.spirals, args.core, args.brief,
+                                      args.wiring)
         except (KitError, ParamsError, SpiceError) as err:
             print(f"kartank: {err}", file=sys.stderr)
             return 1
