@@ -12,10 +12,12 @@ was eased.
 The table below gives one row for each finding, with the test or run that
 covers it. The design so far holds the core ``kartank_core`` on SKY130 and
 IHP SG13G2 (the pair with dummies and guard ring, the PMOS tail mirror with
-enable), the kit modules, parameter file, schematic writer and bias tests,
-the tank and spiral models, the typed specification, the device tables and the sizing engine.
+enable, and on SKY130 the varactor and coarse banks), the kit modules,
+parameter file, schematic writer and bias tests, the tank and spiral models,
+the typed specification, the device tables, the sizing engine, the SKY130
+merged extraction and the SKY130 tank bench.
 Where the covering test does not exist yet, the row says so and names the
-part that will bring it. The later rows (17 to 31, and 34) come from the trials and
+part that will bring it. The later rows (17 to 39) come from the trials and
 reviews of the changed plan and follow the second review.
 
 First review
@@ -129,7 +131,10 @@ First review
      - In part. The sizing engine predicts the ac resonance at the en-high
        operating point and the running frequency at the running ``ctap``,
        and ``tests/test_sizing_second.py`` compares the first with ngspice
-       ac runs of the sized tank. The tank and noise benches come later.
+       ac runs of the sized tank. The SKY130 tank bench runs at the en-high
+       operating point on the extracted core and signoff judges
+       ``resonance_agreement`` there at every corner (1.97% at worst, at
+       ss). The noise bench comes later.
    * - 9
      - A guard-ring spacing cut leaves the ring closed and on its supply, so
        the own check passes. A signed error of -3 dB meets a 1.5 dB maximum.
@@ -328,6 +333,11 @@ The varactor bank and the parts that describe it will carry these rules:
   step against the stated sense by more than a stated tolerance fails, so
   the flat ends of the curves do not count as a reversal
 
+The SKY130 core now has its varactor bank and a ``vtune`` port, and the
+README's port table states that its frequency rises with vtune. The IHP bank,
+the datasheet, the Verilog-A model and the tuning bench are not built yet, so
+the pending row stands.
+
 Pending row ``kartank:miss:review2_vtune_sense``.
 
 4. Spiral at the resistance and capacitance corners
@@ -375,9 +385,10 @@ place it on ``outp`` and ``outn``. The typed specification
 explicit 0 and values past its range. The sizing engine
 adds it across the tank at every point, and
 ``test_load_lowers_f0_by_its_share_of_the_capacitance`` in
-``tests/test_sizing.py`` holds the shift to the share it should have. The
-pending row ``kartank:miss:review2_output_load`` is narrowed to the benches,
-which do not place it yet.
+``tests/test_sizing.py`` holds the shift to the share it should have. Every
+bench deck is written by one function that places the load on both outputs,
+and ``tests/test_benches.py`` holds it on the tank bench, so the pending row
+``kartank:miss:review2_output_load`` is dropped.
 
 Trials of the spiral links
 --------------------------
@@ -462,7 +473,11 @@ small ngspice checks of the varactor units and of parameter passing.
        without the header fails, ``test_subcircuit_follows_the_corners`` that
        the low and high corners give the model's values, and
        ``test_subcircuit_refuses_an_unknown_corner`` that a value other than
-       -1, 0 or 1 stops ngspice. The own row comes with the tank bench.
+       -1, 0 or 1 stops ngspice. On SKY130 the tank bench's post compares
+       the resolved R and C with ``sizing.json`` at signoff's corner, and
+       signoff judges the own row ``spiral_corner`` at 1% at every corner;
+       ``tests/test_measure.py`` holds cases just past 1% on both sides and
+       fails the low corner's model against the high corner's figures.
    * - 21
      - The IHP spiral's capacitance taken from CATOPMET2 (TopMetal2 to
        TopMetal1) instead of the coil over substrate gives 292 fF of area
@@ -526,10 +541,10 @@ inside the whole oscillator schematic at tt, ss and ff.
      - high
      - The SKY130 varactor is an nfet_01v8 in inversion mode, body on vss,
        L 0.15 um.
-     - In part. The kit module now names nfet_01v8 as the SKY130
-       varactor, and the device tables sweep that unit (3 um, L 0.15 um, body
-       on vss). The sign-off drc and lvs of ``kartank_core`` with its
-       banks come with the SKY130 banks.
+     - The kit module names nfet_01v8 as the SKY130 varactor, the device
+       tables sweep that unit (3 um, L 0.15 um, body on vss), and
+       ``kartank_core`` holds the bank. Signoff's drc (KLayout and Magic's
+       full rules), lvs and pex pass on the core with both banks.
    * - 25
      - At L 0.5 um the IHP varactor's Q falls to 3 to 12 and its Kvco ratio
        rises past 30 once ``rfmode=1`` adds channel and gate resistance.
@@ -589,7 +604,8 @@ notes and reran the trial oscillator schematic.
        the running frequency from each varactor averaged over its swing, and
        ``test_running_oscillator_against_a_transient`` in
        ``tests/test_sizing_second.py`` compares it with a transient at one
-       point; ``f_run_error_pct`` comes with the tuning bench.
+       point; ``f_run_error_pct`` comes with the tuning bench. The ac
+       prediction serves the tank bench's ``f0_error_pct`` only.
    * - 28
      - The IHP model's ``rfmode`` switch changes capacitance as well as loss
        (23% more at vtune 0 with ``rfmode=1``), while the extracted netlist
@@ -622,11 +638,15 @@ notes and reran the trial oscillator schematic.
        resistor, and the switch must not conduct in reverse at the trough.
      - In part. The switch table gives the off capacitance at the drain
        over the tank's common-mode range and the on-resistance at each supply
-       end. The sizing engine counts a 100 kohm bias
-       resistor from each floating node to ``ctap`` and judges the off
-       switch's peak in ``oxide_stress`` and its trough in
-       ``switch_trough``. The kit resistor and the bank schematic test come
-       with the banks.
+       end. The sizing engine counts a bias resistor from each floating node
+       to ``ctap`` (400 kohm a unit on SKY130, 100 kohm on IHP) and judges
+       the off switch's peak in ``oxide_stress`` and its trough in
+       ``switch_trough``. The SKY130 core draws each as a
+       sky130_fd_pr__res_xhigh_po_0p35 of 400 kohm at tt and 27 C, and
+       ``tests/test_netlist.py`` holds that every floating node reaches
+       ``ctap`` through its unit count of them and nothing else. The stress
+       rows on the extracted core come with the tuning and start-up
+       benches.
    * - 31
      - The static noise tank cannot hold the SKY130 nfet varactor's
        gate-to-body bias, and shifting vtune below 0 forward-biases its source
@@ -636,6 +656,41 @@ notes and reran the trial oscillator schematic.
        bias the bench sets, and the phase noise takes the lower of the static
        Rp and the running pi A / (2 I).
      - Not built yet. Comes with the noise and pnoise benches. The varactor tables hold vtune from 0 V upwards only.
+
+Trial of the simulation cost
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - Magic's netlist holds one device per finger: 100 ns of the oscillator
+       took 24.7 s with the landed core's "c" netlist against 4.1 s for the
+       schematic, so about 50 us of transient a kit would take about 3.4
+       core-hours.
+     - high
+     - Sign-off simulates an own merged netlist (parallel fingers merged,
+       every capacitor kept), named as the core's ``extracted``; the
+       layouts take the widest fingers; each bench states its simulated
+       time.
+     - ``kartank/extract.py`` writes the merged netlist in every SKY130
+       build. ``tests/test_extract.py`` compares it with Magic's full
+       netlist (ac resonance within 0.1%, a 25 ns transient within 0.1% in
+       frequency and 1% in amplitude), checks every capacitor and each
+       group's total width, and shows that a merged device spreads like its
+       fingers under the kit's mismatch. 100 ns of the oscillator with the
+       committed banked core took 33.2 s of one core as schematic, 198.2 s
+       as Magic's netlist and 34.5 s merged: the merge removes the finger
+       count, but the 14 bias resistors' voltage-dependent model costs
+       about 4.7 times the rest of a run (9.4 s against 2.0 s for 20 ns of
+       an earlier 156-unit bank). The transient benches must answer that
+       when they come.
 
 Review of the oxide-stress fixes
 --------------------------------

@@ -7,11 +7,12 @@ judge the layouts after extraction.
 The oscillator is a top-biased NMOS cross-coupled pair. A PMOS current mirror feeds the centre tap
 of a symmetric spiral, whose two ends are the tank nodes `outp` and `outn`. This version builds the
 first central cell, `kartank_core`, on both kits (the pair with its dummies and guard ring, and the
-tail mirror with its enable switch; on SKY130 also the common-source resistor under the pair and the
-trickle that holds the disabled tank up), the stated tank and spiral models, the typed specification,
-the device tables and the sizing engine, from whose sizes the cores are drawn. The spiral layout,
-the varactor and coarse banks in the layout and the benches come later, and `signoff/pending`
-lists every part not built yet.
+tail mirror with its enable switch; on SKY130 also the common-source resistor under the pair, the
+trickle that holds the disabled tank up, the varactor bank and the coarse bank), the stated tank and
+spiral models, the typed specification, the device tables and the sizing engine, from whose sizes the
+cores are drawn. On SKY130 it also writes the spiral model and the tank bench, and signoff simulates
+the core's extraction with its parallel fingers merged. The spiral layout, the IHP banks and the other
+benches come later, and `signoff/pending` lists every part not built yet.
 
 ## Set-up
 
@@ -50,6 +51,8 @@ runs. No release is cut while that list holds a row.
 |---|---|---|
 | outp, outn | inout | pair drains, the tank nodes |
 | ctap | inout | tail drain, to the spiral's centre tap |
+| vtune | input | varactor control, 0 to vdd; the frequency rises with vtune (SKY130 only so far) |
+| band0, band1, band2 | input | coarse code, logic levels on vdd; each set bit switches in 1, 2 or 4 MIM units a side (SKY130 only so far) |
 | en | input | high enables the tail current |
 | ibias | input | reference current of 0.1 mA, sunk from the mirror's diode |
 | vdd, vss | supply | core supply and ground: 1.8 V (1.62 to 1.98 V) on SKY130, 1.2 V (1.08 to 1.32 V) on IHP |
@@ -66,13 +69,21 @@ resistor Rs, and a long PMOS with its gate on `en` (`XMTR`) feeds a small curren
 disabled tank above ground, so the varactors with vtune at the rail stay inside the 1.98 V rating
 (see "Trough lift on SKY130" below). The IHP pair keeps its sources on vss.
 
+The SKY130 core also holds the tank's two banks on each side. The varactors are nfet_01v8 units in
+inversion mode, gate on the tank node, source and drain on vtune and body on vss. Each coarse unit is
+a sky130_fd_pr__cap_mim_m3_1 from the tank node (top plate) to a floating node, which an nfet_01v8
+switch pulls to vss when its band bit is set. Each unit's floating node reaches `ctap` through a
+400 kohm sky130_fd_pr__res_xhigh_po_0p35, so an off switch's node sits at the tank's common mode
+instead of floating or being pulled to vdd. The IHP banks are not drawn yet.
+
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
 | pair, dummies, mirror and enable switch | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
 | common-source resistor | sky130_fd_pr__res_high_po_5p73, segments in parallel | none |
 | trickle into `ctap` with `en` low | sky130_fd_pr__pfet_01v8 | none |
 | tail current, reference | 0.8 mA, 0.1 mA | 0.5 mA, 0.1 mA |
-| Rp the engine wrote for the start margin (ss, 125 C, low supply) | 824.6 ohm | 1419.6 ohm |
+| varactor bank, coarse bank and bias resistors | sky130_fd_pr__nfet_01v8, sky130_fd_pr__cap_mim_m3_1 with a sky130_fd_pr__nfet_01v8 switch, sky130_fd_pr__res_xhigh_po_0p35 | not drawn yet |
+| Rp the engine wrote for the start margin (ss, 125 C, low supply) | 790.3 ohm | 1425.4 ohm |
 
 ### Sizes
 
@@ -84,20 +95,27 @@ key.
 
 | device | SKY130 finger W x L (um) | SKY130 fingers | IHP finger W x L (um) | IHP fingers |
 |---|---|---|---|---|
-| pair, each side | 2.6 x 0.15 | 4 units of 2 | 2.92 x 0.13 | 4 units of 1 |
-| dummies | 2.6 x 0.15 | 4 of 1 | 2.92 x 0.13 | 4 of 1 |
+| pair, each side | 3.21 x 0.15 | 4 units of 2 | 2.94 x 0.13 | 4 units of 1 |
+| dummies | 3.21 x 0.15 | 4 of 1 | 2.94 x 0.13 | 4 of 1 |
 | mirror reference | 5.81 x 1 | 2 units of 4 | 9.37 x 1 | 2 units of 2 |
 | mirror output | 5.81 x 1 | 16 units of 4 | 9.37 x 1 | 10 units of 2 |
 | enable switch | 4 x 0.15 | 3 | 8 x 0.13 | 2 |
 | trickle | 3.2 x 4 | 2 | - | - |
-| common-source resistor | 5.73 x 0.78, 3 segments in parallel | | - | |
+| common-source resistor | 5.73 x 0.59, 3 segments in parallel | | - | |
+| varactors, each side | 3 x 0.15 | 76 | - | - |
+| coarse switch, one unit (bit k has 2^k units a side) | 5.17 x 0.15 | 9 | - | - |
+| coarse MIM, one unit | 6 x 6 | | - | |
+| bias resistor, one a unit | 0.35 x 54.26 | | - | |
 
 The tail current is 0.8 mA on SKY130 and 0.5 mA on IHP, each with a 0.1 mA reference. The SKY130
 schematic gives each device its finger width with `m` as the finger count, and writes each segment
-of Rs as an instance of its own (`XRS0 src vss vss sky130_fd_pr__res_high_po_5p73 l=0.78`), because
+of Rs as an instance of its own (`XRS0 src vss vss sky130_fd_pr__res_high_po_5p73 l=0.59`), because
 the kit's subcircuit passes no multiplier on to the resistor inside it, so ngspice would simulate one
-segment. The IHP models take the total width and the finger count as `ng`, so the IHP schematic
-writes, for example, `XMA outp outn vss vss sg13_lv_nmos w=11.68u l=0.13u ng=4 m=1`.
+segment. The bias resistors and the MIM units are written a line each as well. The bias resistor's
+length is the one at which the kit's model reads 400 kohm at tt and 27 C (the engine reads the model
+at two lengths in ngspice and solves the straight line). The IHP models take the total width and the
+finger count as `ng`, so the IHP schematic writes, for example,
+`XMA outp outn vss vss sg13_lv_nmos w=11.76u l=0.13u ng=4 m=1`.
 
 `kartank bias --kit sky130 --kit ihp` runs ngspice on each kit's models with the core's sizes, both
 pair sides diode-connected at the tail current over Rs (SKY130 at the resistor corner that signoff
@@ -105,12 +123,12 @@ loads with each process), and printed:
 
 | kit | corner | temp (C) | vdd (V) | gm Rp | pair Vgs (V) | source (V) | tail Vdsat (V) | headroom margin (V) | tail current (mA) | enable drop (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SKY130 | ss | 125 | 1.62 | 3.09 | 0.827 | 0.036 | 0.271 | 0.486 | 0.791 | 35.9 |
-| SKY130 | ss | -40 | 1.62 | 4.05 | 0.887 | 0.035 | 0.200 | 0.499 | 0.786 | 36.4 |
-| SKY130 | tt | 27 | 1.8 | 3.70 | 0.823 | 0.031 | 0.229 | 0.717 | 0.794 | 28.3 |
-| IHP | ss | 125 | 1.08 | 3.17 | 0.602 | 0 | 0.282 | 0.195 | 0.494 | 18.7 |
-| IHP | ss | -40 | 1.08 | 3.88 | 0.676 | 0 | 0.201 | 0.202 | 0.488 | 16.1 |
-| IHP | tt | 27 | 1.2 | 3.60 | 0.594 | 0 | 0.234 | 0.372 | 0.500 | 12.8 |
+| SKY130 | ss | 125 | 1.62 | 3.25 | 0.803 | 0.033 | 0.271 | 0.513 | 0.792 | 35.9 |
+| SKY130 | ss | -40 | 1.62 | 4.24 | 0.867 | 0.032 | 0.200 | 0.522 | 0.787 | 36.4 |
+| SKY130 | tt | 27 | 1.8 | 3.87 | 0.801 | 0.028 | 0.229 | 0.741 | 0.795 | 28.3 |
+| IHP | ss | 125 | 1.08 | 3.19 | 0.601 | 0 | 0.282 | 0.196 | 0.495 | 18.7 |
+| IHP | ss | -40 | 1.08 | 3.91 | 0.676 | 0 | 0.201 | 0.203 | 0.488 | 16.1 |
+| IHP | tt | 27 | 1.2 | 3.62 | 0.593 | 0 | 0.234 | 0.373 | 0.500 | 12.8 |
 
 gm Rp takes the Rp that the engine wrote for the gm point. On both kits the headroom margin is
 smallest hot, because the tail's Vdsat rises with temperature, so the engine holds the rule at both
@@ -151,6 +169,22 @@ the tap diffusion and its implants), so both kits share one placement and wiring
 - a metal 1 strap left of each device that joins its gate contacts, metal 2 tracks over each row,
   and one metal 3 bus for each net, labelled as its port (SKY130 met3.label, IHP Metal3 text on
   30/25, which Magic reads)
+- on SKY130, the two banks either side of the pair: a vss bus, then the tank bus (`outp` on the
+  left, `outn` on the right), then the bank. The bank cell `kt_bank` is drawn once for the `outp`
+  side and placed again mirrored about the pair's vertical axis, so both tank nodes see mirror-image
+  wiring (their extracted wiring agrees within 0.2 fF). Each bank sits in its own p+ tap ring and
+  holds the varactors in devices of at most 40 fingers, two to a row, whose tank tracks run straight
+  to the tank bus; one switch row per bit, each raised until its floating node's track clears the
+  lower bits' MIM columns, with a tap bar between rows for the latch-up rule LU.2; the MIM units in
+  columns of 1, 2 and 4, bottom plates towards the switches and top plates joined to the tank bus in
+  metal 4; and the seven bias resistors in one cell. vtune and the band bits run above both banks in
+  metal 3, labelled on the axis, with the tail mirror above them.
+
+The SKY130 core is 176.34 by 89.375 um with its banks, against 76.77 by 61.935 um without them.
+Before the banks' sizes settled, the bank layout was run through signoff's drc, lvs and pex for 54
+banks (40 to 200 varactor units a side, MIM sides of 4 to 8 um, 3 to 12 switch fingers a unit of 4 to
+5.2 um, pair fingers of 2.6 to 3.6 um), all clean; `tests/test_layout.py` builds five of them and
+checks their sizes and symmetry.
 
 The LEFs (`lef/sky130/kartank_core.lef` and `lef/ihp/kartank_core.lef`, committed) are written from
 the same GDS: a pin for every labelled port shape and an obstruction over all other metal.
@@ -226,8 +260,8 @@ each message names the key:
 | `amplitude.min_mv` | 100 to 2000 mV |
 | `load.capacitance_ff` | 0 to 1000 fF |
 
-The amplitude key gives the least differential peak. The sizing engine reads the specification;
-the benches that place the load on both outputs come later (`signoff/pending`).
+The amplitude key gives the least differential peak. The sizing engine reads the specification,
+and every bench places the load on both outputs.
 
 ## Device tables
 
@@ -240,7 +274,7 @@ not valid JSON, lacks a field or carries hashes other than its name's is refused
 
 | kind | device | holds |
 |---|---|---|
-| `mos` | pair (nfet_01v8 at L 0.15 um, sg13_lv_nmos at L 0.13 um), tail (pfet_01v8 at L 0.5, 0.8 and 1 um, sg13_lv_pmos at L 0.5 and 1 um) | diode-connected Vgs sweep per um of width: Id/W, gm/Id, gds, Vdsat, cgg, cgs, cgd and the drain junction capacitance, looked up at a current density |
+| `mos` | pair (nfet_01v8 at L 0.15 um, sg13_lv_nmos at L 0.13 um) with 5 um and with 2.5 um fingers, tail (pfet_01v8 at L 0.5, 0.8 and 1 um, sg13_lv_pmos at L 0.5 and 1 um) | diode-connected Vgs sweep per um of width: Id/W, gm/Id, gds, Vdsat, cgg, cgs, cgd and the drain junction capacitance, looked up at a current density |
 | `switch` | coarse switch, the pair's device | Ron W at Vds = 0 for gate at each supply end and nominal (linear between them), off capacitance per um at the drain over the tank's common mode |
 | `varactor` | one unit (SKY130 nfet_01v8, 3 um, L 0.15 um, body on vss; IHP sg13_lv_pmos, 4 fingers of 2.5 um, L 0.13 um, well on vdd) | C, series R and Q at 2.44 GHz against vtune, the tank node's voltage at the gate (0 to 2.0 V on SKY130, 0 to 1.4 V on IHP, so that the engine can average a unit over the whole swing) and (IHP) vdd |
 
@@ -257,6 +291,12 @@ Some choices the engine must know:
 - The IHP model does not scale a varactor's C and loss in proportion to its finger count (per
   finger at tt, 27 C, vtune 0: 2.44 fF and Q 290 with 1 finger, 2.06 fF and Q 184 with 4), so the
   bank must repeat the 4-finger unit with `m`.
+- The threshold rises as a finger narrows, so the pair is swept with 5 um and with 2.5 um fingers,
+  and the engine reads it at its own finger width, each column linear in 1/W between the two and the
+  current in its logarithm. At ff, 27 C and 19 uA/um, Vgs is 0.754 V with
+  5 um fingers and 0.782 V with 2.6 um ones. With the 5 um table alone the engine had read 5.2% more
+  gm than `kartank bias` for 2.6 um fingers, and, in schematic runs of the tank bench at 27 C, put
+  `ctap` 15 to 37 mV below the bench's.
 - SKY130's ff model is not the low-resistance corner when hot: at 125 C its switch Ron W is
   1117 ohm um at a 1.8 V gate against 1050 at ss, so the engine takes the worst over all corners.
 
@@ -325,10 +365,12 @@ IHP from `rfmode`, 0.01% on SKY130 from `acnqsmod`).
 The tank at each point holds the spiral model at that point's metal corner and temperature, the
 pair's capacitance (each cgd between the nodes) and, for gm Rp, its gds, the varactor bank, the
 coarse bank (each unit a MIM in series with a switch, its floating node tied to `ctap` through
-100 kohm on IHP and 400 kohm on SKY130), and the specification's load on both outputs. MIM values come from the kit's model files
+100 kohm on IHP and 400 kohm on SKY130), the specification's load on both outputs and, on SKY130, the
+wiring of the tank nets from the last extraction of the core (see "Wiring of the tank nets" below). MIM values come from the kit's model files
 at the capacitance corner that signoff pairs with each process (ss high, ff low), the switch's Ron
 and off capacitance from the tables. The engine predicts two frequencies. The ac resonance takes
-the varactors at the en-high operating point. The running frequency averages each varactor over
+the varactors at the en-high operating point, where `ctap` sits at the pair's Vgs at half the tail
+current, raised by the body effect of the sources on Rs, plus I Rs. The running frequency averages each varactor over
 its node's swing about the running `ctap` (the describing function's sin^2 weight), and serves the
 band check. The amplitude is where the tank's loss takes the pair's fundamental current, computed
 over a cycle from the pair's table with its triode region and reverse conduction, and `ctap` is
@@ -355,7 +397,7 @@ project's own rows) or stretch:
 |---|---|---|---|
 | `band_low`, `band_high` | binding | the frequency reached past each band edge at the point with the least reach beyond its margin | the edge less or plus the margin |
 | `code_overlap` | binding | least overlap of adjacent codes over their step | 0.3 or more |
-| `gm_rp` | binding | gm of one side times the least start Rp inside the band, with the pair's gds, at ss, 125 C and the low supply; the pair is sized for 6% more, because narrower fingers than the tables' 5 um read less gm in `kartank bias` | 3 or more |
+| `gm_rp` | binding | gm of one side times the least start Rp inside the band, with the pair's gds, at ss, 125 C and the low supply; the pair is sized for 6% more, a margin for the tables' gm against `kartank bias` | 3 or more |
 | `headroom` | binding | vdd - Vgs(I/2) - I Rs - Vdsat(tail) at zero swing | 0.05 V or more |
 | `amplitude` | binding | least differential peak inside the band | the specification's, plus 10% |
 | `phase_noise`, `core_current`, `area` | binding | as the specification states; the area is the spiral with its 20 um clearance and a 120 um strip for the core, an allowance until the whole oscillator is drawn | |
@@ -386,11 +428,45 @@ builds. The one exception is a pair finger narrower than the pair row's three tr
 layout can't draw (`kartank:miss:quarter_width_pair_layout`). A specification whose current leaves
 no tail current beside the reference is refused, naming `current.max_ma`.
 
+### Wiring of the tank nets
+
+The SKY130 banks add about as much wiring to each tank node as the load does, so the engine counts
+it from the layout (the plan's step 5). `kartank wiring` (`kartank/wiring.py`) reads the core's merged
+extraction and writes `params/wiring.toml`, whose first line names its generator and which the engine
+reads. Each figure is the mean of the `outp` and `outn` sides, which must agree within 2%, and is held
+per unit of what it grows with, so the engine scales it with the bank it sizes:
+
+| key | holds |
+|---|---|
+| `tank_ff` | a tank node to every net but vtune, the other tank node and its floating nodes |
+| `varactor_ff` | a tank node to vtune, for each varactor unit (this wiring lies in the varactor fingers) |
+| `between_ff` | `outp` to `outn` |
+| `plate_ff` | a tank node to a coarse unit's floating node, beside the MIM, per um of the MIM's side |
+| `node_ff`, `switch_ff` | a bit's floating node to every other net: a share for the bit's routing, and one for each unit per um of its switch width, split by a straight line over the bits' 1, 2 and 4 units (each bit within 10% of the line) |
+
+The loop is closed by hand: build and extract, `kartank wiring`, `make size`, and again while the
+core's sizes change. Starting from the bank of the first layout (156 varactor units a side, 5.5 um MIM
+units, 19.66 um switches), the engine's bank moved to 84 units, 5 um and 32.8 um, then to 76 units,
+6 um and 46.5 um, and the extraction of that bank gave wiring from which the engine wrote the same
+core parameters again. The committed `params/wiring.toml` comes from that last build:
+
+| | fF |
+|---|---|
+| each tank node, without vtune | 37.32 |
+| each tank node to vtune, 76 units | 18.81 |
+| between the tank nodes | 2.25 |
+| beside the MIM units of bits 0, 1 and 2 | 4.20, 8.40, 16.81 |
+| on the floating nodes of bits 0, 1 and 2 | 17.98, 28.56, 49.73 |
+
+The tank nodes' own share comes to 30.3 fF between them, against 25 fF for the specification's two
+50 fF loads, and the plates and floating nodes add to each coarse unit. `tests/test_wiring.py` compares
+the committed file with one written from a fresh extraction of the committed core.
+
 ### Trough lift on SKY130
 
 Without Rs the cold fast SKY130 tank is voltage-limited when the weak corner reaches its amplitude,
 and its trough sits at the pair's sources. For the committed spiral and current, sized with the
-sources on vss, the engine predicts 1.997 V across the varactors at ff, -40 C, 1.98 V with vtune at
+sources on vss, the engine predicts 2.004 V across the varactors at ff, -40 C, 1.98 V with vtune at
 the rail, over the 1.98 V rating (`without_lift` in `sizing.json`). The engine therefore models the
 pair over Rs and sizes it:
 
@@ -433,25 +509,25 @@ The committed design, from `make size` (`build/sky130/sizing.json`):
 
 | point | Rs (ohm) | mean source (V) | trough (V) | stress (V) | disabled tank (V) | stress after en rises, falls (V) |
 |---|---|---|---|---|---|---|
-| tt -40 C 1.62 V | 38.4 | 0.031 | 0.042 | 1.578 | 0.463 | 1.265, 1.326 |
-| tt -40 C 1.98 V | 38.4 | 0.031 | 0.042 | 1.938 | 0.658 | 1.633, 1.692 |
-| tt 125 C 1.62 V | 40.2 | 0.032 | 0.286 | 1.334 | 0.459 | 1.236, 1.151 |
-| tt 125 C 1.98 V | 40.2 | 0.032 | 0.285 | 1.695 | 0.545 | 1.548, 1.435 |
-| ss -40 C 1.62 V | 43.4 | 0.035 | 0.122 | 1.498 | 0.440 | 1.259, 1.131 |
-| ss -40 C 1.98 V | 43.4 | 0.035 | 0.121 | 1.859 | 0.692 | 1.435, 1.498 |
-| ss 125 C 1.62 V | 45.4 | 0.036 | 0.443 | 1.177 | 0.476 | 1.214, 1.125 |
-| ss 125 C 1.98 V | 45.4 | 0.036 | 0.443 | 1.537 | 0.573 | 1.515, 1.406 |
-| ff -40 C 1.62 V | 33.3 | 0.027 | 0.018 | 1.602 | 0.478 | 1.469, 1.528 |
-| ff -40 C 1.98 V | 33.3 | 0.027 | 0.018 | 1.962 | 0.611 | 1.838, 1.894 |
-| ff 125 C 1.62 V | 34.7 | 0.028 | 0.180 | 1.440 | 0.438 | 1.261, 1.187 |
-| ff 125 C 1.98 V | 34.7 | 0.028 | 0.179 | 1.801 | 0.512 | 1.583, 1.551 |
+| tt -40 C 1.62 V | 34.9 | 0.028 | 0.028 | 1.592 | 0.463 | 1.307, 1.365 |
+| tt -40 C 1.98 V | 34.9 | 0.028 | 0.028 | 1.952 | 0.656 | 1.674, 1.730 |
+| tt 125 C 1.62 V | 36.4 | 0.029 | 0.233 | 1.387 | 0.452 | 1.243, 1.159 |
+| tt 125 C 1.98 V | 36.4 | 0.029 | 0.233 | 1.747 | 0.535 | 1.558, 1.470 |
+| ss -40 C 1.62 V | 39.4 | 0.032 | 0.097 | 1.523 | 0.440 | 1.260, 1.160 |
+| ss -40 C 1.98 V | 39.4 | 0.032 | 0.096 | 1.884 | 0.686 | 1.468, 1.526 |
+| ss 125 C 1.62 V | 41.1 | 0.033 | 0.418 | 1.202 | 0.470 | 1.220, 1.134 |
+| ss 125 C 1.98 V | 41.1 | 0.033 | 0.418 | 1.562 | 0.562 | 1.525, 1.418 |
+| ff -40 C 1.62 V | 30.3 | 0.024 | 0.010 | 1.610 | 0.480 | 1.516, 1.566 |
+| ff -40 C 1.98 V | 30.3 | 0.024 | 0.010 | 1.970 | 0.619 | 1.882, 1.929 |
+| ff 125 C 1.62 V | 31.5 | 0.025 | 0.119 | 1.501 | 0.431 | 1.269, 1.254 |
+| ff 125 C 1.98 V | 31.5 | 0.025 | 0.119 | 1.861 | 0.506 | 1.592, 1.619 |
 
 The trickle draws 2 x 3.2 um of PMOS current while `en` is low (about 31 uA at tt, 27 C, 1.8 V
 from its table row), which is the disabled core's current besides the reference. The lift costs
-headroom (0.492 V least, against 0.539 V for the same spiral and current without Rs) and amplitude
-(471 mV least inside the band, against 502 mV), and the banks chosen with the lifted common mode
-reach past both band edges, where the same spiral and current without Rs fell 0.5% short of the top
-one.
+headroom (0.516 V least, against 0.549 V for the same spiral and current without Rs), while the
+least amplitude inside the band came out at 490 mV with Rs against 476 mV without, because the banks
+are chosen again with the lifted common mode (104 varactor units and 19.66 um switches without Rs,
+76 units and 46.46 um with it).
 
 ### Second checks
 
@@ -466,30 +542,28 @@ low supply, code 3 and vtune at half the supply, with the kit's devices, the spi
 load: without the pair and `ctap` held at the operating point's voltage, the same with the
 varactors' loss settings for the bandwidth, and with the pair fed by an ideal tail source. The
 transient runs the sized oscillator with its tail mirror at tt, 27 C and the nominal supply, code 3
-and vtune at half the supply. The figures below come from a run of the same comparisons on the
-committed design (`build/<kit>/sizing.json`):
+and vtune at half the supply. On SKY130 the decks hold the wiring of `params/wiring.toml` as the
+engine counts it. The figures below come from a throw-away script that ran the same comparisons on
+the committed design, sized afresh from the committed tables and wiring:
 
 | figure | SKY130 engine | SKY130 second | IHP engine | IHP second | tolerance |
 |---|---|---|---|---|---|
-| tank f0 without the pair, ngspice ac (GHz) | 2.3912 | 2.3934 | 2.5765 | 2.5840 | 1% and the prediction error |
-| tank f0 with the pair (GHz) | 2.3255 | 2.3213 | 2.4981 | 2.5080 | 1% and the prediction error |
-| tank Q, loss settings, from the -3 dB bandwidth | 5.66 | 5.59 | 11.10 | 10.94 | 10% |
-| gm Rp at ss, 125 C, low supply, `kartank bias` | 3.262 | 3.093, unmet | 3.212 | 3.173 | 5% |
-| headroom (V), least of the two ss points, `kartank bias` | 0.492 | 0.486 | 0.209 | 0.195 | 10% |
-| running frequency, transient (GHz) | 2.3357 | 2.3398 | 2.4745 | 2.4811 | 2% |
-| differential amplitude, transient (mV) | 749 | 732 | 912 | 961 | 20% |
-| mean ctap, transient (V) | 0.686 | 0.710 | 0.471 | 0.488 | 50 mV |
-| pushing at tt, 27 C, two transients 50 mV either side of the nominal supply (MHz/V) | 1.80 | -1.74, unmet | 13.39 | 10.86 | 50% on IHP, 0.5 MHz/V on SKY130 |
+| tank f0 without the pair, ngspice ac (GHz) | 2.4149 | 2.4209 | 2.5773 | 2.5848 | 1% and the prediction error |
+| tank f0 with the pair (GHz) | 2.3326 | 2.3303 | 2.4982 | 2.5074 | 1% and the prediction error |
+| tank Q, loss settings, from the -3 dB bandwidth | 5.78 | 5.80 | 11.11 | 10.94 | 10% |
+| gm Rp at ss, 125 C, low supply, `kartank bias` | 3.239 | 3.246 | 3.201 | 3.194 | 5% |
+| headroom (V), least of the two ss points, `kartank bias` | 0.516 | 0.513 | 0.199 | 0.196 | 10% |
+| running frequency, transient (GHz) | 2.3451 | 2.3511 | 2.4750 | 2.4805 | 2% |
+| differential amplitude, transient (mV) | 780 | 778 | 919 | 961 | 20% |
+| mean ctap, transient (V) | 0.652 | 0.664 | 0.477 | 0.487 | 50 mV |
+| pushing at tt, 27 C, two transients 50 mV either side of the nominal supply (MHz/V) | -0.22 | -0.38 | 13.49 | 10.81 | 50% on IHP, 0.5 MHz/V on SKY130 |
 
-Two SKY130 comparisons fail and stand on `signoff/pending` as misses; their tests are strict
-expected failures. The tables' reference device has 5 um fingers, and the sized pair's 2.6 um
-fingers read 5.2% less gm in `kartank bias` (`kartank:miss:sky130_gm_rp_narrow_fingers`). The pair
-is sized 6% above the rule for this, so the operating-point check still reads gm Rp 3.09. For
-pushing, the engine keeps the tail current at the mirror's ratio at both supplies, and at the code
-and vtune of the middle of the band (code 0, vtune 0.225 V) its only supply dependence is the median
-Rp over the codes, from which it reads the swing; the transients include the mirror's output
-conductance and measure the opposite sign (`kartank:miss:sky130_pushing_second_check`). Both are
-well inside the 20 MHz/V stretch row. The IHP f0 error depends on how the coarse switches are drawn:
+Every comparison holds on both kits. Two SKY130 comparisons failed on the design before this one, and
+both now hold. The gm check failed because the tables' 5 um fingers read 5.2% more gm than the pair's
+2.6 um fingers in `kartank bias`, which the pair read at its own finger width mended. The pushing check
+failed at code 0 and vtune 0.225 V, where the engine read +1.80 MHz/V and the transients -1.74 MHz/V;
+at the new design's middle of the band (code 2, vtune 1.575 V) both are small and of one sign. The IHP
+f0 error depends on how the coarse switches are drawn:
 with each switch in one finger instead of 5 um fingers, the same check read 0.9% low. The phase
 noise figure comes from the stated tank model, whose own checks are in "Tank and spiral models".
 
@@ -502,61 +576,63 @@ committed design:
 
 | figure | engine | second | tolerance |
 |---|---|---|---|
-| running, vtune 1.98 V: trough (V) | 0.0177 | 0.0368 | 30 mV |
-| running, vtune 1.98 V: mean source (V) | 0.0265 | 0.0265 | 30 mV |
-| running, vtune 1.98 V: stress (V) | 1.9623 | 1.9433 | 30 mV |
-| running, vtune 1.98 V: amplitude (mV), frequency (GHz) | 1228, 2.5588 | 1237, 2.5516 | 20%, 2% |
-| running, vtune 0: trough (V) | 0.0470 | 0.0559 | 30 mV |
-| running, vtune 0: mean source (V) | 0.0266 | 0.0266 | 30 mV |
-| running, vtune 0: stress (V) | 1.1831 | 1.1775 | 30 mV |
-| running, vtune 0: amplitude (mV), frequency (GHz) | 1136, 2.3663 | 1122, 2.3551 | 20%, 2% |
-| disabled tank, en low (V) | 0.6111 | 0.6395 | 30 mV |
-| lowest node after en rises (V), the running trough of that state | 0.1416 | 0.1517 | 30 mV |
-| lowest node after en falls (V) | 0.0863 | 0.1147 | 30 mV |
-| stress after en rises, falls (V) | 1.838, 1.894 | 1.828, 1.865 | 30 mV |
-| Rs at ss, -40 C and 125 C (ohm) | 43.401, 45.384 | 43.401, 45.384 | 0.1% |
-| Rs at ff, -40 C and 125 C (ohm) | 33.259, 34.749 | 33.259, 34.749 | 0.1% |
+| running, vtune 1.98 V (code 1): trough (V) | 0.0002 | 0.0170 | 30 mV |
+| running, vtune 1.98 V: mean source (V) | 0.0241 | 0.0242 | 30 mV |
+| running, vtune 1.98 V: stress (V) | 1.9798 | 1.9630 | 30 mV |
+| running, vtune 1.98 V: amplitude (mV), frequency (GHz) | 1252, 2.5973 | 1245, 2.5849 | 20%, 2% |
+| running, vtune 0 (code 0): trough (V) | 0.0086 | 0.0182 | 30 mV |
+| running, vtune 0: mean source (V) | 0.0242 | 0.0242 | 30 mV |
+| running, vtune 0: stress (V) | 1.2302 | 1.2204 | 30 mV |
+| running, vtune 0: amplitude (mV), frequency (GHz) | 1222, 2.5341 | 1201, 2.5179 | 20%, 2% |
+| disabled tank, en low (V) | 0.6191 | 0.6283 | 30 mV |
+| lowest node after en rises (V), the running trough of that state | 0.0975 | 0.1100 | 30 mV |
+| lowest node after en falls (V) | 0.0507 | 0.0740 | 30 mV |
+| stress after en rises, falls (V) | 1.882, 1.929 | 1.870, 1.906 | 30 mV |
+| Rs at ss, -40 C and 125 C (ohm) | 39.441, 41.057 | the same within 0.1% | 0.1% |
+| Rs at ff, -40 C and 125 C (ohm) | 30.283, 31.497 | the same within 0.1% | 0.1% |
 
 I Rs at tt, 27 C is also held against a hand calculation from the kit's values: 0.8 mA through
-three segments of l 0.78 um, each 345.8312 ohm um over 5.8848 um of head and 325 ohm/sq over
-1.027 / 5.729 squares of body with the temperature coefficients from 30 C, is 31.18 mV. The
+three segments of l 0.59 um, each 345.8312 ohm um over 5.8848 um of head and 325 ohm/sq over
+0.837 / 5.729 squares of body with the temperature coefficients from 30 C, is 28.31 mV. The
 engine's troughs and falling edge are lower than the transients', so its stress errs high. Its
-level of the disabled tank sits 28 mV under the transient's and its falling edge 28 mV under, close
-to the 30 mV of the checks.
+falling edge sits 23 mV under the transient's, inside the 30 mV of the checks.
 
 ### Sized designs
 
 `make bench-size` sizes the default specification on one core from cached tables and prints, for
-each kit, the CPU seconds of the search beside the designs tried. Two runs of it on core 0 of an
-idle 8-core machine took 58.3 and 52.9 s for SKY130 (2 designs tried) and 1.2 and 1.2 s for IHP
-(1 design). Before the trough lift the same target took 6.0 and 5.6 s for SKY130. Each SKY130
-candidate is now sized once without Rs and up to four times with it, and the describing function
-over Rs solves its source at every phase. In a run of the same sizing under the Python profiler
-(64 s in all), 265 such tables, one for each pair width, current and Rs at each corner, took 39 s,
-and the enable edges of the chosen design 11 s.
+each kit, the CPU seconds of the search beside the designs tried (`BENCH_CORE` picks the core).
+Two runs of it on core 7 of the 8-core machine, while a pytest run used another core, took 36.8 and
+37.5 s for SKY130 (2 designs tried) and 1.2 and 1.2 s for IHP (1 design). Before the trough lift the
+same target took 6.0 and 5.6 s for SKY130. Each SKY130 candidate is sized once without Rs and up to
+four times with it, and the describing function over Rs solves its source at every phase. In a run of
+the sizing before the banks' wiring was counted, under the Python profiler (64 s in all), 265 such
+tables, one for each pair width, current and Rs at each corner, took 39 s, and the enable edges of
+the chosen design 11 s.
 
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
 | spiral | 6 turns, 270 um outer, 8 um wide, 2 um space, 10.97 nH | 6 turns, 360 um outer, 10 um wide, 5 um space, 13.45 nH |
 | tail current | 0.8 mA, 0.9 mA from vdd | 0.5 mA, 0.6 mA from vdd |
-| pair, each side | 4 x 2 x 2.6 um, L 0.15 um | 4 x 2.92 um, L 0.13 um |
-| common-source resistor | 3 x 5.73 x 0.78 um, 33.3 to 45.4 ohm | none |
+| pair, each side | 4 x 2 x 3.21 um, L 0.15 um | 4 x 2.94 um, L 0.13 um |
+| common-source resistor | 3 x 5.73 x 0.59 um, 30.3 to 41.1 ohm | none |
 | trickle with `en` low | 2 x 3.2 um, L 4 um | none |
-| varactors, each side | 156 units of 3 um, L 0.15 um | 28 units of 4 x 2.5 um, L 0.13 um |
-| coarse unit, 1, 2 and 4 a side | 5.5 um MIM (63.8 fF), 19.66 um switch, 400 kohm bias | 4.5 um MIM (31.1 fF), 14.56 um switch, 100 kohm bias |
+| varactors, each side | 76 units of 3 um, L 0.15 um | 28 units of 4 x 2.5 um, L 0.13 um |
+| coarse unit, 1, 2 and 4 a side | 6 um MIM (75.6 fF), 46.46 um switch, 400 kohm bias | 4.5 um MIM (31.1 fF), 14.56 um switch, 100 kohm bias |
+| wiring of the tank nets | from the extraction (`params/wiring.toml`) | not counted yet |
 | tuning sense | rises with vtune | falls with vtune |
-| least slack past the band margin, below and above | 14.5% (ff, -40 C, 1.62 V), 0.68% (ss, 125 C, 1.98 V) | 1.12% (ff, -40 C, 1.08 V), 0.71% (ss, 125 C, 1.08 V) |
-| gm Rp at ss, 125 C, low supply | 3.26 | 3.21 |
-| headroom, least | 0.492 V (ss, 125 C, 1.62 V) | 0.209 V (ss, 125 C, 1.08 V) |
-| least amplitude inside the band | 471 mV (ss, 125 C, 1.98 V) | 501 mV (ss, 125 C, 1.08 V) |
-| phase noise at 1 MHz, worst | -110.4 dBc/Hz | -113.0 dBc/Hz |
-| oxide stress running, worst | 1.962 V (ff, -40 C, 1.98 V) | 1.363 V (ff, -40 C, 1.32 V) |
-| oxide stress after the `en` edges, worst | 1.894 V (ff, -40 C, 1.98 V) | left to signoff |
-| pushing, worst | 1.8 MHz/V | 14.0 MHz/V |
+| least slack past the band margin, below and above | 10.2% (ff, -40 C, 1.62 V), 0.10% (ss, 125 C, 1.98 V) | 1.07% (ff, -40 C, 1.08 V), 0.72% (ss, 125 C, 1.08 V) |
+| gm Rp at ss, 125 C, low supply | 3.24 | 3.20 |
+| headroom, least | 0.516 V (ss, 125 C, 1.62 V) | 0.199 V (ss, 125 C, 1.08 V) |
+| least amplitude inside the band | 490 mV (ss, 125 C, 1.62 V) | 500 mV (ss, 125 C, 1.08 V) |
+| phase noise at 1 MHz, worst | -110.7 dBc/Hz | -113.0 dBc/Hz |
+| oxide stress running, worst | 1.970 V (ff, -40 C, 1.98 V) | 1.363 V (ff, -40 C, 1.32 V) |
+| oxide stress after the `en` edges, worst | 1.929 V (ff, -40 C, 1.98 V) | left to signoff |
+| pushing, worst | 0.25 MHz/V | 14.1 MHz/V |
 
 Every point of both kits reaches past 2.40 and 2.48 GHz with its margin, and the engine predicts
-every row met on both kits. The IHP design is the one sized before the trough lift, figure for
-figure. The spirals differ from the geometry in `params/spiral.toml`, which is the plan's hand
+every row met on both kits. The SKY130 design changed with the wiring of its banks and with the pair
+read at its own finger width. The IHP pair moved from 2.92 to 2.94 um fingers with the second; the
+rest of the IHP design is the one sized before. The spirals differ from the geometry in `params/spiral.toml`, which is the plan's hand
 spiral that the model section above describes; the engine takes only its drawing settings (leads,
 via landings, link), and its own spiral is recorded in `sizing.json` for the spiral layout to come.
 
@@ -569,12 +645,112 @@ The plan does not yet count the wiring capacitance of the layout's tank nets (it
 running frequency's prediction error is not measured until the tuning bench exists;
 `signoff/pending` holds both.
 
+## Benches
+
+`kartank benches` writes each kit's spiral model and bench decks from the engine's record
+`build/<kit>/sizing.json`, and `make build-sky130` runs it after the core and its merged extraction.
+A build without a record runs `make size` first. Only SKY130 has benches so far, because only its
+core holds the banks.
+
+| file | holds |
+|---|---|
+| `build/sky130/spiral_model.spice` | `kartank_spiral_model` (ports la, lb, lc) of the engine's spiral, which signoff attaches through `[spice] include`; no default for `metal_res` or `metal_cap` on its subcircuit line |
+| `build/sky130/benches/tank.sp` | the tank bench |
+
+Every bench instantiates `kartank_core` by name, so signoff replaces it with the merged extraction,
+and places `kartank_spiral_model` between `outp`, `outn` and `ctap`. It puts the specification's
+load (50 fF) on both outputs, feeds vdd and `en` from `{vdd}`, sets each band bit to 0 or `{vdd}`,
+drives vtune from a source through 10 kohm with 100 pF on the node (a 1 us time constant, long beside
+every run, so the node holds its operating-point value, and a short on vtune pins the node instead
+of stopping ngspice) and sinks the 0.1 mA reference from `ibias` with a current source. Every deck
+sets `num_threads=1`.
+
+| bench | state and analysis | prints |
+|---|---|---|
+| tank | `en` high, the code and vtune nearest the middle of the band at tt, 27 C (from `sizing.json`); ac of the differential impedance from 1 A between the outputs, 1.2 to 4 GHz in 2 MHz steps, at the DC operating point; two spare copies of the spiral model for its resolved series resistance (la to lb at DC, lc open) and its oxide capacitance to substrate (all three ports driven together) | `f0_ghz`, `f0_error_pct`, `q_tank`, `rp_tank_ohm`, `spiral_r_ohm`, `spiral_c_ff`, `spiral_corner_error_pct` |
+
+The tank bench's figures come from its post, `python -m kartank.measure tank` (`kartank/measure.py`).
+It reads the impedance that the deck wrote with `wrdata` and the probes' values from the run folder,
+takes the zero-phase frequency nearest the impedance peak (interpolated between points) and Q from
+the -3 dB bandwidth of |Z|, and compares them with the engine's entry in `sizing.json` for the corner
+that signoff names (`SIGNOFF_PROCESS`, `SIGNOFF_TEMP`, `SIGNOFF_VDD`, `SIGNOFF_METAL_RES`,
+`SIGNOFF_METAL_CAP`). `f0_error_pct` is the magnitude of the error of the measured resonance against
+the engine's ac prediction at the same state. `spiral_corner_error_pct` is the larger of the errors of
+the resolved resistance and capacitance against the engine's at the same corner, so a lost or swapped
+`metal_res` or `metal_cap` fails it. A missing or garbled output file, a missing corner variable or a
+corner that the record does not hold makes the post exit with 1 and print nothing, which fails every
+row on the bench.
+
+## Merged extraction
+
+signoff simulates each cell's `extracted` netlist. Magic's "c" netlist of the SKY130 core holds one
+device per finger (375 MOS fingers with the committed banks), so `kartank extract --kit sky130` (run by
+`make build-sky130`) runs `signoff extract` on the core, keeps Magic's netlist as
+`build/sky130/kartank_core_full.spice` and writes `build/sky130/kartank_core_merged.spice`, which the
+cell's `extracted` names. `kartank/extract.py` reads every line of Magic's netlist and refuses one it
+does not understand, naming its line number. Fingers of one model and length with the same gate and
+body, whose drain and source are the same two nets in either order, are merged into one instance.
+Every wiring capacitor is kept as written, and each resistor and MIM stays a line of its own (the kit's
+resistor subcircuits ignore a multiplier).
+
+The merged instance keeps the finger width and counts the fingers with both `m` and `mult`, its
+diffusion areas and perimeters the group's sums over the count. This differs from the plan, which
+sums W and the finger count into one device, for two measured reasons:
+
+- ngspice chooses the SKY130 model bin by the instance's `w`, so a summed W moves the device into
+  another bin. Four 2.6 um fingers drew 443.5 uA, the same as `m=4`, while `w=10.4 nf=4` drew 495.5 uA.
+- The models scale mismatch by 1/sqrt(l w mult), and `m` does not set `mult`. Over 300 samples of the
+  kit's mismatch at tt, the merged form spread 0.979 (nfet) and 1.027 (pfet) times its eight fingers,
+  `m` alone 2.70 and 2.92 times, and the summed W with `nf` 0.72 and 1.09 times.
+
+netgen's SKY130 set-up drops `mult`, and LVS matches the merged netlist. 100 ns of the oscillator at
+tt, 27 C, 1.8 V (the oscillator deck of `tests/test_extract.py`, kicked at the start, code 4, vtune
+0.45 V), each run alone on one core of this machine, took:
+
+| core netlist | devices | CPU time | frequency | amplitude |
+|---|---|---|---|---|
+| schematic (no wiring) | 15 MOS lines, 31 resistors and MIMs | 33.2 s | 2.3978 GHz | 794.9 mV |
+| Magic's "c" netlist | 375 fingers, 31 resistors and MIMs | 198.2 s | 2.2352 GHz | 685.1 mV |
+| merged | 15 MOS lines, 31 resistors and MIMs | 34.5 s | 2.2352 GHz | 685.1 mV |
+
+The merge removes the cost of the fingers. The 14 bias resistors remain: the kit's
+res_xhigh_po model evaluates a voltage-dependent body in every time step, and in a 20 ns run of the
+156-unit bank the same run took 9.4 s with them and 2.0 s with them left out. The transient benches
+will have to answer for that cost. `signoff extract` refuses to run
+while a cell's `extracted` file is missing or is not yet the layout's, and that file is what the run
+makes, so the extraction reads a copy of the configuration without its `extracted` line. Where the
+layout does not match its schematic, `signoff extract` writes nothing; `kartank extract` then exits
+with 4 and leaves no netlist, and `make build-sky130` reports it and goes on, so that a planted layout
+fault fails signoff's lvs instead of the build. Any other failure stops the build.
+
 ## Sign-off
 
 `signoff/vco_sky130.toml` and `signoff/vco_ihp.toml` include the locked limits of their kit and list
-`kartank_core` with its layout, schematic and LEF. Besides the locked rows, each holds the own rows
-`tuning_sense`, `oxide_stress` and `oxide_stress_startup` at every corner and point. Their benches
-do not exist yet, so they stand on `signoff/pending`. The oxide rating is 1.98 V on SKY130 (the
+`kartank_core` with its layout, schematic and LEF; the SKY130 core's `extracted` is the merged
+netlist. Besides the locked rows, each holds the own rows `tuning_sense`, `oxide_stress` and
+`oxide_stress_startup` at every corner and point, whose benches do not exist yet, so they stand on
+`signoff/pending`.
+
+The SKY130 configuration also runs the tank bench (with the spiral model through `[spice] include`)
+at the three locked corners (tt, ss and ff at 27 C and 1.8 V), where the locked row
+`resonance_agreement` (at most 5%) and the own row `spiral_corner` (at most 1%) are judged, and an
+own goal holds the worst `f0_error_pct` over the corners (the run's `spec.resonance_agreement`) at 2%,
+because the band has only 40 MHz on either side of its centre. A full run of
+`signoff run signoff/vco_sky130.toml` on two cores (`taskset -c 0,1`) printed:
+
+| corner | f0_ghz | engine's ac prediction (GHz) | f0_error_pct | q_tank | spiral_corner_error_pct |
+|---|---|---|---|---|---|
+| tt | 2.3904 | 2.4344 | 1.81 | 4.07 | 3.6e-5 |
+| ss | 2.2939 | 2.3400 | 1.97 | 5.04 | 3.0e-5 |
+| ff | 2.4695 | 2.5093 | 1.58 | 3.50 | 1.6e-5 |
+
+The extracted tank resonates 1.6 to 2.0% below the engine's prediction, inside the 2% goal but close
+to it. The engine counts the extracted wiring, so what it leaves out lies in the devices: the
+extraction gives each finger its drawn source and drain areas and perimeters, whose junctions the
+tables' devices lack (the coarse switches' drains sit on the floating nodes, the pair's on the tank),
+and each bias resistor's own parasitic capacitance to the substrate. In a schematic run of the same
+bench (no wiring, before the banks' wiring was counted) the bias resistors alone moved the resonance
+0.3% down against ideal 400 kohm resistors. The oxide rating is 1.98 V on SKY130 (the
 1.8 V devices' supply plus 10%, since the kit holds no machine-readable limit) and 1.6 V on IHP
 (the least of the lv MOS models' VGS_MAX, VGD_MAX and VGB_MAX, which the kit module reads).
 
@@ -586,7 +762,9 @@ kits, and each configuration rebuilds only its own kit:
 | tail_drain_open | every drain on a ctap track is left off it: the tail output drains, and on SKY130 the trickle's | lvs, on each kit |
 | guard_ring_spacing_cut | the pair ring's inner edge 0.2 um from the pair diffusion | drc, on each kit |
 
-The specification rows stay open until the spiral, the banks and the benches exist.
+| varactor_control_grounded | vtune joined to vss in the layout (SKY130) | lvs |
+
+The remaining specification rows stay open until the spiral and their benches exist.
 
 ## Files
 
@@ -596,6 +774,8 @@ The specification rows stay open until the spiral, the banks and the benches exi
 | `kartank/params.py`, `params/core.toml` | the core's sizes as the sizing engine wrote them, and their limits |
 | `kartank/sizing.py`, `kartank/check_decks.py` | the sizing engine and its own ac and transient check decks |
 | `kartank/netlist.py` | the schematic `build/<kit>/kartank_core.spice` |
+| `kartank/benches.py`, `kartank/measure.py` | the spiral model and bench decks, and the benches' measurements run as their post |
+| `kartank/extract.py`, `kartank/wiring.py`, `params/wiring.toml` | the merged extraction, and the tank nets' wiring that the engine reads from it |
 | `kartank/bias.py` | the ngspice operating-point check |
 | `kartank/spice.py` | the ngspice runner of own decks and their corner header |
 | `kartank/study/`, `kartank/tank.py`, `doc/tank_model.rst` | the tank-model study and the stated tank and phase-noise model |
