@@ -15,7 +15,7 @@ from kartank import tables_varactor
 from kartank import tank as tank_model
 from kartank.kits import Kit
 from kartank.layout.core import PAIR_NETS, TAIL_NETS, least_finger_width
-from kartank.params import UNITS_PER_SIDE, ParamsError
+from kartank.params import BANK_KITS, UNITS_PER_SIDE, ParamsError
 from kartank.spec import Spec
 from kartank.spice import SpiceError, run
 from kartank.spiral import Geometry, Spiral, SpiralError
@@ -67,7 +67,6 @@ BIAS_OHM = 100e3                # floating node of each coarse unit to ctap
 # On SKY130 the bias resistors also tie the disabled tank to ground through every switch that is on, and
 # the trickle must hold the tank up against them, so they are raised there.
 BIAS_OHM_RAISED = {"sky130": 400e3}
-BANK_KITS = ("sky130",)         # kits whose core draws the banks, so that the core file carries them
 SWITCH_FINGER_UM = 5.0          # coarse switch fingers as wide as the switch table's reference device
 BIAS_FIT_UM = (20.0, 80.0)      # body lengths at which the bias resistor's model is read for its straight line
 VARACTOR_UNITS = tuple(range(4, 301, 4))

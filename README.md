@@ -296,7 +296,9 @@ Some choices the engine must know:
   current in its logarithm. At ff, 27 C and 19 uA/um, Vgs is 0.754 V with
   5 um fingers and 0.782 V with 2.6 um ones. With the 5 um table alone the engine had read 5.2% more
   gm than `kartank bias` for 2.6 um fingers, and, in schematic runs of the tank bench at 27 C, put
-  `ctap` 15 to 37 mV below the bench's.
+  `ctap` 15 to 37 mV below the bench's. For two 3.21 um fingers at tt, 27 C and 19 uA/um, an ngspice
+  operating point read 0.8132 V, the interpolation 0.8137 V and the 5 um table alone 0.8094 V
+  (`tests/test_tables_finger.py`).
 - SKY130's ff model is not the low-resistance corner when hot: at 125 C its switch Ron W is
   1117 ohm um at a 1.8 V gate against 1050 at ss, so the engine takes the worst over all corners.
 
@@ -444,8 +446,9 @@ per unit of what it grows with, so the engine scales it with the bank it sizes:
 | `plate_ff` | a tank node to a coarse unit's floating node, beside the MIM, per um of the MIM's side |
 | `node_ff`, `switch_ff` | a bit's floating node to every other net: a share for the bit's routing, and one for each unit per um of its switch width, split by a straight line over the bits' 1, 2 and 4 units (each bit within 10% of the line) |
 
-The loop is closed by hand: build and extract, `kartank wiring`, `make size`, and again while the
-core's sizes change. Starting from the bank of the first layout (156 varactor units a side, 5.5 um MIM
+No target closes this loop: after a change of the core's layout the core is built and extracted,
+`kartank wiring` writes the file, `make size` sizes again, and the steps repeat while the core's sizes
+change. Starting from the bank of the first layout (156 varactor units a side, 5.5 um MIM
 units, 19.66 um switches), the engine's bank moved to 84 units, 5 um and 32.8 um, then to 76 units,
 6 um and 46.5 um, and the extraction of that bank gave wiring from which the engine wrote the same
 core parameters again. The committed `params/wiring.toml` comes from that last build:
