@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from pytest import approx
 
-from kartank import sizing, spiral
+from kartank import sizing, spice, spiral
 from kartank.sizing import (Banks, Design, Evaluation, Mirror, Pair, Point, PointFigures, SizingError,
                             SourceResistor, Trickle)
 from kartank.spec import load_spec
@@ -271,3 +271,16 @@ def test_disabled_level_by_hand_where_the_bias_resistors_take_the_trickle(kit, a
     resistance = design.banks.bias_ohm / (2 * design.banks.units)
     by_hand = width * row["id_a_per_um"] * resistance / (1 + width * row["gds_s_per_um"] * resistance)
     assert sizing.disabled_level(kit, design, devices, point) == approx(by_hand, rel=0.02)
+
+
+def test_bias_resistor_length_against_the_kit_model(kit):
+    """The length the engine writes for a 400 kohm bias resistor, read back at tt, 27 C by an operating point
+    of the kit's own model; a value below the least length is refused."""
+    length = sizing.bias_length_um(kit, 400e3)
+    deck = "\n".join(["* bias resistor check", kit.spice_models("tt"), ".temp 27", "Vtop top 0 0.1",
+                      f"XR top 0 0 {kit.devices['bias_resistor']} l={length:g}", ".control", "set num_threads=1",
+                      "op", "let ohm = -0.1 / i(vtop)", "print ohm", ".endc", ".end"]) + "\n"
+    measured = spice.printed(spice.run(deck, kit, name="bias_resistor"), ("ohm",))["ohm"]
+    assert measured == pytest.approx(400e3, rel=1e-3)
+    with pytest.raises(sizing.SizingError, match="below the sky130_fd_pr__res_xhigh_po_0p35 least length"):
+        sizing.bias_length_um(kit, 1e3)

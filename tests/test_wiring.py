@@ -147,3 +147,16 @@ def test_committed_wiring_is_the_committed_cores(kit, params, builds, tmp_path):
     fresh = wiring.from_netlist(done.merged, kit, coarse.bits, params.varactor.fingers, coarse.mim_side_um,
                                 coarse.switch_finger_w_um * coarse.switch_fingers)
     assert wiring.load(ROOT / "params" / "wiring.toml", "sky130") == fresh
+
+
+@pytest.mark.parametrize("raise_ff, straight", [(2.0, True), (2.2, False)])
+def test_the_line_tolerance_holds_just_inside_and_fails_just_past(raise_ff, straight):
+    """Plates of 4 fF a unit with bit 2's raised: the fit through zero gives 4 + 4 d / 21 fF a unit, so bit 0
+    lies d / 21 of its value off the line, 9.5% at 2.0 fF and 10.5% at 2.2 fF."""
+    bent = [(a, b, c + raise_ff * 1e-15 if (a, b) in (("outp", "xp2"), ("outn", "xn2")) else c)
+            for a, b, c in three_bits()]
+    if straight:
+        sort(bent, (3, 10, 5.0, 20.0))
+    else:
+        with pytest.raises(WiringError, match="plate wiring of bit 0"):
+            sort(bent, (3, 10, 5.0, 20.0))
