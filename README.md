@@ -21,8 +21,9 @@ make          # creates .venv, installs the package, sizes specs/ism_2g4.toml, b
 make test     # pytest, then `signoff run` whole on every configuration, then prints signoff/pending
 ```
 
-`make build-sky130` and `make build-ihp` build one kit, `make tables` builds or reuses the
-device tables, `make size` runs the sizing engine and rewrites `params/core.toml`, and
+`make build-sky130` and `make build-ihp` build one kit (the SKY130 build also extracts the core with
+`kartank extract` and writes its spiral model and benches with `kartank benches`, sizing first where
+`build/sky130/sizing.json` is missing), `make tables` builds or reuses the device tables, `make size` runs the sizing engine and rewrites `params/core.toml`, and
 `make bench-size` times one sizing of the default specification on one core (a benchmark, not a
 test). `.ci/run`
 installs the Debian packages it needs and calls `make test`. The Python
