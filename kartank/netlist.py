@@ -137,11 +137,15 @@ def core_resistors(params: CoreParams) -> list[Resistor]:
     return resistors
 
 
-def instance_line(kit: Kit, instance: Instance) -> str:
+def size_form(forms: dict[str, str], kit: Kit, what: str) -> str:
     try:
-        form = SIZES[kit.name]
+        return forms[kit.name]
     except KeyError:
-        raise KitError(f"no SPICE size unit known for kit {kit.name}") from None
+        raise KitError(f"no SPICE {what} size known for kit {kit.name}") from None
+
+
+def instance_line(kit: Kit, instance: Instance) -> str:
+    form = size_form(SIZES, kit, "MOS")
     model = kit.devices[instance.role]
     nets = f"{instance.drain} {instance.gate} {instance.source} {instance.bulk}"
     sizes = form.format(finger_w=instance.finger_w_um, total_w=round(instance.finger_w_um * instance.m, 6),
@@ -150,22 +154,13 @@ def instance_line(kit: Kit, instance: Instance) -> str:
 
 
 def resistor_line(kit: Kit, resistor: Resistor) -> str:
-    try:
-        form = RESISTOR_SIZES[kit.name]
-    except KeyError:
-        raise KitError(f"no SPICE resistor size known for kit {kit.name}") from None
-    model = kit.devices[resistor.role]
-    sizes = form.format(l=resistor.l_um)
-    return f"{resistor.name} {resistor.plus} {resistor.minus} {resistor.body} {model} {sizes}"
+    sizes = size_form(RESISTOR_SIZES, kit, "resistor").format(l=resistor.l_um)
+    return f"{resistor.name} {resistor.plus} {resistor.minus} {resistor.body} {kit.devices[resistor.role]} {sizes}"
 
 
 def capacitor_line(kit: Kit, capacitor: Capacitor) -> str:
-    try:
-        form = CAPACITOR_SIZES[kit.name]
-    except KeyError:
-        raise KitError(f"no SPICE capacitor size known for kit {kit.name}") from None
-    model = kit.devices[capacitor.role]
-    return f"{capacitor.name} {capacitor.top} {capacitor.bottom} {model} {form.format(w=capacitor.w_um, l=capacitor.l_um)}"
+    sizes = size_form(CAPACITOR_SIZES, kit, "capacitor").format(w=capacitor.w_um, l=capacitor.l_um)
+    return f"{capacitor.name} {capacitor.top} {capacitor.bottom} {kit.devices[capacitor.role]} {sizes}"
 
 
 def core_netlist(kit: Kit, params: CoreParams) -> str:
