@@ -1,11 +1,12 @@
 from __future__ import annotations
 
 import json
-import re
 from pathlib import Path
 
 from kartank import spiral as coil_model
+from kartank.extract import schematic_ports
 from kartank.kits import Kit, KitError, load_kit
+from kartank.netlist import CELL
 from kartank.sizing import Design, SizingError, load_design
 from kartank.spec import Spec, load_spec
 from kartank.spiral import Spiral, load_spiral
@@ -113,22 +114,10 @@ def write_benches(kit: Kit, spec: Spec, ports: list[str], sizing_path: Path, bas
     return [model, tank]
 
 
-def core_ports(schematic: Path) -> list[str]:
-    """Port order of kartank_core as its schematic declares it."""
-    try:
-        text = Path(schematic).read_text()
-    except OSError as error:
-        raise KitError(f"can't read the core schematic {schematic}: {error.strerror}; build the core first") from None
-    match = re.search(r"^\.subckt\s+kartank_core\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise KitError(f"{schematic} declares no subcircuit kartank_core")
-    return match.group(1).split()
-
-
 def build_benches(kit_name: str, spec_path: Path, spirals: Path, out: Path) -> list[Path]:
     """Benches of a built kit, from build/<kit>/sizing.json and the core schematic beside it."""
     kit = load_kit(kit_name)
     folder = out / kit_name
-    ports = core_ports(folder / "kartank_core.spice")
+    ports = list(schematic_ports(folder / f"{CELL}.spice"))
     return write_benches(kit, load_spec(spec_path, kit_name), ports, folder / "sizing.json",
                          load_spiral(spirals, kit_name), folder)

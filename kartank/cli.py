@@ -233,11 +233,12 @@ def main(argv: list[str] | None = None) -> int:
         return show_spec(args.spec, args.kit)
     if args.command == "benches":
         from kartank.benches import BENCH_KITS, build_benches
+        from kartank.extract import ExtractError
         try:
             for kit_name in args.kit or BENCH_KITS:
                 for path in build_benches(kit_name, args.spec, args.spirals, args.out):
                     print(f"wrote {path}")
-        except (KitError, ParamsError, SpecError) as err:
+        except (KitError, ParamsError, SpecError, ExtractError) as err:
             print(f"kartank: {err}", file=sys.stderr)
             return 1
         return 0

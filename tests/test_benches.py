@@ -4,6 +4,7 @@ import re
 import pytest
 
 from kartank import benches, check_decks, measure, sizing, spice
+from kartank.extract import ExtractError, schematic_ports
 from kartank.kits import KitError
 from kartank.netlist import write_core
 from kartank.sizing import Point, SizingError
@@ -25,7 +26,7 @@ def written(kit, params, sized, tmp_path_factory):
 
 def test_the_tank_bench_drives_the_core_by_name_with_the_load_and_the_filtered_vtune(written, kit, sized):
     deck = written["tank"].read_text()
-    ports = benches.core_ports(written["schematic"])
+    ports = list(schematic_ports(written["schematic"]))
     state = sized(kit).tank_bench
     assert re.search(rf"^Xcore {' '.join(benches.bench_nets(ports))} kartank_core$", deck, re.M)
     assert "Xcoil outp outn ctap kartank_spiral_model" in deck
@@ -70,7 +71,7 @@ def test_benches_without_a_sizing_record_or_its_tank_state_are_refused(written, 
 
 
 def test_benches_without_a_built_core_or_for_a_kit_without_banks_are_refused(tmp_path, ihp_kit):
-    with pytest.raises(KitError, match="build the core first"):
+    with pytest.raises(ExtractError, match="no schematic at"):
         benches.build_benches("sky130", SPEC, ROOT / "params" / "spiral.toml", tmp_path)
     with pytest.raises(KitError, match="no benches are written for kit ihp"):
         benches.write_benches(ihp_kit, None, [], tmp_path / "sizing.json", None, tmp_path)
