@@ -13,7 +13,7 @@ OUT := build
 CORE := params/core.toml
 BENCH_CORE ?= 0
 
-.PHONY: all build $(BUILDS) tables size bench-size test pytest signoff clean
+.PHONY: all build $(BUILDS) tables size wiring bench-size test pytest signoff clean
 
 all: size build
 
@@ -42,6 +42,10 @@ $(OUT)/%/sizing.json: | $(BIN)/kartank
 
 tables: $(BIN)/kartank
 	$(BIN)/kartank tables --out build
+
+# Rewrites params/wiring.toml from the extraction of the committed core, for the engine's next sizing
+wiring: build-sky130
+	$(BIN)/kartank wiring --out build
 
 # Writes build/<kit>/sizing.json and the committed core parameters that the layouts read. Status 3 means
 # the designs are written with some row predicted unmet, which the build reports and goes on from.

@@ -447,9 +447,9 @@ per unit of what it grows with, so the engine scales it with the bank it sizes:
 | `plate_ff` | a tank node to a coarse unit's floating node, beside the MIM, per um of the MIM's side |
 | `node_ff`, `switch_ff` | a bit's floating node to every other net: a share for the bit's routing, and one for each unit per um of its switch width, split by a straight line over the bits' 1, 2 and 4 units (each bit within 10% of the line) |
 
-No target closes this loop: after a change of the core's layout the core is built and extracted,
-`kartank wiring` writes the file, `make size` sizes again, and the steps repeat while the core's sizes
-change. Starting from the bank of the first layout (156 varactor units a side, 5.5 um MIM
+No target closes this loop: after a change of the core's layout, `make wiring` builds and extracts
+the core and rewrites the file, `make size` sizes again, and the two steps repeat while the core's
+sizes change. Starting from the bank of the first layout (156 varactor units a side, 5.5 um MIM
 units, 19.66 um switches), the engine's bank moved to 84 units, 5 um and 32.8 um, then to 76 units,
 6 um and 46.5 um, and the extraction of that bank gave wiring from which the engine wrote the same
 core parameters again. The committed `params/wiring.toml` comes from that last build:
