@@ -95,16 +95,21 @@ First review
      - Budget of 100 core-minutes, one tuning transient per point stepping
        every code, large-signal start outside the start-up bench, stated
        bench minutes, and a bench lands only after a full run fits.
-     - Not built yet. No bench exists. The first timed full run on 2 cores
-       comes with the first bench.
+     - In part. The SKY130 tank bench is the first bench. A full
+       ``signoff run`` of vco_sky130 on 2 cores of this machine took 36 s
+       and 1.1 core-minutes, and the whole ``.ci/run`` on a fresh clone of
+       668417b 12 min 22 s and 15.3 core-minutes on 2 cores. The transient
+       benches are not built yet.
    * - 6
      - A vtune short under an ideal source stops ngspice, which the faults
        check does not count as a catch.
      - high
      - Every bench drives vtune through 10 kohm, so a short pins vtune and
        the band is lost.
-     - Not built yet. Comes with the varactor bank and the tuning bench
-       (fault ``varactor_control_grounded`` against ``spec:band_low``).
+     - In part. Every bench drives vtune through 10 kohm with 100 pF
+       (``tests/test_benches.py``), and the fault
+       ``varactor_control_grounded`` is caught by lvs. Its entry against
+       ``spec:band_low`` comes with the tuning bench.
    * - 7
      - Tank wiring capacitance moves the band by tens of MHz, while the 5%
        resonance row allows 122 MHz of error against a 40 MHz half-band.
@@ -116,10 +121,13 @@ First review
        needs the end codes past each band edge by its prediction error,
        half the inductance disagreement and 1%
        (``test_band_margin_just_past_the_needed_margin``,
-       ``test_every_point_reaches_past_the_band_with_its_margin``). The
-       wiring capacitance of the layout's tank nets is not counted yet
-       (``kartank:sizing:engine`` on the pending list); the tuning bench and
-       the tank bench with its goal come later.
+       ``test_every_point_reaches_past_the_band_with_its_margin``). On
+       SKY130 the engine counts the tank nets' wiring from the core's
+       merged extraction (``params/wiring.toml``, which
+       ``test_committed_wiring_is_the_committed_cores`` compares with a
+       fresh extraction), and the SKY130 tank bench with its 2% goal runs
+       under signoff (1.97% at worst, at ss). IHP wiring is not counted
+       yet (``kartank:sizing:engine``); the tuning bench comes later.
    * - 8
      - With the core off, the tank nodes sit near 0.1 V, where a varactor
        unit has a quarter of its operating capacitance and three times its

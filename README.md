@@ -733,7 +733,9 @@ fault fails signoff's lvs instead of the build. Any other failure stops the buil
 `kartank_core` with its layout, schematic and LEF; the SKY130 core's `extracted` is the merged
 netlist. Besides the locked rows, each holds the own rows `tuning_sense`, `oxide_stress` and
 `oxide_stress_startup` at every corner and point, whose benches do not exist yet, so they stand on
-`signoff/pending`.
+`signoff/pending`. The oxide rating is 1.98 V on SKY130 (the 1.8 V devices' supply plus 10%, since the
+kit holds no machine-readable limit) and 1.6 V on IHP (the least of the lv MOS models' VGS_MAX, VGD_MAX
+and VGB_MAX, which the kit module reads).
 
 The SKY130 configuration also runs the tank bench (with the spiral model through `[spice] include`)
 at the three locked corners (tt, ss and ff at 27 C and 1.8 V), where the locked row
@@ -749,14 +751,13 @@ because the band has only 40 MHz on either side of its centre. A full run of
 | ff | 2.4695 | 2.5093 | 1.58 | 3.50 | 1.6e-5 |
 
 The extracted tank resonates 1.6 to 2.0% below the engine's prediction, inside the 2% goal but close
-to it. The engine counts the extracted wiring, so what it leaves out lies in the devices: the
-extraction gives each finger its drawn source and drain areas and perimeters, whose junctions the
-tables' devices lack (the coarse switches' drains sit on the floating nodes, the pair's on the tank),
-and each bias resistor's own parasitic capacitance to the substrate. In a schematic run of the same
-bench (no wiring, before the banks' wiring was counted) the bias resistors alone moved the resonance
-0.3% down against ideal 400 kohm resistors. The oxide rating is 1.98 V on SKY130 (the
-1.8 V devices' supply plus 10%, since the kit holds no machine-readable limit) and 1.6 V on IHP
-(the least of the lv MOS models' VGS_MAX, VGD_MAX and VGB_MAX, which the kit module reads).
+to it. The engine counts the extracted wiring, and the rest of the error has not been split into its
+parts yet. Two parts it leaves out are known: the extraction gives each finger its drawn source and
+drain areas and perimeters, which the tables' devices are swept without (the coarse switches' drains
+sit on the floating nodes, the pair's on the tank), and each bias resistor has its own capacitance to
+the substrate in the kit's model. In a schematic run of the same bench (no wiring, before the banks'
+wiring was counted) the bias resistors alone moved the resonance 0.3% down against ideal 400 kohm
+resistors.
 
 The planted faults live in `tests/faults/`. The layout code is shared, so one patch serves both
 kits, and each configuration rebuilds only its own kit:
@@ -765,7 +766,6 @@ kits, and each configuration rebuilds only its own kit:
 |---|---|---|
 | tail_drain_open | every drain on a ctap track is left off it: the tail output drains, and on SKY130 the trickle's | lvs, on each kit |
 | guard_ring_spacing_cut | the pair ring's inner edge 0.2 um from the pair diffusion | drc, on each kit |
-
 | varactor_control_grounded | vtune joined to vss in the layout (SKY130) | lvs |
 
 The remaining specification rows stay open until the spiral and their benches exist.
