@@ -5,6 +5,7 @@ import pytest
 
 from kartank.kits import KitError, load_kit
 from kartank.kits.ihp import oxide_rating
+from kartank.sizing import OVERLAP_MIN
 
 ROOT = Path(__file__).resolve().parent.parent
 KITS = ("sky130", "ihp")
@@ -24,8 +25,9 @@ def test_own_rows_at_every_point(kit_name):
     assert own["tuning_sense"]["figure"] == "sweep.sense_errors" and own["tuning_sense"]["max"] == 0
     assert own["oxide_stress"]["figure"] == "tuning.stress_v"
     assert own["oxide_stress_startup"]["figure"] == "startup.stress_v"
+    assert own["code_overlap"]["figure"] == "tuning.overlap_min" and own["code_overlap"]["min"] == OVERLAP_MIN
     supply = load_kit(kit_name).supply
-    for name in ("tuning_sense", *OXIDE_ROWS):
+    for name in ("tuning_sense", "code_overlap", *OXIDE_ROWS):
         assert own[name]["at"] == {"temp": [-40, 125], "vdd": [supply.minimum, supply.maximum]}, name
 
 

@@ -731,11 +731,12 @@ fault fails signoff's lvs instead of the build. Any other failure stops the buil
 
 `signoff/vco_sky130.toml` and `signoff/vco_ihp.toml` include the locked limits of their kit and list
 `kartank_core` with its layout, schematic and LEF; the SKY130 core's `extracted` is the merged
-netlist. Besides the locked rows, each holds the own rows `tuning_sense`, `oxide_stress` and
+netlist. Besides the locked rows, each holds the own rows `tuning_sense`, `code_overlap` (adjacent
+codes overlapping by at least 0.3 of their step, as the engine sizes them), `oxide_stress` and
 `oxide_stress_startup` at every corner and point, whose benches do not exist yet, so they stand on
 `signoff/pending`. The oxide rating is 1.98 V on SKY130 (the 1.8 V devices' supply plus 10%, since the
-kit holds no machine-readable limit) and 1.6 V on IHP (the least of the lv MOS models' VGS_MAX, VGD_MAX
-and VGB_MAX, which the kit module reads).
+kit holds no machine-readable limit) and 1.6 V on IHP (the least of the lv MOS models' VGS_MAX,
+VGD_MAX and VGB_MAX, which the kit module reads).
 
 The SKY130 configuration also runs the tank bench (with the spiral model through `[spice] include`)
 at the three locked corners (tt, ss and ff at 27 C and 1.8 V), where the locked row
