@@ -17,7 +17,7 @@ parameter file, schematic writer and bias tests, the tank and spiral models,
 the typed specification, the device tables, the sizing engine, the SKY130
 merged extraction and the SKY130 tank bench.
 Where the covering test does not exist yet, the row says so and names the
-part that will bring it. The later rows (17 to 39) come from the trials and
+part that will bring it. The later rows (17 to 40) come from the trials and
 reviews of the changed plan and follow the second review.
 
 First review
@@ -815,3 +815,23 @@ here.
        that rule. ``tests/test_sizing_second.py`` compares them on running
        transients with vtune at 0 and at vdd at ff, -40 C, 1.98 V, within
        30 mV.
+
+Runs on the extracted core
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 30 29
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 40
+     - After extraction the SKY130 core falls short of 2.48 GHz at ss, 125 C,
+       while the README called ``band_high`` met.
+     - high
+     - The README calls the band figures predictions, and
+       ``signoff/pending`` lists ``band_high``.
+     - Not built yet. Comes with the tuning bench.

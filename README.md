@@ -52,17 +52,20 @@ runs. No release is cut while that list holds a row.
 |---|---|---|
 | outp, outn | inout | pair drains, the tank nodes |
 | ctap | inout | tail drain, to the spiral's centre tap |
-| vtune | input | varactor control, 0 to vdd; the frequency rises with vtune (SKY130 only so far) |
+| vtune | input | varactor control, 0 to vdd (SKY130 only so far). The frequency rises with vtune over the lower part of the range and hardly moves above it, so a band code must be chosen with vtune low in its range, not at mid-rail. |
 | band0, band1, band2 | input | coarse code, logic levels on vdd; each set bit switches in 1, 2 or 4 MIM units a side (SKY130 only so far) |
 | en | input | high enables the tail current |
 | ibias | input | reference current of 0.1 mA, sunk from the mirror's diode |
 | vdd, vss | supply | core supply and ground: 1.8 V (1.62 to 1.98 V) on SKY130, 1.2 V (1.08 to 1.32 V) on IHP |
 
 With `en` low the enable switch pulls the mirror gate (`ibias`) to vdd and no current reaches
-`ctap`. Note that `ibias` sits one diode drop below vdd. On SKY130 that is 1.35 V at ss, -40 C (the
-`ref_vsg` value of `kartank bias`), so the reference sink must work down to about 0.27 V at the low
-supply. On IHP the diode drops 0.69 V at ss, -40 C (from the same check), which leaves about 0.39 V
-across the sink at 1.08 V.
+`ctap`. Note that `ibias` sits one diode drop below vdd. On SKY130 that is 1.34 V at ss, -40 C (the
+`ref_vsg` value of `kartank bias`'s operating point), so the reference sink must work down to about
+0.28 V at the low supply. On IHP the diode drops 0.65 V at ss, -40 C (from the same check), which
+leaves about 0.43 V across the sink at 1.08 V. The start-up time includes the reference slewing
+`ibias` down from vdd by that diode drop, so each picofarad on the line adds C times the drop over
+0.1 mA (13.4 ns on SKY130 and 6.5 ns on IHP at ss, -40 C), and the line must carry no filter
+capacitor.
 
 On SKY130 the pair's joined sources (the internal net `src`) reach vss through a common-source
 resistor Rs, and a long PMOS with its gate on `en` (`XMTR`) feeds a small current into `ctap` while
@@ -76,6 +79,12 @@ a sky130_fd_pr__cap_mim_m3_1 from the tank node (top plate) to a floating node, 
 switch pulls to vss when its band bit is set. Each unit's floating node reaches `ctap` through a
 400 kohm sky130_fd_pr__res_xhigh_po_0p35, so an off switch's node sits at the tank's common mode
 instead of floating or being pulled to vdd. The IHP banks are not drawn yet.
+
+Above a few hundred millivolts of vtune the SKY130 varactors stay depleted over the whole swing. In
+the varactor table at the running common mode that the engine predicts at each of the twelve points
+(the tables of `make tables` and each point's `vcm_run_v` in `build/sky130/sizing.json`), less than 5%
+of a unit's change in capacitance from vtune 0 to vdd remains once vtune passes 0.30 to 0.34 V at
+-40 C and 0.61 to 0.63 V at 125 C.
 
 | | SKY130 | IHP SG13G2 |
 |---|---|---|
@@ -631,23 +640,28 @@ the chosen design 11 s.
 | phase noise at 1 MHz, worst | -110.7 dBc/Hz | -113.0 dBc/Hz |
 | oxide stress running, worst | 1.970 V (ff, -40 C, 1.98 V) | 1.363 V (ff, -40 C, 1.32 V) |
 | oxide stress after the `en` edges, worst | 1.929 V (ff, -40 C, 1.98 V) | left to signoff |
-| pushing, worst | 0.25 MHz/V | 14.1 MHz/V |
+| pushing, worst | 0.25 MHz/V, the engine's figure at ss, 27 C, 1.8 V, code 1 and vtune 0.9 V (0.22 MHz/V at tt, code 2 and vtune 1.575 V, a state that runs below the band after extraction). Pushing at 2.44 GHz after extraction is not measured yet. | 14.1 MHz/V |
 
-Every point of both kits reaches past 2.40 and 2.48 GHz with its margin, and the engine predicts
-every row met on both kits. The SKY130 design changed with the wiring of its banks and with the pair
-read at its own finger width. The IHP pair moved from 2.92 to 2.94 um fingers with the second; the
-rest of the IHP design is the one sized before. The spirals differ from the geometry in `params/spiral.toml`, which is the plan's hand
-spiral that the model section above describes; the engine takes only its drawing settings (leads,
-via landings, link), and its own spiral is recorded in `sizing.json` for the spiral layout to come.
+Every point of both kits reaches past 2.40 and 2.48 GHz with its margin, and the engine predicts every
+row met on both kits. These are the engine's predictions, not measurements. After extraction the
+SKY130 core falls short of 2.48 GHz at ss, 125 C, because the engine leaves out the drawn source and
+drain junctions of the extracted devices and the bias resistors' capacitance to the substrate, so
+`signoff/pending` lists `band_high`.
+
+The SKY130 design changed with the wiring of its banks and with the pair read at its own finger width.
+The IHP pair moved from 2.92 to 2.94 um fingers with the second; the rest of the IHP design is the one
+sized before. The spirals differ from the geometry in `params/spiral.toml`, which is the plan's hand
+spiral that the model section above describes; the engine takes only its drawing settings (leads, via
+landings, link), and its own spiral is recorded in `sizing.json` for the spiral layout to come.
 
 Before the trough lift the SKY130 design (a 4-turn, 370 um spiral at 0.8 mA with 232 varactor units
 a side) predicted 1.994 V at ff, -40 C, 1.98 V. Four attempts within that circuit (bank choice,
 margins, a longer pair, and a transient of the design) stayed between 1.98 and 2.04 V, which is why
 the plan added Rs and the trickle.
 
-The plan does not yet count the wiring capacitance of the layout's tank nets (its step 5), and the
-running frequency's prediction error is not measured until the tuning bench exists;
-`signoff/pending` holds both.
+The engine does not yet count the wiring of the IHP tank nets, whose banks are not drawn, and the
+running frequency's prediction error is not measured until the tuning bench exists. `signoff/pending`
+holds both.
 
 ## Benches
 
